@@ -1,0 +1,41 @@
+# GDS layers and rule values of the kit
+
+import json
+from functools import lru_cache
+
+from .. import stack
+
+GRID = 0.005  # um
+
+# name: (layer, datatype)
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2), "TopMetal2.text": (134, 25), "IND": (27, 0), "IND.pin": (27, 2),
+    "IND.text": (27, 25), "TEXT": (63, 0), "NoRCX": (148, 0), "PWell.block": (46, 21),
+    "Activ.nofill": (1, 23), "GatPoly.nofill": (5, 23), "Metal1.nofill": (8, 23), "Metal2.nofill": (10, 23),
+    "Metal3.nofill": (30, 23), "Metal4.nofill": (50, 23), "Metal5.nofill": (67, 23),
+    "TopMetal1.nofill": (126, 23), "TopMetal2.nofill": (134, 23),
+}
+NOFILL = ["Activ.nofill", "GatPoly.nofill", "Metal1.nofill", "Metal2.nofill", "Metal3.nofill", "Metal4.nofill",
+          "Metal5.nofill", "TopMetal1.nofill", "TopMetal2.nofill"]
+RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+
+@lru_cache(maxsize=1)
+def rules():
+    """The rule values of the kit's DRC deck, in um."""
+    path = stack.kit_root() / RULE_FILE
+    if not path.is_file():
+        raise stack.StackError(f"the kit's rule values {path} are missing")
+    try:
+        return json.loads(path.read_text())["drc_rules"]
+    except (ValueError, KeyError) as error:
+        raise stack.StackError(f"{path} does not parse: {error}") from None
+
+
+def rule(name):
+    values = rules()
+    if name not in values:
+        raise stack.StackError(f"the kit has no rule value {name}")
+    return float(values[name])
