@@ -2,10 +2,13 @@
 
 import math
 
+import klayout.db as db
+
 from ..segments import Layer, Segment, Spiral
 from . import layers, via
 
 DEFAULT_FREQ = 2.4e9
+DBU = 0.001  # um
 
 
 class GeometryError(ValueError):
@@ -78,3 +81,101 @@ def path(stack, turns, width, space, inner, lead=10.0):
     arrays = [via.array("TopVia2", (stub_x, inner_y), width, "inner"),
               via.array("TopVia2", (stub_x, -halves[0]), width, "outer")]
     return segments, arrays, outer, edge
+
+
+def _box(region, x1, y1, x2, y2):
+    region.insert(db.Box(_dbu(x1), _dbu(y1), _dbu(x2), _dbu(y2)))
+
+
+def _dbu(value):
+    return int(round(value / DBU))
+
+
+def metal_box(segment, layer):
+    """The rectangle a segment draws on one layer: its centre line grown by half the width all round."""
+    (x1, y1), (x2, y2) = segment.start, segment.end
+    half = layer.width / 2
+    return min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half
+
+
+def regions(segments, arrays):
+    """{layer name: merged Region} of the metal and cuts of a path."""
+    drawn = {}
+    for segment in segments:
+        for layer in segment.layers:
+            _box(drawn.setdefault(layer.name, db.Region()), *metal_box(segment, layer))
+    for array in arrays:
+        for cut in via.cut_boxes(array):
+            _box(drawn.setdefault(array.layer, db.Region()), *cut)
+    return {name: region.merged() for name, region in drawn.items()}
+
+
+def _shapes(cell, name, region):
+    layout = cell.layout()
+    cell.shapes(layout.layer(*layers.LAYERS[name])).insert(region)
+
+
+def _text(cell, name, text, x, y):
+    layout = cell.layout()
+    cell.shapes(layout.layer(*layers.LAYERS[name])).insert(db.Text(text, _dbu(x), _dbu(y)))
+
+
+def draw(cell, stack, name, turns, width, space, inner, lead=10.0, outside=None, freq=DEFAULT_FREQ):
+    """Draw the spiral into a cell, centred on the origin, and return its record and its port points.
+
+    The leads run `lead` um from the outer turn to the bottom edge of the IND marker and `outside` um on
+    beyond it, where the ports LA (outer end) and LB (inner end, through the underpass) are labelled.
+    """
+    outside = width if outside is None else outside
+    if outside < width / 2:
+        raise GeometryError(f"the leads must run at least half a width ({width / 2:g} um) beyond the marker")
+    segments, arrays, outer, edge = path(stack, turns, width, space, inner, lead)
+    drawn = regions(segments, arrays)
+    ports = {}
+    for label, segment in (("LA", segments[0]), ("LB", segments[-1])):
+        x = segment.start[0] if label == "LA" else segment.end[0]
+        _box(drawn["TopMetal2"], x - width / 2, edge - outside, x + width / 2, edge)
+        ports[label] = (x, edge - outside / 2)
+    drawn["TopMetal2"].merge()
+    for layer, region in drawn.items():
+        _shapes(cell, layer, region)
+
+    # Mark the device as the kit's inductor2
+    marker = db.Region()
+    _box(marker, -outer, edge, outer, outer)
+    _shapes(cell, "IND", marker)
+    for label, (x, _) in ports.items():
+        pin = db.Region()
+        _box(pin, x - width / 2, edge, x + width / 2, edge + min(width, lead) / 2)
+        _shapes(cell, "IND.pin", pin)
+        _text(cell, "IND.text", label, x, edge + min(width, lead) / 4)
+    _text(cell, "TEXT", "inductor2", 0, 0)
+    for layer in [*layers.NOFILL, "NoRCX"]:
+        _shapes(cell, layer, marker)
+
+    readings = deck_readings(drawn["TopMetal2"], marker)
+    spiral = Spiral(name, turns, width, space, inner, freq, segments, arrays, readings)
+    return spiral, ports, marker.bbox()
+
+
+def _least(pairs):
+    distances = [pair.distance() for pair in pairs.each()]
+    if not distances:
+        raise GeometryError("the spiral's TopMetal2 gives no width or space to read")
+    return min(distances)
+
+
+def deck_readings(top_metal2, marker):
+    """w, s, d and nr_r as the kit's LVS deck reads a spiral from its outline, in um.
+
+    The deck takes the narrowest TopMetal2 width, the smallest TopMetal2 space, the number of TopMetal2
+    pieces inside the marker, and the outer side less 2 (nr_r - 1) s + 2 nr_r w.
+    """
+    inside = (top_metal2 & marker).merged()
+    pieces = inside.count()
+    box = inside.bbox()
+    side = box.width() * DBU
+    width = _least(inside.width_check(_dbu(side), False, db.Metrics.Projection)) * DBU
+    space = _least(inside.space_check(_dbu(side), False, db.Metrics.Projection)) * DBU
+    diameter = side - 2 * (pieces - 1) * space - 2 * pieces * width
+    return {"w": round(width, 4), "s": round(space, 4), "d": round(diameter, 4), "nr_r": pieces}

@@ -1,0 +1,45 @@
+# Gate inductor lg
+
+import argparse
+import json
+from pathlib import Path
+
+import klayout.db as db
+
+from emmcoil import stack
+from emmcoil.draw import guard, layers, spiral
+
+TURNS = 4
+WIDTH = 14.0
+SPACE = 3.0
+INNER = 220.0
+
+
+def build(build_dir="build", name="lg"):
+    build_dir = Path(build_dir)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    kit = stack.cached(build_dir)
+
+    # Draw the spiral and its ring
+    record, ports, marker = spiral.draw(cell, kit, name, TURNS, WIDTH, SPACE, INNER)
+    box = tuple(value * layout.dbu for value in (marker.left, marker.bottom, marker.right, marker.top))
+    guard.draw(cell, box)
+
+    # Label the ports on the leads
+    for label, (x, y) in ports.items():
+        cell.shapes(layout.layer(*layers.LAYERS["TopMetal2.text"])).insert(db.Text(label, round(x * 1000), round(y * 1000)))
+
+    gds = build_dir / "gds" / f"{name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    segments = record.write(build_dir / "spirals" / f"{name}.json")
+    print(f"wrote {gds} and {segments}: readings {json.dumps(record.readings)}")
+    return record
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Draw the gate inductor lg")
+    parser.add_argument("--build", default="build")
+    build(parser.parse_args().build)
