@@ -1,6 +1,7 @@
 # Extraction of cells that hold spirals
 
 import argparse
+import json
 import re
 import shutil
 import subprocess
@@ -106,3 +107,115 @@ def spice_number(text):
         raise ExtractError(f"{text!r} is not a SPICE number")
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def magic_elements(text):
+    """The element lines of Magic's netlist, inside its subcircuit if it wrote one."""
+    lines, inside, wrapped = [], False, any(line.lower().startswith(".subckt") for line in text.splitlines())
+    for line in text.splitlines():
+        lower = line.strip().lower()
+        if lower.startswith(".subckt"):
+            inside = True
+        elif lower.startswith(".ends"):
+            inside = False
+        elif lower and not lower.startswith(("*", ".")) and (inside or not wrapped):
+            lines.append(line.split(" $ ")[0].rstrip())
+    return lines
+
+
+def schematic_ports(netlist, cell_name):
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell_name:
+            return words[2:]
+    raise ExtractError(f"{netlist} has no subcircuit {cell_name}")
+
+
+def lead_nets(gds, cell_name, spiral_name, record):
+    """The nets labelled on the spiral's two leads just outside its marker: (outer lead, return stub)."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(cell_name)
+    texts = layout.find_layer(*layers.LAYERS["TopMetal2.text"])
+    if texts is None:
+        raise ExtractError(f"{cell_name} has no labels on TopMetal2")
+    found = []
+    for shape in cell.begin_shapes_rec(texts).each():
+        text = shape.shape().text.transformed(shape.trans())
+        found.append((text.string, text.x * layout.dbu, text.y * layout.dbu))
+    nets = []
+    for segment in (record.segments[0], record.segments[-1]):
+        x = segment.start[0] if segment is record.segments[0] else segment.end[0]
+        edge = segment.start[1] if segment is record.segments[0] else segment.end[1]
+        width = segment.layers[0].width
+        near = [name for name, tx, ty in found if abs(tx - x) <= width / 2 and edge - 3 * width <= ty <= edge]
+        if len(set(near)) != 1:
+            raise ExtractError(f"the {segment.kind} of {spiral_name} carries {len(set(near))} net labels, not one")
+        nets.append(near[0])
+    return nets
+
+
+def extract(build_dir, cell_name, spirals, substrate="VSS"):
+    """Write build/extracted/CELL.spice: Magic's wiring and devices, with each spiral as an inductor2."""
+    from . import segments as segmentfile
+    from .model import spice
+    build_dir = Path(build_dir)
+    gds = build_dir / "gds" / f"{cell_name}.gds"
+    if not gds.is_file():
+        raise ExtractError(f"layout {gds} does not exist")
+    folder = build_dir / "extract" / cell_name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    # Extract the wiring without the spirals
+    markers = strip_spirals(gds, folder / f"{cell_name}.gds", cell_name)
+    if len(markers) != len(spirals):
+        raise ExtractError(f"{cell_name} holds {len(markers)} spiral markers but {len(spirals)} spirals were named")
+    elements = magic_elements(run_magic(folder / f"{cell_name}.gds", cell_name, folder))
+    ports = schematic_ports(build_dir / "netlists" / f"{cell_name}.spice", cell_name)
+
+    # Insert each spiral's model
+    lines = []
+    for name in spirals:
+        record = segmentfile.load(build_dir / "spirals" / f"{name}.json")
+        model_file = build_dir / "models" / f"{name}.json"
+        if not model_file.is_file():
+            raise ExtractError(f"spiral {name} has no model figures in {model_file}")
+        model = json.loads(model_file.read_text())
+        figures = {key: value for key, value in model["figures"].items() if key != "wl_over_r"}
+        outer, inner = lead_nets(gds, cell_name, name, record)
+        lines.append(f"X{name} {outer} {inner} {substrate} inductor2 "
+                     + spice.instance_parameters(figures, model["readings"], shunt=0))
+        half = spice._number(figures["cox"] / 2)
+        lines.append(f"C{name}_ox1 {outer} {substrate} {half}")
+        lines.append(f"C{name}_ox2 {inner} {substrate} {half}")
+
+    target = build_dir / "extracted" / f"{cell_name}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join([
+        f"* {cell_name}, extracted by emmcoil.extract: Magic's devices and wiring on a copy without the spiral",
+        "* metal, each spiral an inductor2 instance with shunt = 0 and its Cox written as wiring capacitance",
+        f".subckt {cell_name} {' '.join(ports)}",
+        *elements, *lines,
+        f".ends {cell_name}", ""]))
+    print(f"wrote {target}: {len(elements)} elements from Magic, {len(spirals)} spirals, "
+          f"Magic's capacitance {magic_capacitance(chr(10).join(elements)) * 1e15:.1f} fF")
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Extract a cell that holds spirals")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--spirals", nargs="*", help="the spirals the cell holds (default: the cell's own name)")
+    parser.add_argument("--substrate", default="VSS")
+    parser.add_argument("cell")
+    arguments = parser.parse_args(argv)
+    try:
+        extract(arguments.build, arguments.cell, arguments.spirals or [arguments.cell], arguments.substrate)
+    except (ExtractError, ValueError) as error:
+        sys.exit(f"emmcoil.extract: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,5 +1,6 @@
 # Layer stack of the kit
 
+import argparse
 import dataclasses
 import json
 import os
@@ -272,3 +273,26 @@ def cached(build="build", kit=KIT):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(stack.to_json() + "\n")
     return stack
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Read the kit's layer stack into build/stack.json")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--kit", default=KIT)
+    arguments = parser.parse_args(argv)
+    path = Path(arguments.build) / "stack.json"
+    try:
+        kit = load(arguments.kit)
+    except StackError as error:
+        raise SystemExit(f"emmcoil.stack: {error}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(kit.to_json() + "\n")
+    top = kit.conductor("TopMetal2")
+    print(f"wrote {path}: TopMetal2 from {top.bottom:.3f} um, TopMetal1 to TopMetal2 gap "
+          f"{kit.gap('TopMetal1', 'TopMetal2'):.3f} um")
+    for note in kit.notes:
+        print(f"note: {note}")
+
+
+if __name__ == "__main__":
+    main()

@@ -10,9 +10,9 @@ from emmcoil import stack
 from emmcoil.draw import guard, layers, spiral
 
 TURNS = 4
-WIDTH = 14.0
+WIDTH = 18.0
 SPACE = 3.0
-INNER = 220.0
+INNER = 210.0
 
 
 def build(build_dir="build", name="lg"):

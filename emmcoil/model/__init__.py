@@ -1,0 +1,61 @@
+# Spiral model figures
+
+import argparse
+import json
+import math
+from pathlib import Path
+
+from .. import segments as segmentfile
+from .. import stack as stackmodule
+from . import capacitance, greenhouse, resistance, spice
+
+
+def figures(spiral, kit, freq=None):
+    """The model figures of a drawn spiral at its design frequency and the typical corner (SI units)."""
+    freq = spiral.freq if freq is None else freq
+    inductance = greenhouse.inductance(spiral.segments)
+    series = resistance.series(spiral, kit, freq)
+    values = {
+        "ls": inductance,
+        "rs": series.total,
+        "rs1": series.parts.get("TopMetal1", 0.0),
+        "rsv": series.parts.get("vias", 0.0),
+        "cs": capacitance.cs(spiral.segments, kit),
+        "cox": capacitance.cox(spiral.segments, kit),
+        "rsi": 0.0,
+        "csi": 0.0,
+        "turns": spiral.turns,
+        "din": spiral.inner,
+        "freq": freq,
+    }
+    values["wl_over_r"] = 2 * math.pi * freq * inductance / series.total
+    return values
+
+
+def build(build_dir, names):
+    build_dir = Path(build_dir)
+    kit = stackmodule.cached(build_dir)
+    written = []
+    for name in names:
+        spiral = segmentfile.load(build_dir / "spirals" / f"{name}.json")
+        values = figures(spiral, kit)
+        model = {name: value for name, value in values.items() if name != "wl_over_r"}
+        (build_dir / "models").mkdir(parents=True, exist_ok=True)
+        (build_dir / "models" / f"{name}.json").write_text(
+            json.dumps({"figures": values, "readings": spiral.readings}, indent=1) + "\n")
+        written.append((name, model, spiral.readings))
+        print(f"{name}: Ls {values['ls'] * 1e9:.3f} nH, Rs {values['rs']:.3f} ohm, Cs {values['cs'] * 1e15:.2f} fF, "
+              f"Cox {values['cox'] * 1e15:.1f} fF, wL/Rs {values['wl_over_r']:.2f} at {values['freq'] / 1e9:g} GHz")
+    folder = spice.write(build_dir, kit, written)
+    print(f"wrote {folder / 'inductor2.lib'} and {len(written)} standalone subcircuits")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model the drawn spirals and write their ngspice library")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("names", nargs="+", help="spirals under build/spirals")
+    arguments = parser.parse_args(argv)
+    try:
+        build(arguments.build, arguments.names)
+    except (segmentfile.SegmentError, stackmodule.StackError, ValueError) as error:
+        raise SystemExit(f"emmcoil.model: {error}")

@@ -1,0 +1,75 @@
+# emmcoil views and sign-off
+
+SHELL := /bin/bash
+BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
+SIGNOFF := signoff run signoff/lna.toml
+
+SPIRALS := lg
+CELLS := lg
+BENCHES := lgq
+VIEWS := $(BUILD)/stack.json \
+	$(SPIRALS:%=$(BUILD)/gds/%.gds) \
+	$(BUILD)/models/inductor2.lib \
+	$(CELLS:%=$(BUILD)/netlists/%.spice) \
+	$(BENCHES:%=$(BUILD)/netlists/%.spice) \
+	$(CELLS:%=$(BUILD)/extracted/%.spice)
+
+# Time one step and keep its exit status
+timed = start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; \
+	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all views test pytest signoff setup schematics clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: views
+	@$(call timed,sign-off,$(SIGNOFF))
+
+test: views
+	@$(call timed,pytest,$(PYTHON) -m pytest -v tests)
+	@$(call timed,sign-off,$(SIGNOFF))
+
+views: setup $(VIEWS)
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	@command -v pdftotext >/dev/null || { [ "$$(id -u)" = 0 ] && apt-get install -y -qq poppler-utils; } || \
+		{ echo "pdftotext is missing: install Debian's poppler-utils"; exit 1; }
+	@for tool in xschem magic ngspice signoff; do command -v $$tool >/dev/null || \
+		{ echo "$$tool is missing from PATH; the project needs it"; exit 1; }; done
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+$(BUILD)/stack.json: $(VENV)/.installed emmcoil/stack.py
+	$(PYTHON) -m emmcoil.stack --build $(BUILD)
+
+$(BUILD)/gds/%.gds $(BUILD)/spirals/%.json: cells/$$*/layout.py $(BUILD)/stack.json $(wildcard emmcoil/draw/*.py)
+	$(PYTHON) cells/$*/layout.py --build $(BUILD)
+
+$(BUILD)/models/inductor2.lib: $(SPIRALS:%=$(BUILD)/spirals/%.json) $(wildcard emmcoil/model/*.py)
+	$(PYTHON) -m emmcoil.model --build $(BUILD) $(SPIRALS)
+
+$(CELLS:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: cells/$$*/$$*.sch xschemrc symbols/inductor2.sym
+	@mkdir -p $(XSCHEM_HOME)/.xschem $(@D)
+	$(XSCHEM) --tcl 'set lvs_netlist 1' -o $(CURDIR)/$(@D) --netlist_filename $(@F) cells/$*/$*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+$(BENCHES:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: benches/%.sch xschemrc $(wildcard cells/*/*.sch cells/*/*.sym)
+	@mkdir -p $(XSCHEM_HOME)/.xschem $(@D)
+	$(XSCHEM) -o $(CURDIR)/$(@D) --netlist_filename $(@F) benches/$*.sch
+	@grep -q '^\.control' $@ || { echo "xschem wrote no control section in $@"; rm -f $@; exit 1; }
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlists/%.spice $(BUILD)/models/inductor2.lib emmcoil/extract.py
+	$(PYTHON) -m emmcoil.extract --build $(BUILD) $*
+
+schematics: $(SPIRALS:%=$(BUILD)/spirals/%.json)
+	$(PYTHON) cells/lg/schematic.py --build $(BUILD)
+
+clean:
+	rm -rf $(BUILD) spec

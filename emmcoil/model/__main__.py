@@ -1,0 +1,5 @@
+# Spiral model command
+
+from . import main
+
+main()
