@@ -1,0 +1,135 @@
+# Underpass and oxide capacitances
+
+import math
+
+import klayout.db as db
+
+from ..segments import Segment
+from ..stack import EPSILON0, Stack, StackError
+
+DBU = 0.001  # um
+METRE = 1e-6  # m in one um
+ATTO = 1e-18
+
+
+class CapacitanceError(ValueError):
+    pass
+
+
+def _check(segments, stack):
+    if not isinstance(stack, Stack):
+        raise CapacitanceError(f"no layer stack given ({type(stack).__name__})")
+    if segments is None or isinstance(segments, (str, bytes)) or not hasattr(segments, "__iter__"):
+        raise CapacitanceError(f"expected a list of segments, not {type(segments).__name__}")
+    segments = list(segments)
+    if not segments:
+        raise CapacitanceError("the path has no segment")
+    top = max((layer.bottom + layer.thickness for layer in stack.dielectrics), default=0.0)
+    for index, segment in enumerate(segments):
+        if not isinstance(segment, Segment) or not segment.layers:
+            raise CapacitanceError(f"item {index} of the path is not a segment with layers")
+        if segment.length <= 0 or (segment.start[0] != segment.end[0] and segment.start[1] != segment.end[1]):
+            raise CapacitanceError(f"{segment.kind} segment {index} is not a straight piece along an axis")
+        for layer in segment.layers:
+            if not (layer.width > 0 and layer.thickness > 0 and layer.height > 0):
+                raise CapacitanceError(f"{segment.kind} segment {index} has a bad {layer.name} layer: {layer}")
+            if layer.height + layer.thickness > top:
+                raise CapacitanceError(f"{segment.kind} segment {index} has {layer.name} above the stack's "
+                                       f"dielectric, which ends at {top:g} um")
+    return segments
+
+
+def rectangle(segment, layer):
+    """The metal of one layer of a segment: its centre line widened, and lengthened by half a width at each end."""
+    half = layer.width / 2
+    (x1, y1), (x2, y2) = segment.start, segment.end
+    corners = (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+    return db.Box(*(round(value / DBU) for value in corners))
+
+
+def levels(segments):
+    """Merged metal of the segments for each (height, thickness) of layer, lowest first."""
+    found = {}
+    for segment in segments:
+        for layer in segment.layers:
+            found.setdefault((layer.height, layer.thickness), db.Region()).insert(rectangle(segment, layer))
+    return {level: found[level].merged() for level in sorted(found)}
+
+
+def _area(region):
+    return region.area() * DBU ** 2
+
+
+def cs(segments, stack):
+    """Cs in F: the underpass metal under the turn metal above it, over the oxide between the two."""
+    segments = _check(segments, stack)
+    crossings = levels([segment for segment in segments if segment.kind == "underpass"])
+    if not crossings:
+        raise CapacitanceError("the path has no underpass")
+    turns = levels([segment for segment in segments if segment.kind == "turn"])
+
+    total = 0.0
+    for (low, low_thickness), under in crossings.items():
+        for (high, _), over in turns.items():
+            if high <= low + low_thickness:
+                continue
+            overlap = _area(under & over)
+            if overlap > 0:
+                total += overlap * stack.area_capacitance(low + low_thickness, high) * ATTO
+    return total
+
+
+def fringe(height, thickness):
+    """Fringe capacitance of one edge of a line over a ground plane, per unit length over the permittivity.
+
+    This is the edge part of the formula of Yuan and Trick, "A simple formula for the estimation of the
+    capacitance of two-dimensional interconnects in VLSI circuits" (IEEE Electron Device Letters, 1982).
+    Their C/eps = (w - t/2)/h + 2 pi / ln(1 + 2h/t + sqrt(2h/t (2h/t + 2))) is split here into the
+    plate w/h and two edges of this value each.
+    """
+    ratio = 2 * height / thickness
+    return math.pi / math.log(1 + ratio + math.sqrt(ratio * (ratio + 2))) - thickness / (4 * height)
+
+
+def cox(segments, stack):
+    """Cox in F: the whole spiral over the oxide down to the substrate, area and fringe.
+
+    The substrate is taken at height 0 of the stack, the bottom of the ITF's lowest dielectric (Trench),
+    because an ITF puts its ground plane there. Metal sees the substrate only where no lower metal of the
+    spiral lies under it, so each level counts the area not already covered below it.
+
+    The fringe runs along the outline of the spiral, and each piece of outline belongs to the lowest
+    metal whose edge it is. Gaps between turns no wider than their height above the substrate are closed
+    first, because neighbouring turns of one conductor screen each other's edges from the substrate.
+    """
+    segments = _check(segments, stack)
+    found = levels(segments)
+
+    # Close narrow gaps and take the outline
+    closed = {}
+    for (height, thickness), region in found.items():
+        reach = round(height / 2 / DBU)
+        closed[height, thickness] = region.sized(reach).sized(-reach)
+    outline = db.Region()
+    for region in closed.values():
+        outline += region
+    edges = outline.merged().edges()
+
+    total = 0.0
+    covered = db.Region()
+    for (height, thickness), region in found.items():
+        try:
+            plate = stack.area_capacitance(0.0, height) * ATTO
+            permittivity = stack.permittivity(0.0, height)
+        except StackError as error:
+            raise CapacitanceError(str(error)) from None
+
+        # Add the uncovered area
+        total += _area(region - covered) * plate
+        covered = (covered + region).merged()
+
+        # Add the fringe along this level's part of the outline
+        own = edges & closed[height, thickness].edges()
+        edges -= own
+        total += own.length() * DBU * METRE * EPSILON0 * permittivity * fringe(height, thickness)
+    return total
