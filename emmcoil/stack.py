@@ -82,8 +82,9 @@ class Stack:
 
     def permittivity(self, low, high):
         """Series permittivity of the dielectrics between two heights (um)."""
-        if high <= low:
-            raise StackError(f"no dielectric between {low} um and {high} um")
+        top = max(layer.bottom + layer.thickness for layer in self.dielectrics)
+        if not 0 <= low < high <= top:
+            raise StackError(f"no dielectric spans {low} um to {high} um (the stack runs from 0 to {top:g} um)")
         inverse = 0.0
         for layer in self.dielectrics:
             overlap = min(high, layer.bottom + layer.thickness) - max(low, layer.bottom)
@@ -100,8 +101,10 @@ class Stack:
         key = {"TopMetal2": "RSTM2", "TopMetal1": "RSTM1"}.get(name)
         if key is None:
             raise StackError(f"the specification gives no sheet-resistance range for {name}")
+        if key not in self.ranges or "TC1" + key not in self.coefficients:
+            raise StackError(f"the stack lacks the specification's {key} or TC1{key}")
         spread = self.ranges[key]
-        base = {-1: spread.high, 0: spread.target, 1: spread.low}.get(spiral)
+        base = None if isinstance(spiral, bool) else {-1: spread.high, 0: spread.target, 1: spread.low}.get(spiral)
         if base is None:
             raise StackError(f"the corner parameter spiral must be -1, 0 or 1, not {spiral}")
         return base * (1 + self.coefficients["TC1" + key] * (temperature - TEMPERATURE0))
@@ -109,7 +112,10 @@ class Stack:
     def substrate_resistivity(self, spiral=0):
         """Bulk resistivity in ohm cm: spiral = -1 takes the lowest, +1 the highest."""
         spread = self.ranges["RSBLK"]
-        return {-1: spread.low, 0: spread.target, 1: spread.high}[spiral]
+        value = None if isinstance(spiral, bool) else {-1: spread.low, 0: spread.target, 1: spread.high}.get(spiral)
+        if value is None:
+            raise StackError(f"the corner parameter spiral must be -1, 0 or 1, not {spiral}")
+        return value
 
     def to_json(self):
         return json.dumps(dataclasses.asdict(self), indent=1)

@@ -1,0 +1,34 @@
+# Shared fixtures
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "cells" / "lg"))
+
+
+@pytest.fixture(scope="session")
+def kit():
+    from emmcoil import stack
+    return stack.load()
+
+
+@pytest.fixture(scope="session")
+def lg_build(tmp_path_factory):
+    """A build folder holding lg's layout, segments and model, made afresh for the tests."""
+    import layout as lg_layout
+    from emmcoil import model
+    folder = tmp_path_factory.mktemp("build")
+    print(f"drawing lg into {folder}")
+    lg_layout.build(folder)
+    model.build(folder, ["lg"])
+    return folder
+
+
+def need(*tools):
+    missing = [tool for tool in tools if not shutil.which(tool)]
+    if missing:
+        pytest.fail(f"the test needs {', '.join(missing)} on PATH")
