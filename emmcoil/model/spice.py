@@ -56,6 +56,9 @@ def library(kit):
 
 def instance_parameters(figures, readings, shunt=1):
     """Instance parameters of one spiral: the deck readings first, then the model's figures."""
+    missing = [name for name in READINGS if name not in readings]
+    if missing:
+        raise ValueError(f"the spiral's deck readings lack {', '.join(missing)}")
     values = {**{name: readings[name] for name in READINGS}, **figures, "shunt": shunt}
     missing = [name for name in (*READINGS, *PARAMETERS) if name not in values]
     if missing:

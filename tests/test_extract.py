@@ -1,0 +1,84 @@
+# Extraction of lg
+
+import klayout.db as db
+import pytest
+
+from conftest import need
+from emmcoil import extract
+from emmcoil.draw import layers
+from emmcoil.model import figures
+from emmcoil import segments as segmentfile
+
+
+def test_strip_removes_only_the_spiral_metal(lg_build, tmp_path):
+    markers = extract.strip_spirals(lg_build / "gds" / "lg.gds", tmp_path / "lg.gds", "lg")
+    assert len(markers) == 1
+    layout = db.Layout()
+    layout.read(str(tmp_path / "lg.gds"))
+    cell = layout.cell("lg")
+    marker = db.Region(db.Box(*(round(value * 1000) for value in markers[0])))
+
+    def region(name):
+        index = layout.find_layer(*layers.LAYERS[name])
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+    assert (region("TopMetal2") & marker).is_empty()
+    assert region("TopMetal2").count() == 2, "the two leads outside the marker must stay"
+    assert region("TopMetal1").is_empty() and region("TopVia2").is_empty()
+    assert not region("Metal1").is_empty(), "the guard ring must stay"
+
+
+def test_strip_needs_a_marker_and_a_readable_file(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("plain").shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(tmp_path / "plain.gds"))
+    with pytest.raises(extract.ExtractError, match="no IND marker"):
+        extract.strip_spirals(tmp_path / "plain.gds", tmp_path / "out.gds", "plain")
+    with pytest.raises(extract.ExtractError, match="no cell"):
+        extract.strip_spirals(tmp_path / "plain.gds", tmp_path / "out.gds", "other")
+    (tmp_path / "garbled.gds").write_bytes(b"not a layout")
+    with pytest.raises(extract.ExtractError, match="cannot read"):
+        extract.strip_spirals(tmp_path / "garbled.gds", tmp_path / "out.gds", "plain")
+
+
+def test_cox_against_magic(lg_build, kit, tmp_path):
+    need("magic")
+    text = extract.run_magic(lg_build / "gds" / "lg.gds", "lg", tmp_path)
+    magic = extract.magic_capacitance("\n".join(extract.magic_elements(text)))
+    model = figures(segmentfile.load(lg_build / "spirals" / "lg.json"), kit)["cox"]
+    print(f"Cox: model {model * 1e15:.1f} fF, Magic {magic * 1e15:.1f} fF on the spiral net of lg as drawn")
+    assert magic > 0
+    assert model == pytest.approx(magic, rel=0.25)
+
+
+def test_extracted_netlist(lg_build, tmp_path):
+    need("magic", "xschem")
+    netlists = lg_build / "netlists"
+    netlists.mkdir(exist_ok=True)
+    (netlists / "lg.spice").write_text(".subckt lg LA LB VSS\n.ends\n")
+    target = extract.extract(lg_build, "lg", ["lg"])
+    lines = target.read_text().splitlines()
+    assert lines[2] == ".subckt lg LA LB VSS"
+    spiral = [line for line in lines if line.startswith("Xlg ")]
+    assert len(spiral) == 1 and spiral[0].split()[1:5] == ["LA", "LB", "VSS", "inductor2"]
+    assert " shunt=0 " in spiral[0] and " w=1.8e-05 " in spiral[0] and " nr_r=2 " in spiral[0]
+    oxide = [line for line in lines if line.startswith("Clg_ox")]
+    assert [line.split()[1:3] for line in oxide] == [["LA", "VSS"], ["LB", "VSS"]]
+    assert lines[-1] == ".ends lg"
+
+
+def test_extraction_needs_every_spiral(lg_build):
+    with pytest.raises(extract.ExtractError, match="1 spiral markers but 2"):
+        extract.extract(lg_build, "lg", ["lg", "other"])
+    with pytest.raises(extract.ExtractError, match="does not exist"):
+        extract.extract(lg_build, "nocell", ["lg"])
+
+
+@pytest.mark.parametrize("text, value", [("0.65082f", 0.65082e-15), ("1.2p", 1.2e-12), ("3", 3.0), ("2meg", 2e6)])
+def test_spice_numbers(text, value):
+    assert extract.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(extract.ExtractError, match="not a SPICE number"):
+        extract.spice_number("1.2.3x")

@@ -1,0 +1,25 @@
+# Gate inductor cell lg
+
+import math
+from pathlib import Path
+
+import schematic
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_committed_schematic_is_current(lg_build):
+    committed = (ROOT / "cells" / "lg" / "lg.sch").read_text()
+    assert committed == schematic.text(lg_build), "cells/lg/lg.sch is stale: run make schematics"
+
+
+def test_lg_is_about_seven_nanohenry_with_margin(lg_build, kit):
+    from emmcoil import segments as segmentfile
+    from emmcoil.model import figures, resistance
+    record = segmentfile.load(lg_build / "spirals" / "lg.json")
+    values = figures(record, kit)
+    hot = resistance.series(record, kit, record.freq, spiral=-1, temperature=85).total
+    worst = 2 * math.pi * record.freq * values["ls"] / hot
+    print(f"lg: {values['ls'] * 1e9:.2f} nH, wL/Rs {values['wl_over_r']:.2f} typical, {worst:.2f} at spiral -1 and 85 C")
+    assert 6.5e-9 <= values["ls"] <= 7.5e-9
+    assert worst >= 10

@@ -1,0 +1,97 @@
+# ngspice library of the spirals
+
+import math
+import re
+import subprocess
+
+import pytest
+
+from conftest import need
+from emmcoil import segments as segmentfile
+from emmcoil.model import figures, resistance, spice
+
+
+def series_impedance(folder, deck_lines, corner, temperature, freq=2.4e9):
+    """-1/Y21 of a two-port X1 a b 0 at one frequency, from an ngspice AC run."""
+    need("ngspice")
+    deck = folder / f"ac_{corner}_{temperature}.cir"
+    deck.write_text("\n".join([
+        "* series branch of a spiral model",
+        *deck_lines,
+        f".param spiral={corner}",
+        f".temp {temperature}",
+        "V1 a 0 dc 0 ac 1",
+        "V2 b 0 dc 0",
+        ".control",
+        f"ac lin 1 {freq} {freq}",
+        "let z = v(a)/i(v2)",
+        "let zr = real(z)",
+        "let zi = imag(z)",
+        "echo zr = $&zr",
+        "echo zi = $&zi",
+        ".endc",
+        ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=60)
+    values = dict(re.findall(r"^(zr|zi) = (\S+)", result.stdout, re.M))
+    if result.returncode != 0 or len(values) != 2 or "error" in result.stdout.lower():
+        pytest.fail(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return complex(float(values["zr"]), float(values["zi"]))
+
+
+def expected(ls, rs, cs, freq=2.4e9):
+    omega = 2 * math.pi * freq
+    branch = rs + 1j * omega * ls
+    return branch / (1 + 1j * omega * cs * branch)
+
+
+def test_library_never_defines_spiral(lg_build):
+    text = (lg_build / "models" / "inductor2.lib").read_text()
+    assert not re.search(r"^\s*\.param\s+spiral", text, re.I | re.M)
+    assert "spiral" in text
+    assert ".subckt inductor2 p m sub" in text
+
+
+def test_library_without_spiral_fails(lg_build, tmp_path):
+    need("ngspice")
+    deck = tmp_path / "nospiral.cir"
+    deck.write_text(f"* no corner\n.include {lg_build / 'models' / 'lg.lib'}\nX1 a 0 0 lg_model\nV1 a 0 dc 0 ac 1\n"
+                    ".control\nac lin 1 2.4e9 2.4e9\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    assert "spiral" in (result.stdout + result.stderr).lower() and ("error" in (result.stdout + result.stderr).lower())
+
+
+def test_standalone_subcircuit_matches_python(lg_build, kit, tmp_path):
+    values = figures(segmentfile.load(lg_build / "spirals" / "lg.json"), kit)
+    z = series_impedance(tmp_path, [f".include {lg_build / 'models' / 'lg.lib'}", "X1 a b 0 lg_model"], 0, 27)
+    want = expected(values["ls"], values["rs"], values["cs"])
+    omega = 2 * math.pi * 2.4e9
+    print(f"ngspice {z.real:.4f} + j{z.imag:.3f} ohm, Python {want.real:.4f} + j{want.imag:.3f} ohm "
+          f"(Ls {values['ls'] * 1e9:.3f} nH, Rs {values['rs']:.3f} ohm)")
+    assert z.real == pytest.approx(want.real, rel=0.02)
+    assert z.imag == pytest.approx(want.imag, rel=0.02)
+    assert z.imag / omega == pytest.approx(values["ls"], rel=0.03)
+
+
+def test_corner_resistance_follows_equation_1(lg_build, kit, tmp_path):
+    record = segmentfile.load(lg_build / "spirals" / "lg.json")
+    values = figures(record, kit)
+    model = {key: value for key, value in values.items() if key != "wl_over_r"}
+    instance = spice.instance_parameters(model, record.readings, shunt=0)
+    lines = [f".include {lg_build / 'models' / 'inductor2.lib'}", f"X1 a b 0 inductor2 {instance}"]
+    typical = series_impedance(tmp_path, lines, 0, 27)
+    hot = series_impedance(tmp_path, lines, -1, 85)
+    hand = resistance.series(record, kit, 2.4e9, spiral=-1, temperature=85).total
+    want = expected(values["ls"], hand, values["cs"])
+    print(f"ss_hot: ngspice {hot.real:.4f} ohm, equation (1) {want.real:.4f} ohm; typical {typical.real:.4f} ohm; "
+          f"ratio {hot.real / typical.real:.3f}")
+    assert hot.real == pytest.approx(want.real, rel=0.02)
+    assert hot.real / typical.real == pytest.approx(1.41, abs=0.03)
+    assert abs(hot.real / typical.real - 1.61) > 0.1
+
+
+def test_instance_parameters_need_every_figure(lg_build):
+    readings = {"w": 10, "s": 3, "d": 100, "nr_r": 2}
+    with pytest.raises(ValueError, match="lacks ls"):
+        spice.instance_parameters({"rs": 1}, readings)
+    with pytest.raises(ValueError, match="readings lack s, d"):
+        spice.instance_parameters({}, {"w": 10, "nr_r": 2})
