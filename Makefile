@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
-SIGNOFF := signoff run signoff/lna.toml
+SIGNOFF := signoff run signoff/lna.toml -v
 
 SPIRALS := lg
 CELLS := lg
