@@ -95,3 +95,21 @@ def test_neighbouring_spirals_couple(kit):
               f"M {mutual * 1e12:.0f} pH, k {couplings[centres]:.4f}, wM {omega * abs(mutual):.2f} ohm")
     assert abs(couplings[400.0]) > 0.01
     assert abs(couplings[400.0]) > abs(couplings[500.0]) > abs(couplings[700.0])
+
+
+def test_loop_closed_around_lg_adds_resistance(kit):
+    # A loop closed 10 um outside the marker, 1 um of Metal1 over Activ as the ring is drawn
+    from emmcoil.segments import Layer, Segment
+    record, _, outer, edge = spiral.path(kit, 4, 18, 3, 210)
+    metal1 = kit.conductor("Metal1")
+    layer = (Layer("Metal1", 1.0, metal1.thickness, metal1.bottom, 1.0),)
+    left, right, bottom, top = -outer - 10.5, outer + 10.5, edge - 10.5, outer + 10.5
+    corners = [(left, bottom), (right, bottom), (right, top), (left, top), (left, bottom)]
+    loop = [Segment("lead", begin, end, layer) for begin, end in zip(corners, corners[1:])]
+    sheet = 1 / (1 / metal1.sheet + 1 / kit.conductor("Activ").sheet)
+    resistance = sheet * 2 * ((right - left) + (top - bottom))
+    omega = 2 * math.pi * 2.4e9
+    mutual = sum(greenhouse.mutual(one, other) for one in record for other in loop)
+    reflected = (omega * mutual) ** 2 / (resistance + 1j * omega * greenhouse.inductance(loop))
+    print(f"closed loop: M {mutual * 1e9:.2f} nH, loop {resistance:.0f} ohm, adds {reflected.real:.2f} ohm to Rs")
+    assert 1.0 < reflected.real < 10.0

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed twice before design work. The first review hunted failures in ordinary
+operation, at limits and mode changes, and in budgets. The second was made by reading the plan
+and the specification. This table gives each case, its severity, the fix in the design and the
+test or run that covers it now. A case whose part is not built yet says so, and its row stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A strapped segment held one layer, so a TopMetal1 strap broke the term counts or summed
+       both bars in series, and Cox was taken from the wrong metal.
+     - serious
+     - Segment records hold a list of layers with current shares. Terms are weighted by the
+       shares, Rs is the parallel value, Cox uses the lowest metal.
+     - ``tests/test_greenhouse.py`` (counts with a strap), ``tests/test_capacitance.py`` (Cox of
+       a two-layer segment). The strap itself is not drawn yet.
+   * - 2
+     - The supply current came to 5.03 mA at ``ff_hot_high`` with a simple mirror.
+     - serious
+     - M3 in whole fingers of M1, a replica cascode, a target of 4.3 mA.
+     - Not built yet (the LNA).
+   * - 3
+     - Without on-chip decoupling and with M2's gate on VDD, mu fell to 0.90.
+     - serious
+     - ``vcas`` decoupled and fed through a resistor, supply decoupling, the stability row.
+     - Not built yet (the LNA).
+   * - 4
+     - A closed guard ring reflects ohms into Lg's Rs.
+     - serious
+     - The ring is cut once in every layer.
+     - ``tests/test_spiral.py::test_guard_ring_is_cut_once_in_every_layer``. The shield check is
+       not built yet.
+   * - 5
+     - The first shield check failed a correct shield.
+     - serious
+     - The check reads the drawn segments and judges the turn bodies only.
+     - Not built yet (the shield check).
+   * - 6
+     - ngspice's noise figure refers the source to the circuit's temperature.
+     - serious
+     - The ``sp`` post script converts to a 290 K source.
+     - Not built yet (the ``sp`` bench).
+   * - 7
+     - IIP3 was read in compression, and ``ss_cold`` has a null of the third-order coefficient.
+     - serious
+     - Levels from -45 dBm, at most two steps down, a stated floor.
+     - Not built yet (the ``ip3`` bench).
+   * - 8
+     - Gain at ``ss_hot`` came to 14.98 dB with the corner's spiral loss.
+     - serious
+     - Every spiral needs a typical ωL/Rs of at least 16.
+     - ``lg`` reaches 18.5 typical and 13.2 at ``ss_hot`` in ``signoff`` (``doc/lg.md``). Ls and
+       Ld are not built yet.
+   * - 9
+     - The benches at every corner overran CI's hour.
+     - serious
+     - Short benches, ``minutes`` per bench, step times printed.
+     - ``.ci/run`` prints the time of each step. The LNA's benches are not built yet.
+   * - 10
+     - The ``spiral`` corner does not reach the substrate branch of an extracted unshielded cell.
+     - minor
+     - Stated as a limit; the LNA's spirals are shielded.
+     - ``lg`` has no substrate branch yet, so only Rs moves with ``spiral``
+       (``tests/test_spice.py::test_corner_resistance_follows_equation_1``).
+   * - 11
+     - A linear scaling of the corner's Rs gave 1.61 where equation (1) gives 1.41.
+     - minor
+     - Rs at a corner follows equation (1).
+     - ``tests/test_resistance.py``, ``tests/test_spice.py::test_corner_resistance_follows_equation_1``.
+   * - 12
+     - The ITF lists ``oxTopMetal2`` twice, and counting conductors as height misplaced TopMetal2.
+     - minor
+     - Read in order, only dielectrics add height, the repeat is merged with a note.
+     - ``tests/test_stack.py``.
+   * - 13
+     - A default ``.param spiral`` in the model library would override the corner.
+     - minor
+     - The library reads ``spiral`` and never defines it.
+     - ``tests/test_spice.py::test_library_never_defines_spiral`` and
+       ``test_library_without_spiral_fails``.
+   * - 14
+     - The shorted-turn fault cannot be an LVS fault.
+     - minor
+     - A ``command`` fault on the spiral check, and a ``tool:`` row for the LVS part.
+     - Not built yet (the spiral check).
+   * - 15
+     - M1 keeps only 140 mV above saturation at ``ss_cold``.
+     - minor
+     - The ``op`` bench prints each device's margin.
+     - Not built yet (the ``op`` bench).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The extracted LNA adds each spiral as its own ``inductor2``, so the coupling between
+       neighbouring spirals is lost. For ``lg`` beside a 4.85 nH spiral with centres 400 um
+       apart, the Greenhouse sum over both placed spirals gives M = 262 pH (k = 0.044, ωM = 4 ohm),
+       more than the case assumed.
+     - serious
+     - The LNA's extraction must write the mutual inductance of every pair of spirals, with its
+       sign, from their placed segments.
+     - ``tests/test_review_cases.py::test_neighbouring_spirals_couple`` shows the size. The LNA
+       is not built yet, and its rows in ``signoff/pending`` carry the rule.
+   * - 2
+     - No check reads TopVia2. ``lg`` with its inner via array removed is read by the PDK's LVS
+       deck as the same inductor (``w = 18u``, ``s = 3u``, ``d = 294u``, ``nr_r = 2``), and the
+       extraction inserts a working model, so an open spiral passes. A stray cut where the
+       underpass crosses a turn shorts turns in the same way.
+     - serious
+     - The generator records every via array in the segment file (done). The spiral check must
+       compare TopVia2 inside each marker with that record, so that missing and extra cuts fail.
+     - ``tests/test_review_cases.py``, two expected failures until the spiral check exists, listed
+       as ``emmcoil:miss:open_inner_via`` and ``emmcoil:miss:stray_via_short``.
+   * - 3
+     - Frame, ties, ring and VSS wiring can close a loop together that none of them closes alone.
+       A loop closed 10 um outside ``lg`` in the ring's own metal adds 2.6 ohm to its Rs by the
+       Greenhouse sum, which takes ωLs/Rs from 18.9 to about 13 at the typical corner.
+     - serious
+     - The shield check must look for loops over all connected conductors together (frame,
+       ties, ring and VSS wiring through their vias), in ``lg`` and in the LNA, and each frame
+       has exactly one tie.
+     - ``tests/test_review_cases.py``, an expected failure until the shield check exists, listed
+       as ``emmcoil:miss:ring_cut_bridged``, and
+       ``test_loop_closed_around_lg_adds_resistance`` for the size.
