@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -83,8 +84,10 @@ def run_magic(gds, cell_name, folder):
         f"ext2spice -p {folder.resolve()} -o {netlist.resolve()}",
         "quit -noprompt",
     ]) + "\n")
+    # Give Magic a home of its own: it crashes without one and would read a user's start-up file.
+    environment = dict(os.environ, HOME=str(folder.resolve()))
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script.resolve())],
-                            capture_output=True, text=True, cwd=folder, timeout=600)
+                            capture_output=True, text=True, cwd=folder, timeout=600, env=environment)
     (folder / "magic.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not netlist.is_file():
         raise ExtractError(f"Magic failed on {cell_name} (exit {result.returncode}); see {folder / 'magic.out'}")
