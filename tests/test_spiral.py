@@ -180,3 +180,20 @@ def test_guard_ring_limits(kit, keywords, message):
     box = tuple(value / 1000 for value in (marker.left, marker.bottom, marker.right, marker.top))
     with pytest.raises(ValueError, match=message):
         guard.draw(cell, box, **keywords)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_readings_take_the_least_width_and_space(order):
+    # Three bars 4, 6 and 5 um wide with gaps of 3 and 2 um, inserted in both orders
+    bars = [(0, 4), (7, 13), (15, 20)][::order]
+    metal = db.Region([db.Box(left * 1000, 0, right * 1000, 100000) for left, right in bars])
+    marker = db.Region(db.Box(-1000, -1000, 21000, 101000))
+    readings = spiral.deck_readings(metal, marker)
+    assert readings["w"] == 4.0 and readings["s"] == 2.0 and readings["nr_r"] == 3
+    # d is the outer side less 2 (nr_r - 1) s + 2 nr_r w, here 20 - 8 - 24, which the deck reads as 0
+    assert readings["d"] == 0.0
+
+
+def test_readings_need_metal():
+    with pytest.raises(GeometryError, match="no width or space"):
+        spiral.deck_readings(db.Region(db.Box(0, 0, 1000, 1000)), db.Region(db.Box(0, 0, 1000, 1000)))

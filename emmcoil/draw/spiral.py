@@ -177,5 +177,5 @@ def deck_readings(top_metal2, marker):
     side = box.width() * DBU
     width = _least(inside.width_check(_dbu(side), False, db.Metrics.Projection)) * DBU
     space = _least(inside.space_check(_dbu(side), False, db.Metrics.Projection)) * DBU
-    diameter = side - 2 * (pieces - 1) * space - 2 * pieces * width
+    diameter = max(0.0, side - 2 * (pieces - 1) * space - 2 * pieces * width)
     return {"w": round(width, 4), "s": round(space, 4), "d": round(diameter, 4), "nr_r": pieces}
