@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. The first review hunted failures in ordinary
-operation, at limits and mode changes, and in budgets. The second was made by reading the plan
-and the specification. This table gives each case, its severity, the fix in the design and the
-test or run that covers it now. A case whose part is not built yet says so, and its row stands in
-``signoff/pending``.
+Two passes over the plan found the cases below before design work. The first looked for failures
+in ordinary operation, at limits and mode changes, and in budgets, with small ngspice probes and
+hand calculations. The second read the plan and the specification without simulation. Each table
+gives the case, its severity, the fix in the design and the test or run that covers it now. A case
+whose part is not built yet says so, and its row stands in ``signoff/pending``.
 
 First review
 ------------
