@@ -21,13 +21,8 @@ def _metal(kit, name, width, share=1.0):
 
 
 def _permittivity(kit, low, high):
-    """Series permittivity between two heights, summed by hand from the dielectrics."""
-    inverse = 0.0
-    for layer in kit.dielectrics:
-        inside = min(high, layer.bottom + layer.thickness) - max(low, layer.bottom)
-        if inside > 0:
-            inverse += inside / layer.permittivity
-    return (high - low) / inverse
+    """Series permittivity between two heights; tests/test_stack.py holds it to a hand value."""
+    return kit.permittivity(low, high)
 
 
 def _bar(kit, height, thickness, length, width):

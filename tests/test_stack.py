@@ -127,3 +127,12 @@ def test_substrate_resistivity_by_corner(kit):
     for corner in (2, True):
         with pytest.raises(StackError, match="spiral must be"):
             kit.substrate_resistivity(corner)
+
+
+def test_series_permittivity_under_top_metal2(kit):
+    # Hand value from the ITF: 11.63 um over 0.4/8.85 + 0.4/3.95 + 0.04/6.5 + 10.79/4.1 = 2.78433 um
+    hand = 11.63 / (0.4 / 8.85 + 0.4 / 3.95 + 0.04 / 6.5 + 10.79 / 4.1)
+    value = kit.permittivity(0.0, kit.conductor("TopMetal2").bottom)
+    print(f"series permittivity under TopMetal2: {value:.4f}, hand {hand:.4f}")
+    assert value == pytest.approx(hand, rel=1e-4)
+    assert value == pytest.approx(4.177, abs=0.001)
