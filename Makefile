@@ -5,7 +5,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
-XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc
 SIGNOFF := signoff run signoff/lna.toml -v
 
 SPIRALS := lg
@@ -57,12 +57,12 @@ $(BUILD)/models/inductor2.lib: $(SPIRALS:%=$(BUILD)/spirals/%.json) $(wildcard e
 
 $(CELLS:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: cells/$$*/$$*.sch xschemrc symbols/inductor2.sym
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(@D)
-	$(XSCHEM) --tcl 'set lvs_netlist 1' -o $(CURDIR)/$(@D) --netlist_filename $(@F) cells/$*/$*.sch
+	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' -o $(CURDIR)/$(@D) --netlist_filename $(@F) cells/$*/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 $(BENCHES:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: benches/%.sch xschemrc $(wildcard cells/*/*.sch cells/*/*.sym)
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(@D)
-	$(XSCHEM) -o $(CURDIR)/$(@D) --netlist_filename $(@F) benches/$*.sch
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) --netlist_filename $(@F) benches/$*.sch
 	@grep -q '^\.control' $@ || { echo "xschem wrote no control section in $@"; rm -f $@; exit 1; }
 
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlists/%.spice $(BUILD)/models/inductor2.lib emmcoil/extract.py
