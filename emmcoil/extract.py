@@ -186,11 +186,11 @@ def extract(build_dir, cell_name, spirals, substrate="VSS"):
         if not model_file.is_file():
             raise ExtractError(f"spiral {name} has no model figures in {model_file}")
         model = json.loads(model_file.read_text())
-        figures = {key: value for key, value in model["figures"].items() if key != "wl_over_r"}
+        figures = model["figures"]
         outer, inner = lead_nets(gds, cell_name, name, record)
         lines.append(f"X{name} {outer} {inner} {substrate} inductor2 "
                      + spice.instance_parameters(figures, model["readings"], shunt=0))
-        half = spice._number(figures["cox"] / 2)
+        half = spice.number(figures["cox"] / 2)
         lines.append(f"C{name}_ox1 {outer} {substrate} {half}")
         lines.append(f"C{name}_ox2 {inner} {substrate} {half}")
 

@@ -49,6 +49,12 @@ class Segment:
     def lowest(self):
         return min(self.layers, key=lambda layer: layer.height)
 
+    def outline(self, layer):
+        """The rectangle (x1, y1, x2, y2) in um that one layer draws: the centre line grown by half its width."""
+        (x1, y1), (x2, y2) = self.start, self.end
+        half = layer.width / 2
+        return min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half
+
 
 @dataclasses.dataclass(frozen=True)
 class ViaArray:

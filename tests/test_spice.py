@@ -75,8 +75,7 @@ def test_standalone_subcircuit_matches_python(lg_build, kit, tmp_path):
 def test_corner_resistance_follows_equation_1(lg_build, kit, tmp_path):
     record = segmentfile.load(lg_build / "spirals" / "lg.json")
     values = figures(record, kit)
-    model = {key: value for key, value in values.items() if key != "wl_over_r"}
-    instance = spice.instance_parameters(model, record.readings, shunt=0)
+    instance = spice.instance_parameters(values, record.readings, shunt=0)
     lines = [f".include {lg_build / 'models' / 'inductor2.lib'}", f"X1 a b 0 inductor2 {instance}"]
     typical = series_impedance(tmp_path, lines, 0, 27)
     hot = series_impedance(tmp_path, lines, -1, 85)

@@ -27,8 +27,7 @@ C {{inductor2.sym}} 0 0 0 0 {{name=L1 spiceprefix=X {parameters}}}
 def text(build_dir, name="lg"):
     """The schematic for the spiral's model figures and deck readings in build/models/NAME.json."""
     model = json.loads((Path(build_dir) / "models" / f"{name}.json").read_text())
-    figures = {key: value for key, value in model["figures"].items() if key != "wl_over_r"}
-    return TEMPLATE.format(parameters=spice.instance_parameters(figures, model["readings"]))
+    return TEMPLATE.format(parameters=spice.instance_parameters(model["figures"], model["readings"]))
 
 
 if __name__ == "__main__":

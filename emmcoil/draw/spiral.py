@@ -91,19 +91,12 @@ def _dbu(value):
     return int(round(value / DBU))
 
 
-def metal_box(segment, layer):
-    """The rectangle a segment draws on one layer: its centre line grown by half the width all round."""
-    (x1, y1), (x2, y2) = segment.start, segment.end
-    half = layer.width / 2
-    return min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half
-
-
 def regions(segments, arrays):
     """{layer name: merged Region} of the metal and cuts of a path."""
     drawn = {}
     for segment in segments:
         for layer in segment.layers:
-            _box(drawn.setdefault(layer.name, db.Region()), *metal_box(segment, layer))
+            _box(drawn.setdefault(layer.name, db.Region()), *segment.outline(layer))
     for array in arrays:
         for cut in via.cut_boxes(array):
             _box(drawn.setdefault(array.layer, db.Region()), *cut)

@@ -39,11 +39,10 @@ def build(build_dir, names):
     for name in names:
         spiral = segmentfile.load(build_dir / "spirals" / f"{name}.json")
         values = figures(spiral, kit)
-        model = {name: value for name, value in values.items() if name != "wl_over_r"}
         (build_dir / "models").mkdir(parents=True, exist_ok=True)
         (build_dir / "models" / f"{name}.json").write_text(
             json.dumps({"figures": values, "readings": spiral.readings}, indent=1) + "\n")
-        written.append((name, model, spiral.readings))
+        written.append((name, values, spiral.readings))
         print(f"{name}: Ls {values['ls'] * 1e9:.3f} nH, Rs {values['rs']:.3f} ohm, Cs {values['cs'] * 1e15:.2f} fF, "
               f"Cox {values['cox'] * 1e15:.1f} fF, wL/Rs {values['wl_over_r']:.2f} at {values['freq'] / 1e9:g} GHz")
     folder = spice.write(build_dir, kit, written)

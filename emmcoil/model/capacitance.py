@@ -41,10 +41,7 @@ def _check(segments, stack):
 
 def rectangle(segment, layer):
     """The metal of one layer of a segment: its centre line widened, and lengthened by half a width at each end."""
-    half = layer.width / 2
-    (x1, y1), (x2, y2) = segment.start, segment.end
-    corners = (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-    return db.Box(*(round(value / DBU) for value in corners))
+    return db.Box(*(round(value / DBU) for value in segment.outline(layer)))
 
 
 def levels(segments):

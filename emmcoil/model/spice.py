@@ -1,16 +1,14 @@
 # ngspice model of the spirals
 
-import math
 from pathlib import Path
 
 from .. import stack as stackmodule
 
-MU0 = 4e-7 * math.pi
 PARAMETERS = ("ls", "rs", "rs1", "rsv", "cs", "cox", "rsi", "csi", "shunt", "turns", "din", "freq")
 READINGS = ("w", "s", "d", "nr_r")
 
 
-def _number(value):
+def number(value):
     return f"{value:.6g}"
 
 
@@ -21,12 +19,12 @@ def _corner_functions(kit):
     for short, name, key in (("tm2", "TopMetal2", "RSTM2"), ("tm1", "TopMetal1", "RSTM1")):
         spread = kit.ranges[key]
         coefficient = kit.coefficients["TC1" + key]
-        lines.append(f".func sheet_{short}(corner) {{((corner < -0.5) ? {_number(spread.high)} : ((corner > 0.5) ? "
-                     f"{_number(spread.low)} : {_number(spread.target)}))"
-                     f"*(1+{_number(coefficient)}*(temper-{_number(stackmodule.TEMPERATURE0)}))}}")
+        lines.append(f".func sheet_{short}(corner) {{((corner < -0.5) ? {number(spread.high)} : ((corner > 0.5) ? "
+                     f"{number(spread.low)} : {number(spread.target)}))"
+                     f"*(1+{number(coefficient)}*(temper-{number(stackmodule.TEMPERATURE0)}))}}")
         thickness = kit.conductor(name).thickness * 1e-6
-        lines.append(f".func scale_{short}(corner) {{eq1(sheet_{short}(corner)*{_number(thickness)}, {_number(thickness)})"
-                     f"/eq1({_number(spread.target * thickness)}, {_number(thickness)})}}")
+        lines.append(f".func scale_{short}(corner) {{eq1(sheet_{short}(corner)*{number(thickness)}, {number(thickness)})"
+                     f"/eq1({number(spread.target * thickness)}, {number(thickness)})}}")
     return lines
 
 
@@ -64,7 +62,7 @@ def instance_parameters(figures, readings, shunt=1):
     if missing:
         raise ValueError(f"the spiral's model lacks {', '.join(missing)}")
     units = {"w": 1e-6, "s": 1e-6, "d": 1e-6, "din": 1e-6}
-    return " ".join(f"{name}={_number(values[name] * units.get(name, 1))}" for name in (*READINGS, *PARAMETERS))
+    return " ".join(f"{name}={number(values[name] * units.get(name, 1))}" for name in (*READINGS, *PARAMETERS))
 
 
 def standalone(name, kit, figures, readings):
