@@ -1,0 +1,185 @@
+# Neumann integral of a drawn path
+
+import itertools
+import math
+
+import numpy as np
+
+from ..segments import Segment
+
+MU0 = 4e-7 * math.pi  # H/m
+METRE = 1e-6  # m in one um
+POINTS = 4  # Gauss-Legendre points a panel
+GROWTH = 2.5  # largest ratio of one graded panel to the one before
+NEAR = 3.0  # pairs closer than this many widths take the fine filament grid
+
+
+class NeumannError(ValueError):
+    pass
+
+
+def _rule():
+    nodes, weights = np.polynomial.legendre.leggauss(POINTS)
+    return (nodes + 1) / 2, weights / 2
+
+
+NODES, WEIGHTS = _rule()
+
+
+def _graded(start, stop, scale, panels):
+    """Nodes and weights on [start, stop] (arrays, one row each), with panels growing from start.
+
+    The first panel is about `scale` long, and each next one at most GROWTH times the one before, so a
+    kernel that varies on the length scale near start is resolved there and cheaply further out.
+    """
+    length = np.abs(stop - start)
+    sense = np.where(stop < start, -1.0, 1.0)
+    fraction = np.arange(panels + 1) / panels
+    growth = scale[:, None] * ((1 + length[:, None] / scale[:, None]) ** fraction - 1)
+    edges = start[:, None] + sense[:, None] * growth
+    left, right = edges[:, :-1], edges[:, 1:]
+    nodes = left[:, :, None] + (right - left)[:, :, None] * NODES
+    weights = (right - left)[:, :, None] * WEIGHTS
+    return nodes.reshape(len(start), -1), weights.reshape(len(start), -1)
+
+
+def _panels(length, scale):
+    return max(1, math.ceil(math.log(1 + length / scale) / math.log(GROWTH)))
+
+
+def _outer(low, high, cuts, scale, panels):
+    """Nodes and weights along the first segment, graded towards each end and each cut inside it."""
+    points = sorted({low, high, *(cut for cut in cuts if low < cut < high)})
+    starts, stops = [], []
+    for left, right in zip(points, points[1:]):
+        middle = (left + right) / 2
+        starts += [left, right]
+        stops += [middle, middle]
+    nodes, weights = _graded(np.array(starts), np.array(stops), np.full(len(starts), scale), panels)
+    # A half graded from its right end runs backwards, so its weights come out negative.
+    return nodes.ravel(), np.abs(weights).ravel()
+
+
+def _inner(focus, low, high, scale, panels):
+    """Nodes and weights along the second segment for each outer node, graded towards its nearest point."""
+    foot = np.clip(focus, low, high)
+    reach = np.sqrt((focus - foot) ** 2 + scale ** 2)
+    nodes, weights = [], []
+    for end in (low, high):
+        part_nodes, part_weights = _graded(foot, np.full_like(foot, end), reach, panels)
+        nodes.append(part_nodes)
+        weights.append(np.abs(part_weights))
+    return np.hstack(nodes), np.hstack(weights)
+
+
+def filaments(layer, lateral, count, depth):
+    """Filament centres (lateral, vertical) in um and their current weights for one layer's cross section.
+
+    The cross section is cut into count by depth equal cells, each a filament at its centre with an
+    equal part of the layer's share of the current.
+    """
+    across = ((np.arange(count) + 0.5) / count - 0.5) * layer.width + lateral
+    up = ((np.arange(depth) + 0.5) / depth) * layer.thickness + layer.height
+    grid_across, grid_up = np.meshgrid(across, up)
+    weight = np.full(grid_across.size, layer.share / grid_across.size)
+    return grid_across.ravel(), grid_up.ravel(), weight
+
+
+def _grid(layer, fine):
+    if not fine:
+        return 2, 1
+    return max(2, min(8, math.ceil(layer.width / (1.5 * layer.thickness)))), 2
+
+
+def _axis(segment):
+    return 0 if segment.horizontal else 1
+
+
+def _check(segment, index=0):
+    if not isinstance(segment, Segment):
+        raise NeumannError(f"item {index} of the path is a {type(segment).__name__}, not a segment")
+    if not segment.length > 0:
+        raise NeumannError(f"{segment.kind} segment {index} has no length")
+    if segment.start[0] != segment.end[0] and segment.start[1] != segment.end[1]:
+        raise NeumannError(f"{segment.kind} segment {index} is not parallel to an axis")
+    if not segment.layers:
+        raise NeumannError(f"{segment.kind} segment {index} has no layer")
+    for layer in segment.layers:
+        if not (layer.width > 0 and layer.thickness > 0 and layer.height >= 0 and layer.share > 0):
+            raise NeumannError(f"{segment.kind} segment {index} has a bad {layer.name} layer: {layer}")
+    shares = sum(layer.share for layer in segment.layers)
+    if abs(shares - 1) > 1e-6:
+        raise NeumannError(f"the layer shares of {segment.kind} segment {index} add up to {shares:g}, not 1")
+
+
+def mutual(first, second):
+    """Partial mutual inductance in H of two segments (self inductance when both are the same segment).
+
+    The double line integral of dl . dl' / r runs between every filament of the first segment and every
+    filament of the second, weighted by the product of their current shares. Filaments of the second
+    segment sit on a grid one finer each way than the first's, so no two of them meet, even within one
+    segment. Segments at right angles have dl . dl' = 0 everywhere and give none.
+    """
+    _check(first)
+    _check(second)
+    axis = _axis(first)
+    if _axis(second) != axis:
+        return 0.0
+    sign = 1.0 if first.direction[axis] * second.direction[axis] > 0 else -1.0
+    width = max(layer.width for layer in (*first.layers, *second.layers))
+    lateral = second.start[1 - axis] - first.start[1 - axis]
+    fine = abs(lateral) < NEAR * width
+
+    # Pair every filament of the first segment with every filament of the second
+    squares, weights = [], []
+    for one, other in itertools.product(first.layers, second.layers):
+        count, depth = _grid(one, fine)
+        across_1, up_1, weight_1 = filaments(one, 0.0, count, depth)
+        across_2, up_2, weight_2 = filaments(other, lateral, count + 1, depth + 1)
+        squares.append(((across_1[:, None] - across_2) ** 2 + (up_1[:, None] - up_2) ** 2).ravel())
+        weights.append(np.outer(weight_1, weight_2).ravel())
+    squares, weights = np.concatenate(squares), np.concatenate(weights)
+    squares, where = np.unique(np.round(squares, 9), return_inverse=True)
+    weights = np.bincount(where.ravel(), weights)
+
+    # Integrate along both segments, graded at the closest filament distance
+    low_1, high_1 = sorted((first.start[axis], first.end[axis]))
+    low_2, high_2 = sorted((second.start[axis], second.end[axis]))
+    scale = math.sqrt(squares[0]) / 2
+    span = max(high_1, high_2) - min(low_1, low_2)
+    panels = _panels(span, scale)
+    outer_nodes, outer_weights = _outer(low_1, high_1, (low_2, high_2), scale, panels)
+    inner_nodes, inner_weights = _inner(outer_nodes, low_2, high_2, scale, panels)
+    along = (outer_nodes[:, None] - inner_nodes) ** 2
+    total = 0.0
+    for square, weight in zip(squares, weights):
+        kernel = (inner_weights / np.sqrt(along + square)).sum(axis=1)
+        total += weight * (outer_weights @ kernel)
+    return sign * MU0 / (4 * math.pi) * total * METRE
+
+
+def self_inductance(segment):
+    return mutual(segment, segment)
+
+
+def matrix(segments):
+    """The partial inductance matrix in H of a list of segments."""
+    if isinstance(segments, (str, bytes)) or not hasattr(segments, "__iter__"):
+        raise NeumannError(f"expected a list of segments, not {type(segments).__name__}")
+    segments = list(segments)
+    if not segments:
+        raise NeumannError("the path has no segment")
+    for index, segment in enumerate(segments):
+        _check(segment, index)
+    size = len(segments)
+    values = np.zeros((size, size))
+    for first in range(size):
+        for second in range(first, size):
+            values[first, second] = mutual(segments[first], segments[second])
+            values[second, first] = values[first, second]
+    return values
+
+
+def inductance(segments):
+    """Ls in H of a path: the sum of every entry of its partial inductance matrix."""
+    return float(matrix(segments).sum())
