@@ -66,7 +66,7 @@ class ViaArray:
     rows: int
     cut: float
     pitch: float
-    joins: str  # the end of the path it sits at: inner or outer
+    joins: str  # inner or outer end of the underpass, or strap for a row that ties a strap to its turn
 
     @property
     def cuts(self):
@@ -91,6 +91,14 @@ class Spiral:
     @property
     def turn_segments(self):
         return [segment for segment in self.segments if segment.kind == "turn"]
+
+    @property
+    def sides(self):
+        """{(turn, side): [turn segments]}: a side cut around the underpass is one conductor in pieces."""
+        found = {}
+        for segment in self.turn_segments:
+            found.setdefault((segment.turn, segment.side), []).append(segment)
+        return found
 
     def to_json(self):
         data = dataclasses.asdict(self)
@@ -132,6 +140,10 @@ def load(path):
         raise SegmentError(f"{path}: {error}") from None
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise SegmentError(f"{path} is not a segment file: {error}") from None
-    if len(spiral.turn_segments) != 4 * spiral.turns:
-        raise SegmentError(f"{path}: {len(spiral.turn_segments)} turn segments for {spiral.turns} turns")
+    if len(spiral.sides) != 4 * spiral.turns:
+        raise SegmentError(f"{path}: {len(spiral.sides)} turn sides for {spiral.turns} turns")
+    for (turn, side), pieces in spiral.sides.items():
+        for before, after in zip(pieces, pieces[1:]):
+            if before.end != after.start or before.direction != after.direction:
+                raise SegmentError(f"{path}: the pieces of side {side} of turn {turn} do not join in one line")
     return spiral

@@ -81,11 +81,12 @@ def test_corner_resistance_follows_equation_1(lg_build, kit, tmp_path):
     hot = series_impedance(tmp_path, lines, -1, 85)
     hand = resistance.series(record, kit, 2.4e9, spiral=-1, temperature=85).total
     want = expected(values["ls"], hand, values["cs"])
+    linear = kit.sheet("TopMetal2", -1, 85) / kit.sheet("TopMetal2", 0, 27)
     print(f"ss_hot: ngspice {hot.real:.4f} ohm, equation (1) {want.real:.4f} ohm; typical {typical.real:.4f} ohm; "
-          f"ratio {hot.real / typical.real:.3f}")
+          f"ratio {hot.real / typical.real:.3f}, {hand / values['rs']:.3f} by hand, {linear:.3f} if scaled linearly")
     assert hot.real == pytest.approx(want.real, rel=0.02)
-    assert hot.real / typical.real == pytest.approx(1.41, abs=0.03)
-    assert abs(hot.real / typical.real - 1.61) > 0.1
+    assert hot.real / typical.real == pytest.approx(hand / values["rs"], rel=0.02)
+    assert abs(hot.real / typical.real - linear) > 0.1
 
 
 def test_instance_parameters_need_every_figure(lg_build):

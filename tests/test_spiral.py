@@ -117,7 +117,7 @@ def test_segment_file_round_trip(kit, tmp_path):
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda data: data["segments"].pop(3), "turn segments"),
+    (lambda data: data["segments"].pop(3), "turn sides"),
     (lambda data: data["segments"][2]["layers"][0].update(share=0.5), "shares"),
     (lambda data: data["segments"][2].update(end=[1e3, 1e3]), "right angle"),
     (lambda data: data.pop("vias"), "not a segment file"),

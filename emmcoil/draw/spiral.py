@@ -15,9 +15,58 @@ class GeometryError(ValueError):
     pass
 
 
-def _metal(stack, name, width):
+def _metal(stack, name, width, share=1.0):
     conductor = stack.conductor(name)
-    return Layer(name, width, conductor.thickness, conductor.bottom, 1.0)
+    return Layer(name, width, conductor.thickness, conductor.bottom, share)
+
+
+def strap_shares(stack, width, freq):
+    """TopMetal2's and TopMetal1's shares of a strapped turn's current, from their equation (1) conductances."""
+    from ..model import resistance
+    conductances = []
+    for name in ("TopMetal2", "TopMetal1"):
+        rho = resistance.resistivity(stack, name)
+        thickness = stack.conductor(name).thickness
+        conductances.append(1 / resistance.equation1(rho, 1e-6, width * 1e-6, thickness * 1e-6, freq))
+    total = sum(conductances)
+    return conductances[0] / total, conductances[1] / total
+
+
+def _pieces(segment, gap, plain):
+    """Cut a strapped side where the underpass crosses: TopMetal2 alone over the gap (low, high) on its axis.
+
+    Each piece's metal runs half a width past its centre-line ends, so the TopMetal2-only piece takes a
+    half width more on each side than the gap in the strap.
+    """
+    low, high = gap
+    (x1, y), (x2, _) = segment.start, segment.end
+    if not min(x1, x2) < low < high < max(x1, x2):
+        return [segment]
+    width = segment.layers[0].width
+    cuts = [low - width / 2, high + width / 2]
+    if x2 < x1:
+        cuts.reverse()
+    points = [x1, *cuts, x2]
+    layers_of = [segment.layers, plain, segment.layers]
+    return [Segment("turn", (begin, y), (end, y), layers, segment.turn, segment.side)
+            for begin, end, layers in zip(points, points[1:], layers_of)]
+
+
+def _strap_vias(segment, layer):
+    """A row of TopVia2 cuts along the body of a strapped piece, clear of its corner squares and ends."""
+    _, space, _, _ = via._rules("TopVia2")
+    x1, y1, x2, y2 = segment.outline(layer)
+    inset = layer.width + space / 2
+    if segment.horizontal:
+        length, centre = x2 - x1 - 2 * inset, ((x1 + x2) / 2, (y1 + y2) / 2)
+        sizes = (length, layer.width)
+    else:
+        length, centre = y2 - y1 - 2 * inset, ((x1 + x2) / 2, (y1 + y2) / 2)
+        sizes = (layer.width, length)
+    try:
+        return [via.array("TopVia2", centre, sizes[0], "strap", sizes[1])]
+    except ValueError:
+        return []
 
 
 def half_sides(turns, width, space, inner):
@@ -49,13 +98,13 @@ def check_geometry(turns, width, space, inner, lead):
         raise GeometryError(f"inner diameter {inner} um leaves no room for the inner lead; use at least {least_inner:g} um")
 
 
-def path(stack, turns, width, space, inner, lead=10.0):
+def path(stack, turns, width, space, inner, lead=10.0, strap=False, freq=DEFAULT_FREQ):
     """The current path from LA to LB, as segment centre lines in um, with the spiral's centre at the origin.
 
     The outer lead comes up through the bottom edge just right of the middle. The innermost turn ends in a
     short inner lead to just left of the middle, where the TopMetal1 underpass runs straight down under the
     bottom sides of the inner turns to a return stub, which leaves through the bottom edge beside the outer
-    lead.
+    lead. A strap puts TopMetal1 under every turn, cut where the underpass crosses a bottom side.
     """
     check_geometry(turns, width, space, inner, lead)
     pitch = width + space
@@ -65,6 +114,12 @@ def path(stack, turns, width, space, inner, lead=10.0):
     edge = -outer - lead
     top2 = _metal(stack, "TopMetal2", width)
     top1 = _metal(stack, "TopMetal1", width)
+    body = (top2,)
+    if strap:
+        upper, lower = strap_shares(stack, width, freq)
+        body = (_metal(stack, "TopMetal2", width, upper), _metal(stack, "TopMetal1", width, lower))
+    clear = width / 2 + layers.rule("TM1_b")
+    gap = (stub_x - clear, stub_x + clear)
 
     segments = [Segment("lead", (lead_x, edge), (lead_x, -halves[0]), (top2,))]
     for turn, half in enumerate(halves):
@@ -72,7 +127,8 @@ def path(stack, turns, width, space, inner, lead=10.0):
         below = halves[turn + 1] if turn + 1 < turns else half - pitch
         corners = [(start, -half), (half, -half), (half, half), (-half, half), (-half, -below)]
         for side, (begin, end) in zip(("bottom", "right", "top", "left"), zip(corners, corners[1:])):
-            segments.append(Segment("turn", begin, end, (top2,), turn, side))
+            segment = Segment("turn", begin, end, body, turn, side)
+            segments.extend(_pieces(segment, gap, (top2,)) if strap and side == "bottom" else [segment])
     inner_y = -(halves[-1] - pitch)
     segments.append(Segment("lead", (-halves[-1], inner_y), (stub_x, inner_y), (top2,)))
     segments.append(Segment("underpass", (stub_x, inner_y), (stub_x, -halves[0]), (top1,)))
@@ -80,6 +136,9 @@ def path(stack, turns, width, space, inner, lead=10.0):
 
     arrays = [via.array("TopVia2", (stub_x, inner_y), width, "inner"),
               via.array("TopVia2", (stub_x, -halves[0]), width, "outer")]
+    for segment in segments:
+        if len(segment.layers) > 1:
+            arrays.extend(_strap_vias(segment, segment.lowest))
     return segments, arrays, outer, edge
 
 
@@ -113,7 +172,7 @@ def _text(cell, name, text, x, y):
     cell.shapes(layout.layer(*layers.LAYERS[name])).insert(db.Text(text, _dbu(x), _dbu(y)))
 
 
-def draw(cell, stack, name, turns, width, space, inner, lead=10.0, outside=None, freq=DEFAULT_FREQ):
+def draw(cell, stack, name, turns, width, space, inner, lead=10.0, outside=None, freq=DEFAULT_FREQ, strap=False):
     """Draw the spiral into a cell, centred on the origin, and return its record and its port points.
 
     The leads run `lead` um from the outer turn to the bottom edge of the IND marker and `outside` um on
@@ -122,7 +181,7 @@ def draw(cell, stack, name, turns, width, space, inner, lead=10.0, outside=None,
     outside = width if outside is None else outside
     if outside < width / 2:
         raise GeometryError(f"the leads must run at least half a width ({width / 2:g} um) beyond the marker")
-    segments, arrays, outer, edge = path(stack, turns, width, space, inner, lead)
+    segments, arrays, outer, edge = path(stack, turns, width, space, inner, lead, strap, freq)
     drawn = regions(segments, arrays)
     ports = {}
     for label, segment in (("LA", segments[0]), ("LB", segments[-1])):
@@ -147,7 +206,7 @@ def draw(cell, stack, name, turns, width, space, inner, lead=10.0, outside=None,
         _shapes(cell, layer, marker)
 
     readings = deck_readings(drawn["TopMetal2"], marker)
-    spiral = Spiral(name, turns, width, space, inner, freq, segments, arrays, readings)
+    spiral = Spiral(name, turns, width, space, inner, freq, segments, arrays, readings, strap)
     return spiral, ports, marker.bbox()
 
 

@@ -10,6 +10,12 @@ from .. import stack as stackmodule
 from . import capacitance, greenhouse, resistance, spice
 
 
+def _strapped(series, name):
+    """The part of a metal's resistance that lies in strapped segments."""
+    share = series.share if name == "TopMetal2" else 1 - series.share
+    return series.strap * share
+
+
 def figures(spiral, kit, freq=None):
     """The model figures of a drawn spiral at its design frequency and the typical corner (SI units)."""
     freq = spiral.freq if freq is None else freq
@@ -18,8 +24,10 @@ def figures(spiral, kit, freq=None):
     values = {
         "ls": inductance,
         "rs": series.total,
-        "rs1": series.parts.get("TopMetal1", 0.0),
+        "rs1": series.parts.get("TopMetal1", 0.0) - _strapped(series, "TopMetal1"),
         "rsv": series.parts.get("vias", 0.0),
+        "rsp": series.strap,
+        "share": series.share,
         "cs": capacitance.cs(spiral.segments, kit),
         "cox": capacitance.cox(spiral.segments, kit),
         "rsi": 0.0,

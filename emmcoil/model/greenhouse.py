@@ -24,6 +24,7 @@ class Term:
     second: int
     turns_only: bool
     value: float  # H, self inductance or signed mutual inductance
+    sides: tuple = ()  # (turn, side) of both segments where both are turn segments
 
     @property
     def contribution(self):
@@ -172,8 +173,12 @@ def terms(segments):
     """Every nonzero term of the sum, one for each segment and each parallel pair."""
     segments = _check(segments)
 
+    def side(segment):
+        return (segment.turn, segment.side)
+
     # Add a self term for each segment
-    found = [Term("self", index, index, segment.kind == "turn", self_inductance(segment))
+    found = [Term("self", index, index, segment.kind == "turn", self_inductance(segment),
+                  (side(segment), side(segment)) if segment.kind == "turn" else ())
              for index, segment in enumerate(segments)]
 
     # Add a mutual term for each parallel pair
@@ -182,7 +187,8 @@ def terms(segments):
             continue
         value = mutual(one, other)
         kind = "positive" if value > 0 else "negative"
-        found.append(Term(kind, first, second, one.kind == "turn" and other.kind == "turn", value))
+        both = one.kind == "turn" and other.kind == "turn"
+        found.append(Term(kind, first, second, both, value, (side(one), side(other)) if both else ()))
     return found
 
 
@@ -196,11 +202,22 @@ def inductance(segments):
 
 
 def counts(found):
-    """Number of self, positive and negative terms between turn segments."""
-    tally = dict.fromkeys(KINDS, 0)
+    """Number of self, positive and negative terms between turn sides.
+
+    A side cut into pieces around the underpass is one conductor: the terms between its own pieces
+    belong to its self term, and the terms between the pieces of two sides count once.
+    """
+    seen = {kind: set() for kind in KINDS}
     for term in found:
-        if term.kind not in tally:
+        if term.kind not in seen:
             raise InductanceError(f"a term of unknown kind {term.kind!r}")
-        if term.turns_only:
-            tally[term.kind] += 1
-    return tally
+        if not term.turns_only:
+            continue
+        if len(term.sides) != 2:
+            raise InductanceError(f"a turn term between segments {term.first} and {term.second} names no sides")
+        first, second = term.sides
+        if first == second:
+            seen["self"].add(first)
+        elif term.kind != "self":
+            seen[term.kind].add(frozenset((first, second)))
+    return {kind: len(found) for kind, found in seen.items()}

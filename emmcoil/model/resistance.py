@@ -17,10 +17,16 @@ class ResistanceError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Series:
-    """Rs in ohm and its parts: one for each metal and one for the via arrays."""
+    """Rs in ohm and its parts: one for each metal and one for the via arrays.
+
+    A strapped segment's value is split between its metals by conductance in the parts, and is also
+    summed whole in strap, with TopMetal2's share of its current in share.
+    """
 
     total: float
     parts: dict
+    strap: float = 0.0
+    share: float = 1.0
 
 
 def _positive(name, value):
@@ -78,8 +84,9 @@ def series(drawn, stack, freq, spiral=0, temperature=TEMPERATURE0, vias=None):
     """Rs in ohm of a spiral, or of segments and via arrays, at freq (Hz), a corner and a temperature (C).
 
     Each segment takes its centre-line length. A segment in several layers takes the parallel value of
-    its layers, and that value is split between them by conductance. Each via array adds the resistance
-    of one cut over the number of cuts.
+    its layers, and that value is split between them by conductance. Each via array at an end of the
+    underpass adds the resistance of one cut over the number of cuts. The rows that tie a strap to its
+    turn add nothing, because the current shares its way between the two metals along the whole row.
     """
     segments, arrays = _inputs(drawn, vias)
 
@@ -96,6 +103,7 @@ def series(drawn, stack, freq, spiral=0, temperature=TEMPERATURE0, vias=None):
 
     # Sum the metal
     parts = {}
+    strap, shares = 0.0, set()
     for index, segment in enumerate(segments):
         if not isinstance(segment, Segment) or not segment.layers:
             raise ResistanceError(f"item {index} of the path is not a segment with layers")
@@ -110,6 +118,14 @@ def series(drawn, stack, freq, spiral=0, temperature=TEMPERATURE0, vias=None):
         whole = sum(conductances.values())
         for name, conductance in conductances.items():
             parts[name] = parts.get(name, 0.0) + conductance / whole ** 2
+        if len(conductances) > 1:
+            if set(conductances) != {"TopMetal2", "TopMetal1"}:
+                raise ResistanceError(f"{segment.kind} segment {index} is strapped with "
+                                      f"{' and '.join(conductances)}, not TopMetal2 and TopMetal1")
+            strap += 1 / whole
+            shares.add(round(conductances["TopMetal2"] / whole, 9))
+    if len(shares) > 1:
+        raise ResistanceError(f"the strapped segments split their current {len(shares)} ways, not one")
 
     # Add the via arrays
     parts["vias"] = 0.0
@@ -120,5 +136,7 @@ def series(drawn, stack, freq, spiral=0, temperature=TEMPERATURE0, vias=None):
             raise ResistanceError(f"the stack has no via {array.layer}")
         if array.cuts < 1:
             raise ResistanceError(f"a {array.layer} array has {array.cuts} cuts")
+        if array.joins == "strap":
+            continue
         parts["vias"] += stack.vias[array.layer].resistance / array.cuts
-    return Series(sum(parts.values()), parts)
+    return Series(sum(parts.values()), parts, strap, shares.pop() if shares else 1.0)
