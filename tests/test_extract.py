@@ -1,12 +1,13 @@
 # Extraction of lg
 
 import klayout.db as db
+import layout as lg_layout
 import pytest
 
 from conftest import need
 from emmcoil import extract
 from emmcoil.draw import layers
-from emmcoil.model import figures
+from emmcoil.model import figures, spice
 from emmcoil import segments as segmentfile
 
 
@@ -61,7 +62,8 @@ def test_extracted_netlist(lg_build, tmp_path):
     assert lines[2] == ".subckt lg LA LB VSS"
     spiral = [line for line in lines if line.startswith("Xlg ")]
     assert len(spiral) == 1 and spiral[0].split()[1:5] == ["LA", "LB", "VSS", "inductor2"]
-    assert " shunt=0 " in spiral[0] and " w=1.8e-05 " in spiral[0] and " nr_r=2 " in spiral[0]
+    width = spice.number(lg_layout.WIDTH * 1e-6)
+    assert " shunt=0 " in spiral[0] and f" w={width} " in spiral[0] and " nr_r=2 " in spiral[0]
     oxide = [line for line in lines if line.startswith("Clg_ox")]
     assert [line.split()[1:3] for line in oxide] == [["LA", "VSS"], ["LB", "VSS"]]
     assert lines[-1] == ".ends lg"

@@ -9,10 +9,11 @@ import klayout.db as db
 from emmcoil import stack
 from emmcoil.draw import guard, layers, spiral
 
-TURNS = 4
-WIDTH = 18.0
+TURNS = 5
+WIDTH = 12.0
 SPACE = 3.0
-INNER = 210.0
+INNER = 142.0
+STRAP = True
 
 
 def build(build_dir="build", name="lg"):
@@ -23,7 +24,7 @@ def build(build_dir="build", name="lg"):
     kit = stack.cached(build_dir)
 
     # Draw the spiral and its ring
-    record, ports, marker = spiral.draw(cell, kit, name, TURNS, WIDTH, SPACE, INNER)
+    record, ports, marker = spiral.draw(cell, kit, name, TURNS, WIDTH, SPACE, INNER, strap=STRAP)
     box = tuple(value * layout.dbu for value in (marker.left, marker.bottom, marker.right, marker.top))
     guard.draw(cell, box)
 
