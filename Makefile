@@ -22,7 +22,7 @@ VIEWS := $(BUILD)/stack.json \
 timed = start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; \
 	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views test pytest signoff setup schematics clean
+.PHONY: all views test pytest signoff setup schematics bench clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -67,6 +67,9 @@ $(BENCHES:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: benches/%.sch
 
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlists/%.spice $(BUILD)/models/inductor2.lib emmcoil/extract.py
 	$(PYTHON) -m emmcoil.extract --build $(BUILD) $*
+
+bench: setup
+	$(PYTHON) -m emmcoil.model.timing
 
 schematics: $(SPIRALS:%=$(BUILD)/spirals/%.json)
 	$(PYTHON) cells/lg/schematic.py --build $(BUILD)

@@ -23,3 +23,19 @@ def test_lg_is_about_seven_nanohenry_with_margin(lg_build, kit):
     print(f"lg: {values['ls'] * 1e9:.2f} nH, wL/Rs {values['wl_over_r']:.2f} typical, {worst:.2f} at spiral -1 and 85 C")
     assert 6.5e-9 <= values["ls"] <= 7.5e-9
     assert worst >= 10
+
+
+def test_extracted_lg_meets_its_target(lg_build, tmp_path):
+    from conftest import need
+    from emmcoil import extract
+    from test_spice import series_impedance
+    need("magic", "ngspice")
+    netlist = lg_build / "netlists" / "lg.spice"
+    netlist.parent.mkdir(exist_ok=True)
+    if not netlist.is_file():
+        netlist.write_text(".subckt lg LA LB VSS\n.ends\n")
+    target = extract.extract(lg_build, "lg", ["lg"])
+    lines = [f".include {lg_build / 'models' / 'inductor2.lib'}", f".include {target}", "X1 a b 0 lg"]
+    z = series_impedance(tmp_path, lines, 0, 27)
+    print(f"extracted lg at the typical corner: {z.real:.3f} + j{z.imag:.2f} ohm, wL/Rs {z.imag / z.real:.2f}")
+    assert z.imag / z.real >= 18

@@ -95,3 +95,22 @@ def test_instance_parameters_need_every_figure(lg_build):
         spice.instance_parameters({"rs": 1}, readings)
     with pytest.raises(ValueError, match="readings lack s, d"):
         spice.instance_parameters({}, {"w": 10, "nr_r": 2})
+
+
+def test_plain_spiral_corner_resistance(kit, tmp_path):
+    from emmcoil.draw import spiral
+    from emmcoil.segments import Spiral
+    segments, vias, _, _ = spiral.path(kit, 4, 18.0, 3.0, 210.0)
+    record = Spiral("plain", 4, 18.0, 3.0, 210.0, 2.4e9, segments, vias, {"w": 18, "s": 3, "d": 294, "nr_r": 2})
+    values = figures(record, kit)
+    instance = spice.instance_parameters(values, record.readings, shunt=0)
+    (tmp_path / "inductor2.lib").write_text(spice.library(kit))
+    lines = [f".include {tmp_path / 'inductor2.lib'}", f"X1 a b 0 inductor2 {instance}"]
+    typical = series_impedance(tmp_path, lines, 0, 27)
+    hot = series_impedance(tmp_path, lines, -1, 85)
+    want = expected(values["ls"], values["rs"], values["cs"])
+    print(f"plain spiral: ngspice {typical.real:.4f} ohm, Python {want.real:.4f} ohm; "
+          f"ss_hot ratio {hot.real / typical.real:.3f}")
+    assert values["rsp"] == 0
+    assert typical.real == pytest.approx(want.real, rel=0.02)
+    assert hot.real / typical.real == pytest.approx(1.41, abs=0.03)
