@@ -25,8 +25,12 @@ First review
      - serious
      - Segment records hold a list of layers with current shares. Terms are weighted by the
        shares, Rs is the parallel value, Cox uses the lowest metal.
-     - ``tests/test_greenhouse.py`` (counts with a strap), ``tests/test_capacitance.py`` (Cox of
-       a two-layer segment). The strap itself is not drawn yet.
+     - ``tests/test_strap.py`` (term counts of strapped spirals of 1 to 5 turns, shares, Rs and
+       Cox of a strap), ``tests/test_neumann.py::test_strapped_bar_is_one_conductor`` (0.173 nH
+       against a hand value of 0.173 nH, and about 4 times that when listed as two bars),
+       ``tests/test_neumann.py::test_neumann_agrees_with_greenhouse`` (strapped and plain, 1 to 5
+       turns), ``tests/test_extract.py::test_cox_against_magic`` on the strapped ``lg``. The
+       spiral check with its strap-only short is not built yet.
    * - 2
      - The supply current came to 5.03 mA at ``ff_hot_high`` with a simple mirror.
      - serious
@@ -62,8 +66,9 @@ First review
      - Gain at ``ss_hot`` came to 14.98 dB with the corner's spiral loss.
      - serious
      - Every spiral needs a typical ωL/Rs of at least 16.
-     - ``lg`` reaches 18.5 typical and 13.2 at ``ss_hot`` in ``signoff`` (``doc/lg.md``). Ls and
-       Ld are not built yet.
+     - The strapped ``lg`` reaches 22.7 typical and 16.6 at ``ss_hot`` in ``signoff``
+       (``doc/lg.md``), and ``tests/test_lg.py`` holds its extracted typical value at 18 or more.
+       Ls and Ld are not built yet.
    * - 9
      - The benches at every corner overran CI's hour.
      - serious
@@ -79,7 +84,9 @@ First review
      - A linear scaling of the corner's Rs gave 1.61 where equation (1) gives 1.41.
      - minor
      - Rs at a corner follows equation (1).
-     - ``tests/test_resistance.py``, ``tests/test_spice.py::test_corner_resistance_follows_equation_1``.
+     - ``tests/test_resistance.py``,
+       ``tests/test_spice.py::test_corner_resistance_follows_equation_1`` (the strapped ``lg``,
+       1.37) and ``tests/test_spice.py::test_plain_spiral_corner_resistance`` (1.41).
    * - 12
      - The ITF lists ``oxTopMetal2`` twice, and counting conductors as height misplaced TopMetal2.
      - minor
