@@ -135,26 +135,40 @@ def schematic_ports(netlist, cell_name):
 
 
 def lead_nets(gds, cell_name, spiral_name, record):
-    """The nets labelled on the spiral's two leads just outside its marker: (outer lead, return stub)."""
+    """The nets labelled on the spiral's two leads outside its marker: (outer lead, return stub).
+
+    A label counts only where it lies on the TopMetal2 piece that continues a lead beyond the marker.
+    """
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(cell_name)
+    if cell is None:
+        raise ExtractError(f"{gds} has no cell {cell_name}")
     texts = layout.find_layer(*layers.LAYERS["TopMetal2.text"])
-    if texts is None:
-        raise ExtractError(f"{cell_name} has no labels on TopMetal2")
+    metal = layout.find_layer(*layers.LAYERS["TopMetal2"])
+    marker = layout.find_layer(*layers.LAYERS["IND"])
+    if texts is None or metal is None or marker is None:
+        raise ExtractError(f"{cell_name} lacks TopMetal2, its labels or the IND marker")
+    outside = db.Region(cell.begin_shapes_rec(metal)) - db.Region(cell.begin_shapes_rec(marker))
     found = []
     for shape in cell.begin_shapes_rec(texts).each():
         text = shape.shape().text.transformed(shape.trans())
-        found.append((text.string, text.x * layout.dbu, text.y * layout.dbu))
+        found.append((text.string, db.Point(text.x, text.y)))
+
     nets = []
     for segment in (record.segments[0], record.segments[-1]):
         x = segment.start[0] if segment is record.segments[0] else segment.end[0]
         edge = segment.start[1] if segment is record.segments[0] else segment.end[1]
-        width = segment.layers[0].width
-        near = [name for name, tx, ty in found if abs(tx - x) <= width / 2 and edge - 3 * width <= ty <= edge]
-        if len(set(near)) != 1:
-            raise ExtractError(f"the {segment.kind} of {spiral_name} carries {len(set(near))} net labels, not one")
-        nets.append(near[0])
+        half = segment.layers[0].width / 2
+        mouth = db.Box(round((x - half) / layout.dbu), round(edge / layout.dbu) - 1,
+                       round((x + half) / layout.dbu), round(edge / layout.dbu))
+        pieces = outside.interacting(db.Region(mouth)).merged()
+        if pieces.is_empty():
+            raise ExtractError(f"the {segment.kind} of {spiral_name} has no TopMetal2 beyond its marker")
+        near = {name for name, point in found if any(polygon.inside(point) for polygon in pieces.each())}
+        if len(near) != 1:
+            raise ExtractError(f"the {segment.kind} of {spiral_name} carries {len(near)} net labels, not one")
+        nets.append(near.pop())
     return nets
 
 

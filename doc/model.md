@@ -6,7 +6,7 @@ The model of a spiral is computed from the segments that `emmcoil.draw.spiral` d
 
 The ITF file `libs.tech/parasitics/itf/sg13g2_typ.itf` is read in order. Its layers are listed from the top down, and a conductor sits at the bottom of the dielectric listed just above it, so only dielectrics add height. The file lists `oxTopMetal2` twice in a row. The two entries are merged into one layer of 3 um, and the reader keeps a note that says so. TopMetal2 then starts 11.63 um above the substrate, and the oxide between TopMetal1 and TopMetal2 is 2.8 um thick, which gives 12.97 aF/um2 against the specification's `CATOPMET2` of 13 aF/um2.
 
-The process specification (`libs.doc/doc/SG13G2_os_process_spec.pdf`, read through `pdftotext`) gives the epitaxial layer and the bulk of its section 1.1 and these ranges of its section 2.13:
+The process figures come from the PDK's "SG13G2 Process Specification", Rev. 1.2, which is read through `pdftotext`. It gives the epitaxial layer and the bulk in section 1.1 and these ranges in section 2.13:
 
 | name | low | target | high | unit |
 |---|---|---|---|---|
