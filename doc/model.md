@@ -29,7 +29,7 @@ A missing file, a missing figure or a line that does not parse stops the build w
 
 The turn segments of an N-turn spiral give 4N self terms, 2N(N-1) positive and 2N^2 negative mutual terms. The terms of the leads, the underpass and the stub are listed apart from them (`greenhouse.terms`, where `turns_only` is false).
 
-Each segment holds a list of layers with their share of the current, so that a TopMetal1 strap under the turns can be added without changing the term counts. The gate inductor has no strap yet.
+Each segment holds a list of layers with their share of the current. A strapped spiral (`strap=True`) has TopMetal1 under every turn, tied to it by a row of TopVia2 cuts along the body of each piece. Where the underpass crosses a bottom side, the strap is cut 1.64 um clear of it (the TopMetal1 space rule), so that side is written as three collinear pieces, the middle one in TopMetal2 alone. The shares of a strapped piece come from the conductance of each metal by equation (1) at the design frequency, 0.566 for TopMetal2 and 0.434 for TopMetal1 at 2.4 GHz. Every term of the sums is weighted by the product of the two segments' shares, Rs takes the parallel value of each piece's metals, and Cox takes TopMetal1 as the lowest metal. A strapped side is still one conductor in the term counts, because the terms between its own pieces belong to its self term, and the terms between two sides count once however many pieces they have. The strap rows carry current only where it passes between the metals, so they add nothing to Rs.
 
 CSi, RSi and Q by equations (2) to (4) are not built yet. Until they are, the shunt branch of the model is Cox alone, and `rsi` and `csi` are written as 0.
 
@@ -41,25 +41,29 @@ CSi, RSi and Q by equations (2) to (4) are not built yet. Until they are, the sh
 |---|---|
 | `w`, `s`, `d`, `nr_r` | the PDK LVS deck's readings of the layout, compared by LVS and not used by the model |
 | `ls`, `rs`, `cs`, `cox` | Ls, Rs at the typical corner and 27 C, Cs and Cox |
-| `rs1`, `rsv` | the parts of `rs` in TopMetal1 and in the via arrays |
+| `rs1`, `rsv` | the parts of `rs` in TopMetal1 alone (the underpass) and in the underpass via arrays |
+| `rsp`, `share` | the part of `rs` in strapped pieces, and TopMetal2's share of their current |
 | `rsi`, `csi` | the substrate branch, not built yet |
 | `shunt` | 1 for the shunt branches, 0 for an extracted netlist, which writes them as wiring capacitance |
 | `turns`, `din` | the true turns and inner diameter, which LVS does not compare |
 | `freq` | the design frequency of `rs` |
 
-The library reads the global parameter `spiral` and never defines it, because a default in an included file would override the corner's value. Rs is evaluated again at each corner by equation (1), with the TopMetal2 and TopMetal1 sheet resistance of the corner (`spiral = -1` the highest, `+1` the lowest, 0 the target) and the simulator's temperature. The rise at `spiral = -1` and 85 C is 1.41 times the typical value, where a linear scaling of the sheet resistance would give 1.61, because the skin depth grows with the resistivity. The via arrays are held at their typical value.
+The library reads the global parameter `spiral` and never defines it, because a default in an included file would override the corner's value. Rs is evaluated again at each corner by equation (1), with the TopMetal2 and TopMetal1 sheet resistance of the corner (`spiral = -1` the highest, `+1` the lowest, 0 the target) and the simulator's temperature. The strapped part is the parallel value of its two metals at the corner, `rsp / (share / k2 + (1 - share) / k1)`, where k2 and k1 are the two metals' equation (1) ratios of the corner to the typical value. For TopMetal2 alone the rise at `spiral = -1` and 85 C is 1.41 times the typical value, where a linear scaling of the sheet resistance would give 1.61, because the skin depth grows with the resistivity. The strapped `lg` rises 1.37 times. The via arrays are held at their typical value.
 
 ## Checks of the figures
 
 | figure | second method | test |
 |---|---|---|
 | Ls | a hand value for one 250 um bar, the closed-form filament mutual against a numerical double integral, and the modified Wheeler formula within 10 % | `tests/test_greenhouse.py` |
+| Ls | the Neumann integral within 3 % for 1 to 5 turns over 15 geometries, plain and strapped, hand values of a plain and a strapped bar and of two distant lines | `tests/test_neumann.py` |
 | Rs | a hand calculation of equation (1) for one segment at the typical corner and at `ss_hot` | `tests/test_resistance.py` |
 | Cs and Cox | hand values for simple cases | `tests/test_capacitance.py` |
-| Cox | Magic's capacitance of the spiral net in `lg` as drawn, within 25 % (360 fF against 312 fF) | `tests/test_extract.py` |
+| Cox | Magic's capacitance of the spiral net in the strapped `lg` as drawn, within 25 % (347.5 fF against 345.8 fF at commit 8bf0668) | `tests/test_extract.py` |
 | the written subcircuit | an ngspice AC run of `-1/Y21` against the Python figures within 2 %, at the typical corner and at `spiral = -1` and 85 C | `tests/test_spice.py` |
 
-The Neumann-integral check of Ls comes in a later issue.
+`emmcoil.model.neumann` integrates the Neumann double line integral of dl . dl' / r numerically over the same segments, with no Grover formula. Each cross section is cut into filaments of equal current (up to 8 across and 2 up for pairs closer than three widths, 2 by 1 further apart), and the second segment's filaments lie on a grid one finer each way, so no two filaments meet, even within one segment. Along each segment, Gauss-Legendre points (4 a panel) sit on panels that grow by at most 2.5 times from the closest filament distance, so the near-singular part of the kernel is resolved. Segments at right angles give nothing, because dl . dl' is zero. On the spirals of the tests the two methods agree within 2 %, and the Neumann value runs about 0.3 % higher on a plain spiral, because the filament grid underestimates a bar's own geometric mean distance.
+
+`make bench` times the Greenhouse sum of a 10-turn spiral and the Neumann integral of a 5-turn spiral on one core. The aims are 20 ms and 2 s. At commit 82291ab it printed 3.2 ms (44 segments) and 15.7 ms strapped (62 segments) for Greenhouse, and 89 ms (24 segments) and 420 ms strapped (32 segments) for Neumann.
 
 ## Limits
 
