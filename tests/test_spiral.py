@@ -95,6 +95,8 @@ def test_readings(kit):
     ((2, "10", 3, 60), "positive length"),
     ((2, float("nan"), 3, 60), "positive length"),
     ((2, 10, -3, 60), "positive length"),
+    ((74, 10, 3, 82.01), "do not fit"),
+    ((1, 10, 3, 1980.01), "do not fit"),
 ])
 def test_bad_geometry_fails(kit, arguments, message):
     with pytest.raises(GeometryError, match=message):
@@ -105,6 +107,8 @@ def test_limits_just_inside_pass(kit):
     # Least width and space of the kit's rules, least inner diameter for the inner lead
     spiral.path(kit, 2, 2.0, 2.0, 3 * 2.0 + 2 * 2.0)
     spiral.path(kit, 2, 10, 3, 36)
+    # 82 + 2 * 74 * 10 + 2 * 73 * 3 = 2000 um, the largest side
+    spiral.path(kit, 74, 10, 3, 82)
 
 
 def test_segment_file_round_trip(kit, tmp_path):

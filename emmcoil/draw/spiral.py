@@ -9,6 +9,7 @@ from . import layers, via
 
 DEFAULT_FREQ = 2.4e9
 DBU = 0.001  # um
+LARGEST_SIDE = 2000.0  # um
 
 
 class GeometryError(ValueError):
@@ -53,7 +54,11 @@ def _pieces(segment, gap, plain):
 
 
 def _strap_vias(segment, layer):
-    """A row of TopVia2 cuts along the body of a strapped piece, clear of its corner squares and ends."""
+    """A row of TopVia2 cuts along the body of a strapped piece, clear of its corner squares and ends.
+
+    A piece too short for one cut gets no row. Its TopMetal1 still joins the strap of the next side
+    through their shared corner square.
+    """
     _, space, _, _ = via._rules("TopVia2")
     x1, y1, x2, y2 = segment.outline(layer)
     inset = layer.width + space / 2
@@ -95,7 +100,12 @@ def check_geometry(turns, width, space, inner, lead):
     # The hole holds the inner lead and its via pad beside the outer lead's column.
     least_inner = 2 * pitch + width
     if inner < least_inner:
-        raise GeometryError(f"inner diameter {inner} um leaves no room for the inner lead; use at least {least_inner:g} um")
+        raise GeometryError(f"inner diameter {inner} um leaves no room for the inner lead; "
+                            f"use at least {least_inner:.3f} um")
+    side = inner + 2 * turns * width + 2 * (turns - 1) * space
+    if side > LARGEST_SIDE:
+        raise GeometryError(f"the turns do not fit: the outer side would be {side:.3f} um, "
+                            f"over the {LARGEST_SIDE:g} um that the library draws")
 
 
 def path(stack, turns, width, space, inner, lead=10.0, strap=False, freq=DEFAULT_FREQ):

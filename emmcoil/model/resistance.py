@@ -50,7 +50,7 @@ def equation1(rho, length, width, thickness, freq):
     for name, value in (("length", length), ("width", width), ("thickness", thickness)):
         _positive(name, value)
     depth = skin_depth(rho, freq)
-    return rho * length / (width * depth * (1 - math.exp(-thickness / depth)))
+    return rho * length / (width * depth * -math.expm1(-thickness / depth))
 
 
 def resistivity(stack, name, spiral=0, temperature=TEMPERATURE0):

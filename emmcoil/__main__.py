@@ -1,0 +1,7 @@
+# emmcoil command line
+
+import sys
+
+from .cli import main
+
+sys.exit(main())

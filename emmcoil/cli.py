@@ -1,0 +1,120 @@
+# emmcoil command line
+
+import argparse
+import json
+import math
+import sys
+
+from . import stack as stackmodule
+from .draw import spiral as drawing
+from .model import capacitance, greenhouse, neumann, resistance
+from .segments import Spiral
+
+NANO = 1e9
+FEMTO = 1e15
+
+
+def _positive(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{what} must be positive and finite, not {text}")
+    return value
+
+
+def _length(text):
+    return _positive(text, "a length")
+
+
+def _frequency(text):
+    return _positive(text, "the frequency")
+
+
+def _turns(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of turns") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"a spiral needs at least 1 turn, not {value}")
+    return value
+
+
+def spiral_figures(kit, turns, width, space, inner, strap=False, freq=drawing.DEFAULT_FREQ):
+    """The model figures of the spiral that the library draws, Ls in nH, Rs in ohm and Cox in fF."""
+    segments, vias, outer, _ = drawing.path(kit, turns, width, space, inner, strap=strap, freq=freq)
+    record = Spiral("spiral", turns, width, space, inner, freq, segments, vias, {}, strap)
+    inductance = greenhouse.inductance(segments)
+    series = resistance.series(record, kit, freq).total
+    return {
+        "l_greenhouse_nh": inductance * NANO,
+        "l_neumann_nh": neumann.inductance(segments) * NANO,
+        "terms": greenhouse.counts(greenhouse.terms(segments)),
+        "rs_ohm": series,
+        "cox_ff": capacitance.cox(segments, kit) * FEMTO,
+        "wl_over_r": 2 * math.pi * freq * inductance / series,
+    }, 2 * outer
+
+
+def _table(values, side):
+    terms = values["terms"]
+    rows = [
+        ("L, Greenhouse", f"{values['l_greenhouse_nh']:.3f}", "nH"),
+        ("L, Neumann", f"{values['l_neumann_nh']:.3f}", "nH"),
+        ("self terms", f"{terms['self']}", ""),
+        ("positive terms", f"{terms['positive']}", ""),
+        ("negative terms", f"{terms['negative']}", ""),
+        ("Rs", f"{values['rs_ohm']:.3f}", "ohm"),
+        ("Cox", f"{values['cox_ff']:.1f}", "fF"),
+        ("wL/Rs", f"{values['wl_over_r']:.2f}", ""),
+        ("outer side", f"{side:g}", "um"),
+    ]
+    return "\n".join(f"{name:<16}{value:>10}  {unit}".rstrip() for name, value, unit in rows)
+
+
+def _spiral(arguments):
+    kit = stackmodule.load()
+    values, side = spiral_figures(kit, arguments.turns, arguments.width, arguments.space, arguments.inner,
+                                  arguments.strap, arguments.freq)
+    if arguments.json:
+        print(json.dumps(values))
+    else:
+        print(_table(values, side))
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="emmcoil", description="Draw and model square spirals for IHP SG13G2")
+    commands = top.add_subparsers(dest="command", metavar="command", required=True)
+
+    # Add the spiral command
+    spiral = commands.add_parser("spiral", help="model figures of one spiral",
+                                 description="Print the model figures of the spiral that emmcoil draws.")
+    spiral.add_argument("--turns", type=_turns, required=True, help="number of turns")
+    spiral.add_argument("--width", type=_length, required=True, help="turn width in um")
+    spiral.add_argument("--space", type=_length, required=True, help="space between turns in um")
+    spiral.add_argument("--inner", type=_length, required=True, help="inner diameter in um")
+    spiral.add_argument("--strap", action="store_true", help="strap every turn with TopMetal1")
+    spiral.add_argument("--freq", type=_frequency, default=drawing.DEFAULT_FREQ,
+                        help=f"frequency in Hz (default {drawing.DEFAULT_FREQ:g})")
+    spiral.add_argument("--json", action="store_true", help="print one JSON object")
+    spiral.set_defaults(run=_spiral)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+
+    # Stop on a bad input with the library's own message
+    try:
+        arguments.run(arguments)
+    except (drawing.GeometryError, stackmodule.StackError, resistance.ResistanceError,
+            capacitance.CapacitanceError, greenhouse.InductanceError, neumann.NeumannError) as error:
+        print(f"emmcoil {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    except ArithmeticError as error:
+        # Only extreme inputs reach a float overflow or a zero division, such as a frequency of 1e-300 Hz.
+        print(f"emmcoil {arguments.command}: the model cannot be evaluated at these values ({error})", file=sys.stderr)
+        return 1
+    return 0

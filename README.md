@@ -1,6 +1,6 @@
 # emmcoil
 
-emmcoil draws RF layout primitives for the IHP SG13G2 process with `klayout.db` and models its square spirals from the segments it drew. The first cell is the gate inductor `lg` of a 2.4 GHz inductively degenerated cascode LNA: a four-turn TopMetal2 spiral with a TopMetal1 underpass and a cut p+ guard ring, extracted with its own model and signed off on its own row.
+emmcoil draws RF layout primitives for the IHP SG13G2 process with `klayout.db` and models its square spirals from the segments it drew. The first cell is the gate inductor `lg` of a 2.4 GHz inductively degenerated cascode LNA: a five-turn TopMetal2 spiral strapped with TopMetal1, with a TopMetal1 underpass and a cut p+ guard ring, extracted with its own model and signed off on its own row.
 
 ## Using it
 
@@ -12,7 +12,7 @@ and you run the tests and then the same sign-off with
 
     make test
 
-Both commands set up a Python virtual environment in `build/venv` with the package and its test extra on the first run. They need these tools on your `PATH`, together with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`:
+`make bench` times the Greenhouse sum and the Neumann integral on one core. Both `make` and `make test` set up a Python virtual environment in `build/venv` with the package and its test extra on the first run. They need these tools on your `PATH`, together with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`:
 
 | tool | used for |
 |---|---|
@@ -29,15 +29,36 @@ A design is signed off only when the last line of `signoff run signoff/lna.toml`
 
 | figure | value | made by |
 |---|---|---|
-| geometry | 4 turns, 18 um wide, 3 um apart, 210 um inside, 372 um outside | `cells/lg/layout.py` |
-| Ls (Greenhouse) | 7.28 nH | `make` (the model step prints it) |
-| Rs at 2.4 GHz, typical | 5.80 ohm | `make` |
-| Cox | 360 fF | `make` |
-| ωLs/Rs, model at the typical corner | 18.9 | `make` |
-| ωLs/Rs, extracted `lg` at `tt` | 18.5 | `signoff run signoff/lna.toml` (bench `lgq`) |
-| ωLs/Rs, extracted `lg` at `ss_hot` | 13.2 | `signoff run signoff/lna.toml` (bench `lgq`) |
+| geometry | 5 turns, 12 um wide, 3 um apart, 142 um inside, 286 um outside, strapped | `cells/lg/layout.py` |
+| Ls (Greenhouse) | 7.32 nH | `make` (the model step prints it) |
+| Ls (Neumann) | 7.33 nH | `emmcoil spiral` |
+| Rs at 2.4 GHz, typical | 4.81 ohm | `make` |
+| Cox | 347 fF | `make` |
+| ωLs/Rs, model at the typical corner | 23.0 | `make` |
+| ωLs/Rs, extracted `lg` at `tt` | 22.7 | `signoff run signoff/lna.toml` (bench `lgq`) |
+| ωLs/Rs, extracted `lg` at `ss_hot` | 16.6 | `signoff run signoff/lna.toml` (bench `lgq`) |
 
-The row `lg_q` asks for at least 10 at every corner. The model and its checks are described in `doc/model.md`.
+These figures come from the runs at commit 8bf0668. The row `lg_q` asks for at least 10 at every corner. The model and its checks are described in the model notes (`doc/model.md`), and the cell in `doc/lg.md`.
+
+## Command line
+
+`emmcoil spiral` draws a spiral in memory, exactly as the library would for a cell, and prints its model figures at the typical corner without writing any file. Lengths are given in um and the frequency in Hz (2.4 GHz by default). The command is installed in `build/venv/bin` with the package, and `python -m emmcoil spiral` runs the same command. For the geometry of `lg`, the command
+
+    build/venv/bin/emmcoil spiral --turns 5 --width 12 --space 3 --inner 142 --strap
+
+prints
+
+    L, Greenhouse        7.323  nH
+    L, Neumann           7.326  nH
+    self terms              20
+    positive terms          40
+    negative terms          50
+    Rs                   4.810  ohm
+    Cox                  347.5  fF
+    wL/Rs                22.96
+    outer side             286  um
+
+The terms are Greenhouse's self, positive and negative terms between turn sides. With `--json` the command prints one JSON object with the keys `l_greenhouse_nh`, `l_neumann_nh`, `terms`, `rs_ohm`, `cox_ff` and `wl_over_r` instead. A geometry that cannot be drawn or a kit that cannot be read stops the command with a one-line message and exit status 1, and a malformed argument stops it with exit status 2.
 
 ## Layout of the repository
 
