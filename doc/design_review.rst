@@ -66,8 +66,9 @@ First review
      - Gain at ``ss_hot`` came to 14.98 dB with the corner's spiral loss.
      - serious
      - Every spiral needs a typical ωL/Rs of at least 16.
-     - The strapped ``lg`` reaches 22.7 typical and 16.6 at ``ss_hot`` in ``signoff``
-       (``doc/lg.md``), and ``tests/test_lg.py`` holds its extracted typical value at 18 or more.
+     - The strapped ``lg`` reaches 22.7 typical and 16.6 at ``ss_hot`` in ``signoff`` at commit
+       8bf0668 (the gate inductor's notes), and ``tests/test_lg.py`` holds its extracted typical
+       value at 18 or more.
        Ls and Ld are not built yet.
    * - 9
      - The benches at every corner overran CI's hour.
