@@ -111,6 +111,34 @@ class Spiral:
         return path
 
 
+def check_path(segments, error=SegmentError):
+    """The segments of a path as a list, each straight along an axis with layers whose shares add up to 1.
+
+    Raises `error` with the first fault found, so each model can raise its own kind.
+    """
+    if segments is None or isinstance(segments, (str, bytes)) or not hasattr(segments, "__iter__"):
+        raise error(f"expected a list of segments, not {type(segments).__name__}")
+    segments = list(segments)
+    if not segments:
+        raise error("the path has no segment")
+    for index, segment in enumerate(segments):
+        if not isinstance(segment, Segment):
+            raise error(f"item {index} of the path is a {type(segment).__name__}, not a segment")
+        if not segment.length > 0:
+            raise error(f"{segment.kind} segment {index} has no length")
+        if segment.start[0] != segment.end[0] and segment.start[1] != segment.end[1]:
+            raise error(f"{segment.kind} segment {index} is not parallel to an axis")
+        if not segment.layers:
+            raise error(f"{segment.kind} segment {index} has no layer")
+        for layer in segment.layers:
+            if not (layer.width > 0 and layer.thickness > 0 and layer.height >= 0 and layer.share > 0):
+                raise error(f"{segment.kind} segment {index} has a bad {layer.name} layer: {layer}")
+        shares = sum(layer.share for layer in segment.layers)
+        if abs(shares - 1) > 1e-6:
+            raise error(f"the layer shares of {segment.kind} segment {index} add up to {shares:g}, not 1")
+    return segments
+
+
 def _segment(record):
     layers = tuple(Layer(**layer) for layer in record.pop("layers"))
     if not layers:

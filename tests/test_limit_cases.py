@@ -149,24 +149,19 @@ def test_labels_at_the_centre_are_found(kit, tmp_path):
 
 @pytest.mark.parametrize("port", ["LA", "LB"])
 @pytest.mark.parametrize("side", [1, -1], ids=["right", "left"])
-def test_label_across_the_lead_is_found(kit, tmp_path, port, side):
-    labels = [(name, name, 0.4 * side if name == port else 0, 0) for name in ("LA", "LB")]
+@pytest.mark.parametrize("offset, on_lead", [(0.4, True), (0.6, False)], ids=["on", "beside"])
+def test_label_off_the_centre_line(kit, tmp_path, port, side, offset, on_lead):
+    labels = [(name, name, offset * side if name == port else 0, 0) for name in ("LA", "LB")]
     gds, record, landed = _labelled_spiral(kit, tmp_path, labels)
-    assert all(landed)
-    nets = extract.lead_nets(gds, "t", "t", record)
-    print(f"{port} label 0.4 width off its centre line: lead nets {nets}")
-    assert nets == ["LA", "LB"]
-
-
-@pytest.mark.parametrize("port", ["LA", "LB"])
-@pytest.mark.parametrize("side", [1, -1], ids=["right", "left"])
-def test_label_beside_the_lead_is_refused(kit, tmp_path, port, side):
-    labels = [(name, name, 0.6 * side if name == port else 0, 0) for name in ("LA", "LB")]
-    gds, record, landed = _labelled_spiral(kit, tmp_path, labels)
-    assert landed == [name != port for name in ("LA", "LB")]
+    assert landed == [on_lead or name != port for name in ("LA", "LB")]
+    if on_lead:
+        nets = extract.lead_nets(gds, "t", "t", record)
+        print(f"{port} label {offset} width off its centre line: lead nets {nets}")
+        assert nets == ["LA", "LB"]
+        return
     with pytest.raises(extract.ExtractError, match="carries 0 net labels") as error:
         extract.lead_nets(gds, "t", "t", record)
-    print(f"{port} label 0.6 width off its centre line refused: {error.value}")
+    print(f"{port} label {offset} width off its centre line refused: {error.value}")
 
 
 @pytest.mark.parametrize("port", ["LA", "LB"])

@@ -4,7 +4,7 @@ import dataclasses
 import itertools
 import math
 
-from ..segments import Segment
+from ..segments import check_path
 
 MU0 = 4e-7 * math.pi  # H/m
 METRE = 1e-6  # m in one um
@@ -146,27 +146,7 @@ def mutual(first, second):
 
 
 def _check(segments):
-    if isinstance(segments, (str, bytes)) or not hasattr(segments, "__iter__"):
-        raise InductanceError(f"expected a list of segments, not {type(segments).__name__}")
-    segments = list(segments)
-    if not segments:
-        raise InductanceError("the path has no segment")
-    for index, segment in enumerate(segments):
-        if not isinstance(segment, Segment):
-            raise InductanceError(f"item {index} of the path is a {type(segment).__name__}, not a segment")
-        if segment.length <= 0:
-            raise InductanceError(f"{segment.kind} segment {index} has no length")
-        if segment.start[0] != segment.end[0] and segment.start[1] != segment.end[1]:
-            raise InductanceError(f"{segment.kind} segment {index} is not parallel to an axis")
-        if not segment.layers:
-            raise InductanceError(f"{segment.kind} segment {index} has no layer")
-        for layer in segment.layers:
-            if not (layer.width > 0 and layer.thickness > 0 and layer.height >= 0 and layer.share > 0):
-                raise InductanceError(f"{segment.kind} segment {index} has a bad {layer.name} layer: {layer}")
-        shares = sum(layer.share for layer in segment.layers)
-        if abs(shares - 1) > 1e-6:
-            raise InductanceError(f"the layer shares of {segment.kind} segment {index} add up to {shares:g}, not 1")
-    return segments
+    return check_path(segments, InductanceError)
 
 
 def terms(segments):

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from ..segments import Segment
+from ..segments import check_path
 
 MU0 = 4e-7 * math.pi  # H/m
 METRE = 1e-6  # m in one um
@@ -95,23 +95,6 @@ def _axis(segment):
     return 0 if segment.horizontal else 1
 
 
-def _check(segment, index=0):
-    if not isinstance(segment, Segment):
-        raise NeumannError(f"item {index} of the path is a {type(segment).__name__}, not a segment")
-    if not segment.length > 0:
-        raise NeumannError(f"{segment.kind} segment {index} has no length")
-    if segment.start[0] != segment.end[0] and segment.start[1] != segment.end[1]:
-        raise NeumannError(f"{segment.kind} segment {index} is not parallel to an axis")
-    if not segment.layers:
-        raise NeumannError(f"{segment.kind} segment {index} has no layer")
-    for layer in segment.layers:
-        if not (layer.width > 0 and layer.thickness > 0 and layer.height >= 0 and layer.share > 0):
-            raise NeumannError(f"{segment.kind} segment {index} has a bad {layer.name} layer: {layer}")
-    shares = sum(layer.share for layer in segment.layers)
-    if abs(shares - 1) > 1e-6:
-        raise NeumannError(f"the layer shares of {segment.kind} segment {index} add up to {shares:g}, not 1")
-
-
 def mutual(first, second):
     """Partial mutual inductance in H of two segments (self inductance when both are the same segment).
 
@@ -120,8 +103,7 @@ def mutual(first, second):
     segment sit on a grid one finer each way than the first's, so no two of them meet, even within one
     segment. Segments at right angles have dl . dl' = 0 everywhere and give none.
     """
-    _check(first)
-    _check(second)
+    check_path([first, second], NeumannError)
     axis = _axis(first)
     if _axis(second) != axis:
         return 0.0
@@ -164,13 +146,7 @@ def self_inductance(segment):
 
 def matrix(segments):
     """The partial inductance matrix in H of a list of segments."""
-    if isinstance(segments, (str, bytes)) or not hasattr(segments, "__iter__"):
-        raise NeumannError(f"expected a list of segments, not {type(segments).__name__}")
-    segments = list(segments)
-    if not segments:
-        raise NeumannError("the path has no segment")
-    for index, segment in enumerate(segments):
-        _check(segment, index)
+    segments = check_path(segments, NeumannError)
     size = len(segments)
     values = np.zeros((size, size))
     for first in range(size):
