@@ -5,7 +5,7 @@ import math
 import pytest
 
 from emmcoil import stack
-from emmcoil.draw import spiral
+from emmcoil.draw import layers, spiral
 from emmcoil.model import capacitance
 from emmcoil.segments import Layer, Segment
 
@@ -45,6 +45,26 @@ def test_underpass_crossings(kit):
         value = capacitance.cs(segments, kit)
         print(f"N={turns} w={width}: {crossings} crossings, Cs {value * 1e15:.3f} fF, by hand {expected * 1e15:.3f} fF")
         assert value == pytest.approx(expected, rel=0.01, abs=1e-20)
+
+
+@pytest.mark.parametrize("space", [5.0, 3.0])
+def test_strap_side_walls_across_the_underpass(kit, space):
+    lower, upper = kit.conductor("TopMetal1"), kit.conductor("TopMetal2")
+    per_area = stack.EPSILON0 * _permittivity(kit, lower.top, upper.bottom) / ((upper.bottom - lower.top) * 1e-6)
+    beside = stack.EPSILON0 * _permittivity(kit, lower.bottom, lower.top) * lower.thickness
+    turns, width, cut = 3, 10.0, layers.rule("TM1_b")
+    segments, _, _, _ = spiral.path(kit, turns, width, space, 100.0, strap=True)
+    plain = spiral.path(kit, turns, width, space, 100.0)[0]
+
+    # Two walls of one width across each cut, and the start of the outer turn beside the stub's via pad
+    walls = 2 * (turns - 1) * width / cut
+    if space < capacitance.SIDE_REACH * lower.thickness:
+        walls += width / space
+    expected = (turns - 1) * width ** 2 * 1e-12 * per_area + beside * walls * 1e-6
+    value = capacitance.cs(segments, kit)
+    print(f"strapped, space {space:g} um: Cs {value * 1e15:.3f} fF, by hand {expected * 1e15:.3f} fF, "
+          f"unstrapped {capacitance.cs(plain, kit) * 1e15:.3f} fF")
+    assert value == pytest.approx(expected, rel=0.01)
 
 
 def test_lone_bar(kit):

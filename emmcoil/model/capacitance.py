@@ -10,6 +10,7 @@ from ..stack import EPSILON0, Stack, StackError
 DBU = 0.001  # um
 METRE = 1e-6  # m in one um
 ATTO = 1e-18
+SIDE_REACH = 2.0  # facing side walls count up to this many metal thicknesses apart
 
 
 class CapacitanceError(ValueError):
@@ -58,7 +59,11 @@ def _area(region):
 
 
 def cs(segments, stack):
-    """Cs in F: the underpass metal under the turn metal above it, over the oxide between the two."""
+    """Cs in F: the underpass metal under the turn metal above it, over the oxide between the two.
+
+    Where a strap shares the underpass's level, the side walls that face each other across the cut
+    in the strap add a parallel-plate term, thickness times facing length over the distance.
+    """
     segments = _check(segments, stack)
     crossings = levels([segment for segment in segments if segment.kind == "underpass"])
     if not crossings:
@@ -73,6 +78,21 @@ def cs(segments, stack):
             overlap = _area(under & over)
             if overlap > 0:
                 total += overlap * stack.area_capacitance(low + low_thickness, high) * ATTO
+
+    # Add the side walls facing a strap on the same level
+    for (low, thickness), under in crossings.items():
+        beside = turns.get((low, thickness))
+        if beside is None:
+            continue
+        try:
+            permittivity = stack.permittivity(low, low + thickness)
+        except StackError as error:
+            raise CapacitanceError(str(error)) from None
+        pairs = under.separation_check(beside - under, round(SIDE_REACH * thickness / DBU), False,
+                                       db.Metrics.Projection)
+        for pair in pairs.each():
+            length = min(pair.first.length(), pair.second.length()) * DBU
+            total += EPSILON0 * permittivity * thickness * length / (pair.distance() * DBU) * METRE
     return total
 
 
