@@ -66,8 +66,8 @@ First review
      - Gain at ``ss_hot`` came to 14.98 dB with the corner's spiral loss.
      - serious
      - Every spiral needs a typical ωL/Rs of at least 16.
-     - The strapped ``lg`` reaches 22.7 typical and 16.6 at ``ss_hot`` in ``signoff`` at commit
-       8bf0668 (the gate inductor's notes), and ``tests/test_lg.py`` holds its extracted typical
+     - The strapped ``lg`` reaches 22.5 typical and 16.4 at ``ss_hot`` in ``signoff`` at commit
+       82643d5 (the gate inductor's notes), and ``tests/test_lg.py`` holds its extracted typical
        value at 18 or more.
        Ls and Ld are not built yet.
    * - 9

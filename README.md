@@ -35,10 +35,10 @@ A design is signed off only when the last line of `signoff run signoff/lna.toml`
 | Rs at 2.4 GHz, typical | 4.81 ohm | `make` |
 | Cox | 347 fF | `make` |
 | ωLs/Rs, model at the typical corner | 23.0 | `make` |
-| ωLs/Rs, extracted `lg` at `tt` | 22.7 | `signoff run signoff/lna.toml` (bench `lgq`) |
-| ωLs/Rs, extracted `lg` at `ss_hot` | 16.6 | `signoff run signoff/lna.toml` (bench `lgq`) |
+| ωLs/Rs, extracted `lg` at `tt` | 22.5 | `signoff run signoff/lna.toml` (bench `lgq`) |
+| ωLs/Rs, extracted `lg` at `ss_hot` | 16.4 | `signoff run signoff/lna.toml` (bench `lgq`) |
 
-These figures come from the runs at commit 8bf0668. The row `lg_q` asks for at least 10 at every corner. The model and its checks are described in the model notes (`doc/model.md`), and the cell in `doc/lg.md`.
+These figures come from the runs at commit 82643d5. The row `lg_q` asks for at least 10 at every corner. The model and its checks are described in the model notes (`doc/model.md`), and the cell in `doc/lg.md`.
 
 ## Command line
 

@@ -40,30 +40,30 @@ Equation (1) leaves out the proximity effect between turns, which grows with wid
 
 ## Figures
 
-The model figures are printed by the model step of `make`. The two-port figures come from the bench `lgq` (Im(-1/Y21) / Re(-1/Y21) at 2.4 GHz) on the extracted netlist, in `signoff run signoff/lna.toml` at commit 8bf0668. Cox was compared with Magic's capacitance of the spiral net of `lg` as drawn, by `tests/test_extract.py::test_cox_against_magic` at the same commit.
+The model figures are printed by the model step of `make`. The two-port figures come from the bench `lgq` (Im(-1/Y21) / Re(-1/Y21) at 2.4 GHz) on the extracted netlist, in `signoff run signoff/lna.toml` at commit 82643d5. Cox was compared with Magic's capacitance of the spiral net of `lg` as drawn, by `tests/test_extract.py::test_cox_against_magic` at the same commit.
 
 | figure | value |
 |---|---|
 | Ls, Greenhouse | 7.323 nH |
 | Ls, Neumann | 7.326 nH |
 | Rs, typical, 2.4 GHz | 4.81 ohm |
-| Cs | 7.5 fF |
+| Cs | 12.0 fF |
 | Cox, model | 347.5 fF |
 | Cox, Magic | 345.8 fF |
 | ωLs/Rs, model, typical | 22.96 |
 
 | corner | ωLs/Rs of the extracted `lg` |
 |---|---|
-| tt | 22.65 |
-| ss_cold | 23.82 |
-| ss_hot | 16.56 |
-| ff_hot_low | 24.31 |
-| ff_cold_high | 34.01 |
-| ff_hot_high | 24.31 |
-| ff_lossy_passives | 19.24 |
-| ss_lean_passives | 27.93 |
+| tt | 22.48 |
+| ss_cold | 23.63 |
+| ss_hot | 16.43 |
+| ff_hot_low | 24.12 |
+| ff_cold_high | 33.75 |
+| ff_hot_high | 24.12 |
+| ff_lossy_passives | 19.09 |
+| ss_lean_passives | 27.71 |
 
-The row `lg_q` asks for at least 10 at every corner, and the worst corner, `ss_hot`, holds 16.56. The design target of 18 at the typical corner is held by `tests/test_lg.py::test_extracted_lg_meets_its_target`.
+The row `lg_q` asks for at least 10 at every corner, and the worst corner, `ss_hot`, holds 16.43. The design target of 18 at the typical corner is held by `tests/test_lg.py::test_extracted_lg_meets_its_target`.
 
 ## Extraction
 

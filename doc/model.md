@@ -24,7 +24,7 @@ A missing file, a missing figure or a line that does not parse stops the build w
 |---|---|
 | Ls | Greenhouse's sum over the drawn segments (section 3.1): Grover's self inductance of each bar and the mutual inductance of each parallel pair at the geometric mean distance of their cross sections, positive where the currents run the same way |
 | Rs | equation (1) of section 3.2 for each segment at the design frequency, with rho = sheet resistance times thickness, the parallel value of a segment's layers, and the TopVia2 arrays at 1.1 ohm a cut over the number of cuts |
-| Cs | the underpass area under the turns, over the TopMetal1 to TopMetal2 oxide |
+| Cs | the underpass area under the turns, over the TopMetal1 to TopMetal2 oxide, and where a strap lies on the underpass's level, the side walls that face each other across its cuts, as thickness times facing length over distance for walls up to two thicknesses apart |
 | Cox | the spiral area over the oxide below its lowest metal, with a fringe term along its outline (Yuan and Trick's edge term), halved between the two ports |
 
 The turn segments of an N-turn spiral give 4N self terms, 2N(N-1) positive and 2N^2 negative mutual terms. The terms of the leads, the underpass and the stub are listed apart from them (`greenhouse.terms`, where `turns_only` is false).
@@ -58,7 +58,7 @@ The library reads the global parameter `spiral` and never defines it, because a 
 | Ls | the Neumann integral within 3 % for 1 to 5 turns over 15 geometries, plain and strapped, hand values of a plain and a strapped bar and of two distant lines | `tests/test_neumann.py` |
 | Rs | a hand calculation of equation (1) for one segment at the typical corner and at `ss_hot` | `tests/test_resistance.py` |
 | Cs and Cox | hand values for simple cases | `tests/test_capacitance.py` |
-| Cox | Magic's capacitance of the spiral net in the strapped `lg` as drawn, within 25 % (347.5 fF against 345.8 fF at commit 8bf0668) | `tests/test_extract.py` |
+| Cox | Magic's capacitance of the spiral net in the strapped `lg` as drawn, within 25 % (347.5 fF against 345.8 fF at commit 82643d5) | `tests/test_extract.py` |
 | the written subcircuit | an ngspice AC run of `-1/Y21` against the Python figures within 2 %, at the typical corner and at `spiral = -1` and 85 C | `tests/test_spice.py` |
 
 `emmcoil.model.neumann` integrates the Neumann double line integral of dl . dl' / r numerically over the same segments, with no Grover formula. Each cross section is cut into filaments of equal current (up to 8 across and 2 up for pairs closer than three widths, 2 by 1 further apart), and the second segment's filaments lie on a grid one finer each way, so no two filaments meet, even within one segment. Along each segment, Gauss-Legendre points (4 a panel) sit on panels that grow by at most 2.5 times from the closest filament distance, so the near-singular part of the kernel is resolved. Segments at right angles give nothing, because dl . dl' is zero. On the spirals of the tests the two methods agree within 2 %, and the Neumann value runs about 0.3 % higher on a plain spiral, because the filament grid underestimates a bar's own geometric mean distance.
