@@ -7,7 +7,7 @@ import sys
 
 from . import stack as stackmodule
 from .draw import spiral as drawing
-from .model import capacitance, greenhouse, neumann, resistance
+from .model import capacitance, figures, greenhouse, neumann, resistance
 from .segments import Spiral
 
 NANO = 1e9
@@ -46,15 +46,14 @@ def spiral_figures(kit, turns, width, space, inner, strap=False, freq=drawing.DE
     """The model figures of the spiral that the library draws, Ls in nH, Rs in ohm and Cox in fF."""
     segments, vias, outer, _ = drawing.path(kit, turns, width, space, inner, strap=strap, freq=freq)
     record = Spiral("spiral", turns, width, space, inner, freq, segments, vias, {}, strap)
-    inductance = greenhouse.inductance(segments)
-    series = resistance.series(record, kit, freq).total
+    values = figures(record, kit, freq)
     return {
-        "l_greenhouse_nh": inductance * NANO,
+        "l_greenhouse_nh": values["ls"] * NANO,
         "l_neumann_nh": neumann.inductance(segments) * NANO,
         "terms": greenhouse.counts(greenhouse.terms(segments)),
-        "rs_ohm": series,
-        "cox_ff": capacitance.cox(segments, kit) * FEMTO,
-        "wl_over_r": 2 * math.pi * freq * inductance / series,
+        "rs_ohm": values["rs"],
+        "cox_ff": values["cox"] * FEMTO,
+        "wl_over_r": values["wl_over_r"],
     }, 2 * outer
 
 

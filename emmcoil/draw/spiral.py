@@ -59,7 +59,7 @@ def _strap_vias(segment, layer):
     A piece too short for one cut gets no row. Its TopMetal1 still joins the strap of the next side
     through their shared corner square.
     """
-    _, space, _, _ = via._rules("TopVia2")
+    space = layers.rule("TV2_b")
     x1, y1, x2, y2 = segment.outline(layer)
     inset = layer.width + space / 2
     if segment.horizontal:
