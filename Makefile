@@ -7,6 +7,10 @@ PYTHON := $(VENV)/bin/python
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc
 SIGNOFF := signoff run signoff/lna.toml -v
+# The kit's LVS deck cannot read a spiral over GatPoly, so the same LVS also runs on views without the shields
+SIGNOFF_LVS := signoff run signoff/lna.toml -v -D view=lvs --only lvs
+# Run the project's own sources, also in a copy whose venv was installed from elsewhere
+export PYTHONPATH := $(CURDIR)
 
 SPIRALS := lg
 CELLS := lg
@@ -16,22 +20,30 @@ VIEWS := $(BUILD)/stack.json \
 	$(BUILD)/models/inductor2.lib \
 	$(CELLS:%=$(BUILD)/netlists/%.spice) \
 	$(BENCHES:%=$(BUILD)/netlists/%.spice) \
-	$(CELLS:%=$(BUILD)/extracted/%.spice)
+	$(CELLS:%=$(BUILD)/extracted/%.spice) \
+	$(CELLS:%=$(BUILD)/lvs/%.gds)
 
 # Time one step and keep its exit status
 timed = start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; \
 	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views test pytest signoff setup schematics bench clean
+.PHONY: all views test checks setup schematics bench clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views
+all: views checks
 	@$(call timed,sign-off,$(SIGNOFF))
+	@$(call timed,LVS without shields,$(SIGNOFF_LVS))
 
 test: views
 	@$(call timed,pytest,$(PYTHON) -m pytest -v tests)
+	@$(call timed,shield and spiral checks,$(MAKE) --no-print-directory checks)
 	@$(call timed,sign-off,$(SIGNOFF))
+	@$(call timed,LVS without shields,$(SIGNOFF_LVS))
+
+checks: setup $(SPIRALS:%=$(BUILD)/gds/%.gds)
+	$(PYTHON) -m emmcoil.checks.shield --build $(BUILD) $(SPIRALS)
+	$(PYTHON) -m emmcoil.checks.spiral --build $(BUILD) $(SPIRALS)
 
 views: setup $(VIEWS)
 
@@ -68,10 +80,13 @@ $(BENCHES:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: benches/%.sch
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlists/%.spice $(BUILD)/models/inductor2.lib emmcoil/extract.py
 	$(PYTHON) -m emmcoil.extract --build $(BUILD) $*
 
+$(BUILD)/lvs/%.gds: $(BUILD)/gds/%.gds emmcoil/extract.py
+	$(PYTHON) -m emmcoil.extract --build $(BUILD) --lvs-view $*
+
 bench: setup
 	$(PYTHON) -m emmcoil.model.timing
 
-schematics: $(SPIRALS:%=$(BUILD)/spirals/%.json)
+schematics: $(BUILD)/models/inductor2.lib
 	$(PYTHON) cells/lg/schematic.py --build $(BUILD)
 
 clean:

@@ -6,8 +6,10 @@ import math
 import sys
 
 from . import stack as stackmodule
+from .draw import guard
+from .draw import shield as shielding
 from .draw import spiral as drawing
-from .model import capacitance, figures, greenhouse, neumann, resistance
+from .model import capacitance, figures, greenhouse, neumann, quality, resistance, substrate
 from .segments import Spiral
 
 NANO = 1e9
@@ -42,10 +44,13 @@ def _turns(text):
     return value
 
 
-def spiral_figures(kit, turns, width, space, inner, strap=False, freq=drawing.DEFAULT_FREQ):
-    """The model figures of the spiral that the library draws, Ls in nH, Rs in ohm and Cox in fF."""
-    segments, vias, outer, _ = drawing.path(kit, turns, width, space, inner, strap=strap, freq=freq)
+def spiral_figures(kit, turns, width, space, inner, strap=False, freq=drawing.DEFAULT_FREQ, shield=False):
+    """The model figures of the spiral that the library draws, in nH, ohm, fF and GHz."""
+    segments, vias, outer, edge = drawing.path(kit, turns, width, space, inner, strap=strap, freq=freq)
     record = Spiral("spiral", turns, width, space, inner, freq, segments, vias, {}, strap)
+    if shield:
+        marker = (-outer, edge, outer, outer)
+        record.shield = shielding.layout(segments, outer, edge, ring=guard.inner_box(marker)).record()
     values = figures(record, kit, freq)
     return {
         "l_greenhouse_nh": values["ls"] * NANO,
@@ -54,6 +59,8 @@ def spiral_figures(kit, turns, width, space, inner, strap=False, freq=drawing.DE
         "rs_ohm": values["rs"],
         "cox_ff": values["cox"] * FEMTO,
         "wl_over_r": values["wl_over_r"],
+        "q": values["q"],
+        "srf_ghz": values["srf"] / NANO if math.isfinite(values["srf"]) else None,
     }, 2 * outer
 
 
@@ -68,6 +75,8 @@ def _table(values, side):
         ("Rs", f"{values['rs_ohm']:.3f}", "ohm"),
         ("Cox", f"{values['cox_ff']:.1f}", "fF"),
         ("wL/Rs", f"{values['wl_over_r']:.2f}", ""),
+        ("Q", f"{values['q']:.2f}", ""),
+        ("self-resonance", "over 1000" if values["srf_ghz"] is None else f"{values['srf_ghz']:.2f}", "GHz"),
         ("outer side", f"{side:g}", "um"),
     ]
     return "\n".join(f"{name:<16}{value:>10}  {unit}".rstrip() for name, value, unit in rows)
@@ -76,7 +85,7 @@ def _table(values, side):
 def _spiral(arguments):
     kit = stackmodule.load()
     values, side = spiral_figures(kit, arguments.turns, arguments.width, arguments.space, arguments.inner,
-                                  arguments.strap, arguments.freq)
+                                  arguments.strap, arguments.freq, arguments.shield)
     if arguments.json:
         print(json.dumps(values))
     else:
@@ -95,6 +104,7 @@ def parser():
     spiral.add_argument("--space", type=_length, required=True, help="space between turns in um")
     spiral.add_argument("--inner", type=_length, required=True, help="inner diameter in um")
     spiral.add_argument("--strap", action="store_true", help="strap every turn with TopMetal1")
+    spiral.add_argument("--shield", action="store_true", help="model the spiral over the library's GatPoly shield")
     spiral.add_argument("--freq", type=_frequency, default=drawing.DEFAULT_FREQ,
                         help=f"frequency in Hz (default {drawing.DEFAULT_FREQ:g})")
     spiral.add_argument("--json", action="store_true", help="print one JSON object")
@@ -109,7 +119,8 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (drawing.GeometryError, stackmodule.StackError, resistance.ResistanceError,
-            capacitance.CapacitanceError, greenhouse.InductanceError, neumann.NeumannError) as error:
+            capacitance.CapacitanceError, greenhouse.InductanceError, neumann.NeumannError,
+            shielding.ShieldError, substrate.SubstrateError, quality.QualityError) as error:
         print(f"emmcoil {arguments.command}: {error}", file=sys.stderr)
         return 1
     except ArithmeticError as error:

@@ -87,6 +87,7 @@ class Spiral:
     vias: list
     readings: dict
     strap: bool = False
+    shield: dict = None  # the GatPoly strips under the spiral, as emmcoil.draw.shield records them
 
     @property
     def turn_segments(self):

@@ -64,7 +64,7 @@ def test_strap_side_walls_across_the_underpass(kit, space):
     value = capacitance.cs(segments, kit)
     print(f"strapped, space {space:g} um: Cs {value * 1e15:.3f} fF, by hand {expected * 1e15:.3f} fF, "
           f"unstrapped {capacitance.cs(plain, kit) * 1e15:.3f} fF")
-    assert value == pytest.approx(expected, rel=0.01)
+    assert value == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_lone_bar(kit):
@@ -73,7 +73,7 @@ def test_lone_bar(kit):
     expected = _bar(kit, metal.bottom, metal.thickness, 250.0, 10.0)
     value = capacitance.cox([bar], kit)
     print(f"TopMetal2 bar 250 x 10 um: Cox {value * 1e15:.3f} fF, by hand {expected * 1e15:.3f} fF")
-    assert value == pytest.approx(expected, rel=0.001)
+    assert value == pytest.approx(expected, rel=0.001, abs=0)
 
 
 def test_corner_counted_once(kit):
@@ -88,7 +88,7 @@ def test_corner_counted_once(kit):
     expected = permittivity * (2100e-12 / (metal.bottom * 1e-6) + 440e-6 * edge)
     value = capacitance.cox(corner, kit)
     print(f"L-shaped pair: Cox {value * 1e15:.3f} fF, by hand {expected * 1e15:.3f} fF")
-    assert value == pytest.approx(expected, rel=0.001)
+    assert value == pytest.approx(expected, rel=0.001, abs=0)
 
 
 def test_lower_metal_sets_the_oxide(kit):
@@ -101,8 +101,8 @@ def test_lower_metal_sets_the_oxide(kit):
     print(f"TopMetal2 alone {alone * 1e15:.3f} fF, strapped {values[0] * 1e15:.3f} and "
           f"{values[1] * 1e15:.3f} fF, TopMetal1 bar by hand {expected * 1e15:.3f} fF")
     assert values[0] > alone
-    assert values[0] == pytest.approx(values[1], rel=1e-12)
-    assert values[0] == pytest.approx(expected, rel=0.001)
+    assert values[0] == pytest.approx(values[1], rel=1e-12, abs=0)
+    assert values[0] == pytest.approx(expected, rel=0.001, abs=0)
 
 
 def test_gap_closing_limit(kit):
@@ -111,17 +111,19 @@ def test_gap_closing_limit(kit):
     permittivity = stack.EPSILON0 * _permittivity(kit, 0.0, metal.bottom)
     ratio = 2 * metal.bottom / metal.thickness
     edge = math.pi / math.log(1 + ratio + math.sqrt(ratio * (ratio + 2))) - metal.thickness / (4 * metal.bottom)
-    plate = permittivity * 2 * 2600e-12 / (metal.bottom * 1e-6)
     for gap in (metal.bottom - 0.01, metal.bottom + 0.01):
         pitch = 10.0 + gap
         pair = [Segment("lead", (0.0, 0.0), (250.0, 0.0), (layer,)),
                 Segment("lead", (0.0, pitch), (250.0, pitch), (layer,))]
-        # Two 260 x 10 um bars: a closed gap leaves one outline of 520 um plus both ends across the gap.
-        outline = 2 * 260 + 2 * (20 + gap) if gap <= metal.bottom else 4 * 270
-        expected = plate + permittivity * outline * 1e-6 * edge
+        # Two 260 x 10 um bars: a closed gap counts as plate and leaves one outline of 520 um plus both
+        # ends across the gap.
+        closed = gap <= metal.bottom
+        area = 2 * 2600 + (260 * gap if closed else 0)
+        outline = 2 * 260 + 2 * (20 + gap) if closed else 4 * 270
+        expected = permittivity * area * 1e-12 / (metal.bottom * 1e-6) + permittivity * outline * 1e-6 * edge
         value = capacitance.cox(pair, kit)
         print(f"gap {gap:.2f} um: Cox {value * 1e15:.3f} fF, by hand {expected * 1e15:.3f} fF")
-        assert value == pytest.approx(expected, rel=0.001)
+        assert value == pytest.approx(expected, rel=0.001, abs=0)
 
 
 def test_spiral_figures(kit):
@@ -150,3 +152,51 @@ def test_bad_input(kit):
     with pytest.raises(capacitance.CapacitanceError, match="above the stack"):
         capacitance.cox([Segment("lead", (0.0, 0.0), (10.0, 0.0), (Layer("TopMetal2", 10.0, 3.0, 90.0),))], kit)
     print("bad input rejected")
+
+
+def _shield(strips_from=-20.0, strips_to=20.0):
+    """GatPoly strips of 1.5 um at a 2 um pitch under x < 0, tied to a frame on the left at x = -100 um."""
+    strips = []
+    low = strips_from
+    while low + 1.5 <= strips_to:
+        strips.append([-101.2, low, 0.0, low + 1.5, "left"])
+        low += 2.0
+    return {"layer": "GatPoly", "strip": 1.5, "slot": 0.5, "strips": strips, "contacts_per_strip": 12,
+            "box": [-100.0, -50.0, 100.0, 50.0]}
+
+
+def _grounds(kit, height, thickness, ground):
+    """Plate per um2 and fringe per um of one edge, in F, over a ground plane at a height."""
+    permittivity = stack.EPSILON0 * _permittivity(kit, ground, height)
+    gap = height - ground
+    ratio = 2 * gap / thickness
+    edge = math.pi / math.log(1 + ratio + math.sqrt(ratio * (ratio + 2))) - thickness / (4 * gap)
+    return permittivity * 1e-12 / (gap * 1e-6), permittivity * 1e-6 * edge
+
+
+def test_bar_over_a_shield(kit):
+    metal, gat = kit.conductor("TopMetal2"), kit.conductor("GatPoly")
+    bar = [Segment("lead", (-40.0, 0.0), (40.0, 0.0), (_metal(kit, "TopMetal2", 10.0),))]
+
+    # Put the whole bar over the shield, then only its left half
+    whole = dict(_shield(), strips=[[-101.2, low, 50.0, low + 1.5, "left"] for low in range(-20, 20, 2)])
+    plate, edge = _grounds(kit, metal.bottom, metal.thickness, gat.top)
+    expected = 900 * plate + 200 * edge
+    value = capacitance.cox(bar, kit, whole)
+    print(f"90 x 10 um bar over GatPoly (top {gat.top:g} um): Cox {value * 1e15:.3f} fF, by hand "
+          f"{expected * 1e15:.3f} fF, over the substrate {capacitance.cox(bar, kit) * 1e15:.3f} fF")
+    assert value == pytest.approx(expected, rel=1e-3, abs=0)
+
+    substrate_plate, substrate_edge = _grounds(kit, metal.bottom, metal.thickness, 0.0)
+    # Half: 450 um2 and 100 um of outline over each ground
+    expected = 450 * (plate + substrate_plate) + 100 * (edge + substrate_edge)
+    value = capacitance.cox(bar, kit, _shield())
+    print(f"left half over GatPoly: Cox {value * 1e15:.3f} fF, by hand {expected * 1e15:.3f} fF")
+    assert value == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_shield_above_the_metal_fails(kit):
+    low = [Segment("lead", (-40.0, 0.0), (40.0, 0.0), (Layer("TopMetal2", 10.0, 0.1, 0.9),))]
+    with pytest.raises(capacitance.CapacitanceError, match="not above the shield's top"):
+        capacitance.cox(low, kit, _shield())
+    print("metal under the shield's top rejected")

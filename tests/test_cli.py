@@ -10,13 +10,13 @@ from pathlib import Path
 
 import pytest
 
-from emmcoil.draw import layers, spiral, via
-from emmcoil.model import capacitance, greenhouse, neumann, resistance
+from emmcoil.draw import guard, layers, shield, spiral, via
+from emmcoil.model import capacitance, greenhouse, neumann, quality, resistance, substrate
 from emmcoil.segments import Spiral
 
 SCRIPT = Path(sys.executable).parent / "emmcoil"
 COMMANDS = {"module": [sys.executable, "-m", "emmcoil"], "script": [str(SCRIPT)]}
-KEYS = {"l_greenhouse_nh", "l_neumann_nh", "terms", "rs_ohm", "cox_ff", "wl_over_r"}
+KEYS = {"l_greenhouse_nh", "l_neumann_nh", "terms", "rs_ohm", "cox_ff", "wl_over_r", "q", "srf_ghz"}
 
 
 def geometry(turns=3, width=10, space=3, inner=60):
@@ -38,18 +38,25 @@ def figures(result):
     return json.loads(result.stdout)
 
 
-def library(kit, turns, width, space, inner, strap, freq):
+def library(kit, turns, width, space, inner, strap, freq, shielded=False):
     segments, vias, outer, edge = spiral.path(kit, turns, width, space, inner, strap=strap, freq=freq)
     record = Spiral("spiral", turns, width, space, inner, freq, segments, vias, {}, strap)
+    ring = guard.inner_box((-outer, edge, outer, outer))
+    plate = shield.layout(segments, outer, edge, ring=ring).record() if shielded else None
     series = resistance.series(record, kit, freq).total
     inductance = greenhouse.inductance(segments)
+    branch = substrate.branch(segments, kit, plate)
+    shunt = {"ls": inductance, "rs": series, "cs": capacitance.cs(segments, kit),
+             "cox": capacitance.cox(segments, kit, plate), "rsi": branch.rsi, "csi": branch.csi}
     return {
         "l_greenhouse_nh": inductance * 1e9,
         "l_neumann_nh": neumann.inductance(segments) * 1e9,
         "terms": greenhouse.counts(greenhouse.terms(segments)),
         "rs_ohm": series,
-        "cox_ff": capacitance.cox(segments, kit) * 1e15,
+        "cox_ff": shunt["cox"] * 1e15,
         "wl_over_r": 2 * math.pi * freq * inductance / series,
+        "q": quality.q(freq, **shunt),
+        "srf_ghz": quality.srf(**shunt) * 1e-9,
     }
 
 
@@ -72,23 +79,26 @@ def test_json_keys_and_types(command):
         assert type(values[key]) is float and values[key] > 0, f"{key} is {values[key]!r}"
 
 
-@pytest.mark.parametrize("command, strap, freq", [
-    ("module", False, None),
-    ("script", True, None),
-    ("module", True, 5e9),
+@pytest.mark.parametrize("command, strap, freq, shielded", [
+    ("module", False, None, False),
+    ("script", True, None, False),
+    ("module", True, 5e9, False),
+    ("script", True, None, True),
 ])
-def test_figures_equal_the_library(kit, command, strap, freq):
+def test_figures_equal_the_library(kit, command, strap, freq, shielded):
     turns = 3
     arguments = ["spiral", "--json", *geometry(turns)]
     if strap:
         arguments.append("--strap")
     if freq:
         arguments += ["--freq", f"{freq:g}"]
+    if shielded:
+        arguments.append("--shield")
     values = figures(run(arguments, command))
-    expected = library(kit, turns, 10.0, 3.0, 60.0, strap, freq or spiral.DEFAULT_FREQ)
+    expected = library(kit, turns, 10.0, 3.0, 60.0, strap, freq or spiral.DEFAULT_FREQ, shielded)
     for key in sorted(KEYS - {"terms"}):
         print(f"  {key}: {values[key]:.6g} against the library's {expected[key]:.6g}")
-        assert values[key] == pytest.approx(expected[key], rel=1e-12)
+        assert values[key] == pytest.approx(expected[key], rel=1e-12, abs=0)
     assert values["terms"] == expected["terms"]
     assert values["terms"] == {"self": 4 * turns, "positive": 2 * turns * (turns - 1), "negative": 2 * turns ** 2}
 
@@ -98,6 +108,18 @@ def test_frequency_changes_rs_only():
     high = figures(run(["spiral", "--json", *geometry(), "--freq", "10e9"]))
     assert high["l_greenhouse_nh"] == base["l_greenhouse_nh"] and high["cox_ff"] == base["cox_ff"]
     assert high["rs_ohm"] > base["rs_ohm"]
+
+
+def test_shield_changes_q_and_cox():
+    bare = figures(run(["spiral", "--json", *geometry(), "--strap"]))
+    over = figures(run(["spiral", "--json", *geometry(), "--strap", "--shield"]))
+    print(f"  bare: Cox {bare['cox_ff']:.2f} fF, Q {bare['q']:.3f}, self-resonance {bare['srf_ghz']:.2f} GHz; "
+          f"shielded: Cox {over['cox_ff']:.2f} fF, Q {over['q']:.3f}, self-resonance {over['srf_ghz']:.2f} GHz")
+    assert over["cox_ff"] > bare["cox_ff"]
+    assert over["q"] != pytest.approx(bare["q"], rel=0.01, abs=0)
+    assert over["srf_ghz"] < bare["srf_ghz"]
+    for key in ("l_greenhouse_nh", "l_neumann_nh", "rs_ohm", "wl_over_r"):
+        assert over[key] == bare[key]
 
 
 def test_table_names_each_figure():
@@ -120,6 +142,8 @@ def test_table_names_each_figure():
         "Rs": (values["rs_ohm"], "ohm", 3),
         "Cox": (values["cox_ff"], "fF", 1),
         "wL/Rs": (values["wl_over_r"], "", 2),
+        "Q": (values["q"], "", 2),
+        "self-resonance": (values["srf_ghz"], "GHz", 2),
         "outer side": (60 + 2 * 3 * 10 + 2 * 2 * 3, "um", 0),
     }
     assert set(rows) == set(expected)
@@ -161,6 +185,16 @@ def test_geometry_limits(kit):
             print(f"  Ls {values['l_greenhouse_nh']:.4f} nH, Rs {values['rs_ohm']:.4f} ohm")
 
 
+def test_resonance_above_the_search():
+    # The least spiral that can be drawn resonates above 1 THz
+    arguments = ["spiral", *geometry(1, 2, 2, 10)]
+    values = figures(run([*arguments, "--json"]))
+    result = run(arguments)
+    print(f"  Q {values['q']:.4f}, srf_ghz {values['srf_ghz']!r}")
+    assert values["srf_ghz"] is None and values["q"] > 0
+    assert re.search(r"^self-resonance\s+over 1000  GHz$", result.stdout, re.M), result.stdout
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["spiral", "--turns", "3", "--width", "10", "--space", "3"], "required: --inner"),
     (["spiral", *geometry()[:2], "--width", "abc", *geometry()[4:]], "'abc' is not a number"),
@@ -181,7 +215,7 @@ def test_bad_arguments_fail(arguments, message):
 def test_tiny_frequency_gives_the_dc_resistance():
     values = [figures(run(["spiral", "--json", *geometry(), "--freq", freq]))["rs_ohm"] for freq in ("1e-300", "1")]
     print(f"Rs at 1e-300 Hz {values[0]:.6f} ohm, at 1 Hz {values[1]:.6f} ohm")
-    assert values[0] == pytest.approx(values[1], rel=1e-4)
+    assert values[0] == pytest.approx(values[1], rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("case, message", [

@@ -43,13 +43,21 @@ def test_strip_needs_a_marker_and_a_readable_file(tmp_path):
 
 
 def test_cox_against_magic(lg_build, kit, tmp_path):
+    # Magic reads the no-fill layers over the marker as obstructions that hide the shield, so they go
     need("magic")
-    text = extract.run_magic(lg_build / "gds" / "lg.gds", "lg", tmp_path)
+    layout = db.Layout()
+    layout.read(str(lg_build / "gds" / "lg.gds"))
+    for name in layers.NOFILL:
+        index = layout.find_layer(*layers.LAYERS[name])
+        if index is not None:
+            layout.cell("lg").shapes(index).clear()
+    layout.write(str(tmp_path / "lg.gds"))
+    text = extract.run_magic(tmp_path / "lg.gds", "lg", tmp_path)
     magic = extract.magic_capacitance("\n".join(extract.magic_elements(text)))
     model = figures(segmentfile.load(lg_build / "spirals" / "lg.json"), kit)["cox"]
-    print(f"Cox: model {model * 1e15:.1f} fF, Magic {magic * 1e15:.1f} fF on the spiral net of lg as drawn")
+    print(f"Cox: model {model * 1e15:.1f} fF, Magic {magic * 1e15:.1f} fF on the spiral net of lg over its shield")
     assert magic > 0
-    assert model == pytest.approx(magic, rel=0.25)
+    assert model == pytest.approx(magic, rel=0.25, abs=0)
 
 
 def test_extracted_netlist(lg_build, tmp_path):
@@ -64,8 +72,12 @@ def test_extracted_netlist(lg_build, tmp_path):
     assert len(spiral) == 1 and spiral[0].split()[1:5] == ["LA", "LB", "VSS", "inductor2"]
     width = spice.number(lg_layout.WIDTH * 1e-6)
     assert " shunt=0 " in spiral[0] and f" w={width} " in spiral[0] and " nr_r=2 " in spiral[0]
-    oxide = [line for line in lines if line.startswith("Clg_ox")]
-    assert [line.split()[1:3] for line in oxide] == [["LA", "VSS"], ["LB", "VSS"]]
+    # Each port's Cox/2 runs to a node of its own, and the shield's resistance from there to the shield's net
+    oxide = [line.split()[1:3] for line in lines if line.startswith("Clg_ox")]
+    shield = [line.split()[1:3] for line in lines if line.startswith("Rlg_si")]
+    print("\n".join(line for line in lines if line.startswith(("Clg_", "Rlg_"))))
+    assert oxide == [["LA", "lg_ox1"], ["LB", "lg_ox2"]]
+    assert shield == [["lg_ox1", "VSS"], ["lg_ox2", "VSS"]]
     assert lines[-1] == ".ends lg"
 
 
@@ -78,9 +90,52 @@ def test_extraction_needs_every_spiral(lg_build):
 
 @pytest.mark.parametrize("text, value", [("0.65082f", 0.65082e-15), ("1.2p", 1.2e-12), ("3", 3.0), ("2meg", 2e6)])
 def test_spice_numbers(text, value):
-    assert extract.spice_number(text) == pytest.approx(value)
+    assert extract.spice_number(text) == pytest.approx(value, rel=1e-6, abs=0)
 
 
 def test_garbled_spice_number_fails():
     with pytest.raises(extract.ExtractError, match="not a SPICE number"):
         extract.spice_number("1.2.3x")
+
+
+def test_lvs_view_removes_only_the_shield(lg_build, tmp_path):
+    source, target = lg_build / "gds" / "lg.gds", tmp_path / "lvs" / "lg.gds"
+    removed = extract.lvs_view(source, target, "lg")
+    shield = segmentfile.load(lg_build / "spirals" / "lg.json").shield
+    print(f"the LVS view of lg lacks {removed} GatPoly pieces; the shield has {len(shield['strips'])} strips")
+    assert removed == len(shield["strips"])
+    before, after = db.Layout(), db.Layout()
+    before.read(str(source))
+    after.read(str(target))
+    for layer in before.layer_indexes():
+        info = before.get_info(layer)
+        drawn = db.Region(before.cell("lg").begin_shapes_rec(layer))
+        index = after.find_layer(info.layer, info.datatype)
+        kept = db.Region(after.cell("lg").begin_shapes_rec(index)) if index is not None else db.Region()
+        if (info.layer, info.datatype) == layers.LAYERS["GatPoly"]:
+            assert kept.is_empty()
+        else:
+            assert (drawn ^ kept).is_empty(), f"layer {info} changed"
+
+
+def test_lvs_view_needs_a_layout(tmp_path):
+    with pytest.raises(extract.ExtractError, match="cannot read"):
+        (tmp_path / "garbled.gds").write_bytes(b"not a layout")
+        extract.lvs_view(tmp_path / "garbled.gds", tmp_path / "out.gds", "lg")
+
+
+def test_shield_net_is_the_ring(lg_build):
+    nets = extract.shield_nets(lg_build / "gds" / "lg.gds", "lg")
+    print(f"shield nets of lg: {nets}")
+    assert list(nets.values()) == ["VSS"]
+
+
+def test_untied_shield_fails(lg_build, tmp_path):
+    layout = db.Layout()
+    layout.read(str(lg_build / "gds" / "lg.gds"))
+    cell = layout.cell("lg")
+    cell.shapes(layout.find_layer(*layers.LAYERS["Cont"])).clear()
+    gds = tmp_path / "lg.gds"
+    layout.write(str(gds))
+    with pytest.raises(extract.ExtractError, match="reaches no net label"):
+        extract.shield_nets(gds, "lg")

@@ -83,7 +83,7 @@ def test_other_terms_listed_apart(kit):
     total = greenhouse.inductance(segments)
     print(f"turns {turns * 1e9:.4f} nH, leads, underpass and stub {rest * 1e9:.4f} nH, Ls {total * 1e9:.4f} nH")
     assert rest != 0
-    assert total == pytest.approx(turns + rest, rel=1e-12)
+    assert total == pytest.approx(turns + rest, rel=1e-12, abs=0)
 
 
 def test_bar_hand_value():
@@ -91,7 +91,7 @@ def test_bar_hand_value():
     # times 2e-7 H/m and 250e-6 m gives 0.20837 nH.
     value = greenhouse.bar(250, 10, 3)
     print(f"bar 250 x 10 x 3 um: {value * 1e9:.5f} nH")
-    assert value == pytest.approx(0.20837e-9, rel=0.005)
+    assert value == pytest.approx(0.20837e-9, rel=0.005, abs=0)
 
 
 def test_aligned_filaments_match_grover():
@@ -99,7 +99,7 @@ def test_aligned_filaments_match_grover():
         closed = greenhouse.filaments((0, length), (0, length), distance)
         grover = greenhouse.aligned(length, distance)
         print(f"l={length} d={distance}: {closed * 1e12:.4f} pH, Grover {grover * 1e12:.4f} pH")
-        assert closed == pytest.approx(grover, rel=1e-9)
+        assert closed == pytest.approx(grover, rel=1e-9, abs=0)
 
 
 def _neumann(first, second, distance, points=2000):
@@ -116,14 +116,14 @@ def test_offset_filaments_match_integral():
         closed = greenhouse.filaments(first, second, distance)
         numeric = _neumann(first, second, distance)
         print(f"{first} and {second} at {distance} um: {closed * 1e12:.4f} pH, integral {numeric * 1e12:.4f} pH")
-        assert closed == pytest.approx(numeric, rel=0.005)
-        assert greenhouse.filaments(first[::-1], second[::-1], distance) == pytest.approx(closed, rel=1e-12)
+        assert closed == pytest.approx(numeric, rel=0.005, abs=0)
+        assert greenhouse.filaments(first[::-1], second[::-1], distance) == pytest.approx(closed, rel=1e-12, abs=0)
 
 
 def test_gmd():
     # Exact rectangles: a square's own GMD is 0.44705 of its side.
     square = Layer("TopMetal2", 1.0, 1.0, 0.0)
-    assert greenhouse.rectangle_gmd(square, square, 0, 0) == pytest.approx(0.44705, rel=1e-4)
+    assert greenhouse.rectangle_gmd(square, square, 0, 0) == pytest.approx(0.44705, rel=1e-4, abs=0)
 
     # Greenhouse's series against thin rectangles side by side
     thin = Layer("TopMetal2", 10.0, 0.1, 0.0)
@@ -131,7 +131,7 @@ def test_gmd():
         series = greenhouse.greenhouse_gmd(distance, 10.0)
         exact = greenhouse.rectangle_gmd(thin, thin, distance, 0)
         print(f"d={distance}: series {series:.5f} um, exact {exact:.5f} um")
-        assert series == pytest.approx(exact, rel=1e-3)
+        assert series == pytest.approx(exact, rel=1e-3, abs=0)
 
     # The series is used from one width apart
     bar = Layer("TopMetal2", 10.0, 3.0, 0.0)
@@ -143,7 +143,7 @@ def test_gmd():
     forward = greenhouse.gmd(bar, lower, 1.0, -5.0)
     backward = greenhouse.gmd(lower, bar, 1.0, 5.0)
     print(f"unequal sections: {forward:.5f} um and {backward:.5f} um")
-    assert forward == pytest.approx(backward, rel=1e-9)
+    assert forward == pytest.approx(backward, rel=1e-9, abs=0)
 
 
 def test_strapped_self_term(kit):
@@ -157,9 +157,9 @@ def test_strapped_self_term(kit):
                 + 2 * 0.25 * greenhouse.filaments((0, 200), (0, 200), distance))
     value = greenhouse.self_inductance(segment)
     print(f"strapped 200 um segment: {value * 1e12:.3f} pH")
-    assert value == pytest.approx(expected, rel=1e-12)
+    assert value == pytest.approx(expected, rel=1e-12, abs=0)
     flipped = Segment("turn", (0, 0), (200, 0), layers[::-1], 0, "bottom")
-    assert greenhouse.self_inductance(flipped) == pytest.approx(value, rel=1e-12)
+    assert greenhouse.self_inductance(flipped) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 def test_spiral_against_wheeler(kit):
@@ -174,7 +174,7 @@ def test_spiral_against_wheeler(kit):
     value = greenhouse.inductance(segments)
     print(f"N={turns} w={width} s={space} din={inner}: Greenhouse {value * 1e9:.3f} nH, "
           f"modified Wheeler {wheeler * 1e9:.3f} nH")
-    assert value == pytest.approx(wheeler, rel=0.10)
+    assert value == pytest.approx(wheeler, rel=0.10, abs=0)
 
 
 def test_bad_input():

@@ -31,9 +31,9 @@ def test_one_cut_gives_the_resistance_of_one_cut(kit):
     print(f"TopVia2 array of {single.cuts} cut: vias {result.parts['vias']:.4f} ohm, one cut {cut:.4f} ohm, "
           f"line {bare.total:.4f} ohm, total {result.total:.4f} ohm")
     assert single.cuts == 1
-    assert cut == pytest.approx(1.1)
-    assert result.parts["vias"] == pytest.approx(cut, rel=1e-12)
-    assert result.total == pytest.approx(bare.total + cut, rel=1e-12)
+    assert cut == pytest.approx(1.1, rel=1e-6, abs=0)
+    assert result.parts["vias"] == pytest.approx(cut, rel=1e-12, abs=0)
+    assert result.total == pytest.approx(bare.total + cut, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("columns, rows", [(0, 1), (1, 0)])
@@ -64,9 +64,12 @@ def _edge(kit):
 
 
 def _closing(kit, gap):
-    """Fringe lost when the gap closes, which is both facing edges less the two ends across the gap."""
+    """What Cox loses when the gap closes: the fringe of both facing edges less the two ends across the
+    gap, less the plate of the gap itself, which a closed gap adds."""
     drawn = LENGTH + WIDTH
-    return (2 * drawn - 2 * gap) * _edge(kit)
+    metal = kit.conductor("TopMetal2")
+    plate = stack.EPSILON0 * kit.permittivity(0.0, metal.bottom) / (metal.bottom * 1e-6) * 1e-12
+    return (2 * drawn - 2 * gap) * _edge(kit) - gap * drawn * plate
 
 
 def test_gap_just_under_the_height_closes(kit):
@@ -84,12 +87,10 @@ def test_gap_just_under_the_height_closes(kit):
     expected = _closing(kit, narrow)
     print(f"height {height:.3f} um, closing limit {2 * reach:.3f} um: gap {narrow:.3f} um Cox {closed * 1e15:.3f} fF, "
           f"gap {wide:.3f} um Cox {opened * 1e15:.3f} fF, two lone bars {apart * 1e15:.3f} fF")
-    print(f"step {(opened - closed) * 1e15:.3f} fF, facing edges {facing * 1e15:.3f} fF, "
-          f"less the ends across the gap {expected * 1e15:.3f} fF")
-    assert closed < opened
-    assert opened == pytest.approx(apart, rel=1e-9)
-    assert opened - closed == pytest.approx(facing, rel=0.03)
-    assert opened - closed == pytest.approx(expected, rel=0.001)
+    print(f"step {(opened - closed) * 1e15:.3f} fF: facing edges {facing * 1e15:.3f} fF, less the ends across the "
+          f"gap and the gap's own plate, {expected * 1e15:.3f} fF")
+    assert opened == pytest.approx(apart, rel=1e-9, abs=0)
+    assert opened - closed == pytest.approx(expected, rel=0.001, abs=0)
 
 
 @pytest.mark.parametrize("ratio, closes", [(0.5, True), (2.0, False)], ids=["half_height", "twice_height"])
@@ -101,11 +102,11 @@ def test_gap_well_inside_or_outside_the_height(kit, ratio, closes):
     expected = apart - _closing(kit, gap) if closes else apart
     print(f"gap {gap:.3f} um ({ratio:g} x height): Cox {value * 1e15:.3f} fF, two lone bars {apart * 1e15:.3f} fF, "
           f"by hand {expected * 1e15:.3f} fF ({'closed' if closes else 'open'})")
-    assert value == pytest.approx(expected, rel=0.001)
+    assert value == pytest.approx(expected, rel=0.001, abs=0)
     if closes:
         assert value < apart
     else:
-        assert value == pytest.approx(apart, rel=1e-9)
+        assert value == pytest.approx(apart, rel=1e-9, abs=0)
 
 
 # Net labels on the leads

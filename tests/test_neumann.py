@@ -2,12 +2,15 @@
 
 import dataclasses
 import math
+import time
 
 import pytest
 
-from emmcoil.draw import spiral
+from emmcoil.draw import guard, spiral
 from emmcoil.model import greenhouse, neumann
 from emmcoil.segments import Layer, Segment
+
+import layout as lg
 
 MU0 = 4e-7 * math.pi
 
@@ -43,7 +46,7 @@ def test_neumann_agrees_with_greenhouse(kit, turns, width, space, inner, strap):
     integrated = neumann.inductance(segments)
     print(f"{turns} turns, {width}/{space}/{inner} um, {'strapped' if strap else 'plain'}: Greenhouse "
           f"{summed * 1e9:.4f} nH, Neumann {integrated * 1e9:.4f} nH, {(integrated / summed - 1) * 100:+.2f} %")
-    assert integrated == pytest.approx(summed, rel=0.03)
+    assert integrated == pytest.approx(summed, rel=0.03, abs=0)
 
 
 def test_straight_bar_against_hand_value(kit):
@@ -53,7 +56,7 @@ def test_straight_bar_against_hand_value(kit):
         hand = MU0 / (2 * math.pi) * length * 1e-6 * (math.log(2 * length / (width + 3.0)) + 0.5)
         value = neumann.inductance([bar])
         print(f"{length:g} um bar, {width:g} um wide: Neumann {value * 1e12:.1f} pH, hand {hand * 1e12:.1f} pH")
-        assert value == pytest.approx(hand, rel=0.03)
+        assert value == pytest.approx(hand, rel=0.03, abs=0)
 
 
 def test_strapped_bar_is_one_conductor(kit):
@@ -67,7 +70,7 @@ def test_strapped_bar_is_one_conductor(kit):
           f"hand {hand * 1e9:.4f} nH")
     for value in both:
         assert 0.15e-9 < value < 0.25e-9
-        assert value == pytest.approx(hand, rel=0.05)
+        assert value == pytest.approx(hand, rel=0.05, abs=0)
 
     # Listed as two segments that each carry the whole current, the strap reads as two bars in series.
     apart = [dataclasses.replace(bar, layers=(dataclasses.replace(layer, share=1.0),)) for layer in bar.layers]
@@ -84,7 +87,7 @@ def test_far_filaments_against_hand_value(kit):
     hand = MU0 / (2 * math.pi) * length * 1e-6 * (math.log(2 * length / distance) - 1 + distance / length)
     value = neumann.mutual(first, second)
     print(f"lines {distance:g} um apart: Neumann {value * 1e12:.2f} pH, hand {hand * 1e12:.2f} pH")
-    assert value == pytest.approx(hand, rel=0.01)
+    assert value == pytest.approx(hand, rel=0.01, abs=0)
 
 
 def test_signs(kit):
@@ -94,8 +97,8 @@ def test_signs(kit):
     across = dataclasses.replace(bar, start=(100.0, 10.0), end=(100.0, 210.0), side="right")
     values = [neumann.mutual(bar, other) for other in (beside, against, across)]
     print(f"same way {values[0] * 1e12:.2f} pH, opposite {values[1] * 1e12:.2f} pH, at right angles {values[2]}")
-    assert values[0] > 0 and values[1] == pytest.approx(-values[0], rel=1e-9) and values[2] == 0.0
-    assert neumann.mutual(bar, beside) == pytest.approx(neumann.mutual(beside, bar), rel=1e-3)
+    assert values[0] > 0 and values[1] == pytest.approx(-values[0], rel=1e-9, abs=0) and values[2] == 0.0
+    assert neumann.mutual(bar, beside) == pytest.approx(neumann.mutual(beside, bar), rel=1e-3, abs=0)
 
 
 def test_bad_input(kit):
@@ -112,3 +115,159 @@ def test_bad_input(kit):
         with pytest.raises(neumann.NeumannError, match=message):
             neumann.inductance(bad)
     print("bad paths rejected")
+
+
+FREQ = 2.4e9
+
+
+@pytest.fixture(scope="module")
+def clock():
+    times = {}
+    yield times
+    name = max(times, key=times.get)
+    print(f"\nslowest loop test: {name}, {times[name]:.2f} s")
+
+
+@pytest.fixture
+def timed(clock, request):
+    start = time.perf_counter()
+    yield
+    clock[request.node.name] = time.perf_counter() - start
+    print(f"{request.node.name} took {clock[request.node.name]:.2f} s")
+
+
+@pytest.fixture(scope="module")
+def lg_spiral(kit):
+    segments, _, outer, edge = spiral.path(kit, lg.TURNS, lg.WIDTH, lg.SPACE, lg.INNER, strap=lg.STRAP)
+    return segments, (-outer, edge, outer, outer)
+
+
+def _ring_sheet(kit):
+    return 1 / (1 / kit.conductor("Metal1").sheet + 1 / kit.conductor("Activ").sheet)
+
+
+def _ring(kit, marker, distance=10.0, gap=None):
+    # Take the centre line of the guard ring's sides as drawn
+    sides = guard.ring_boxes(marker, distance, 1.0, 2.0)
+    box = ((sides[4][0] + sides[4][2]) / 2, (sides[0][1] + sides[0][3]) / 2,
+           (sides[1][0] + sides[1][2]) / 2, (sides[2][1] + sides[2][3]) / 2)
+    return neumann.rectangle(box, 1.0, kit.conductor("Metal1"), _ring_sheet(kit), gap)
+
+
+def _reverse(loop):
+    segments = [dataclasses.replace(segment, start=segment.end, end=segment.start)
+                for segment in reversed(loop.segments)]
+    return dataclasses.replace(loop, segments=tuple(segments))
+
+
+def test_guard_ring_around_lg(kit, lg_spiral, timed):
+    segments, marker = lg_spiral
+    omega = 2 * math.pi * FREQ
+    closed = _ring(kit, marker)
+    cut = _ring(kit, marker, gap=2.0)
+    results = {}
+    for name, loop in (("closed", closed), ("cut", cut)):
+        added = neumann.reflected(segments, [loop], FREQ)
+        results[name] = added
+        across = "closed" if loop.capacitance is None else f"{loop.capacitance * 1e18:.2f} aF across the cut"
+        print(f"{name} ring on lg, {loop.resistance:.1f} ohm, {across}: adds {added.real:.4g} ohm to Rs "
+              f"and {added.imag / omega * 1e12:+.4g} pH to Ls at {FREQ / 1e9:g} GHz")
+    assert results["closed"].real > 1.0
+    assert results["closed"].imag < 0
+    assert 0 <= results["cut"].real < 1e-3
+
+
+def test_one_loop_against_hand_value(kit, lg_spiral, timed):
+    segments, (x1, y1, x2, y2) = lg_spiral
+    box = (x2 + 20.0, -100.0, x2 + 120.0, 100.0)
+    ring = neumann.rectangle(box, 2.0, kit.conductor("Metal1"), 0.11)
+    loop = neumann.Loop(ring.segments, 5.0)
+    omega = 2 * math.pi * FREQ
+    coupling = 0.0
+    for one in segments:
+        for other in loop.segments:
+            coupling += neumann.mutual(one, other)
+    own = neumann.inductance(loop.segments)
+    hand = (omega * coupling) ** 2 / (loop.resistance + 1j * omega * own)
+    added = neumann.reflected(segments, [loop], FREQ)
+    print(f"loop beside lg: M {coupling * 1e12:.2f} pH, L {own * 1e12:.1f} pH, adds {added:.5g} ohm, "
+          f"hand {hand:.5g} ohm")
+    assert coupling != 0
+    assert added.real == pytest.approx(hand.real, rel=1e-9, abs=0)
+    assert added.imag == pytest.approx(hand.imag, rel=1e-9, abs=0)
+
+
+def test_loops_far_apart_add_up(kit, lg_spiral, timed):
+    segments, (x1, y1, x2, y2) = lg_spiral
+    metal = kit.conductor("Metal1")
+    right = neumann.rectangle((x2 + 20.0, -100.0, x2 + 120.0, 100.0), 2.0, metal, 0.11)
+    left = neumann.rectangle((x1 - 150.0, -80.0, x1 - 30.0, 80.0), 2.0, metal, 0.11)
+    alone = [neumann.reflected(segments, [loop], FREQ) for loop in (right, left)]
+    both = neumann.reflected(segments, [right, left], FREQ)
+    print(f"right alone {alone[0]:.5g} ohm, left alone {alone[1]:.5g} ohm, both {both:.5g} ohm")
+    assert both.real == pytest.approx(sum(alone).real, rel=0.01, abs=0)
+    assert both.imag == pytest.approx(sum(alone).imag, rel=0.01, abs=0)
+
+
+def test_loop_direction_does_not_matter(kit, lg_spiral, timed):
+    segments, marker = lg_spiral
+    near, far = _ring(kit, marker), _ring(kit, marker, distance=40.0)
+    forward = neumann.reflected(segments, [near, far], FREQ)
+    backward = neumann.reflected(segments, [_reverse(near), far], FREQ)
+    coupling = neumann._coupling(segments, near.segments)
+    flipped = neumann._coupling(segments, _reverse(near).segments)
+    print(f"M to the near ring {coupling * 1e12:.2f} pH, reversed {flipped * 1e12:.2f} pH; both rings add "
+          f"{forward:.6g} ohm, with the near one reversed {backward:.6g} ohm")
+    assert flipped == pytest.approx(-coupling, rel=1e-9, abs=0)
+    assert backward.real == pytest.approx(forward.real, rel=1e-9, abs=0)
+    assert backward.imag == pytest.approx(forward.imag, rel=1e-9, abs=0)
+
+
+def test_nearer_loop_adds_more(kit, lg_spiral, timed):
+    segments, marker = lg_spiral
+    rings = {"near": _ring(kit, marker, 10.0), "far": _ring(kit, marker, 40.0)}
+    pairs = []
+    for order in (("near", "far"), ("far", "near")):
+        alone = {name: neumann.reflected(segments, [rings[name]], FREQ) for name in order}
+        pairs.append(neumann.reflected(segments, [rings[name] for name in order], FREQ))
+        print(f"{' then '.join(order)}: near adds {alone['near'].real:.4f} ohm, far {alone['far'].real:.4f} ohm, "
+              f"both {pairs[-1].real:.4f} ohm")
+        assert alone["near"].real > alone["far"].real > 0
+    assert pairs[1].real == pytest.approx(pairs[0].real, rel=1e-9, abs=0)
+    assert pairs[1].imag == pytest.approx(pairs[0].imag, rel=1e-9, abs=0)
+
+
+def test_bad_loops(kit, lg_spiral, timed):
+    segments = lg_spiral[0]
+    metal = kit.conductor("Metal1")
+    good = neumann.rectangle((0.0, 0.0, 100.0, 50.0), 1.0, metal, 0.1)
+    sides = list(good.segments)
+    short = sides[:3] + [dataclasses.replace(sides[3], end=(0.0, 0.001))]
+    open_ = [sides[0], dataclasses.replace(sides[1], start=(100.0, 1.0))] + sides[2:]
+    back = [Segment("loop", (0.0, 0.0), (100.0, 0.0), sides[0].layers),
+            Segment("loop", (100.0, 0.0), (0.0, 0.0), sides[0].layers)]
+    for bad, message in (((short, 1.0), "does not close"), ((open_, 1.0), "open after segment 0"),
+                         ((back, 1.0), "no area"), ((sides, 0.0), "positive resistance"),
+                         ((sides, -1.0), "positive resistance"), ((sides, math.nan), "positive resistance"),
+                         ((sides, True), "positive resistance"), ((sides, 1.0, 0.0), "positive capacitance"),
+                         (([], 1.0), "no segment"), ((None, 1.0), "list of segments"),
+                         ((sides[:3] + [(0.0, 50.0, 0.0, 0.0)], 1.0), "not a segment")):
+        with pytest.raises(neumann.NeumannError, match=message):
+            neumann.Loop(*bad)
+    for bad, message in ((((0.0, 0.0, 0.0, 50.0), 1.0, metal, 0.1), "no area"),
+                         (((0.0, 0.0, 100.0, 50.0), 0.0, metal, 0.1), "bad ring"),
+                         (((0.0, 0.0, 100.0, 50.0), 1.0, metal, 0.1, 100.0), "does not fit")):
+        with pytest.raises(neumann.NeumannError, match=message):
+            neumann.rectangle(*bad)
+    for loops, freq, message in (([good], 0.0, "frequency"), ([good], -FREQ, "frequency"),
+                                 ([good], None, "frequency"), ([], FREQ, "no loop"),
+                                 (None, FREQ, "list of loops"), (good, FREQ, "list of loops"),
+                                 ([good, sides], FREQ, "not a loop")):
+        with pytest.raises(neumann.NeumannError, match=message):
+            neumann.reflected(segments, loops, freq)
+
+    # Check the limits just inside: a miss within the closure tolerance and a cut just shorter than its side
+    nearly = sides[:3] + [dataclasses.replace(sides[3], end=(0.0, 1e-7))]
+    assert neumann.Loop(nearly, 1.0).resistance == 1.0
+    assert neumann.rectangle((0.0, 0.0, 100.0, 50.0), 1.0, metal, 0.1, 99.0).capacitance > 0
+    print("bad loops rejected")

@@ -44,7 +44,7 @@ def test_equation1_by_hand(kit):
     for corner, temperature in ((0, 27.0), (-1, 85.0)):
         expected = _by_hand(kit, "TopMetal2", corner, temperature, 250.0, 10.0)
         value = resistance.series([_line(kit)], kit, FREQ, corner, temperature).total
-        assert value == pytest.approx(expected, rel=1e-9)
+        assert value == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_hot_slow_ratio_follows_the_skin(kit):
@@ -68,8 +68,8 @@ def test_skin_limits():
     thin = resistance.equation1(rho, 1e-3, 10e-6, depth / 100, FREQ)
     thick = resistance.equation1(rho, 1e-3, 10e-6, depth * 100, FREQ)
     print(f"thin line {thin:.3f} ohm, thick line {thick:.4f} ohm, skin depth {depth * 1e6:.3f} um")
-    assert thin == pytest.approx(rho * 1e-3 / (10e-6 * depth / 100), rel=0.01)
-    assert thick == pytest.approx(rho * 1e-3 / (10e-6 * depth), rel=1e-9)
+    assert thin == pytest.approx(rho * 1e-3 / (10e-6 * depth / 100), rel=0.01, abs=0)
+    assert thick == pytest.approx(rho * 1e-3 / (10e-6 * depth), rel=1e-9, abs=0)
 
 
 def test_spiral_breakdown(kit):
@@ -78,9 +78,9 @@ def test_spiral_breakdown(kit):
     result = resistance.series(drawn, kit, FREQ)
     print(f"Rs {result.total:.4f} ohm: " + ", ".join(f"{name} {value:.4f}" for name, value in result.parts.items()))
     assert set(result.parts) == {"TopMetal2", "TopMetal1", "vias"}
-    assert result.total == pytest.approx(sum(result.parts.values()), rel=1e-12)
+    assert result.total == pytest.approx(sum(result.parts.values()), rel=1e-12, abs=0)
     cuts = kit.vias["TopVia2"].resistance
-    assert result.parts["vias"] == pytest.approx(sum(cuts / array.cuts for array in arrays), rel=1e-12)
+    assert result.parts["vias"] == pytest.approx(sum(cuts / array.cuts for array in arrays), rel=1e-12, abs=0)
     assert resistance.series(segments, kit, FREQ, vias=arrays) == result
 
 
@@ -91,8 +91,8 @@ def test_strapped_segment_in_parallel(kit):
     alone = [resistance.series([_line(kit, name)], kit, FREQ).total for name in ("TopMetal2", "TopMetal1")]
     result = resistance.series([both], kit, FREQ)
     print(f"TopMetal2 {alone[0]:.4f}, TopMetal1 {alone[1]:.4f}, strapped {result.total:.4f} ohm")
-    assert result.total == pytest.approx(1 / (1 / alone[0] + 1 / alone[1]), rel=1e-12)
-    assert result.parts["TopMetal2"] / result.parts["TopMetal1"] == pytest.approx(alone[1] / alone[0], rel=1e-12)
+    assert result.total == pytest.approx(1 / (1 / alone[0] + 1 / alone[1]), rel=1e-12, abs=0)
+    assert result.parts["TopMetal2"] / result.parts["TopMetal1"] == pytest.approx(alone[1] / alone[0], rel=1e-12, abs=0)
 
 
 def test_bad_input(kit):

@@ -12,9 +12,6 @@ from emmcoil import segments as segmentfile
 from emmcoil.draw import layers, spiral
 from emmcoil.model import greenhouse
 
-NO_SPIRAL_CHECK = "emmcoil.checks.spiral, which compares TopVia2 with the generator's via record, is not built yet"
-NO_SHIELD_CHECK = "emmcoil.checks.shield, which looks for loops over frame, ties, ring and VSS wiring, is not built yet"
-
 
 def damaged_lg(folder, damage):
     """lg drawn into a folder, then changed by damage(cell, record); returns the GDS and segment file."""
@@ -58,21 +55,18 @@ def bridge_ring_cut(cell, record):
     cell.shapes(layout.layer(10, 0)).insert(db.Box(-3200, top - 700, 2390, top - 300))
 
 
-@pytest.mark.xfail(reason=NO_SPIRAL_CHECK, raises=ModuleNotFoundError, strict=True)
 def test_open_inner_via_fails_the_spiral_check(tmp_path):
     gds, segments = damaged_lg(tmp_path, remove_inner_vias)
     check = importlib.import_module("emmcoil.checks.spiral")
     assert check.check(gds, "lg", segments), "lg without its inner via array is an open spiral"
 
 
-@pytest.mark.xfail(reason=NO_SPIRAL_CHECK, raises=ModuleNotFoundError, strict=True)
 def test_stray_via_over_the_underpass_fails_the_spiral_check(tmp_path):
     gds, segments = damaged_lg(tmp_path, add_stray_via)
     check = importlib.import_module("emmcoil.checks.spiral")
     assert check.check(gds, "lg", segments), "a TopVia2 where the underpass crosses a turn shorts turns"
 
 
-@pytest.mark.xfail(reason=NO_SHIELD_CHECK, raises=ModuleNotFoundError, strict=True)
 def test_ring_cut_bridged_by_wiring_fails_the_shield_check(tmp_path):
     gds, segments = damaged_lg(tmp_path, bridge_ring_cut)
     check = importlib.import_module("emmcoil.checks.shield")

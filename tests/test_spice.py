@@ -67,9 +67,9 @@ def test_standalone_subcircuit_matches_python(lg_build, kit, tmp_path):
     omega = 2 * math.pi * 2.4e9
     print(f"ngspice {z.real:.4f} + j{z.imag:.3f} ohm, Python {want.real:.4f} + j{want.imag:.3f} ohm "
           f"(Ls {values['ls'] * 1e9:.3f} nH, Rs {values['rs']:.3f} ohm)")
-    assert z.real == pytest.approx(want.real, rel=0.02)
-    assert z.imag == pytest.approx(want.imag, rel=0.02)
-    assert z.imag / omega == pytest.approx(values["ls"], rel=0.03)
+    assert z.real == pytest.approx(want.real, rel=0.02, abs=0)
+    assert z.imag == pytest.approx(want.imag, rel=0.02, abs=0)
+    assert z.imag / omega == pytest.approx(values["ls"], rel=0.03, abs=0)
 
 
 def test_corner_resistance_follows_equation_1(lg_build, kit, tmp_path):
@@ -84,8 +84,8 @@ def test_corner_resistance_follows_equation_1(lg_build, kit, tmp_path):
     linear = kit.sheet("TopMetal2", -1, 85) / kit.sheet("TopMetal2", 0, 27)
     print(f"ss_hot: ngspice {hot.real:.4f} ohm, equation (1) {want.real:.4f} ohm; typical {typical.real:.4f} ohm; "
           f"ratio {hot.real / typical.real:.3f}, {hand / values['rs']:.3f} by hand, {linear:.3f} if scaled linearly")
-    assert hot.real == pytest.approx(want.real, rel=0.02)
-    assert hot.real / typical.real == pytest.approx(hand / values["rs"], rel=0.02)
+    assert hot.real == pytest.approx(want.real, rel=0.02, abs=0)
+    assert hot.real / typical.real == pytest.approx(hand / values["rs"], rel=0.02, abs=0)
     assert abs(hot.real / typical.real - linear) > 0.1
 
 
@@ -112,5 +112,80 @@ def test_plain_spiral_corner_resistance(kit, tmp_path):
     print(f"plain spiral: ngspice {typical.real:.4f} ohm, Python {want.real:.4f} ohm; "
           f"ss_hot ratio {hot.real / typical.real:.3f}")
     assert values["rsp"] == 0
-    assert typical.real == pytest.approx(want.real, rel=0.02)
+    assert typical.real == pytest.approx(want.real, rel=0.02, abs=0)
     assert hot.real / typical.real == pytest.approx(1.41, abs=0.03)
+
+
+def shunt_impedance(folder, deck_lines, corner, freq=2.4e9):
+    """Z of both shunt branches together at one frequency: p and m tied to a 1 V source, sub grounded."""
+    need("ngspice")
+    deck = folder / f"shunt_{corner}.cir"
+    deck.write_text("\n".join([
+        "* shunt branches of a spiral model",
+        *deck_lines,
+        f".param spiral={corner}",
+        ".temp 27",
+        "V1 a 0 dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {freq} {freq}",
+        "let z = -v(a)/i(v1)",
+        "let zr = real(z)",
+        "let zi = imag(z)",
+        "echo zr = $&zr",
+        "echo zi = $&zi",
+        ".endc",
+        ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=60)
+    values = dict(re.findall(r"^(zr|zi) = (\S+)", result.stdout, re.M))
+    text = (result.stdout + result.stderr).lower()
+    if result.returncode != 0 or len(values) != 2 or "error" in text or "warning" in text:
+        pytest.fail(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return complex(float(values["zr"]), float(values["zi"]))
+
+
+def branch_by_hand(values, kit, corner, freq=2.4e9):
+    """Cox in series with RSi in parallel with CSi, the bulk share of RSi at the corner's RSBLK."""
+    omega = 2 * math.pi * freq
+    spread = kit.ranges["RSBLK"]
+    resistivity = {-1: spread.low, 0: spread.target, 1: spread.high}[corner]
+    rsi = values["rsi"] * (1 - values["bulk"] + values["bulk"] * resistivity / spread.target)
+    return 1 / (1j * omega * values["cox"]) + rsi / (1 + 1j * omega * rsi * values["csi"])
+
+
+@pytest.mark.parametrize("shielded", [False, True])
+def test_corner_moves_the_bulk_only(lg_build, kit, tmp_path, shielded):
+    record = segmentfile.load(lg_build / "spirals" / "lg.json")
+    if not shielded:
+        record.shield = None
+    values = figures(record, kit)
+    instance = spice.instance_parameters(values, record.readings)
+    (tmp_path / "inductor2.lib").write_text(spice.library(kit))
+    lines = [f".include {tmp_path / 'inductor2.lib'}", f"X1 a a 0 inductor2 {instance}"]
+    found = {}
+    for corner in (-1, 0, 1):
+        found[corner] = shunt_impedance(tmp_path, lines, corner)
+        want = branch_by_hand(values, kit, corner)
+        print(f"{'shielded' if shielded else 'bare'} lg, spiral = {corner:+d}: ngspice {found[corner].real:.5g} "
+              f"{found[corner].imag:+.5g}j ohm, by hand {want.real:.5g} {want.imag:+.5g}j ohm")
+        assert found[corner].real == pytest.approx(want.real, rel=0.02, abs=0)
+        assert found[corner].imag == pytest.approx(want.imag, rel=0.02, abs=0)
+    if shielded:
+        assert found[-1].real == pytest.approx(found[0].real, rel=1e-4, abs=0)
+        assert found[1].real == pytest.approx(found[0].real, rel=1e-4, abs=0)
+    else:
+        assert found[-1].real < 0.95 * found[0].real
+        assert found[0].real < found[1].real
+
+
+def test_zero_rsi_simulates(lg_build, kit, tmp_path):
+    record = segmentfile.load(lg_build / "spirals" / "lg.json")
+    values = {**figures(record, kit), "rsi": 0.0, "csi": 0.0, "bulk": 0.0}
+    (tmp_path / "inductor2.lib").write_text(spice.library(kit))
+    lines = [f".include {tmp_path / 'inductor2.lib'}",
+             f"X1 a a 0 inductor2 {spice.instance_parameters(values, record.readings)}"]
+    found = shunt_impedance(tmp_path, lines, 0)
+    want = 1 / (2 * math.pi * 2.4e9 * values["cox"])
+    print(f"rsi = 0: ngspice {found.real:.3g} {found.imag:+.5g}j ohm, Cox alone -{want:.5g}j ohm")
+    assert abs(found.real) < 1e-5
+    assert -found.imag == pytest.approx(want, rel=1e-4, abs=0)

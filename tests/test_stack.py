@@ -25,24 +25,24 @@ def test_top_metal_area_capacitance_against_catopmet2(kit):
     hand = 8.854e-12 * 4.1 / 2.8e-6 * 1e6
     value = kit.area_capacitance(kit.conductor("TopMetal1").top, kit.conductor("TopMetal2").bottom)
     print(f"TopMetal1 to TopMetal2: {value:.2f} aF/um2, hand {hand:.2f}, CATOPMET2 13 (10 to 16)")
-    assert value == pytest.approx(hand, rel=0.005)
-    assert value == pytest.approx(13.0, rel=0.05)
+    assert value == pytest.approx(hand, rel=0.005, abs=0)
+    assert value == pytest.approx(13.0, rel=0.05, abs=0)
 
 
 def test_specification_figures(kit):
     assert (kit.ranges["RSBLK"].low, kit.ranges["RSBLK"].target, kit.ranges["RSBLK"].high) == (37.5, 50, 62.5)
-    assert kit.ranges["RSTM2"].target == pytest.approx(0.011)
-    assert kit.ranges["RSTM2"].high == pytest.approx(0.0145)
-    assert kit.ranges["RSTM1"].low == pytest.approx(0.015)
-    assert kit.coefficients["TC1RSTM2"] == pytest.approx(3.8e-3)
-    assert kit.coefficients["TC1RSTM1"] == pytest.approx(3.7e-3)
-    assert kit.epi == {"thickness": pytest.approx(3.75), "permittivity": 11.9, "resistivity": 20.0}
+    assert kit.ranges["RSTM2"].target == pytest.approx(0.011, rel=1e-6, abs=0)
+    assert kit.ranges["RSTM2"].high == pytest.approx(0.0145, rel=1e-6, abs=0)
+    assert kit.ranges["RSTM1"].low == pytest.approx(0.015, rel=1e-6, abs=0)
+    assert kit.coefficients["TC1RSTM2"] == pytest.approx(3.8e-3, rel=1e-6, abs=0)
+    assert kit.coefficients["TC1RSTM1"] == pytest.approx(3.7e-3, rel=1e-6, abs=0)
+    assert kit.epi == {"thickness": pytest.approx(3.75, rel=1e-6, abs=0), "permittivity": 11.9, "resistivity": 20.0}
     assert kit.bulk["resistivity"] == 50.0
 
 
 def test_corner_sheet_resistance(kit):
-    assert kit.sheet("TopMetal2", -1, 85) == pytest.approx(0.0145 * (1 + 3.8e-3 * 58))
-    assert kit.sheet("TopMetal2", 1) == pytest.approx(0.0075)
+    assert kit.sheet("TopMetal2", -1, 85) == pytest.approx(0.0145 * (1 + 3.8e-3 * 58), rel=1e-6, abs=0)
+    assert kit.sheet("TopMetal2", 1) == pytest.approx(0.0075, rel=1e-6, abs=0)
     with pytest.raises(StackError, match="spiral must be"):
         kit.sheet("TopMetal2", 2)
     with pytest.raises(StackError, match="no sheet-resistance range"):
@@ -89,7 +89,7 @@ def test_missing_specification_fails(tmp_path):
 def test_garbled_specification_fails():
     text = stack.specification_text(stack.kit_root() / stack.SPECIFICATION)
     figures, ranges, coefficients = stack.read_specification(text)
-    assert ranges["RSTM2"].target == pytest.approx(0.011)
+    assert ranges["RSTM2"].target == pytest.approx(0.011, rel=1e-6, abs=0)
     for old, new, message in (("RSTM2", "RSTMX", "no range for RSTM2"),
                               ("TC1RSTM1", "TC1RSTMX", "TC1RSTM1"),
                               ("Epi layer", "Epi film", "epitaxial")):
@@ -134,5 +134,5 @@ def test_series_permittivity_under_top_metal2(kit):
     hand = 11.63 / (0.4 / 8.85 + 0.4 / 3.95 + 0.04 / 6.5 + 10.79 / 4.1)
     value = kit.permittivity(0.0, kit.conductor("TopMetal2").bottom)
     print(f"series permittivity under TopMetal2: {value:.4f}, hand {hand:.4f}")
-    assert value == pytest.approx(hand, rel=1e-4)
+    assert value == pytest.approx(hand, rel=1e-4, abs=0)
     assert value == pytest.approx(4.177, abs=0.001)

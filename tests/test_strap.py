@@ -52,8 +52,8 @@ def test_shares_follow_equation_1(kit):
     print(f"shares: TopMetal2 {upper.share:.4f}, TopMetal1 {lower.share:.4f}; "
           f"hand {by_hand[0] / sum(by_hand):.4f}, {by_hand[1] / sum(by_hand):.4f}")
     assert (upper.name, lower.name) == ("TopMetal2", "TopMetal1")
-    assert upper.share == pytest.approx(by_hand[0] / sum(by_hand), rel=1e-9)
-    assert upper.share + lower.share == pytest.approx(1, rel=1e-12)
+    assert upper.share == pytest.approx(by_hand[0] / sum(by_hand), rel=1e-9, abs=0)
+    assert upper.share + lower.share == pytest.approx(1, rel=1e-12, abs=0)
     assert 0.5 < upper.share < 0.65
 
 
@@ -93,8 +93,8 @@ def test_strap_rows_add_no_series_resistance(kit):
     result = resistance.series(record, kit, FREQ)
     ends = [array for array in record.vias if array.joins != "strap"]
     print(f"Rs {result.total:.4f} ohm, strapped turns {result.strap:.4f} ohm, vias {result.parts['vias']:.4f} ohm")
-    assert result.parts["vias"] == pytest.approx(sum(kit.vias["TopVia2"].resistance / array.cuts for array in ends))
-    assert result.share == pytest.approx(record.turn_segments[0].layers[0].share, rel=1e-9)
+    assert result.parts["vias"] == pytest.approx(sum(kit.vias["TopVia2"].resistance / array.cuts for array in ends), rel=1e-6, abs=0)
+    assert result.share == pytest.approx(record.turn_segments[0].layers[0].share, rel=1e-9, abs=0)
 
 
 def test_strap_lowers_rs_and_raises_cox(kit):
@@ -113,7 +113,7 @@ def test_strap_lowers_rs_and_raises_cox(kit):
     # rs1 holds only the TopMetal1 that runs alone, which is the underpass
     underpass = next(segment for segment in strapped.segments if segment.kind == "underpass")
     alone = resistance.series([underpass], kit, FREQ).total
-    assert values[1]["rs1"] == pytest.approx(alone, rel=1e-6)
+    assert values[1]["rs1"] == pytest.approx(alone, rel=1e-6, abs=0)
     assert values[0]["rsp"] == 0 and values[0]["share"] == 1
 
 

@@ -7,13 +7,14 @@ from pathlib import Path
 import klayout.db as db
 
 from emmcoil import stack
-from emmcoil.draw import guard, layers, spiral
+from emmcoil.draw import guard, layers, shield, spiral
 
 TURNS = 5
 WIDTH = 12.0
 SPACE = 3.0
 INNER = 142.0
 STRAP = True
+RING = {"distance": 10.0, "width": 1.0, "gap": 2.0}
 
 
 def build(build_dir="build", name="lg"):
@@ -23,10 +24,11 @@ def build(build_dir="build", name="lg"):
     cell = layout.create_cell(name)
     kit = stack.cached(build_dir)
 
-    # Draw the spiral and its ring
+    # Draw the spiral, its shield and its ring
     record, ports, marker = spiral.draw(cell, kit, name, TURNS, WIDTH, SPACE, INNER, strap=STRAP)
     box = tuple(value * layout.dbu for value in (marker.left, marker.bottom, marker.right, marker.top))
-    guard.draw(cell, box)
+    guard.draw(cell, box, **RING)
+    shield.draw(cell, record, box[2], box[1], guard.inner_box(box, RING["distance"]))
 
     # Label the ports on the leads
     for label, (x, y) in ports.items():

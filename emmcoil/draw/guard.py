@@ -8,6 +8,7 @@ from . import layers
 
 DBU = 0.001
 CONTACT = {"size": "Cnt_a", "space": "Cnt_b", "enclosure": "Cnt_c"}
+DISTANCE = 10.0  # um from the spiral's marker
 
 
 def _dbu(value):
@@ -45,7 +46,12 @@ def _contacts(side, size, pitch, inset):
             yield (middle, y1 + offset, middle + size, y1 + offset + size)
 
 
-def draw(cell, box, distance=10.0, width=1.0, gap=2.0, net="VSS"):
+def inner_box(box, distance=DISTANCE):
+    """The inner edge of a ring `distance` um outside a box (x1, y1, x2, y2)."""
+    return (box[0] - distance, box[1] - distance, box[2] + distance, box[3] + distance)
+
+
+def draw(cell, box, distance=DISTANCE, width=1.0, gap=2.0, net="VSS"):
     """Draw a p+ substrate ring (Activ, pSD, Cont, Metal1) around a box in um, cut once at the top middle.
 
     A closed ring would be a shorted turn around the spiral, so the cut runs through every layer.
@@ -57,8 +63,8 @@ def draw(cell, box, distance=10.0, width=1.0, gap=2.0, net="VSS"):
     implant = max(layers.rule("pSD_c"), layers.rule("pSD_d"))
     if width < size + 2 * enclosure:
         raise ValueError(f"a ring {width} um wide cannot hold a contact")
-    if distance < 10.0:
-        raise ValueError(f"the ring must lie at least 10 um from the spiral's marker, not {distance} um")
+    if distance < DISTANCE:
+        raise ValueError(f"the ring must lie at least {DISTANCE:g} um from the spiral's marker, not {distance} um")
     least_gap = max(layers.rule("Act_b"), layers.rule("M1_b"), 2 * implant + layers.rule("pSD_b"))
     if gap < least_gap:
         raise ValueError(f"the ring's cut must be at least {least_gap:g} um wide")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import segments as segmentfile
 from .. import stack as stackmodule
-from . import capacitance, greenhouse, resistance, spice
+from . import capacitance, greenhouse, quality, resistance, spice, substrate
 
 
 def _strapped(series, name):
@@ -17,10 +17,16 @@ def _strapped(series, name):
 
 
 def figures(spiral, kit, freq=None):
-    """The model figures of a drawn spiral at its design frequency and the typical corner (SI units)."""
+    """The model figures of a drawn spiral at its design frequency and the typical corner (SI units).
+
+    The shunt branch is taken over the spiral's shield when it has one. Q is equation (2) with port m
+    grounded, and srf is the self-resonance in Hz, infinite when it lies above the 1 THz that the search
+    covers.
+    """
     freq = spiral.freq if freq is None else freq
     inductance = greenhouse.inductance(spiral.segments)
     series = resistance.series(spiral, kit, freq)
+    branch = substrate.branch(spiral.segments, kit, spiral.shield)
     values = {
         "ls": inductance,
         "rs": series.total,
@@ -29,14 +35,24 @@ def figures(spiral, kit, freq=None):
         "rsp": series.strap,
         "share": series.share,
         "cs": capacitance.cs(spiral.segments, kit),
-        "cox": capacitance.cox(spiral.segments, kit),
-        "rsi": 0.0,
-        "csi": 0.0,
+        "cox": capacitance.cox(spiral.segments, kit, spiral.shield),
+        "rsi": branch.rsi,
+        "csi": branch.csi,
+        "bulk": branch.bulk,
+        "cover": branch.cover,
         "turns": spiral.turns,
         "din": spiral.inner,
         "freq": freq,
     }
     values["wl_over_r"] = 2 * math.pi * freq * inductance / series.total
+
+    # Add Q and the self-resonance
+    shunt = {name: values[name] for name in ("ls", "rs", "cs", "cox", "rsi", "csi")}
+    values["q"] = quality.q(freq, **shunt)
+    try:
+        values["srf"] = quality.srf(**shunt)
+    except quality.NoResonance:
+        values["srf"] = math.inf
     return values
 
 
@@ -52,7 +68,12 @@ def build(build_dir, names):
             json.dumps({"figures": values, "readings": spiral.readings}, indent=1) + "\n")
         written.append((name, values, spiral.readings))
         print(f"{name}: Ls {values['ls'] * 1e9:.3f} nH, Rs {values['rs']:.3f} ohm, Cs {values['cs'] * 1e15:.2f} fF, "
-              f"Cox {values['cox'] * 1e15:.1f} fF, wL/Rs {values['wl_over_r']:.2f} at {values['freq'] / 1e9:g} GHz")
+              f"Cox {values['cox'] * 1e15:.1f} fF, RSi {values['rsi']:.4g} ohm, CSi {values['csi'] * 1e15:.1f} fF, "
+              f"wL/Rs {values['wl_over_r']:.2f} and Q {values['q']:.2f} at {values['freq'] / 1e9:g} GHz, "
+              f"self-resonance {values['srf'] / 1e9:.2f} GHz")
+        if spiral.shield is not None:
+            print(f"{name}: {values['cover']:.1%} of the footprint lies over the shield; "
+                  "the substrate loss of the rest is left out")
     folder = spice.write(build_dir, kit, written)
     print(f"wrote {folder / 'inductor2.lib'} and {len(written)} standalone subcircuits")
 

@@ -108,8 +108,26 @@ def fringe(height, thickness):
     return math.pi / math.log(1 + ratio + math.sqrt(ratio * (ratio + 2))) - thickness / (4 * height)
 
 
-def cox(segments, stack):
-    """Cox in F: the whole spiral over the oxide down to the substrate, area and fringe.
+def closed(found):
+    """Each level of `levels` with the gaps no wider than its height above the substrate closed."""
+    result = {}
+    for (height, thickness), region in found.items():
+        reach = round(height / 2 / DBU)
+        result[height, thickness] = region.sized(reach).sized(-reach)
+    return result
+
+
+def footprint(segments, stack):
+    """The spiral's metal seen from below: every level merged, with the gaps between turns closed as Cox closes them."""
+    segments = _check(segments, stack)
+    union = db.Region()
+    for region in closed(levels(segments)).values():
+        union += region
+    return union.merged()
+
+
+def cox(segments, stack, shield=None):
+    """Cox in F: the whole spiral over the oxide down to its ground, area and fringe.
 
     The substrate is taken at height 0 of the stack, the bottom of the ITF's lowest dielectric (Trench),
     because an ITF puts its ground plane there. Metal sees the substrate only where no lower metal of the
@@ -117,36 +135,50 @@ def cox(segments, stack):
 
     The fringe runs along the outline of the spiral, and each piece of outline belongs to the lowest
     metal whose edge it is. Gaps between turns no wider than their height above the substrate are closed
-    first, because neighbouring turns of one conductor screen each other's edges from the substrate.
+    first, because neighbouring turns of one conductor screen each other's edges from the substrate, and
+    the field under so narrow a gap is nearly that under solid metal, so a closed gap counts as area too.
+
+    With a shield (the record of `emmcoil.draw.shield`), metal over the shield sees a ground plane at the
+    top of its layer, and so does the outline over it for the fringe. The rest still sees the substrate.
     """
     segments = _check(segments, stack)
     found = levels(segments)
+    plane, top = db.Region(), 0.0
+    if shield is not None:
+        # Import here, because the substrate module imports this one
+        from . import substrate
+        plane, top = substrate.plane(shield, stack)
+        low = min(height for height, _ in found)
+        if low <= top:
+            raise CapacitanceError(f"the spiral's metal at {low:g} um is not above the shield's top at {top:g} um")
 
     # Close narrow gaps and take the outline
-    closed = {}
-    for (height, thickness), region in found.items():
-        reach = round(height / 2 / DBU)
-        closed[height, thickness] = region.sized(reach).sized(-reach)
+    gapless = closed(found)
     outline = db.Region()
-    for region in closed.values():
+    for region in gapless.values():
         outline += region
     edges = outline.merged().edges()
 
     total = 0.0
     covered = db.Region()
     for (height, thickness), region in found.items():
-        try:
-            plate = stack.area_capacitance(0.0, height) * ATTO
-            permittivity = stack.permittivity(0.0, height)
-        except StackError as error:
-            raise CapacitanceError(str(error)) from None
-
-        # Add the uncovered area
-        total += _area(region - covered) * plate
-        covered = (covered + region).merged()
-
-        # Add the fringe along this level's part of the outline
-        own = edges & closed[height, thickness].edges()
+        exposed = gapless[height, thickness] - covered
+        covered = (covered + gapless[height, thickness]).merged()
+        own = edges & gapless[height, thickness].edges()
         edges -= own
-        total += own.length() * DBU * METRE * EPSILON0 * permittivity * fringe(height, thickness)
+
+        # Add the area and the fringe over each ground
+        if plane.is_empty():
+            parts = [(0.0, exposed, own)]
+        else:
+            parts = [(top, exposed & plane, own.inside_part(plane)), (0.0, exposed - plane, own.outside_part(plane))]
+        for ground, area, rim in parts:
+            try:
+                plate = stack.area_capacitance(ground, height) * ATTO
+                permittivity = stack.permittivity(ground, height)
+            except StackError as error:
+                raise CapacitanceError(str(error)) from None
+            total += _area(area) * plate
+            total += (rim.length() * DBU * METRE * EPSILON0 * permittivity
+                      * fringe(height - ground, thickness))
     return total

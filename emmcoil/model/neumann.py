@@ -1,11 +1,13 @@
 # Neumann integral of a drawn path
 
+import dataclasses
 import itertools
 import math
+import numbers
 
 import numpy as np
 
-from ..segments import check_path
+from ..segments import Layer, Segment, check_path
 
 MU0 = 4e-7 * math.pi  # H/m
 METRE = 1e-6  # m in one um
@@ -159,3 +161,110 @@ def matrix(segments):
 def inductance(segments):
     """Ls in H of a path: the sum of every entry of its partial inductance matrix."""
     return float(matrix(segments).sum())
+
+
+EPSILON0 = 8.8541878128e-12  # F/m
+OXIDE = 4.1  # relative permittivity of SiO2
+CLOSURE = 1e-6  # um, largest miss between one segment's end and the next one's start
+
+
+def _positive(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+@dataclasses.dataclass(frozen=True)
+class Loop:
+    """A closed conductor beside a spiral: its path, its series resistance in ohm, and the capacitance in F
+    across its cut, or None for a loop that is not cut."""
+
+    segments: tuple
+    resistance: float
+    capacitance: float = None
+
+    def __post_init__(self):
+        segments = tuple(check_path(self.segments, NeumannError))
+        object.__setattr__(self, "segments", segments)
+
+        # Check that the path joins up and closes
+        for index, (before, after) in enumerate(zip(segments, segments[1:] + segments[:1])):
+            if math.dist(before.end, after.start) > CLOSURE:
+                where = "does not close" if index == len(segments) - 1 else f"is open after segment {index}"
+                raise NeumannError(f"the loop {where}: {before.end} to {after.start}")
+        corners = [segment.start for segment in segments]
+        area = sum(x1 * y2 - x2 * y1 for (x1, y1), (x2, y2) in zip(corners, corners[1:] + corners[:1])) / 2
+        if abs(area) < CLOSURE:
+            raise NeumannError("the loop encloses no area")
+
+        # Check the lumped values
+        if not _positive(self.resistance):
+            raise NeumannError(f"a loop needs a positive resistance, not {self.resistance!r}")
+        if self.capacitance is not None and not _positive(self.capacitance):
+            raise NeumannError(f"a cut needs a positive capacitance or None, not {self.capacitance!r}")
+
+
+def rectangle(box, width, layer, sheet, gap=None, permittivity=OXIDE):
+    """The loop of a rectangular ring whose centre line is the box (x1, y1, x2, y2) in um, running
+    anticlockwise, `width` um wide on a stack conductor `layer`, with `sheet` ohm/sq.
+
+    A cut `gap` um wide in the top side is taken as the plate capacitance of the two line ends facing across
+    it, and the path stays closed through the cut, since only the current around the loop matters here.
+    """
+    x1, y1, x2, y2 = box
+    if not (x2 > x1 and y2 > y1):
+        raise NeumannError(f"the box {box} has no area")
+    if not all(_positive(value) for value in (width, sheet, permittivity)):
+        raise NeumannError(f"bad ring: width {width} um, sheet {sheet} ohm/sq, permittivity {permittivity}")
+    if gap is not None and not 0 < gap < x2 - x1:
+        raise NeumannError(f"a cut of {gap} um does not fit in a side {x2 - x1:g} um long")
+    line = (Layer(layer.name, width, layer.thickness, layer.bottom, 1.0),)
+    corners = [(x1, y1), (x2, y1), (x2, y2), (x1, y2)]
+    segments = [Segment("loop", begin, end, line) for begin, end in zip(corners, corners[1:] + corners[:1])]
+    length = 2 * ((x2 - x1) + (y2 - y1)) - (gap or 0.0)
+    capacitance = None
+    if gap is not None:
+        capacitance = permittivity * EPSILON0 * layer.thickness * width / gap * METRE
+    return Loop(tuple(segments), sheet * length / width, capacitance)
+
+
+def _coupling(first, second):
+    return sum(mutual(one, other) for one in first for other in second)
+
+
+def reflected(segments, loops, freq):
+    """The impedance in ohm that closed loops add in series with a spiral at freq in Hz.
+
+    With M the spiral-to-loop mutual inductances and Z the loops' impedance matrix, the loop currents are
+    -jwZ^-1 M times the spiral's own, and they add w^2 M^T Z^-1 M to its R + jwL.
+    """
+    segments = check_path(segments, NeumannError)
+    if loops is None or isinstance(loops, (str, bytes, Loop)) or not hasattr(loops, "__iter__"):
+        raise NeumannError(f"expected a list of loops, not {type(loops).__name__}")
+    loops = list(loops)
+    if not loops:
+        raise NeumannError("there is no loop")
+    for index, loop in enumerate(loops):
+        if not isinstance(loop, Loop):
+            raise NeumannError(f"item {index} of the loops is a {type(loop).__name__}, not a loop")
+    if not _positive(freq):
+        raise NeumannError(f"the frequency must be positive, not {freq!r}")
+    omega = 2 * math.pi * freq
+
+    # Couple the spiral to each loop
+    coupling = np.array([_coupling(segments, loop.segments) for loop in loops])
+
+    # Build the loops' impedance matrix
+    size = len(loops)
+    impedance = np.zeros((size, size), dtype=complex)
+    for first in range(size):
+        loop = loops[first]
+        impedance[first, first] = loop.resistance + 1j * omega * inductance(loop.segments)
+        if loop.capacitance is not None:
+            impedance[first, first] += 1 / (1j * omega * loop.capacitance)
+        for second in range(first + 1, size):
+            # Average both orders, since mutual's filament grids differ a little either way round and the
+            # result must not depend on the order of the loops
+            other = loops[second].segments
+            value = 0.5j * omega * (_coupling(loop.segments, other) + _coupling(other, loop.segments))
+            impedance[first, second] = impedance[second, first] = value
+
+    return complex(omega ** 2 * coupling @ np.linalg.solve(impedance, coupling))

@@ -42,9 +42,9 @@ These figures come from the runs at commit 82643d5. The row `lg_q` asks for at l
 
 ## Command line
 
-`emmcoil spiral` draws a spiral in memory, exactly as the library would for a cell, and prints its model figures at the typical corner without writing any file. Lengths are given in um and the frequency in Hz (2.4 GHz by default). The command is installed in `build/venv/bin` with the package, and `python -m emmcoil spiral` runs the same command. For the geometry of `lg`, the command
+`emmcoil spiral` draws a spiral in memory, exactly as the library would for a cell, and prints its model figures at the typical corner without writing any file. Lengths are given in um and the frequency in Hz (2.4 GHz by default). With `--shield` the spiral is modelled over the GatPoly shield that the library draws under it. The command is installed in `build/venv/bin` with the package, and `python -m emmcoil spiral` runs the same command. For the geometry of `lg`, which is drawn over a shield, the command
 
-    build/venv/bin/emmcoil spiral --turns 5 --width 12 --space 3 --inner 142 --strap
+    build/venv/bin/emmcoil spiral --turns 5 --width 12 --space 3 --inner 142 --strap --shield
 
 prints
 
@@ -54,11 +54,13 @@ prints
     positive terms          40
     negative terms          50
     Rs                   4.810  ohm
-    Cox                  347.5  fF
+    Cox                  380.8  fF
     wL/Rs                22.96
+    Q                    15.03
+    self-resonance        4.13  GHz
     outer side             286  um
 
-The terms are Greenhouse's self, positive and negative terms between turn sides. With `--json` the command prints one JSON object with the keys `l_greenhouse_nh`, `l_neumann_nh`, `terms`, `rs_ohm`, `cox_ff` and `wl_over_r` instead. A geometry that cannot be drawn or a kit that cannot be read stops the command with a one-line message and exit status 1, and a malformed argument stops it with exit status 2.
+Without `--shield` the same spiral gives a Cox of 347.5 fF, a Q of 10.69 and a self-resonance of 9.70 GHz. The terms are Greenhouse's self, positive and negative terms between turn sides. Q follows equation (2) of Yue and Wong with one port grounded, and the self-resonance is where its last factor falls to zero. With `--json` the command prints one JSON object with the keys `l_greenhouse_nh`, `l_neumann_nh`, `terms`, `rs_ohm`, `cox_ff`, `wl_over_r`, `q` and `srf_ghz` instead. A self-resonance above 1 THz is printed as `over 1000` and written as `null`. A geometry that cannot be drawn or a kit that cannot be read stops the command with a one-line message and exit status 1, and a malformed argument stops it with exit status 2.
 
 ## Layout of the repository
 

@@ -25,13 +25,40 @@ A missing file, a missing figure or a line that does not parse stops the build w
 | Ls | Greenhouse's sum over the drawn segments (section 3.1): Grover's self inductance of each bar and the mutual inductance of each parallel pair at the geometric mean distance of their cross sections, positive where the currents run the same way |
 | Rs | equation (1) of section 3.2 for each segment at the design frequency, with rho = sheet resistance times thickness, the parallel value of a segment's layers, and the TopVia2 arrays at 1.1 ohm a cut over the number of cuts |
 | Cs | the underpass area under the turns, over the TopMetal1 to TopMetal2 oxide, and where a strap lies on the underpass's level, the side walls that face each other across its cuts, as thickness times facing length over distance for walls up to two thicknesses apart |
-| Cox | the spiral area over the oxide below its lowest metal, with a fringe term along its outline (Yuan and Trick's edge term), halved between the two ports |
+| Cox | the spiral area over the oxide below its lowest metal, down to the substrate or, over a shield, to the top of GatPoly, with a fringe term along its outline (Yuan and Trick's edge term), halved between the two ports |
+| RSi, CSi | the epitaxial layer and the bulk under the spiral's footprint, or over a shield the strips' resistance to their frame (see below) |
+| Q | equation (2) with port m grounded, at the design frequency, with Rp and Cp of one port's branch by equations (3) and (4) |
+| self-resonance | the lowest frequency at which the last factor of equation (2) falls to zero |
 
 The turn segments of an N-turn spiral give 4N self terms, 2N(N-1) positive and 2N^2 negative mutual terms. The terms of the leads, the underpass and the stub are listed apart from them (`greenhouse.terms`, where `turns_only` is false).
 
 Each segment holds a list of layers with their share of the current. A strapped spiral (`strap=True`) has TopMetal1 under every turn, tied to it by a row of TopVia2 cuts along the body of each piece. Where the underpass crosses a bottom side, the strap is cut 1.64 um clear of it (the TopMetal1 space rule), so that side is written as three collinear pieces, the middle one in TopMetal2 alone. The shares of a strapped piece come from the conductance of each metal by equation (1) at the design frequency, 0.566 for TopMetal2 and 0.434 for TopMetal1 at 2.4 GHz. Every term of the sums is weighted by the product of the two segments' shares, Rs takes the parallel value of each piece's metals, and Cox takes TopMetal1 as the lowest metal. A strapped side is still one conductor in the term counts, because the terms between its own pieces belong to its self term, and the terms between two sides count once however many pieces they have. The strap rows carry current only where it passes between the metals, so they add nothing to Rs.
 
-CSi, RSi and Q by equations (2) to (4) are not built yet. Until they are, the shunt branch of the model is Cox alone, and `rsi` and `csi` are written as 0.
+## Substrate branch and Q
+
+Like `cox`, the figures `rsi` and `csi` belong to the whole spiral. Each port's shunt branch is Cox/2 in series with 2 RSi in parallel with CSi/2, so the two branches in parallel give back Cox, RSi and CSi. One port's branch holds the paper's Cox, RSi and CSi of equations (3) and (4).
+
+Without a shield, the footprint A of the spiral is its metal seen from the substrate, the union of all its levels with the gaps between turns closed as for Cox. It is taken as a disc of equal area with the radius a = sqrt(A/π). The bulk counts down to the depth t_b = min(bulk thickness, πa/4), at which a slab of area A gives the spreading resistance ρ/(4a) of a disc on a half-space, so one depth serves both figures:
+
+    RSi = (ρ_epi t_epi + ρ_bulk t_b) / A
+    CSi = ε0 A / (t_epi/ε_epi + t_b/ε_bulk)
+
+The epitaxial layer (3.75 um, 20 ohm cm) and the bulk (750 um, 50 ohm cm, both with a permittivity of 11.9) come from section 1.1 of the specification. The figure `bulk` is the share of RSi that lies in the bulk. Note that the ground is taken right below the spiral and not at the guard ring, so RSi is an estimate.
+
+Over a shield, the oxide ends at the top of GatPoly, and the branch becomes the resistance of the strips to their Metal1 frame. The shield is read from the record that `emmcoil.draw.shield` keeps in the segment file. The displacement current enters a strip where the footprint lies over it, at an even charge per area, and flows along the strip to its tied end. A strip k that takes the charge Q_k has
+
+    R_k = r ∫ (Q_beyond(x) / Q_k)² dx + R_cont / n
+
+where x runs from the frame's inner edge to the strip's free end, Q_beyond(x) is the charge between x and the free end, r is the GatPoly sheet resistance (7 ohm/sq) over the strip width, and n contacts of 15 ohm each join the strip to the frame. The whole shield gives R_eff = Σ (Q_k/Q)² R_k, which is written as RSi, with CSi and `bulk` at 0. For Cox the 0.5 um slots are closed, because they are far narrower than the oxide above them. Metal over the closed shield then sees a ground at the top of GatPoly (0.96 um), and the rest of the spiral sees the substrate.
+
+Q is evaluated at the design frequency with Rs of that frequency. Cp falls with frequency, so the self-resonance is found numerically by a sweep of 60 points a decade from 1 MHz to 1 THz and a bisection, with Rs held at its design value. A spiral that does not resonate below 1 THz gets an infinite `srf`. For `lg` the model gives these figures:
+
+| `lg` | Cox | RSi | CSi | Q at 2.4 GHz | self-resonance |
+|---|---|---|---|---|---|
+| over its shield, as drawn | 380.8 fF | 0.282 ohm | 0 | 15.03 | 4.13 GHz |
+| without the shield | 347.5 fF | 908 ohm | 56.9 fF | 10.69 | 9.70 GHz |
+
+Of `lg`'s footprint of 61164 um2, 92.1 % lies over the shield (the figure `cover`). Without the shield, 98.6 % of RSi lies in the bulk, counted down to 110 um.
 
 ## ngspice library
 
@@ -43,12 +70,15 @@ CSi, RSi and Q by equations (2) to (4) are not built yet. Until they are, the sh
 | `ls`, `rs`, `cs`, `cox` | Ls, Rs at the typical corner and 27 C, Cs and Cox |
 | `rs1`, `rsv` | the parts of `rs` in TopMetal1 alone (the underpass) and in the underpass via arrays |
 | `rsp`, `share` | the part of `rs` in strapped pieces, and TopMetal2's share of their current |
-| `rsi`, `csi` | the substrate branch, not built yet |
+| `rsi`, `csi` | the substrate branch of the whole spiral at the typical corner |
+| `bulk` | the share of `rsi` in the bulk, 0 over a shield |
 | `shunt` | 1 for the shunt branches, 0 for an extracted netlist, which writes them as wiring capacitance |
 | `turns`, `din` | the true turns and inner diameter, which LVS does not compare |
 | `freq` | the design frequency of `rs` |
 
 The library reads the global parameter `spiral` and never defines it, because a default in an included file would override the corner's value. Rs is evaluated again at each corner by equation (1), with the TopMetal2 and TopMetal1 sheet resistance of the corner (`spiral = -1` the highest, `+1` the lowest, 0 the target) and the simulator's temperature. The strapped part is the parallel value of its two metals at the corner, `rsp / (share / k2 + (1 - share) / k1)`, where k2 and k1 are the two metals' equation (1) ratios of the corner to the typical value. For TopMetal2 alone the rise at `spiral = -1` and 85 C is 1.41 times the typical value, where a linear scaling of the sheet resistance would give 1.61, because the skin depth grows with the resistivity. The strapped `lg` rises 1.37 times. The via arrays are held at their typical value.
+
+The bulk share of RSi follows `RSBLK` in the same way: `spiral = -1` takes the lowest (37.5 ohm cm), `+1` the highest (62.5 ohm cm), so at 2.4 GHz the real part of the shunt branches of `lg` without its shield falls from 565 ohm to 509 ohm at `spiral = -1`. Over a shield `bulk` is 0 and the branch does not move. The branch resistors are floored at 1 uohm, because ngspice warns on a zero resistance, and a spiral with a zero `rsi` must simulate cleanly.
 
 ## Checks of the figures
 
@@ -57,9 +87,11 @@ The library reads the global parameter `spiral` and never defines it, because a 
 | Ls | a hand value for one 250 um bar, the closed-form filament mutual against a numerical double integral, and the modified Wheeler formula within 10 % | `tests/test_greenhouse.py` |
 | Ls | the Neumann integral within 3 % for 1 to 5 turns over 15 geometries, plain and strapped, hand values of a plain and a strapped bar and of two distant lines | `tests/test_neumann.py` |
 | Rs | a hand calculation of equation (1) for one segment at the typical corner and at `ss_hot` | `tests/test_resistance.py` |
-| Cs and Cox | hand values for simple cases | `tests/test_capacitance.py` |
-| Cox | Magic's capacitance of the spiral net in the strapped `lg` as drawn, within 25 % (347.5 fF against 345.8 fF at commit 82643d5) | `tests/test_extract.py` |
-| the written subcircuit | an ngspice AC run of `-1/Y21` against the Python figures within 2 %, at the typical corner and at `spiral = -1` and 85 C | `tests/test_spice.py` |
+| Cs and Cox | hand values for simple cases, and a bar over and half over a shield | `tests/test_capacitance.py` |
+| RSi and CSi | hand values for one turn, the lesser bulk depth either way, the shield resistance of one and of two unequal strips on each of the four frame sides, and `lg`'s shield against a raster sum along each strip within 2 % | `tests/test_substrate.py` |
+| Q and self-resonance | an ngspice AC run of the standalone subcircuit of `lg` with m and sub grounded, with and without the shield, within 2 % at three frequencies and where Im(Z) crosses zero | `tests/test_quality.py` |
+| Cox | Magic's capacitance of the spiral net in the strapped `lg` as drawn, within 25 % (347.5 fF against 345.8 fF at commit 82643d5, before the shield; over the shield 380.8 fF against 347.3 fF, where Magic's extraction holds the spiral's node alone and no shield) | `tests/test_extract.py` |
+| the written subcircuit | an ngspice AC run of `-1/Y21` against the Python figures within 2 %, at the typical corner and at `spiral = -1` and 85 C, and of the shunt branches at each corner | `tests/test_spice.py` |
 
 `emmcoil.model.neumann` integrates the Neumann double line integral of dl . dl' / r numerically over the same segments, with no Grover formula. Each cross section is cut into filaments of equal current (up to 8 across and 2 up for pairs closer than three widths, 2 by 1 further apart), and the second segment's filaments lie on a grid one finer each way, so no two filaments meet, even within one segment. Along each segment, Gauss-Legendre points (4 a panel) sit on panels that grow by at most 2.5 times from the closest filament distance, so the near-singular part of the kernel is resolved. Segments at right angles give nothing, because dl . dl' is zero. On the spirals of the tests the two methods agree within 2 %, and the Neumann value runs about 0.3 % higher on a plain spiral, because the filament grid underestimates a bar's own geometric mean distance.
 
@@ -67,4 +99,6 @@ The library reads the global parameter `spiral` and never defines it, because a 
 
 ## Limits
 
-The fringe part of Cox closes the gaps between turns that are no wider than the metal's height above the substrate before it takes the outline, so Cox steps when a spacing crosses that height (11.6 um for TopMetal2). Proximity effect between turns is left out, as in the paper.
+The fringe part of Cox closes the gaps between turns that are no wider than the metal's height above the substrate before it takes the outline, so Cox steps when a spacing crosses that height (11.6 um for TopMetal2). This holds over a shield too. Proximity effect between turns is left out, as in the paper.
+
+Over a shield, the charge is spread evenly over the footprint, as if the whole spiral were at one potential. The part of the footprint beside the shield (7.9 % for `lg`, under the leads, the underpass and the return stub) is counted in the strips' branch, and its loss in the substrate is left out. The resistance of the Metal1 frame and of its tie to the guard ring is left out as well. For `lg` it is not small: the frame is 1.2 um wide at 0.11 ohm/sq, cut at the top and tied at the bottom, and a line estimate of the strips' currents along it gives about 10 ohm against the strips' 0.28 ohm. With 10.3 ohm as RSi, Q at 2.4 GHz would be 10.65 instead of 15.03.
