@@ -29,8 +29,9 @@ First review
        Cox of a strap), ``tests/test_neumann.py::test_strapped_bar_is_one_conductor`` (0.173 nH
        against a hand value of 0.173 nH, and about 4 times that when listed as two bars),
        ``tests/test_neumann.py::test_neumann_agrees_with_greenhouse`` (strapped and plain, 1 to 5
-       turns), ``tests/test_extract.py::test_cox_against_magic`` on the strapped ``lg``. The
-       spiral check with its strap-only short is not built yet.
+       turns), ``tests/test_extract.py::test_cox_against_magic`` on the strapped ``lg`` over its
+       shield, and ``tests/test_spiral_check.py::test_bridge_between_turns_fails`` (a TopMetal1
+       bridge between two straps fails).
    * - 2
      - The supply current came to 5.03 mA at ``ff_hot_high`` with a simple mirror.
      - serious
@@ -44,14 +45,20 @@ First review
    * - 4
      - A closed guard ring reflects ohms into Lg's Rs.
      - serious
-     - The ring is cut once in every layer.
-     - ``tests/test_spiral.py::test_guard_ring_is_cut_once_in_every_layer``. The shield check is
-       not built yet.
+     - The ring is cut once in every layer, and the shield check fails a closed ring or frame.
+     - ``tests/test_spiral.py::test_guard_ring_is_cut_once_in_every_layer``,
+       ``tests/test_shield_check.py`` (a closed ring and a closed frame fail, the cut ring passes),
+       and ``tests/test_neumann.py::test_guard_ring_around_lg``: the closed ring adds 2.37 ohm to
+       Rs at 2.4 GHz, the cut ring under a nano-ohm.
    * - 5
      - The first shield check failed a correct shield.
      - serious
      - The check reads the drawn segments and judges the turn bodies only.
-     - Not built yet (the shield check).
+     - ``tests/test_shield_check.py``: the clean ``lg`` geometry with 1, 2 and 5 turns passes, one
+       quadrant turned parallel and one strip rotated near a corner fail. The same tests found
+       that the stepped lower left corners put the bottom sides of the inner turns over the left
+       quadrant's strips, so that slot now runs through the corners. The fault ``parallel_slots``
+       runs on every sign-off.
    * - 6
      - ngspice's noise figure refers the source to the circuit's temperature.
      - serious
@@ -79,8 +86,12 @@ First review
      - The ``spiral`` corner does not reach the substrate branch of an extracted unshielded cell.
      - minor
      - Stated as a limit; the LNA's spirals are shielded.
-     - ``lg`` has no substrate branch yet, so only Rs moves with ``spiral``
-       (``tests/test_spice.py::test_corner_resistance_follows_equation_1``).
+     - The model notes state it. The substrate branch follows ``spiral`` in the subcircuit of an
+       unshielded spiral and not over a shield
+       (``tests/test_spice.py::test_corner_moves_the_bulk_only``). The subcircuit's Rs follows
+       ``spiral`` (``tests/test_spice.py::test_corner_resistance_follows_equation_1``), and the
+       extracted shielded ``lg`` gives ωLs/Rs from 16.43 at ``ss_hot`` to 33.75 at
+       ``ff_cold_high`` in the bench ``lgq`` (``signoff`` at commit 41c1b4d).
    * - 11
      - A linear scaling of the corner's Rs gave 1.61 where equation (1) gives 1.41.
      - minor
@@ -103,7 +114,8 @@ First review
      - The shorted-turn fault cannot be an LVS fault.
      - minor
      - A ``command`` fault on the spiral check, and a ``tool:`` row for the LVS part.
-     - Not built yet (the spiral check).
+     - The fault ``shorted_turn`` in ``signoff/lna.toml`` and the row
+       ``emmcoil:lvs:shorted_turn`` in ``signoff/pending``.
    * - 15
      - M1 keeps only 140 mV above saturation at ``ss_cold``.
      - minor
@@ -140,16 +152,19 @@ Second review
      - serious
      - The generator records every via array in the segment file (done). The spiral check must
        compare TopVia2 inside each marker with that record, so that missing and extra cuts fail.
-     - ``tests/test_review_cases.py``, two expected failures until the spiral check exists, listed
-       as ``emmcoil:miss:open_inner_via`` and ``emmcoil:miss:stray_via_short``.
+     - ``tests/test_review_cases.py::test_open_inner_via_fails_the_spiral_check`` and
+       ``test_stray_via_over_the_underpass_fails_the_spiral_check``.
    * - 3
      - Frame, ties, ring and VSS wiring can close a loop together that none of them closes alone.
        A loop closed 10 um outside ``lg`` in the ring's own metal adds 2.6 ohm to its Rs by the
        Greenhouse sum, which takes ωLs/Rs from 18.9 to about 13 at the typical corner.
      - serious
-     - The shield check must look for loops over all connected conductors together (frame,
-       ties, ring and VSS wiring through their vias), in ``lg`` and in the LNA, and each frame
-       has exactly one tie.
-     - ``tests/test_review_cases.py``, an expected failure until the shield check exists, listed
-       as ``emmcoil:miss:ring_cut_bridged``, and
+     - The shield check looks for loops round the spiral over all connected conductors together
+       (frame, ties, ring and VSS wiring through their vias). The fix first asked for one tie a
+       frame, but the frame's own resistance then put 4.3 ohm in RSi and took Q from 13.8 to 11.3,
+       so the frame has nine ties. The loops that they close do not go round the spiral and add
+       14.5 milliohm to Rs.
+     - ``tests/test_review_cases.py::test_ring_cut_bridged_by_wiring_fails_the_shield_check``,
+       ``tests/test_shield_check.py``,
+       ``tests/test_neumann.py::test_loops_between_the_shield_ties_add_little``, and
        ``test_loop_closed_around_lg_adds_resistance`` for the size.

@@ -271,3 +271,98 @@ def test_bad_loops(kit, lg_spiral, timed):
     assert neumann.Loop(nearly, 1.0).resistance == 1.0
     assert neumann.rectangle((0.0, 0.0, 100.0, 50.0), 1.0, metal, 0.1, 99.0).capacitance > 0
     print("bad loops rejected")
+
+
+def _around(box, cut, start, end):
+    """The corners of a box's outline from `start` to `end` um along it, clockwise from the right end of a
+    cut (x1, x2) in its top side."""
+    x1, y1, x2, y2 = box
+    legs = [((cut[1], y2), (x2, y2)), ((x2, y2), (x2, y1)), ((x2, y1), (x1, y1)), ((x1, y1), (x1, y2)),
+            ((x1, y2), (cut[0], y2))]
+    points, walked = [], 0.0
+    for first, second in legs:
+        length = math.dist(first, second)
+        for distance in (start, end):
+            if walked - 1e-9 <= distance <= walked + length + 1e-9:
+                share = (distance - walked) / length
+                points.append((distance, (first[0] + share * (second[0] - first[0]),
+                                          first[1] + share * (second[1] - first[1]))))
+        if start < walked + length < end:
+            points.append((walked + length, second))
+        walked += length
+    return [point for _, point in sorted(set(points))]
+
+
+def _along(box, cut, point):
+    x1, y1, x2, y2 = box
+    x, y = point
+    start, width, height = x2 - cut[1], x2 - x1, y2 - y1
+    if abs(y - y2) < 1e-6 and x >= cut[1]:
+        return x - cut[1]
+    if abs(x - x2) < 1e-6:
+        return start + (y2 - y)
+    if abs(y - y1) < 1e-6:
+        return start + height + (x2 - x)
+    if abs(x - x1) < 1e-6:
+        return start + height + width + (y - y1)
+    return start + 2 * height + width + (x - x1)
+
+
+def test_loops_between_the_shield_ties_add_little(lg_build, kit):
+    # Each pair of neighbouring ties closes a loop through frame and ring that does not go round the spiral
+    from emmcoil import segments as segmentfile
+    from emmcoil.draw import guard
+    record = segmentfile.load(lg_build / "spirals" / "lg.json")
+    frame = record.shield["frame"]
+    metal1, activ = kit.conductor("Metal1"), kit.conductor("Activ")
+    line = tuple(frame["line"])
+    # Take the ring's centre line round the marker
+    outer = _outer(record)
+    inside = guard.inner_box((-outer, _bottom(record), outer, outer), lg.RING["distance"])
+    half = lg.RING["width"] / 2
+    marker = (inside[0] - half, inside[1] - half, inside[2] + half, inside[3] + half)
+    ring_cut = (-lg.RING["gap"] / 2, lg.RING["gap"] / 2)
+    ring_sheet = 1 / (1 / metal1.sheet + 1 / activ.sheet)
+    layer = Layer("Metal1", 1.0, metal1.thickness, metal1.bottom, 1.0)
+
+    def outward(point):
+        x, y = point
+        return (marker[2] if x >= line[2] - 1e-6 else marker[0] if x <= line[0] + 1e-6 else x,
+                marker[3] if y >= line[3] - 1e-6 else marker[1] if y <= line[1] + 1e-6 else y)
+
+    ties = sorted((tuple(point) for point in frame["ties"]), key=lambda point: _along(line, frame["cut"], point))
+    loops = []
+    for first, second in zip(ties, ties[1:]):
+        inner = _around(line, frame["cut"], _along(line, frame["cut"], first), _along(line, frame["cut"], second))
+        outer = _around(marker, ring_cut, _along(marker, ring_cut, outward(first)),
+                        _along(marker, ring_cut, outward(second)))
+        corners = inner + outer[::-1]
+        path = [corners[0]]
+        for point in corners[1:] + corners[:1]:
+            if path[-1][0] != point[0] and path[-1][1] != point[1]:
+                path.append((point[0], path[-1][1]))
+            path.append(point)
+        segments = [Segment("loop", begin, end, (layer,)) for begin, end in zip(path, path[1:]) if begin != end]
+        resistance = (sum(math.dist(a, b) for a, b in zip(inner, inner[1:])) * metal1.sheet / frame["width"]
+                      + sum(math.dist(a, b) for a, b in zip(outer, outer[1:])) * ring_sheet / lg.RING["width"])
+        loops.append(neumann.Loop(tuple(segments), resistance))
+    added = neumann.reflected(record.segments, loops, 2.4e9)
+    rs = resistance_of(record, kit)
+    print(f"{len(loops)} loops between the {len(ties)} ties of lg's frame add {added.real * 1000:.1f} milliohm "
+          f"to Rs ({added.real / rs:.2%} of {rs:.2f} ohm) and {added.imag / (2 * math.pi * 2.4e9) * 1e12:.2f} pH to Ls")
+    assert len(loops) == len(ties) - 1
+    assert 0 < added.real < 0.01 * rs
+
+
+def _outer(record):
+    return max(segment.outline(layer)[2] for segment in record.turn_segments for layer in segment.layers)
+
+
+def _bottom(record):
+    return min(point[1] for segment in record.segments if segment.kind in ("lead", "stub")
+               for point in (segment.start, segment.end))
+
+
+def resistance_of(record, kit):
+    from emmcoil.model import resistance
+    return resistance.series(record, kit, 2.4e9).total

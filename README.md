@@ -1,6 +1,6 @@
 # emmcoil
 
-emmcoil draws RF layout primitives for the IHP SG13G2 process with `klayout.db` and models its square spirals from the segments it drew. The first cell is the gate inductor `lg` of a 2.4 GHz inductively degenerated cascode LNA: a five-turn TopMetal2 spiral strapped with TopMetal1, with a TopMetal1 underpass and a cut p+ guard ring, extracted with its own model and signed off on its own row.
+emmcoil draws RF layout primitives for the IHP SG13G2 process with `klayout.db` and models its square spirals from the segments it drew. The first cell is the gate inductor `lg` of a 2.4 GHz inductively degenerated cascode LNA: a five-turn TopMetal2 spiral strapped with TopMetal1, with a TopMetal1 underpass, over a patterned GatPoly ground shield and inside a cut p+ guard ring, extracted with its own model and signed off on its own row.
 
 ## Using it
 
@@ -12,7 +12,7 @@ and you run the tests and then the same sign-off with
 
     make test
 
-`make bench` times the Greenhouse sum and the Neumann integral on one core. Both `make` and `make test` set up a Python virtual environment in `build/venv` with the package and its test extra on the first run. They need these tools on your `PATH`, together with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`:
+Both also run the shield and spiral checks (`make checks`) and the LVS of the views without the shields' GatPoly (`signoff run signoff/lna.toml -D view=lvs --only lvs`), which stand in where the PDK's LVS deck cannot read a shielded spiral. `make bench` times the Greenhouse sum and the Neumann integral on one core. Both `make` and `make test` set up a Python virtual environment in `build/venv` with the package and its test extra on the first run. They need these tools on your `PATH`, together with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`:
 
 | tool | used for |
 |---|---|
@@ -20,6 +20,7 @@ and you run the tests and then the same sign-off with
 | `xschem` | schematic and testbench netlists |
 | `magic` | device and wiring extraction of the cells |
 | `ngspice` | the benches, run by `signoff`, and the model tests |
+| `klayout` | the PDK's LVS deck in the tests |
 | `pdftotext` (Debian's `poppler-utils`) | reading the process specification |
 | Python 3.11 | the package, with `klayout` and `numpy` from PyPI |
 
@@ -33,12 +34,15 @@ A design is signed off only when the last line of `signoff run signoff/lna.toml`
 | Ls (Greenhouse) | 7.32 nH | `make` (the model step prints it) |
 | Ls (Neumann) | 7.33 nH | `emmcoil spiral` |
 | Rs at 2.4 GHz, typical | 4.81 ohm | `make` |
-| Cox | 347 fF | `make` |
+| Cox, over the shield | 442 fF | `make` |
+| RSi, shield strips and frame | 0.35 ohm | `make` |
 | ωLs/Rs, model at the typical corner | 23.0 | `make` |
+| Q, model at the typical corner, one port grounded | 13.8 | `make` |
+| self-resonance, model | 3.85 GHz | `make` |
 | ωLs/Rs, extracted `lg` at `tt` | 22.5 | `signoff run signoff/lna.toml` (bench `lgq`) |
 | ωLs/Rs, extracted `lg` at `ss_hot` | 16.4 | `signoff run signoff/lna.toml` (bench `lgq`) |
 
-These figures come from the runs at commit 82643d5. The row `lg_q` asks for at least 10 at every corner. The model and its checks are described in the model notes (`doc/model.md`), and the cell in `doc/lg.md`.
+These figures come from the runs at commit 41c1b4d. The row `lg_q` asks for at least 10 at every corner. The model and its checks are described in the model notes (`doc/model.md`), and the cell in `doc/lg.md`.
 
 ## Command line
 
@@ -54,23 +58,25 @@ prints
     positive terms          40
     negative terms          50
     Rs                   4.810  ohm
-    Cox                  380.8  fF
+    Cox                  442.2  fF
     wL/Rs                22.96
-    Q                    15.03
-    self-resonance        4.13  GHz
+    Q                    13.75
+    self-resonance        3.85  GHz
     outer side             286  um
 
-Without `--shield` the same spiral gives a Cox of 347.5 fF, a Q of 10.69 and a self-resonance of 9.70 GHz. The terms are Greenhouse's self, positive and negative terms between turn sides. Q follows equation (2) of Yue and Wong with one port grounded, and the self-resonance is where its last factor falls to zero. With `--json` the command prints one JSON object with the keys `l_greenhouse_nh`, `l_neumann_nh`, `terms`, `rs_ohm`, `cox_ff`, `wl_over_r`, `q` and `srf_ghz` instead. A self-resonance above 1 THz is printed as `over 1000` and written as `null`. A geometry that cannot be drawn or a kit that cannot be read stops the command with a one-line message and exit status 1, and a malformed argument stops it with exit status 2.
+Without `--shield` the same spiral gives a Cox of 402.4 fF, a Q of 10.44 and a self-resonance of 9.64 GHz. The terms are Greenhouse's self, positive and negative terms between turn sides. Q follows equation (2) of Yue and Wong with one port grounded, and the self-resonance is where its last factor falls to zero. With `--json` the command prints one JSON object with the keys `l_greenhouse_nh`, `l_neumann_nh`, `terms`, `rs_ohm`, `cox_ff`, `wl_over_r`, `q` and `srf_ghz` instead. A self-resonance above 1 THz is printed as `over 1000` and written as `null`. A geometry that cannot be drawn or a kit that cannot be read stops the command with a one-line message and exit status 1, and a malformed argument stops it with exit status 2.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
 | `emmcoil/stack.py` | the kit's layer stack and process ranges |
-| `emmcoil/draw/` | the spiral, via arrays and the guard ring |
-| `emmcoil/model/` | Greenhouse Ls, Rs by equation (1), Cs and Cox, and the ngspice library |
-| `emmcoil/extract.py` | the extraction of cells that hold spirals |
+| `emmcoil/draw/` | the spiral, via arrays, the ground shield and the guard ring |
+| `emmcoil/model/` | Greenhouse and Neumann Ls, Rs by equation (1), Cs, Cox, the substrate branch, Q, and the ngspice library |
+| `emmcoil/extract.py` | the extraction of cells that hold spirals, and the LVS view without the shields |
+| `emmcoil/checks/` | the shield check and the spiral check |
 | `cells/lg/` | schematic, symbol, layout script and the schematic's generator |
 | `benches/` | xschem testbenches |
 | `signoff/` | the sign-off configuration, the copied specification and the pending list |
-| `tests/` | pytest suites; `tests/cases/` holds inputs that the project writes |
+| `tests/` | pytest suites; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted faults |
+| `doc/` | the model notes, the gate inductor, the shield study and the design review |

@@ -25,8 +25,8 @@ A missing file, a missing figure or a line that does not parse stops the build w
 | Ls | Greenhouse's sum over the drawn segments (section 3.1): Grover's self inductance of each bar and the mutual inductance of each parallel pair at the geometric mean distance of their cross sections, positive where the currents run the same way |
 | Rs | equation (1) of section 3.2 for each segment at the design frequency, with rho = sheet resistance times thickness, the parallel value of a segment's layers, and the TopVia2 arrays at 1.1 ohm a cut over the number of cuts |
 | Cs | the underpass area under the turns, over the TopMetal1 to TopMetal2 oxide, and where a strap lies on the underpass's level, the side walls that face each other across its cuts, as thickness times facing length over distance for walls up to two thicknesses apart |
-| Cox | the spiral area over the oxide below its lowest metal, down to the substrate or, over a shield, to the top of GatPoly, with a fringe term along its outline (Yuan and Trick's edge term), halved between the two ports |
-| RSi, CSi | the epitaxial layer and the bulk under the spiral's footprint, or over a shield the strips' resistance to their frame (see below) |
+| Cox | the spiral area over the oxide below its lowest metal, with the gaps between turns closed, down to the substrate or, over a shield, to the top of GatPoly, with a fringe term along its outline (Yuan and Trick's edge term), halved between the two ports |
+| RSi, CSi | the epitaxial layer and the bulk under the spiral's footprint, or over a shield the resistance of the strips to their frame and of the frame to its ties (see below) |
 | Q | equation (2) with port m grounded, at the design frequency, with Rp and Cp of one port's branch by equations (3) and (4) |
 | self-resonance | the lowest frequency at which the last factor of equation (2) falls to zero |
 
@@ -49,16 +49,16 @@ Over a shield, the oxide ends at the top of GatPoly, and the branch becomes the 
 
     R_k = r ∫ (Q_beyond(x) / Q_k)² dx + R_cont / n
 
-where x runs from the frame's inner edge to the strip's free end, Q_beyond(x) is the charge between x and the free end, r is the GatPoly sheet resistance (7 ohm/sq) over the strip width, and n contacts of 15 ohm each join the strip to the frame. The whole shield gives R_eff = Σ (Q_k/Q)² R_k, which is written as RSi, with CSi and `bulk` at 0. For Cox the 0.5 um slots are closed, because they are far narrower than the oxide above them. Metal over the closed shield then sees a ground at the top of GatPoly (0.96 um), and the rest of the spiral sees the substrate.
+where x runs from the frame's inner edge to the strip's free end, Q_beyond(x) is the charge between x and the free end, r is the GatPoly sheet resistance (7 ohm/sq) over the strip width, and n contacts of 15 ohm each join the strip to the frame. The strips give Σ (Q_k/Q)² R_k. Their currents then run along the Metal1 frame to its ties with the guard ring. The frame is taken as one line round its centre line, cut once, with each strip's current entering where the strip meets it and each tie held at ground, and its loss per ampere is added. The sum is written as RSi, with CSi and `bulk` at 0. For Cox the 0.5 um slots are closed, because they are far narrower than the oxide above them. Metal over the closed shield then sees a ground at the top of GatPoly (0.96 um), and the rest of the spiral sees the substrate.
 
 Q is evaluated at the design frequency with Rs of that frequency. Cp falls with frequency, so the self-resonance is found numerically by a sweep of 60 points a decade from 1 MHz to 1 THz and a bisection, with Rs held at its design value. A spiral that does not resonate below 1 THz gets an infinite `srf`. For `lg` the model gives these figures:
 
 | `lg` | Cox | RSi | CSi | Q at 2.4 GHz | self-resonance |
 |---|---|---|---|---|---|
-| over its shield, as drawn | 380.8 fF | 0.282 ohm | 0 | 15.03 | 4.13 GHz |
-| without the shield | 347.5 fF | 908 ohm | 56.9 fF | 10.69 | 9.70 GHz |
+| over its shield, as drawn | 442.2 fF | 0.354 ohm | 0 | 13.75 | 3.85 GHz |
+| without the shield | 402.4 fF | 908 ohm | 56.9 fF | 10.44 | 9.64 GHz |
 
-Of `lg`'s footprint of 61164 um2, 92.1 % lies over the shield (the figure `cover`). Without the shield, 98.6 % of RSi lies in the bulk, counted down to 110 um.
+These figures come from the model step of `make` and from `emmcoil spiral` at commit 41c1b4d. Of `lg`'s footprint of 61164 um2, 92.1 % lies over the shield (the figure `cover`). Of RSi, 0.07 ohm lies in the frame, which has nine ties. With one tie at the bottom the frame alone would give 4.0 ohm. Without the shield, 98.6 % of RSi lies in the bulk, counted down to 110 um.
 
 ## ngspice library
 
@@ -88,17 +88,19 @@ The bulk share of RSi follows `RSBLK` in the same way: `spiral = -1` takes the l
 | Ls | the Neumann integral within 3 % for 1 to 5 turns over 15 geometries, plain and strapped, hand values of a plain and a strapped bar and of two distant lines | `tests/test_neumann.py` |
 | Rs | a hand calculation of equation (1) for one segment at the typical corner and at `ss_hot` | `tests/test_resistance.py` |
 | Cs and Cox | hand values for simple cases, and a bar over and half over a shield | `tests/test_capacitance.py` |
-| RSi and CSi | hand values for one turn, the lesser bulk depth either way, the shield resistance of one and of two unequal strips on each of the four frame sides, and `lg`'s shield against a raster sum along each strip within 2 % | `tests/test_substrate.py` |
+| RSi and CSi | hand values for one turn, the lesser bulk depth either way, the shield resistance of one and of two unequal strips on each of the four frame sides, `lg`'s strips against a raster sum along each strip within 2 %, and the frame line against R/3, R/12 and two unequal currents in both orders | `tests/test_substrate.py` |
 | Q and self-resonance | an ngspice AC run of the standalone subcircuit of `lg` with m and sub grounded, with and without the shield, within 2 % at three frequencies and where Im(Z) crosses zero | `tests/test_quality.py` |
-| Cox | Magic's capacitance of the spiral net in the strapped `lg` as drawn, within 25 % (347.5 fF against 345.8 fF at commit 82643d5, before the shield; over the shield 380.8 fF against 347.3 fF, where Magic's extraction holds the spiral's node alone and no shield) | `tests/test_extract.py` |
+| Cox | Magic's capacitance of the spiral net in the strapped `lg` over its shield, within 25 % (442.2 fF against 527.0 fF at commit 41c1b4d). The copy for Magic leaves out the no-fill layers, which Magic reads as obstructions that hide the shield | `tests/test_extract.py` |
 | the written subcircuit | an ngspice AC run of `-1/Y21` against the Python figures within 2 %, at the typical corner and at `spiral = -1` and 85 C, and of the shunt branches at each corner | `tests/test_spice.py` |
 
 `emmcoil.model.neumann` integrates the Neumann double line integral of dl . dl' / r numerically over the same segments, with no Grover formula. Each cross section is cut into filaments of equal current (up to 8 across and 2 up for pairs closer than three widths, 2 by 1 further apart), and the second segment's filaments lie on a grid one finer each way, so no two filaments meet, even within one segment. Along each segment, Gauss-Legendre points (4 a panel) sit on panels that grow by at most 2.5 times from the closest filament distance, so the near-singular part of the kernel is resolved. Segments at right angles give nothing, because dl . dl' is zero. On the spirals of the tests the two methods agree within 2 %, and the Neumann value runs about 0.3 % higher on a plain spiral, because the filament grid underestimates a bar's own geometric mean distance.
+
+The same tool takes closed loops beside a spiral (`neumann.Loop`, `neumann.rectangle`), each with its own resistance and, where it is cut, the capacitance across the cut. `neumann.reflected` couples them to the spiral and to each other through their mutual inductances and gives the impedance that they add in series with the spiral, ω² Mᵀ Z⁻¹ M. A closed 1 um ring of Metal1 over Activ 10 um outside `lg`'s marker adds 2.37 ohm to Rs and takes 30 pH from Ls at 2.4 GHz. The same ring cut 2 um wide adds under a nano-ohm, because the 7.6 aF across its cut stops the current (`tests/test_neumann.py`).
 
 `make bench` times the Greenhouse sum of a 10-turn spiral and the Neumann integral of a 5-turn spiral on one core. The aims are 20 ms and 2 s. At commit 82291ab it printed 3.2 ms (44 segments) and 15.7 ms strapped (62 segments) for Greenhouse, and 89 ms (24 segments) and 420 ms strapped (32 segments) for Neumann.
 
 ## Limits
 
-The fringe part of Cox closes the gaps between turns that are no wider than the metal's height above the substrate before it takes the outline, so Cox steps when a spacing crosses that height (11.6 um for TopMetal2). This holds over a shield too. Proximity effect between turns is left out, as in the paper.
+Cox closes the gaps between turns that are no wider than the metal's height above the substrate, counts them as area and takes the fringe along the outline of what remains, so Cox steps when a spacing crosses that height (11.6 um for TopMetal2). This holds over a shield too. Magic counts a fringe on every edge of every turn and gives about 16 % more for `lg`. Proximity effect between turns is left out, as in the paper.
 
-Over a shield, the charge is spread evenly over the footprint, as if the whole spiral were at one potential. The part of the footprint beside the shield (7.9 % for `lg`, under the leads, the underpass and the return stub) is counted in the strips' branch, and its loss in the substrate is left out. The resistance of the Metal1 frame and of its tie to the guard ring is left out as well. For `lg` it is not small: the frame is 1.2 um wide at 0.11 ohm/sq, cut at the top and tied at the bottom, and a line estimate of the strips' currents along it gives about 10 ohm against the strips' 0.28 ohm. With 10.3 ohm as RSi, Q at 2.4 GHz would be 10.65 instead of 15.03.
+Over a shield, the charge is spread evenly over the footprint, as if the whole spiral were at one potential. The part of the footprint beside the shield (7.9 % for `lg`, under the leads, the underpass and the return stub) is counted in the strips' branch, and its loss in the substrate is left out. The guard ring is taken as ground, so its own resistance to the cell's VSS is left out. The loops that pairs of neighbouring ties close through frame and ring do not go round the spiral and are left out of Ls and Rs. The Neumann tool puts the eight loops of `lg` at 14.5 milliohm of Rs at 2.4 GHz, 0.3 % (`tests/test_neumann.py::test_loops_between_the_shield_ties_add_little`, at commit 41c1b4d). The eddy current in the strips themselves is left out, because they are 1.5 um wide.

@@ -29,3 +29,9 @@
 | 9.0 | 0.66 | past resonance | past resonance | 7.031 | 74.15 |
 | 9.5 | 0.14 | past resonance | past resonance | 7.000 | 81.45 |
 | 10.0 | past resonance | past resonance | past resonance | 6.968 | 89.03 |
+
+| rings | added Rs (ohm) | added Ls (pH) |
+|---|---|---|
+| 6 | 4.984 | -21.6 |
+| 12 | 5.018 | -21.9 |
+| 24 | 5.028 | -22.0 |
