@@ -157,6 +157,13 @@ def test_solid_plate_fails(tmp_path, drawn_lg):
     assert any(fault.startswith("solid shield") for fault in faults)
 
 
+def test_missing_shield_fails(tmp_path, drawn_lg):
+    def damage(cell, record):
+        keep(cell, "GatPoly", db.Region())
+    faults = faults_of(*damaged(drawn_lg, tmp_path, damage))
+    assert any(fault.startswith("no shield") for fault in faults)
+
+
 @pytest.mark.parametrize("side, fails", [(2.95, False), (3.05, True)])
 def test_square_just_past_the_widest_strip(tmp_path, drawn_lg, side, fails):
     # A square beyond the frame, under no turn, tied to the frame by a contact and Metal1
