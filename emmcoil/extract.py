@@ -24,12 +24,8 @@ class ExtractError(RuntimeError):
     pass
 
 
-def strip_spirals(source, target, cell_name):
-    """Copy a GDS with every spiral's metal and vias inside its IND marker removed.
-
-    The lead pieces outside the marker stay, with their labels, so that Magic still sees the nets the
-    spiral joins. The markers and the no-fill layers go too. Returns the marker boxes in um.
-    """
+def _flat(source, cell_name):
+    """A layout read from a GDS file, with the named cell flattened."""
     layout = db.Layout()
     try:
         layout.read(str(source))
@@ -39,6 +35,16 @@ def strip_spirals(source, target, cell_name):
     if cell is None:
         raise ExtractError(f"{source} has no cell {cell_name}")
     cell.flatten(True)
+    return layout, cell
+
+
+def strip_spirals(source, target, cell_name):
+    """Copy a GDS with every spiral's metal and vias inside its IND marker removed.
+
+    The lead pieces outside the marker stay, with their labels, so that Magic still sees the nets the
+    spiral joins. The markers and the no-fill layers go too. Returns the marker boxes in um.
+    """
+    layout, cell = _flat(source, cell_name)
 
     def index(name):
         return layout.find_layer(*layers.LAYERS[name])
@@ -71,15 +77,7 @@ def lvs_view(source, target, cell_name):
     extracted as no device at all. This view lets the same deck read the spiral. Returns the number of
     GatPoly pieces removed.
     """
-    layout = db.Layout()
-    try:
-        layout.read(str(source))
-    except RuntimeError as error:
-        raise ExtractError(f"cannot read {source}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise ExtractError(f"{source} has no cell {cell_name}")
-    cell.flatten(True)
+    layout, cell = _flat(source, cell_name)
     marker_index = layout.find_layer(*layers.LAYERS["IND"])
     poly_index = layout.find_layer(*layers.LAYERS["GatPoly"])
     if marker_index is None:

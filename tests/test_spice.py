@@ -11,31 +11,37 @@ from emmcoil import segments as segmentfile
 from emmcoil.model import figures, resistance, spice
 
 
-def series_impedance(folder, deck_lines, corner, temperature, freq=2.4e9):
-    """-1/Y21 of a two-port X1 a b 0 at one frequency, from an ngspice AC run."""
+def ac_impedance(deck, title, deck_lines, corner, temperature, sources, impedance, freq):
+    """One impedance at one frequency from an ngspice AC run of a deck that this writes, on one thread."""
     need("ngspice")
-    deck = folder / f"ac_{corner}_{temperature}.cir"
     deck.write_text("\n".join([
-        "* series branch of a spiral model",
+        title,
         *deck_lines,
         f".param spiral={corner}",
         f".temp {temperature}",
-        "V1 a 0 dc 0 ac 1",
-        "V2 b 0 dc 0",
+        *sources,
         ".control",
+        "set num_threads=1",
         f"ac lin 1 {freq} {freq}",
-        "let z = v(a)/i(v2)",
+        f"let z = {impedance}",
         "let zr = real(z)",
         "let zi = imag(z)",
         "echo zr = $&zr",
         "echo zi = $&zi",
         ".endc",
         ".end", ""]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=60)
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent, timeout=60)
     values = dict(re.findall(r"^(zr|zi) = (\S+)", result.stdout, re.M))
-    if result.returncode != 0 or len(values) != 2 or "error" in result.stdout.lower():
+    text = (result.stdout + result.stderr).lower()
+    if result.returncode != 0 or len(values) != 2 or "error" in text or "warning" in text:
         pytest.fail(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     return complex(float(values["zr"]), float(values["zi"]))
+
+
+def series_impedance(folder, deck_lines, corner, temperature, freq=2.4e9):
+    """-1/Y21 of a two-port X1 a b 0 at one frequency, from an ngspice AC run."""
+    return ac_impedance(folder / f"ac_{corner}_{temperature}.cir", "* series branch of a spiral model", deck_lines,
+                        corner, temperature, ["V1 a 0 dc 0 ac 1", "V2 b 0 dc 0"], "v(a)/i(v2)", freq)
 
 
 def expected(ls, rs, cs, freq=2.4e9):
@@ -118,30 +124,8 @@ def test_plain_spiral_corner_resistance(kit, tmp_path):
 
 def shunt_impedance(folder, deck_lines, corner, freq=2.4e9):
     """Z of both shunt branches together at one frequency: p and m tied to a 1 V source, sub grounded."""
-    need("ngspice")
-    deck = folder / f"shunt_{corner}.cir"
-    deck.write_text("\n".join([
-        "* shunt branches of a spiral model",
-        *deck_lines,
-        f".param spiral={corner}",
-        ".temp 27",
-        "V1 a 0 dc 0 ac 1",
-        ".control",
-        "set num_threads=1",
-        f"ac lin 1 {freq} {freq}",
-        "let z = -v(a)/i(v1)",
-        "let zr = real(z)",
-        "let zi = imag(z)",
-        "echo zr = $&zr",
-        "echo zi = $&zi",
-        ".endc",
-        ".end", ""]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=60)
-    values = dict(re.findall(r"^(zr|zi) = (\S+)", result.stdout, re.M))
-    text = (result.stdout + result.stderr).lower()
-    if result.returncode != 0 or len(values) != 2 or "error" in text or "warning" in text:
-        pytest.fail(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-    return complex(float(values["zr"]), float(values["zi"]))
+    return ac_impedance(folder / f"shunt_{corner}.cir", "* shunt branches of a spiral model", deck_lines, corner,
+                        27, ["V1 a 0 dc 0 ac 1"], "-v(a)/i(v1)", freq)
 
 
 def branch_by_hand(values, kit, corner, freq=2.4e9):

@@ -1,15 +1,10 @@
 # Ground shield and guard ring check
 
-import argparse
-import json
-import sys
-import time
-from pathlib import Path
-
 import klayout.db as db
 
-from .. import segments as segmentfile
 from ..draw import layers
+from . import CheckError, read_layout, read_record
+from . import main as main_of_checks
 
 WIDEST_STRIP = 3.0  # um
 RING_DISTANCE = 10.0  # um
@@ -27,35 +22,6 @@ CUTS = {"Cont": ("GatPoly", "Activ", "Metal1"), "Via1": ("Metal1", "Metal2"), "V
 STACK = ("GatPoly", "Activ", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
          "Metal5", "TopVia1", "TopMetal1")
 SIDES = ("bottom", "right", "top", "left")
-
-
-class CheckError(ValueError):
-    pass
-
-
-def _read(gds, cell_name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"layout {gds} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except (RuntimeError, OSError) as error:
-        raise CheckError(f"cannot read layout {gds}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"{gds} has no cell {cell_name}")
-    return layout, cell
-
-
-def _record(path):
-    try:
-        record = segmentfile.load(path)
-    except segmentfile.SegmentError as error:
-        raise CheckError(str(error)) from None
-    if not record.turn_segments:
-        raise CheckError(f"{path} holds no turn")
-    return record
 
 
 def _drawn(layout, cell, name):
@@ -305,8 +271,8 @@ def _roots(netted, potentials, piece):
 
 def check(gds, cell, segments):
     """Faults of the ground shield and guard ring of the spiral in a cell, read with its segment file."""
-    layout, top = _read(gds, cell)
-    record = _record(segments)
+    layout, top = read_layout(gds, cell)
+    record = read_record(segments)
     units = _Units(layout.dbu)
     drawn = {name: _drawn(layout, top, name) for name in GDS}
 
@@ -382,52 +348,8 @@ def check(gds, cell, segments):
     return faults
 
 
-def run(build_dir, cell):
-    """Check one cell of a build folder and write its report; returns the faults."""
-    build_dir = Path(build_dir)
-    gds, segments = build_dir / "gds" / f"{cell}.gds", build_dir / "spirals" / f"{cell}.json"
-    report = build_dir / "reports" / f"{cell}.shield.json"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    print(f"checking the shield and ring of {cell}: {gds} with {segments}")
-
-    # Leave a failed report behind when the cell cannot be checked, so no earlier pass stands
-    start = time.perf_counter()
-    try:
-        faults = check(gds, cell, segments)
-    except CheckError as error:
-        failed = {"cell": cell, "faults": [], "passed": False, "error": str(error)}
-        report.write_text(json.dumps(failed, indent=1) + "\n")
-        raise
-    print(f"  checked in {time.perf_counter() - start:.2f} s")
-    report.write_text(json.dumps({"cell": cell, "faults": faults, "passed": not faults}, indent=1) + "\n")
-    if faults:
-        print(f"{cell}: shield check failed: {len(faults)} faults")
-        for fault in faults:
-            print(f"  {fault}")
-    else:
-        print(f"{cell}: shield check passed")
-    print(f"wrote {report}")
-    return faults
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check the ground shields and guard rings of drawn spirals")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("cells", nargs="+",
-                        help="cells with a layout under BUILD/gds and a segment file under BUILD/spirals")
-    arguments = parser.parse_args(argv)
-    failed = []
-    for cell in arguments.cells:
-        try:
-            faults = run(arguments.build, cell)
-        except CheckError as error:
-            print(f"{cell}: cannot be checked: {error}")
-            failed.append(f"{cell} cannot be checked ({error})")
-            continue
-        if faults:
-            failed.append(f"{cell} has {len(faults)} faults")
-    if failed:
-        sys.exit(f"emmcoil.checks.shield: {'; '.join(failed)}")
+    main_of_checks(argv, "shield", "Check the ground shields and guard rings of drawn spirals", check)
 
 
 if __name__ == "__main__":

@@ -1,45 +1,17 @@
 # Spiral path check
 
-import argparse
-import json
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
-from .. import segments as segmentfile
 from ..draw import layers
 from ..draw import spiral as drawing
+from . import CheckError, read_layout, read_record
+from . import main as main_of_checks
 
 PATH_LAYERS = ("TopMetal2", "TopMetal1", "TopVia2")
 
 
-class CheckError(ValueError):
-    pass
-
-
-def _read(gds, cell_name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"layout {gds} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except (RuntimeError, OSError) as error:
-        raise CheckError(f"cannot read layout {gds}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"{gds} has no cell {cell_name}")
-    return layout, cell
-
-
 def _record(path):
-    try:
-        record = segmentfile.load(path)
-    except segmentfile.SegmentError as error:
-        raise CheckError(str(error)) from None
-    if not record.turn_segments:
-        raise CheckError(f"segment file {path} holds no turn")
+    record = read_record(path)
     try:
         swept = drawing.regions(record.segments, record.vias)
     except (TypeError, ValueError, AttributeError) as error:
@@ -86,7 +58,7 @@ def check(gds, cell, segments):
     TopMetal2, TopMetal1 and TopVia2 are compared exactly inside the IND marker grown by one grid step, so
     that metal which touches the outer turn from beyond the marker is seen too.
     """
-    layout, top = _read(gds, cell)
+    layout, top = read_layout(gds, cell)
     record, swept = _record(segments)
     drawn_scale, swept_scale, unit = _scales(layout.dbu)
 
@@ -119,50 +91,8 @@ def check(gds, cell, segments):
     return faults
 
 
-def run(build_dir, cell):
-    """Check one cell of a build folder and write its report; returns the faults."""
-    build_dir = Path(build_dir)
-    gds, segments = build_dir / "gds" / f"{cell}.gds", build_dir / "spirals" / f"{cell}.json"
-    report = build_dir / "reports" / f"{cell}.spiral.json"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    print(f"checking {cell}: {gds} against {segments}")
-
-    # Leave a failed report behind when the cell cannot be checked, so no earlier pass stands
-    try:
-        faults = check(gds, cell, segments)
-    except CheckError as error:
-        failed = {"cell": cell, "faults": [], "passed": False, "error": str(error)}
-        report.write_text(json.dumps(failed, indent=1) + "\n")
-        raise
-    report.write_text(json.dumps({"cell": cell, "faults": faults, "passed": not faults}, indent=1) + "\n")
-    if faults:
-        print(f"{cell}: spiral check failed: {len(faults)} faults")
-        for fault in faults:
-            print(f"  {fault}")
-    else:
-        print(f"{cell}: spiral check passed")
-    print(f"wrote {report}")
-    return faults
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check drawn spirals against their segment files")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("cells", nargs="+",
-                        help="cells with a layout under BUILD/gds and a segment file under BUILD/spirals")
-    arguments = parser.parse_args(argv)
-    failed = []
-    for cell in arguments.cells:
-        try:
-            faults = run(arguments.build, cell)
-        except CheckError as error:
-            print(f"{cell}: cannot be checked: {error}")
-            failed.append(f"{cell} cannot be checked ({error})")
-            continue
-        if faults:
-            failed.append(f"{cell} has {len(faults)} faults")
-    if failed:
-        sys.exit(f"emmcoil.checks.spiral: {'; '.join(failed)}")
+    main_of_checks(argv, "spiral", "Check drawn spirals against their segment files", check)
 
 
 if __name__ == "__main__":
