@@ -24,8 +24,8 @@ class ExtractError(RuntimeError):
     pass
 
 
-def _flat(source, cell_name):
-    """A layout read from a GDS file, with the named cell flattened."""
+def _read(source, cell_name):
+    """A layout read from a GDS file, and its named cell."""
     layout = db.Layout()
     try:
         layout.read(str(source))
@@ -34,6 +34,12 @@ def _flat(source, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
         raise ExtractError(f"{source} has no cell {cell_name}")
+    return layout, cell
+
+
+def _flat(source, cell_name):
+    """A layout read from a GDS file, with the named cell flattened."""
+    layout, cell = _read(source, cell_name)
     cell.flatten(True)
     return layout, cell
 
@@ -110,11 +116,7 @@ def shield_nets(gds, cell_name):
     The net is followed from GatPoly through the contacts and vias to the first label on it. A shield
     that reaches no label is an error, because its Cox would have nowhere to go.
     """
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise ExtractError(f"{gds} has no cell {cell_name}")
+    layout, cell = _read(gds, cell_name)
     marker_index = layout.find_layer(*layers.LAYERS["IND"])
     poly_index = layout.find_layer(*layers.LAYERS["GatPoly"])
     if marker_index is None or poly_index is None:
@@ -236,11 +238,7 @@ def lead_nets(gds, cell_name, spiral_name, record):
 
     A label counts only where it lies on the TopMetal2 piece that continues a lead beyond the marker.
     """
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise ExtractError(f"{gds} has no cell {cell_name}")
+    layout, cell = _read(gds, cell_name)
     texts = layout.find_layer(*layers.LAYERS["TopMetal2.text"])
     metal = layout.find_layer(*layers.LAYERS["TopMetal2"])
     marker = layout.find_layer(*layers.LAYERS["IND"])
