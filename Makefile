@@ -21,6 +21,7 @@ VIEWS := $(BUILD)/stack.json \
 	$(CELLS:%=$(BUILD)/netlists/%.spice) \
 	$(BENCHES:%=$(BUILD)/netlists/%.spice) \
 	$(CELLS:%=$(BUILD)/extracted/%.spice) \
+	$(CELLS:%=$(BUILD)/extracted/%.coupling.spice) \
 	$(CELLS:%=$(BUILD)/lvs/%.gds)
 
 # Time one step and keep its exit status
@@ -77,8 +78,13 @@ $(BENCHES:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: benches/%.sch
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) --netlist_filename $(@F) benches/$*.sch
 	@grep -q '^\.control' $@ || { echo "xschem wrote no control section in $@"; rm -f $@; exit 1; }
 
-$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlists/%.spice $(BUILD)/models/inductor2.lib emmcoil/extract.py
+$(CELLS:%=$(BUILD)/extracted/%.spice): $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlists/%.spice \
+		$(BUILD)/models/inductor2.lib emmcoil/extract.py emmcoil/placement.py $$(wildcard cells/$$*/floorplan.csv)
 	$(PYTHON) -m emmcoil.extract --build $(BUILD) $*
+
+# The extraction writes each cell's coupling file beside its netlist
+$(CELLS:%=$(BUILD)/extracted/%.coupling.spice): $(BUILD)/extracted/%.coupling.spice: $(BUILD)/extracted/%.spice
+	@test -f $@ || { echo "the extraction wrote no $@"; exit 1; }
 
 $(BUILD)/lvs/%.gds: $(BUILD)/gds/%.gds emmcoil/extract.py
 	$(PYTHON) -m emmcoil.extract --build $(BUILD) --lvs-view $*

@@ -11,20 +11,23 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import stack
+from . import placement, stack
+from . import segments as segmentfile
 from .draw import layers
 
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 SPIRAL_LAYERS = ("TopMetal2", "TopMetal1", "TopVia2")
 MARKER_LAYERS = ("IND", "IND.pin", "IND.text")
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
+PROBE = 0.1  # um beyond the marker, where a lead's net is looked up
+PORTS = ("LA", "LB", "VSS")  # a spiral cell's ports: outer lead, inner lead through the underpass, ring
 
 
 class ExtractError(RuntimeError):
     pass
 
 
-def _read(source, cell_name):
+def read_cell(source, cell_name):
     """A layout read from a GDS file, and its named cell."""
     layout = db.Layout()
     try:
@@ -39,25 +42,33 @@ def _read(source, cell_name):
 
 def _flat(source, cell_name):
     """A layout read from a GDS file, with the named cell flattened."""
-    layout, cell = _read(source, cell_name)
+    layout, cell = read_cell(source, cell_name)
     cell.flatten(True)
     return layout, cell
 
 
-def strip_spirals(source, target, cell_name):
-    """Copy a GDS with every spiral's metal and vias inside its IND marker removed.
+def _drop_inner_labels(layout, cell):
+    """Remove the texts of every cell below the top, because only the top cell's labels name its nets."""
+    for inner in cell.called_cells():
+        for layer in layout.layer_indexes():
+            shapes = layout.cell(inner).shapes(layer)
+            texts = list(shapes.each(db.Shapes.STexts))
+            for text in texts:
+                shapes.erase(text)
 
-    The lead pieces outside the marker stay, with their labels, so that Magic still sees the nets the
-    spiral joins. The markers and the no-fill layers go too. Returns the marker boxes in um.
+
+def strip_spirals(layout, cell):
+    """Take every spiral's metal and vias inside its IND marker out of a flat cell.
+
+    The lead pieces outside the marker stay, so that Magic still sees the nets the spiral joins. The
+    markers and the no-fill layers go too. Returns the marker boxes in um.
     """
-    layout, cell = _flat(source, cell_name)
-
     def index(name):
         return layout.find_layer(*layers.LAYERS[name])
 
     marker_index = index("IND")
     if marker_index is None:
-        raise ExtractError(f"{cell_name} has no IND marker, so it holds no spiral")
+        raise ExtractError(f"{cell.name} has no IND marker, so it holds no spiral")
     marker = db.Region(cell.begin_shapes_rec(marker_index)).merged()
     for name in SPIRAL_LAYERS:
         layer = index(name)
@@ -71,7 +82,6 @@ def strip_spirals(source, target, cell_name):
         layer = index(name)
         if layer is not None:
             cell.shapes(layer).clear()
-    layout.write(str(target))
     return [(box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
             for box in (polygon.bbox() for polygon in marker.each())]
 
@@ -110,19 +120,8 @@ LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (
           "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
 
 
-def shield_nets(gds, cell_name):
-    """{marker box: net name} of the GatPoly shield under each spiral marker that has one.
-
-    The net is followed from GatPoly through the contacts and vias to the first label on it. A shield
-    that reaches no label is an error, because its Cox would have nowhere to go.
-    """
-    layout, cell = _read(gds, cell_name)
-    marker_index = layout.find_layer(*layers.LAYERS["IND"])
-    poly_index = layout.find_layer(*layers.LAYERS["GatPoly"])
-    if marker_index is None or poly_index is None:
-        return {}
-
-    # Connect GatPoly up through the metals, with the labels on each metal
+def connectivity(layout, cell):
+    """The nets of a flat cell from GatPoly up to TopMetal2, named by the labels on each metal."""
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     regions = {}
     for name, (number, datatype) in CONDUCTORS:
@@ -136,29 +135,56 @@ def shield_nets(gds, cell_name):
     for name, (number, datatype) in LABELS.items():
         index = layout.find_layer(number, datatype)
         if index is not None:
-            texts = netlist.make_text_layer(index, name + ".text")
-            netlist.connect(regions[name], texts)
+            netlist.connect(regions[name], netlist.make_text_layer(index, name + ".text"))
     netlist.extract_netlist()
+    return netlist, regions
 
+
+def _net_name(net, what):
+    if net is not None and "," in net.name:
+        raise ExtractError(f"{what} lies on a net with several labels ({net.name})")
+    return net.name if net is not None else None
+
+
+def shield_net(netlist, regions, layout, cell, box):
+    """The net of the GatPoly shield under a spiral's marker box (in um), or None without a shield.
+
+    A shield that reaches no label is an error, because its Cox would have nowhere to go.
+    """
+    poly_index = layout.find_layer(*layers.LAYERS["GatPoly"])
+    if poly_index is None:
+        return None
+    marker = db.Region(db.Box(*(round(value / layout.dbu) for value in box)))
+    under = db.Region(cell.begin_shapes_rec(poly_index)) & marker
+    names = set()
+    for polygon in under.each():
+        # Probe inside a piece of the polygon, because a bent one can leave its box's centre
+        point = polygon.decompose_trapezoids()[0].bbox().center()
+        name = _net_name(netlist.probe_net(regions["GatPoly"], point), "the shield")
+        if not name:
+            raise ExtractError(f"the shield under the spiral at {marker.bbox().center()} in {cell.name} "
+                               f"reaches no net label")
+        names.add(name)
+    if len(names) > 1:
+        raise ExtractError(f"the shield under the spiral at {marker.bbox().center()} in {cell.name} lies on "
+                           f"{len(names)} nets ({', '.join(sorted(names))}), not one")
+    return names.pop() if names else None
+
+
+def shield_nets(gds, cell_name):
+    """{marker box in um: net name} of the GatPoly shield under each spiral marker that has one."""
+    layout, cell = _flat(gds, cell_name)
+    marker_index = layout.find_layer(*layers.LAYERS["IND"])
+    if marker_index is None:
+        return {}
+    netlist, regions = connectivity(layout, cell)
     found = {}
     for marker in db.Region(cell.begin_shapes_rec(marker_index)).merged().each():
-        under = db.Region(cell.begin_shapes_rec(poly_index)) & db.Region(marker)
-        if under.is_empty():
-            continue
-        names = set()
-        for polygon in under.each():
-            # Probe inside a piece of the polygon, because a bent one can leave its box's centre
-            point = polygon.decompose_trapezoids()[0].bbox().center()
-            probe = netlist.probe_net(regions["GatPoly"], point)
-            if probe is None or not probe.name:
-                raise ExtractError(f"the shield under the spiral at {marker.bbox().center()} in {cell_name} "
-                                   f"reaches no net label")
-            names.add(probe.name)
-        if len(names) != 1:
-            raise ExtractError(f"the shield under the spiral at {marker.bbox().center()} in {cell_name} lies on "
-                               f"{len(names)} nets ({', '.join(sorted(names))}), not one")
         box = marker.bbox()
-        found[(box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)] = names.pop()
+        box = (box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
+        name = shield_net(netlist, regions, layout, cell, box)
+        if name is not None:
+            found[box] = name
     return found
 
 
@@ -233,37 +259,52 @@ def schematic_ports(netlist, cell_name):
     raise ExtractError(f"{netlist} has no subcircuit {cell_name}")
 
 
-def lead_nets(gds, cell_name, spiral_name, record):
-    """The nets labelled on the spiral's two leads outside its marker: (outer lead, return stub).
+def mouths(placed):
+    """Where the outer lead and the return stub leave the placed spiral's marker, just outside it, in um."""
+    first, last = placed.record.segments[0], placed.record.segments[-1]
+    points = []
+    for (x, y), inward in ((first.start, first.direction), (last.end, (-last.direction[0], -last.direction[1]))):
+        points.append(placed.point(x - inward[0] * PROBE, y - inward[1] * PROBE))
+    return points
 
-    A label counts only where it lies on the TopMetal2 piece that continues a lead beyond the marker.
+
+def prepare(layout, cell):
+    """Flatten a cell with its own labels only and take its spirals' metal out; returns its nets."""
+    _drop_inner_labels(layout, cell)
+    cell.flatten(True)
+    strip_spirals(layout, cell)
+    return connectivity(layout, cell)
+
+
+def leads_of(gds, cell_name, record):
+    """The lead nets of a spiral drawn in a cell of its own, in that cell's frame."""
+    layout, cell = read_cell(gds, cell_name)
+    netlist, regions = prepare(layout, cell)
+    return lead_nets(netlist, regions, layout, cell, placement.Placed((), cell_name, db.DTrans(), record))
+
+
+def lead_nets(netlist, regions, layout, cell, placed):
+    """The nets of a placed spiral's two leads beyond its marker, (outer lead, return stub).
+
+    A net is named by the top cell's labels on it. A lead whose net carries no label is given one, named
+    after the spiral's instance path and its port, and the new label is added to the cell, so that Magic
+    names the net the same way.
     """
-    layout, cell = _read(gds, cell_name)
-    texts = layout.find_layer(*layers.LAYERS["TopMetal2.text"])
-    metal = layout.find_layer(*layers.LAYERS["TopMetal2"])
-    marker = layout.find_layer(*layers.LAYERS["IND"])
-    if texts is None or metal is None or marker is None:
-        raise ExtractError(f"{cell_name} lacks TopMetal2, its labels or the IND marker")
-    outside = db.Region(cell.begin_shapes_rec(metal)) - db.Region(cell.begin_shapes_rec(marker))
-    found = []
-    for shape in cell.begin_shapes_rec(texts).each():
-        text = shape.shape().text.transformed(shape.trans())
-        found.append((text.string, db.Point(text.x, text.y)))
-
     nets = []
-    for segment in (record.segments[0], record.segments[-1]):
-        x = segment.start[0] if segment is record.segments[0] else segment.end[0]
-        edge = segment.start[1] if segment is record.segments[0] else segment.end[1]
-        half = segment.layers[0].width / 2
-        mouth = db.Box(round((x - half) / layout.dbu), round(edge / layout.dbu) - 1,
-                       round((x + half) / layout.dbu), round(edge / layout.dbu))
-        pieces = outside.interacting(db.Region(mouth)).merged()
-        if pieces.is_empty():
-            raise ExtractError(f"the {segment.kind} of {spiral_name} has no TopMetal2 beyond its marker")
-        near = {name for name, point in found if any(polygon.inside(point) for polygon in pieces.each())}
-        if len(near) != 1:
-            raise ExtractError(f"the {segment.kind} of {spiral_name} carries {len(near)} net labels, not one")
-        nets.append(near.pop())
+    texts = layout.layer(*layers.LAYERS["TopMetal2.text"])
+    for port, (x, y) in zip(PORTS, mouths(placed)):
+        point = db.Point(round(x / layout.dbu), round(y / layout.dbu))
+        what = f"the lead {port} of {placed.name or placed.cell}"
+        net = netlist.probe_net(regions["TopMetal2"], point)
+        if net is None:
+            raise ExtractError(f"{what} has no TopMetal2 beyond its marker at ({x:g}, {y:g}) um")
+        name = _net_name(net, what)
+        if not name:
+            name = "_".join((*placed.path, port)) if placed.path else port
+            cell.shapes(texts).insert(db.Text(name, point.x, point.y))
+        nets.append(name)
+    if nets[0] == nets[1]:
+        raise ExtractError(f"both leads of {placed.name or placed.cell} lie on the net {nets[0]}")
     return nets
 
 
@@ -288,10 +329,65 @@ def shunt_branches(name, ports, ground, figures):
     return lines
 
 
-def extract(build_dir, cell_name, spirals, substrate="VSS"):
-    """Write build/extracted/CELL.spice: Magic's wiring and devices, with each spiral as an inductor2."""
-    from . import segments as segmentfile
+def _model(build_dir, cell):
+    path = Path(build_dir) / "models" / f"{cell}.json"
+    if not path.is_file():
+        raise ExtractError(f"spiral {cell} has no model figures in {path}")
+    return json.loads(path.read_text())
+
+
+def spiral_lines(build_dir, placed, nets, ground, shunt_prefix):
+    """The inductor2 instance of a spiral and its shunt branches, written as wiring, on the given nets."""
     from .model import spice
+    model = _model(build_dir, placed.cell)
+    parameters = spice.instance_parameters(model["figures"], model["readings"], shunt=0,
+                                           guard=placement.guard(placed.cell))
+    return [f"{placement.INDUCTOR} {nets[0]} {nets[1]} {ground} inductor2 {parameters}",
+            *shunt_branches(shunt_prefix, nets, ground, model["figures"])]
+
+
+def spiral_subcircuit(build_dir, cell):
+    """A spiral cell as its own subcircuit, with the ports of its schematic, so that its inductor keeps
+    the schematic's instance path."""
+    ports = schematic_ports(Path(build_dir) / "netlists" / f"{cell}.spice", cell)
+    if sorted(ports) != sorted(PORTS):
+        raise ExtractError(f"the spiral cell {cell} must have the ports {', '.join(PORTS)}, not {', '.join(ports)}")
+    record = segmentfile.load(Path(build_dir) / "spirals" / f"{cell}.json")
+    inside = placement.Placed((), cell, db.DTrans(), record)
+    return [f".subckt {cell} {' '.join(ports)}", *spiral_lines(build_dir, inside, PORTS[:2], PORTS[2], cell),
+            f".ends {cell}"]
+
+
+def placed_spirals(build_dir, cell_name, layout=None, cell=None, floorplan=None):
+    """The placed spirals of a cell's layout, named from its floorplan or its schematic."""
+    build_dir = Path(build_dir)
+    if layout is None:
+        layout, cell = read_cell(build_dir / "gds" / f"{cell_name}.gds", cell_name)
+    found = placement.find(layout, cell, build_dir)
+    if not found:
+        raise ExtractError(f"{cell_name} holds no spiral")
+    schematic = build_dir / "netlists" / f"{cell_name}.spice"
+    return placement.name_placements(found, cell_name, build_dir, floorplan=floorplan or floorplan_of(cell_name),
+                                     schematic=schematic if schematic.is_file() else None)
+
+
+def floorplan_of(cell_name):
+    """Where a cell keeps its floorplan: cells/CELL/floorplan.csv in the project."""
+    return Path(__file__).resolve().parent.parent / "cells" / cell_name / placement.FLOORPLAN
+
+
+def write_couplings(build_dir, cell_name, placed, source):
+    """Write build/extracted/CELL.coupling.spice for the placed spirals; returns the pairs."""
+    pairs = placement.couplings(placed)
+    target = Path(build_dir) / "extracted" / f"{cell_name}.coupling.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(placement.coupling_text(cell_name, placed, pairs, source))
+    return target, pairs
+
+
+def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
+    """Write build/extracted/CELL.spice and CELL.coupling.spice: Magic's wiring and devices, with every
+    placed spiral as an inductor2 at its schematic instance path."""
     build_dir = Path(build_dir)
     gds = build_dir / "gds" / f"{cell_name}.gds"
     if not gds.is_file():
@@ -301,51 +397,90 @@ def extract(build_dir, cell_name, spirals, substrate="VSS"):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
 
+    # Find the placed spirals before anything is flattened
+    layout, cell = read_cell(gds, cell_name)
+    placed = placed_spirals(build_dir, cell_name, layout, cell, floorplan)
+
+    # Flatten with the top cell's labels only, take the spirals out, and find each spiral's nets
+    netlist, regions = prepare(layout, cell)
+    spirals = []
+    for item in placed:
+        nets = lead_nets(netlist, regions, layout, cell, item)
+        ground = shield_net(netlist, regions, layout, cell, _marker_box(item)) or substrate
+        spirals.append((item, nets, ground))
+
     # Extract the wiring without the spirals
-    markers = strip_spirals(gds, folder / f"{cell_name}.gds", cell_name)
-    if len(markers) != len(spirals):
-        raise ExtractError(f"{cell_name} holds {len(markers)} spiral markers but {len(spirals)} spirals were named")
+    layout.write(str(folder / f"{cell_name}.gds"))
     elements = magic_elements(run_magic(folder / f"{cell_name}.gds", cell_name, folder))
     ports = schematic_ports(build_dir / "netlists" / f"{cell_name}.spice", cell_name)
 
-    # Insert each spiral's model
-    shields = shield_nets(gds, cell_name)
-    if shields and len(markers) > 1:
-        raise ExtractError(f"{cell_name} holds {len(markers)} spirals over shields; only one is handled so far")
-    lines = []
-    for name in spirals:
-        record = segmentfile.load(build_dir / "spirals" / f"{name}.json")
-        model_file = build_dir / "models" / f"{name}.json"
-        if not model_file.is_file():
-            raise ExtractError(f"spiral {name} has no model figures in {model_file}")
-        model = json.loads(model_file.read_text())
-        figures = model["figures"]
-        outer, inner = lead_nets(gds, cell_name, name, record)
-        lines.append(f"X{name} {outer} {inner} {substrate} inductor2 "
-                     + spice.instance_parameters(figures, model["readings"], shunt=0))
-        ground = next(iter(shields.values())) if shields else substrate
-        lines.extend(shunt_branches(name, (outer, inner), ground, figures))
+    # Insert each spiral at its schematic instance path
+    lines, kinds = [], []
+    for item, nets, ground in spirals:
+        if not item.path:
+            lines.extend(spiral_lines(build_dir, item, nets, ground, cell_name))
+            continue
+        # Wire the spiral cell's ports in its schematic's order
+        order = schematic_ports(build_dir / "netlists" / f"{item.cell}.spice", item.cell)
+        wired = dict(zip(PORTS, (*nets, ground)))
+        lines.append(f"{item.path[0]} {' '.join(wired[port] for port in order)} {item.cell}")
+        if item.cell not in kinds:
+            kinds.append(item.cell)
+    subcircuits = [line for kind in kinds for line in spiral_subcircuit(build_dir, kind)]
 
     target = build_dir / "extracted" / f"{cell_name}.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join([
         f"* {cell_name}, extracted by emmcoil.extract: Magic's devices and wiring on a copy without the spiral",
         "* metal, each spiral an inductor2 instance with shunt = 0 and its shunt branches written as wiring",
+        *subcircuits,
         f".subckt {cell_name} {' '.join(ports)}",
         *elements, *lines,
         f".ends {cell_name}", ""]))
-    print(f"wrote {target}: {len(elements)} elements from Magic, {len(spirals)} spirals, "
-          f"Magic's capacitance {magic_capacitance(chr(10).join(elements)) * 1e15:.1f} fF")
+    couplings, pairs = write_couplings(build_dir, cell_name, placed, f"the layout {gds}")
+    print(f"wrote {target} and {couplings}: {len(elements)} elements from Magic, {len(placed)} spirals, "
+          f"{len(pairs)} couplings, Magic's capacitance {magic_capacitance(chr(10).join(elements)) * 1e15:.1f} fF")
     return target
+
+
+def _marker_box(placed):
+    """The placed spiral's IND box in um, from its segments as the spiral generator draws it."""
+    record = placed.record
+    outer = max(segment.outline(layer)[2] for segment in record.turn_segments for layer in segment.layers)
+    edge = record.segments[0].start[1]
+    corners = [placed.point(x, y) for x, y in ((-outer, edge), (outer, outer))]
+    return (min(corners[0][0], corners[1][0]), min(corners[0][1], corners[1][1]),
+            max(corners[0][0], corners[1][0]), max(corners[0][1], corners[1][1]))
+
+
+def couplings(build_dir, cell_name, floorplan=None):
+    """The coupling of every pair of spirals in a cell: from its layout when there is one, else its floorplan."""
+    build_dir = Path(build_dir)
+    gds = build_dir / "gds" / f"{cell_name}.gds"
+    if gds.is_file():
+        placed = placed_spirals(build_dir, cell_name, floorplan=floorplan)
+        source = f"the layout {gds}"
+    else:
+        floorplan = floorplan or floorplan_of(cell_name)
+        if not floorplan.is_file():
+            raise ExtractError(f"{cell_name} has neither a layout {gds} nor a floorplan {floorplan}")
+        placed = placement.from_floorplan(floorplan, build_dir)
+        source = f"the floorplan {floorplan}"
+    return placed, placement.couplings(placed), source
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Extract a cell that holds spirals")
     parser.add_argument("--build", default="build")
-    parser.add_argument("--spirals", nargs="*", help="the spirals the cell holds (default: the cell's own name)")
-    parser.add_argument("--substrate", default="VSS")
-    parser.add_argument("--lvs-view", action="store_true",
+    parser.add_argument("--substrate", default="VSS", help="the net of an unshielded spiral's substrate branch")
+    action = parser.add_mutually_exclusive_group()
+    action.add_argument("--lvs-view", action="store_true",
                         help="write BUILD/lvs/CELL.gds, the layout without the GatPoly under its spirals, and stop")
+    action.add_argument("--couplings", action="store_true",
+                        help="print the coupling of every pair of the cell's spirals as JSON, and stop")
+    action.add_argument("--coupling-file", action="store_true",
+                        help="write BUILD/extracted/CELL.coupling.spice from the layout or the floorplan, and stop")
+    parser.add_argument("--floorplan", help="the cell's floorplan table (default: cells/CELL/floorplan.csv)")
     parser.add_argument("cell")
     arguments = parser.parse_args(argv)
     try:
@@ -354,8 +489,18 @@ def main(argv=None):
             target = Path(arguments.build) / "lvs" / f"{arguments.cell}.gds"
             removed = lvs_view(source, target, arguments.cell)
             print(f"wrote {target}: {removed} GatPoly pieces under the spiral markers removed")
-            return
-        extract(arguments.build, arguments.cell, arguments.spirals or [arguments.cell], arguments.substrate)
+        elif arguments.couplings:
+            _, pairs, _ = couplings(arguments.build, arguments.cell, arguments.floorplan)
+            print(json.dumps([{"first": pair.first, "second": pair.second, "m_nh": pair.mutual * 1e9, "k": pair.k}
+                              for pair in pairs]))
+        elif arguments.coupling_file:
+            placed, pairs, source = couplings(arguments.build, arguments.cell, arguments.floorplan)
+            target = Path(arguments.build) / "extracted" / f"{arguments.cell}.coupling.spice"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(placement.coupling_text(arguments.cell, placed, pairs, source))
+            print(f"wrote {target} from {source}: {len(pairs)} couplings")
+        else:
+            extract(arguments.build, arguments.cell, arguments.substrate, arguments.floorplan)
     except (ExtractError, ValueError) as error:
         sys.exit(f"emmcoil.extract: {error}")
 

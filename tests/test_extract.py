@@ -11,12 +11,10 @@ from emmcoil.model import figures, spice
 from emmcoil import segments as segmentfile
 
 
-def test_strip_removes_only_the_spiral_metal(lg_build, tmp_path):
-    markers = extract.strip_spirals(lg_build / "gds" / "lg.gds", tmp_path / "lg.gds", "lg")
+def test_strip_removes_only_the_spiral_metal(lg_build):
+    layout, cell = extract.read_cell(lg_build / "gds" / "lg.gds", "lg")
+    markers = extract.strip_spirals(layout, cell)
     assert len(markers) == 1
-    layout = db.Layout()
-    layout.read(str(tmp_path / "lg.gds"))
-    cell = layout.cell("lg")
     marker = db.Region(db.Box(*(round(value * 1000) for value in markers[0])))
 
     def region(name):
@@ -34,12 +32,12 @@ def test_strip_needs_a_marker_and_a_readable_file(tmp_path):
     layout.create_cell("plain").shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
     layout.write(str(tmp_path / "plain.gds"))
     with pytest.raises(extract.ExtractError, match="no IND marker"):
-        extract.strip_spirals(tmp_path / "plain.gds", tmp_path / "out.gds", "plain")
+        extract.strip_spirals(*extract.read_cell(tmp_path / "plain.gds", "plain"))
     with pytest.raises(extract.ExtractError, match="no cell"):
-        extract.strip_spirals(tmp_path / "plain.gds", tmp_path / "out.gds", "other")
+        extract.read_cell(tmp_path / "plain.gds", "other")
     (tmp_path / "garbled.gds").write_bytes(b"not a layout")
     with pytest.raises(extract.ExtractError, match="cannot read"):
-        extract.strip_spirals(tmp_path / "garbled.gds", tmp_path / "out.gds", "plain")
+        extract.read_cell(tmp_path / "garbled.gds", "plain")
 
 
 def test_cox_against_magic(lg_build, kit, tmp_path):
@@ -65,13 +63,15 @@ def test_extracted_netlist(lg_build, tmp_path):
     netlists = lg_build / "netlists"
     netlists.mkdir(exist_ok=True)
     (netlists / "lg.spice").write_text(".subckt lg LA LB VSS\n.ends\n")
-    target = extract.extract(lg_build, "lg", ["lg"])
+    target = extract.extract(lg_build, "lg")
     lines = target.read_text().splitlines()
     assert lines[2] == ".subckt lg LA LB VSS"
-    spiral = [line for line in lines if line.startswith("Xlg ")]
+    # The spiral keeps the schematic's instance name, so that its inductor is XDUT.XL1.L1 in a bench
+    spiral = [line for line in lines if line.startswith("XL1 ")]
     assert len(spiral) == 1 and spiral[0].split()[1:5] == ["LA", "LB", "VSS", "inductor2"]
     width = spice.number(lg_layout.WIDTH * 1e-6)
     assert " shunt=0 " in spiral[0] and f" w={width} " in spiral[0] and " nr_r=2 " in spiral[0]
+    assert spiral[0].endswith(" coupled={lg_coupling}")
     # Each port's Cox/2 runs to a node of its own, and the shield's resistance from there to the shield's net
     oxide = [line.split()[1:3] for line in lines if line.startswith("Clg_ox")]
     shield = [line.split()[1:3] for line in lines if line.startswith("Rlg_si")]
@@ -81,11 +81,9 @@ def test_extracted_netlist(lg_build, tmp_path):
     assert lines[-1] == ".ends lg"
 
 
-def test_extraction_needs_every_spiral(lg_build):
-    with pytest.raises(extract.ExtractError, match="1 spiral markers but 2"):
-        extract.extract(lg_build, "lg", ["lg", "other"])
+def test_extraction_needs_a_layout(lg_build):
     with pytest.raises(extract.ExtractError, match="does not exist"):
-        extract.extract(lg_build, "nocell", ["lg"])
+        extract.extract(lg_build, "nocell")
 
 
 @pytest.mark.parametrize("text, value", [("0.65082f", 0.65082e-15), ("1.2p", 1.2e-12), ("3", 3.0), ("2meg", 2e6)])

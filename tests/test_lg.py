@@ -34,8 +34,9 @@ def test_extracted_lg_meets_its_target(lg_build, tmp_path):
     netlist.parent.mkdir(exist_ok=True)
     if not netlist.is_file():
         netlist.write_text(".subckt lg LA LB VSS\n.ends\n")
-    target = extract.extract(lg_build, "lg", ["lg"])
-    lines = [f".include {lg_build / 'models' / 'inductor2.lib'}", f".include {target}", "X1 a b 0 lg"]
+    target = extract.extract(lg_build, "lg")
+    lines = [f".include {lg_build / 'models' / 'inductor2.lib'}", f".include {target}",
+             f".include {lg_build / 'extracted' / 'lg.coupling.spice'}", "XDUT a b 0 lg"]
     z = series_impedance(tmp_path, lines, 0, 27)
     print(f"extracted lg at the typical corner: {z.real:.3f} + j{z.imag:.2f} ohm, wL/Rs {z.imag / z.real:.2f}")
     assert z.imag / z.real >= 18

@@ -141,46 +141,48 @@ def _labelled_spiral(kit, folder, labels):
 
 
 def test_labels_at_the_centre_are_found(kit, tmp_path):
-    gds, record, landed = _labelled_spiral(kit, tmp_path, [("LA", "LA", 0, 0), ("LB", "LB", 0, 0)])
+    gds, record, landed = _labelled_spiral(kit, tmp_path, [("LA", "NA", 0, 0), ("LB", "NB", 0, 0)])
     assert all(landed)
-    nets = extract.lead_nets(gds, "t", "t", record)
+    nets = extract.leads_of(gds, "t", record)
     print(f"lead nets {nets}")
-    assert nets == ["LA", "LB"]
+    assert nets == ["NA", "NB"]
 
 
 @pytest.mark.parametrize("port", ["LA", "LB"])
 @pytest.mark.parametrize("side", [1, -1], ids=["right", "left"])
 @pytest.mark.parametrize("offset, on_lead", [(0.4, True), (0.6, False)], ids=["on", "beside"])
 def test_label_off_the_centre_line(kit, tmp_path, port, side, offset, on_lead):
-    labels = [(name, name, offset * side if name == port else 0, 0) for name in ("LA", "LB")]
+    # A label beside the lead names no net, so the lead is named after its port, as an unlabelled one is
+    labels = [(name, "N" + name[1], offset * side if name == port else 0, 0) for name in ("LA", "LB")]
     gds, record, landed = _labelled_spiral(kit, tmp_path, labels)
     assert landed == [on_lead or name != port for name in ("LA", "LB")]
-    if on_lead:
-        nets = extract.lead_nets(gds, "t", "t", record)
-        print(f"{port} label {offset} width off its centre line: lead nets {nets}")
-        assert nets == ["LA", "LB"]
-        return
-    with pytest.raises(extract.ExtractError, match="carries 0 net labels") as error:
-        extract.lead_nets(gds, "t", "t", record)
-    print(f"{port} label {offset} width off its centre line refused: {error.value}")
+    nets = extract.leads_of(gds, "t", record)
+    print(f"{port} label {offset} width off its centre line: lead nets {nets}")
+    assert nets == [("N" + name[1]) if on_lead or name != port else name for name in ("LA", "LB")]
 
 
 @pytest.mark.parametrize("port", ["LA", "LB"])
-def test_label_past_the_lead_end_is_refused(kit, tmp_path, port):
+def test_label_past_the_lead_end_names_no_net(kit, tmp_path, port):
     # The stub runs one width beyond the marker and its port point is half way along it
-    labels = [(name, name, 0, -0.6 if name == port else 0) for name in ("LA", "LB")]
+    labels = [(name, "N" + name[1], 0, -0.6 if name == port else 0) for name in ("LA", "LB")]
     gds, record, landed = _labelled_spiral(kit, tmp_path, labels)
     assert landed == [name != port for name in ("LA", "LB")]
-    with pytest.raises(extract.ExtractError, match="net labels") as error:
-        extract.lead_nets(gds, "t", "t", record)
-    print(f"{port} label 0.1 width past the lead's end refused: {error.value}")
+    nets = extract.leads_of(gds, "t", record)
+    print(f"{port} label 0.1 width past the lead's end: lead nets {nets}")
+    assert nets == [name if name == port else "N" + name[1] for name in ("LA", "LB")]
 
 
 @pytest.mark.parametrize("port", ["LA", "LB"])
 def test_two_labels_on_one_lead_are_refused(kit, tmp_path, port):
-    labels = [("LA", "LA", 0, 0), ("LB", "LB", 0, 0), (port, "OTHER", 0.25, 0)]
+    labels = [("LA", "NA", 0, 0), ("LB", "NB", 0, 0), (port, "OTHER", 0.25, 0)]
     gds, record, landed = _labelled_spiral(kit, tmp_path, labels)
     assert all(landed)
-    with pytest.raises(extract.ExtractError, match="carries 2 net labels") as error:
-        extract.lead_nets(gds, "t", "t", record)
+    with pytest.raises(extract.ExtractError, match="several labels") as error:
+        extract.leads_of(gds, "t", record)
     print(f"{port} lead with two nets refused: {error.value}")
+
+
+def test_one_label_on_both_leads_is_refused(kit, tmp_path):
+    gds, record, _ = _labelled_spiral(kit, tmp_path, [("LA", "N", 0, 0), ("LB", "N", 0, 0)])
+    with pytest.raises(extract.ExtractError, match="both leads"):
+        extract.leads_of(gds, "t", record)

@@ -4,6 +4,7 @@ import argparse
 import json
 from pathlib import Path
 
+from emmcoil import placement
 from emmcoil.model import spice
 
 HERE = Path(__file__).parent
@@ -27,7 +28,9 @@ C {{inductor2.sym}} 0 0 0 0 {{name=L1 spiceprefix=X {parameters}}}
 def text(build_dir, name="lg"):
     """The schematic for the spiral's model figures and deck readings in build/models/NAME.json."""
     model = json.loads((Path(build_dir) / "models" / f"{name}.json").read_text())
-    return TEMPLATE.format(parameters=spice.instance_parameters(model["figures"], model["readings"]))
+    parameters = spice.instance_parameters(model["figures"], model["readings"], guard=placement.guard(name))
+    # Escape the braces of the guard, which would end xschem's attribute block
+    return TEMPLATE.format(parameters=parameters.replace("{", "\\{").replace("}", "\\}"))
 
 
 if __name__ == "__main__":

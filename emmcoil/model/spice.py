@@ -64,14 +64,18 @@ def library(kit):
              "* Rs follows equation (1) of Yue and Wong at the corner's TopMetal2 and TopMetal1 sheet resistance",
              "* and temperature, and the bulk share of RSi follows RSBLK; the global parameter spiral (-1, 0, 1)",
              "* must come from the corner.",
-             f".subckt inductor2 p m sub {defaults} share=1 shunt=1 turns=1 freq=2.4e9",
+             f".subckt inductor2 p m sub {defaults} share=1 shunt=1 turns=1 freq=2.4e9 coupled=1",
              *_body(kit),
              ".ends inductor2"]
     return "\n".join(lines) + "\n"
 
 
-def instance_parameters(figures, readings, shunt=1):
-    """Instance parameters of one spiral: the deck readings first, then the model's figures."""
+def instance_parameters(figures, readings, shunt=1, guard=None):
+    """Instance parameters of one spiral: the deck readings first, then the model's figures.
+
+    With a guard, the instance also reads that parameter as `coupled`. Only the cell's coupling file
+    defines it, so that a deck without the file stops.
+    """
     missing = [name for name in READINGS if name not in readings]
     if missing:
         raise ValueError(f"the spiral's deck readings lack {', '.join(missing)}")
@@ -80,7 +84,8 @@ def instance_parameters(figures, readings, shunt=1):
     if missing:
         raise ValueError(f"the spiral's model lacks {', '.join(missing)}")
     units = {"w": 1e-6, "s": 1e-6, "d": 1e-6, "din": 1e-6}
-    return " ".join(f"{name}={number(values[name] * units.get(name, 1))}" for name in (*READINGS, *PARAMETERS))
+    text = " ".join(f"{name}={number(values[name] * units.get(name, 1))}" for name in (*READINGS, *PARAMETERS))
+    return text if guard is None else f"{text} coupled={{{guard}}}"
 
 
 def standalone(name, kit, figures, readings):
