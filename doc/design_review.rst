@@ -142,8 +142,9 @@ Second review
      - serious
      - The LNA's extraction must write the mutual inductance of every pair of spirals, with its
        sign, from their placed segments.
-     - ``tests/test_review_cases.py::test_neighbouring_spirals_couple`` shows the size. The LNA
-       is not built yet, and its rows in ``signoff/pending`` carry the rule.
+     - ``tests/test_review_cases.py::test_neighbouring_spirals_couple`` shows the size. The
+       extraction writes the coupling of every pair (findings 16 to 20 below). The LNA is not
+       built yet.
    * - 2
      - No check reads TopVia2. ``lg`` with its inner via array removed is read by the PDK's LVS
        deck as the same inductor (``w = 18u``, ``s = 3u``, ``d = 294u``, ``nr_r = 2``), and the
@@ -168,3 +169,62 @@ Second review
        ``tests/test_shield_check.py``,
        ``tests/test_neumann.py::test_loops_between_the_shield_ties_add_little``, and
        ``test_loop_closed_around_lg_adds_resistance`` for the size.
+
+Spiral coupling
+---------------
+
+The plan's extraction section was amended for the coupling of the spirals in one cell, and a
+reviewer worked concrete cases through the amendment. The project's extraction now finds placed
+spirals, keeps the schematic's instance paths and writes each cell's coupling file
+(``doc/extraction.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - One coupling file could not serve the schematic and the extracted netlist, because the
+       extraction flattened the spiral to another instance path.
+     - serious
+     - The extraction keeps each spiral cell as a subcircuit at the schematic's instance path, and
+       the file is computed from the floorplan before the layout exists.
+     - ``tests/test_two_spirals.py::test_one_coupling_file_serves_both_netlists`` (both netlists of
+       the two-spiral case with one file, no ngspice error) and
+       ``test_floorplan_and_layout_give_one_coupling_file``.
+   * - 17
+     - A bench without the coupling file ran cleanly with k = 0.
+     - serious
+     - Every ``inductor2`` instance reads ``coupled = {CELL_coupling}``, which only the coupling
+       file defines.
+     - ``tests/test_placement.py::test_deck_without_the_coupling_file_stops``,
+       ``tests/test_two_spirals.py::test_netlist_without_the_coupling_file_stops`` and
+       ``tests/test_placement.py::test_coupling_file_holds_one_line_a_pair`` (0, 1 and 3 lines for
+       1, 2 and 3 spirals).
+   * - 18
+     - Nothing fixed the sign of k, and a mirror given a sign of its own would flip it.
+     - serious
+     - End points are moved by the transformation and no sign is added.
+     - ``tests/test_placement.py::test_coupling_signs`` (side by side negative, mirrored neighbour
+       positive, concentric positive), ``test_mirror_reverses_the_segments`` and
+       ``test_coupling_against_neumann`` (a placed pair within 0.1 % of the Neumann integral).
+   * - 19
+     - A moved or mirrored ``lg`` stopped the extraction, which flattened first and looked for labels
+       in the spiral's own frame.
+     - serious
+     - Placed spirals are found before flattening, and the lead nets on the transformed leads.
+     - ``tests/test_placement.py::test_placed_lg_is_extracted_on_its_nets`` (at the origin, moved
+       600 um, mirrored, turned 90 degrees, and all at once, labelled and unlabelled) and
+       ``test_joined_unlabelled_leads_share_one_net``.
+   * - 20
+     - ngspice accepts k = 1.5 without a warning.
+     - minor
+     - The extraction refuses |k| >= 1, a missing pair and a matrix that is not positive definite.
+     - ``tests/test_placement.py::test_coupling_of_one_or_more_is_refused``,
+       ``test_coupling_just_inside_one_is_written_inside``,
+       ``test_missing_repeated_and_stray_pairs_are_refused`` and
+       ``test_matrix_that_is_not_positive_definite_is_refused``.

@@ -283,14 +283,15 @@ def leads_of(gds, cell_name, record):
     return lead_nets(netlist, regions, layout, cell, placement.Placed((), cell_name, db.DTrans(), record))
 
 
-def lead_nets(netlist, regions, layout, cell, placed):
+def lead_nets(netlist, regions, layout, cell, placed, given=None):
     """The nets of a placed spiral's two leads beyond its marker, (outer lead, return stub).
 
     A net is named by the top cell's labels on it. A lead whose net carries no label is given one, named
     after the spiral's instance path and its port, and the new label is added to the cell, so that Magic
-    names the net the same way.
+    names the net the same way. `given` keeps the names given so far, by net, across a cell's spirals.
     """
     nets = []
+    given = {} if given is None else given
     texts = layout.layer(*layers.LAYERS["TopMetal2.text"])
     for port, (x, y) in zip(PORTS, mouths(placed)):
         point = db.Point(round(x / layout.dbu), round(y / layout.dbu))
@@ -298,10 +299,12 @@ def lead_nets(netlist, regions, layout, cell, placed):
         net = netlist.probe_net(regions["TopMetal2"], point)
         if net is None:
             raise ExtractError(f"{what} has no TopMetal2 beyond its marker at ({x:g}, {y:g}) um")
-        name = _net_name(net, what)
+        name = _net_name(net, what) or given.get(net.cluster_id)
         if not name:
+            # Name an unlabelled net once, however many leads it joins
             name = "_".join((*placed.path, port)) if placed.path else port
             cell.shapes(texts).insert(db.Text(name, point.x, point.y))
+            given[net.cluster_id] = name
         nets.append(name)
     if nets[0] == nets[1]:
         raise ExtractError(f"both leads of {placed.name or placed.cell} lie on the net {nets[0]}")
@@ -367,7 +370,9 @@ def placed_spirals(build_dir, cell_name, layout=None, cell=None, floorplan=None)
     if not found:
         raise ExtractError(f"{cell_name} holds no spiral")
     schematic = build_dir / "netlists" / f"{cell_name}.spice"
-    return placement.name_placements(found, cell_name, build_dir, floorplan=floorplan or floorplan_of(cell_name),
+    if floorplan is None and floorplan_of(cell_name).is_file():
+        floorplan = floorplan_of(cell_name)
+    return placement.name_placements(found, cell_name, build_dir, floorplan=floorplan,
                                      schematic=schematic if schematic.is_file() else None)
 
 
@@ -403,9 +408,9 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
 
     # Flatten with the top cell's labels only, take the spirals out, and find each spiral's nets
     netlist, regions = prepare(layout, cell)
-    spirals = []
+    spirals, given = [], {}
     for item in placed:
-        nets = lead_nets(netlist, regions, layout, cell, item)
+        nets = lead_nets(netlist, regions, layout, cell, item, given)
         ground = shield_net(netlist, regions, layout, cell, _marker_box(item)) or substrate
         spirals.append((item, nets, ground))
 
@@ -461,7 +466,7 @@ def couplings(build_dir, cell_name, floorplan=None):
         placed = placed_spirals(build_dir, cell_name, floorplan=floorplan)
         source = f"the layout {gds}"
     else:
-        floorplan = floorplan or floorplan_of(cell_name)
+        floorplan = Path(floorplan) if floorplan else floorplan_of(cell_name)
         if not floorplan.is_file():
             raise ExtractError(f"{cell_name} has neither a layout {gds} nor a floorplan {floorplan}")
         placed = placement.from_floorplan(floorplan, build_dir)

@@ -81,6 +81,8 @@ def read_floorplan(path):
     found, names = [], set()
     for number, row in enumerate(reader, 2):
         where = f"{path} row {number}"
+        if None in row or None in row.values():
+            raise PlacementError(f"{where} does not have exactly the {len(COLUMNS)} columns {', '.join(COLUMNS)}")
         try:
             x, y = float(row["x"]), float(row["y"])
             rotation, mirror = int(row["rotation"]), int(row["mirror"])
@@ -98,6 +100,15 @@ def read_floorplan(path):
     if not found:
         raise PlacementError(f"{path} places no spiral")
     return found
+
+
+def place(layout, top, rows):
+    """Draw a floorplan: one instance of each row's spiral cell, which must already be in the layout."""
+    for name, cell, trans in rows:
+        found = layout.cell(cell)
+        if found is None:
+            raise PlacementError(f"the floorplan places {cell} as {name}, but the layout holds no cell {cell}")
+        top.insert(db.DCellInstArray(found.cell_index(), trans))
 
 
 def from_floorplan(path, build_dir):
@@ -155,11 +166,12 @@ def find(layout, top, build_dir):
 def name_placements(found, top_name, build_dir, floorplan=None, schematic=None):
     """Give each found spiral its schematic instance path and its record.
 
-    A floorplan row names the spiral it places, matched by cell and place. Without a row, the cell's
-    schematic must hold exactly one instance of that spiral cell, whose name is taken.
+    With a floorplan, every spiral must sit where a row of it places that cell, and every row must be
+    drawn, and the row names the spiral. Without one, the cell's schematic must hold exactly one instance
+    of each spiral cell, whose name is taken. A floorplan that is named must exist.
     """
     build_dir = Path(build_dir)
-    rows = read_floorplan(floorplan) if floorplan is not None and Path(floorplan).is_file() else []
+    rows = read_floorplan(floorplan) if floorplan is not None else []
     instances = schematic_instances(schematic) if schematic is not None else {}
     placed, used = [], set()
     for cell, trans, instance in found:
@@ -169,6 +181,8 @@ def name_placements(found, top_name, build_dir, floorplan=None, schematic=None):
             continue
         names = [name for name, row_cell, row_trans in rows
                  if row_cell == cell and _same(row_trans, trans)]
+        if rows and not names:
+            raise PlacementError(f"the {cell} placed at {trans} in {top_name} sits where no floorplan row places it")
         if not names:
             candidates = [name for name, instance_cell in instances.items() if instance_cell == cell]
             if len(candidates) != 1:
@@ -285,7 +299,11 @@ def coupling_text(cell, placed, pairs, source):
     for name in sorted({item.cell for item in placed}):
         lines.append(f".param {guard(name)}=1")
     for number, pair in enumerate(pairs, 1):
-        lines.append(f"K{number} {by_name[pair.first].inductor} {by_name[pair.second].inductor} {pair.k:.6g}")
+        # Write k with all its digits, so that a value just inside 1 is not rounded onto it
+        written = f"{pair.k:.12g}"
+        if abs(float(written)) >= 1:
+            raise PlacementError(f"k of {pair.first} and {pair.second} is written as {written}")
+        lines.append(f"K{number} {by_name[pair.first].inductor} {by_name[pair.second].inductor} {written}")
     return "\n".join(lines) + "\n"
 
 

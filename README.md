@@ -42,7 +42,7 @@ A design is signed off only when the last line of `signoff run signoff/lna.toml`
 | ωLs/Rs, extracted `lg` at `tt` | 22.5 | `signoff run signoff/lna.toml` (bench `lgq`) |
 | ωLs/Rs, extracted `lg` at `ss_hot` | 16.4 | `signoff run signoff/lna.toml` (bench `lgq`) |
 
-These figures come from the runs at commit 41c1b4d. The row `lg_q` asks for at least 10 at every corner. The model and its checks are described in the model notes (`doc/model.md`), and the cell in `doc/lg.md`.
+These figures come from the runs at commit 41c1b4d. The row `lg_q` asks for at least 10 at every corner. The model and its checks are described in the model notes (`doc/model.md`), the cell in `doc/lg.md`, and the extraction of cells that hold spirals, with the coupling between them, in `doc/extraction.md`.
 
 ## Command line
 
@@ -73,7 +73,8 @@ Without `--shield` the same spiral gives a Cox of 402.4 fF, a Q of 10.44 and a s
 | `emmcoil/stack.py` | the kit's layer stack and process ranges |
 | `emmcoil/draw/` | the spiral, via arrays, the ground shield and the guard ring |
 | `emmcoil/model/` | Greenhouse and Neumann Ls, Rs by equation (1), Cs, Cox, the substrate branch, Q, and the ngspice library |
-| `emmcoil/extract.py` | the extraction of cells that hold spirals, and the LVS view without the shields |
+| `emmcoil/extract.py` | the extraction of cells that hold spirals, their coupling files, and the LVS view without the shields |
+| `emmcoil/placement.py` | placed spirals, floorplans and the coupling of every pair |
 | `emmcoil/checks/` | the shield check and the spiral check |
 | `cells/lg/` | schematic, symbol, layout script and the schematic's generator |
 | `benches/` | xschem testbenches |

@@ -1,0 +1,61 @@
+# Extraction of cells with spirals
+
+Magic cannot extract an inductor, so every cell that holds a spiral is extracted by `emmcoil.extract`, and `signoff` simulates that netlist. You run it as
+
+    build/venv/bin/python -m emmcoil.extract --build build CELL
+
+which writes `build/extracted/CELL.spice` and the cell's coupling file `build/extracted/CELL.coupling.spice`. `make` does this for every cell in `CELLS`.
+
+## Placed spirals
+
+A spiral cell holds one `IND` marker of its own and has a segment file `build/spirals/NAME.json`, as `lg` has. The extraction looks for spiral cells before it flattens anything. A top cell that is a spiral cell holds its spiral itself. Any other cell places spiral cells as instances one level down, moved, mirrored or turned by a multiple of 90 degrees. The extraction keeps each instance's transformation and moves the end points of the spiral's segments by it. A segment's direction runs from its start to its end, so a mirror reverses the current without any sign of its own.
+
+Each placed spiral keeps the instance name that the cell's schematic gives it. The name comes from the cell's floorplan (below), matched by cell and place, or, without a floorplan row, from the schematic's one instance of that spiral cell. Two instances of one spiral cell therefore need a floorplan.
+
+The extraction then takes the spirals' TopMetal2, TopMetal1 and TopVia2 out of a flat copy of the layout, with the markers, the no-fill layers and every label below the top cell, and finds the nets of each spiral's two leads just outside its transformed marker, in whatever direction they leave. A lead's net is named by the top cell's labels on it. A net with no label is given one, named after the instance and the port (`XLG_LA`), so that Magic names it the same way. A net with two different labels, or both leads on one net, stops the extraction. Magic then extracts the devices and the wiring of the copy.
+
+## The netlist
+
+A spiral placed as an instance stays a subcircuit of its own, with the ports of its schematic (`LA`, `LB`, `VSS`), so its inductor keeps the schematic's instance path. In a bench that places the cell as `XDUT`, the inductor of the spiral `XLG` is `L.XDUT.XLG.XL1.L1` in both netlists. Inside the subcircuit, the spiral is an `inductor2` instance `XL1` with `shunt = 0`, and each port's shunt branch is written as wiring, Cox/2 to a node of its own and 2 RSi from there to `VSS`. The instance's `VSS` port is wired to the net of the spiral's shield, found by following its GatPoly up through contacts and vias to a label.
+
+| file | holds |
+|---|---|
+| `build/extracted/CELL.spice` | Magic's devices and wiring, one subcircuit for each spiral cell placed, and the cell's subcircuit |
+| `build/extracted/CELL.coupling.spice` | the guard parameter of each spiral cell, and one `K` line for each pair of spirals |
+| `build/extract/CELL/` | the flat copy given to Magic, its script and its output |
+
+## Coupling
+
+For every pair of placed spirals, M is the Greenhouse sum of the mutual terms over the placed segments of both, and k = M / sqrt(L1 L2). ngspice couples inductors of different subcircuit instances only from a deck's top level, so the `K` lines go into the coupling file, which every bench of the cell includes at its top level:
+
+    .include $ROOT/build/extracted/lg.coupling.spice
+
+A bench that left the file out would run with k = 0 and no message. Every `inductor2` instance therefore reads a parameter that only the coupling file defines, `coupled = {lg_coupling}` for a spiral of the cell `lg`, and ngspice stops on the undefined parameter without the file. The extraction refuses a |k| of 1 or more, a missing or repeated pair and an inductance matrix that is not positive definite, because ngspice accepts a k of 1.5 without a word.
+
+You print the couplings of a cell with
+
+    build/venv/bin/python -m emmcoil.extract --build build --couplings CELL
+
+which prints one JSON list with an object for each pair (`first` and `second` are the inductors' instance paths, `m_nh` the mutual inductance in nH, and `k`). Two copies of `lg` side by side in the same orientation, centres 400 um apart, couple with k = -0.0155. Between the outer leads of the two spirals, with the inner leads grounded and 50 ohm ports, that gives S21 = -38.0 dB at 2.4 GHz, where without the coupling the two spirals share only ground (`tests/test_two_spirals.py`, at commit 5d0c2a1).
+
+## Floorplan
+
+A cell with more than one spiral keeps the placement of its spirals in one table, `cells/CELL/floorplan.csv`, which its layout script draws with `emmcoil.placement.place`:
+
+| column | meaning |
+|---|---|
+| `instance` | the schematic's instance name of the spiral cell, starting with X |
+| `cell` | the spiral cell |
+| `x`, `y` | where the spiral cell's origin goes, in um |
+| `rotation` | 0, 90, 180 or 270 degrees anticlockwise, after the mirror |
+| `mirror` | 1 to mirror about the x axis first, else 0 |
+
+Before the layout exists, the coupling file is computed from the floorplan and the spiral cells' segment files, so that the schematic runs with it:
+
+    build/venv/bin/python -m emmcoil.extract --build build --coupling-file CELL
+
+Once the layout exists, the same command and the extraction take the placement from the layout, which must match the floorplan row for row. `tests/cases/two_spirals.py` draws two copies of `lg` from `tests/cases/two_spirals.csv` in this way.
+
+## Limits
+
+Spiral cells placed more than one level down, scaled or turned by other angles are refused. Magic's wiring capacitance is written as it comes, and the spirals' shunt branches are the model's, so the capacitance between the metal of two spirals is not in the netlist.
