@@ -36,7 +36,7 @@ You print the couplings of a cell with
 
     build/venv/bin/python -m emmcoil.extract --build build --couplings CELL
 
-which prints one JSON list with an object for each pair (`first` and `second` are the inductors' instance paths, `m_nh` the mutual inductance in nH, and `k`). Two copies of `lg` side by side in the same orientation, centres 400 um apart, couple with k = -0.0155. Between the outer leads of the two spirals, with the inner leads grounded and 50 ohm ports, that gives S21 = -38.0 dB at 2.4 GHz, where without the coupling the two spirals share only ground (`tests/test_two_spirals.py`, at commit 5d0c2a1).
+which prints one JSON list with an object for each pair (`first` and `second` are the inductors' instance paths, `m_nh` the mutual inductance in nH, and `k`). Two copies of `lg` side by side in the same orientation, centres 400 um apart, couple with k = -0.0155. Between the outer leads of the two spirals, with the inner leads grounded and 50 ohm ports, that gives S21 = -38.0 dB at 2.4 GHz, where without the coupling the two spirals share only ground (`tests/test_two_spirals.py`, at commit ddce428).
 
 ## Floorplan
 
