@@ -12,16 +12,19 @@ SIGNOFF_LVS := signoff run signoff/lna.toml -v -D view=lvs --only lvs
 # Run the project's own sources, also in a copy whose venv was installed from elsewhere
 export PYTHONPATH := $(CURDIR)
 
-SPIRALS := lg
-CELLS := lg
-BENCHES := lgq
+SPIRALS := lg ld ls
+CELLS := lg ld ls
+SCHEMATICS := $(CELLS) lna
+FLOORPLANS := lna
+BENCHES := lgq op sp stab
 VIEWS := $(BUILD)/stack.json \
 	$(SPIRALS:%=$(BUILD)/gds/%.gds) \
 	$(BUILD)/models/inductor2.lib \
-	$(CELLS:%=$(BUILD)/netlists/%.spice) \
+	$(SCHEMATICS:%=$(BUILD)/netlists/%.spice) \
 	$(BENCHES:%=$(BUILD)/netlists/%.spice) \
 	$(CELLS:%=$(BUILD)/extracted/%.spice) \
 	$(CELLS:%=$(BUILD)/extracted/%.coupling.spice) \
+	$(FLOORPLANS:%=$(BUILD)/extracted/%.coupling.spice) \
 	$(CELLS:%=$(BUILD)/lvs/%.gds)
 
 # Time one step and keep its exit status
@@ -68,7 +71,8 @@ $(BUILD)/gds/%.gds $(BUILD)/spirals/%.json: cells/$$*/layout.py $(BUILD)/stack.j
 $(BUILD)/models/inductor2.lib: $(SPIRALS:%=$(BUILD)/spirals/%.json) $(wildcard emmcoil/model/*.py)
 	$(PYTHON) -m emmcoil.model --build $(BUILD) $(SPIRALS)
 
-$(CELLS:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: cells/$$*/$$*.sch xschemrc symbols/inductor2.sym
+$(SCHEMATICS:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: cells/$$*/$$*.sch xschemrc symbols/inductor2.sym \
+		$(foreach spiral,$(SPIRALS),cells/$(spiral)/$(spiral).sch)
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(@D)
 	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' -o $(CURDIR)/$(@D) --netlist_filename $(@F) cells/$*/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
@@ -82,6 +86,11 @@ $(CELLS:%=$(BUILD)/extracted/%.spice): $(BUILD)/extracted/%.spice: $(BUILD)/gds/
 		$(BUILD)/models/inductor2.lib emmcoil/extract.py emmcoil/placement.py $$(wildcard cells/$$*/floorplan.csv)
 	$(PYTHON) -m emmcoil.extract --build $(BUILD) $*
 
+# Before a cell is laid out, its coupling file comes from its floorplan
+$(FLOORPLANS:%=$(BUILD)/extracted/%.coupling.spice): $(BUILD)/extracted/%.coupling.spice: cells/$$*/floorplan.csv \
+		$(SPIRALS:%=$(BUILD)/spirals/%.json) emmcoil/extract.py emmcoil/placement.py
+	$(PYTHON) -m emmcoil.extract --build $(BUILD) --coupling-file $*
+
 # The extraction writes each cell's coupling file beside its netlist
 $(CELLS:%=$(BUILD)/extracted/%.coupling.spice): $(BUILD)/extracted/%.coupling.spice: $(BUILD)/extracted/%.spice
 	@test -f $@ || { echo "the extraction wrote no $@"; exit 1; }
@@ -93,7 +102,7 @@ bench: setup
 	$(PYTHON) -m emmcoil.model.timing
 
 schematics: $(BUILD)/models/inductor2.lib
-	$(PYTHON) cells/lg/schematic.py --build $(BUILD)
+	$(PYTHON) -m emmcoil.schematic --build $(BUILD) $(SPIRALS)
 
 clean:
 	rm -rf $(BUILD) spec

@@ -5,3 +5,4 @@ append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/cells
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/symbols
 set netlist_type spice
 set spiceprefix 1
+append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem

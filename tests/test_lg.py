@@ -3,14 +3,15 @@
 import math
 from pathlib import Path
 
-import schematic
+from emmcoil import schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_committed_schematic_is_current(lg_build):
     committed = (ROOT / "cells" / "lg" / "lg.sch").read_text()
-    assert committed == schematic.text(lg_build), "cells/lg/lg.sch is stale: run make schematics"
+    assert committed == schematic.text(lg_build, "lg"), "cells/lg/lg.sch is stale: run make schematics"
+    assert (ROOT / "cells" / "lg" / "lg.sym").read_text() == schematic.SYMBOL
 
 
 def test_lg_is_about_seven_nanohenry_with_margin(lg_build, kit):

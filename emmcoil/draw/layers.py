@@ -16,6 +16,8 @@ LAYERS = {
     "Activ.nofill": (1, 23), "GatPoly.nofill": (5, 23), "Metal1.nofill": (8, 23), "Metal2.nofill": (10, 23),
     "Metal3.nofill": (30, 23), "Metal4.nofill": (50, 23), "Metal5.nofill": (67, 23),
     "TopMetal1.nofill": (126, 23), "TopMetal2.nofill": (134, 23),
+    "NWell": (31, 0), "Substrate": (40, 0), "SalBlock": (28, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0),
+    "Metal5": (67, 0), "Metal5.text": (67, 25), "MIM": (36, 0), "Vmim": (129, 0), "TopMetal1.text": (126, 25),
 }
 NOFILL = ["Activ.nofill", "GatPoly.nofill", "Metal1.nofill", "Metal2.nofill", "Metal3.nofill", "Metal4.nofill",
           "Metal5.nofill", "TopMetal1.nofill", "TopMetal2.nofill"]
