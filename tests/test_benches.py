@@ -1,0 +1,186 @@
+# Post scripts of the LNA's benches
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, need
+
+sys.path.insert(0, str(ROOT / "benches"))
+import nf290  # noqa: E402
+
+
+def pad_noise_figure(folder, temperature):
+    """ngspice's noise figure of a matched 6.02 dB pi pad (50 ohm) at 2.4 GHz and a circuit temperature."""
+    need("ngspice")
+    # A pi pad of loss L: shunt arms 50 (L+1)/(L-1), series arm 50 (L^2-1)/(2L), with L the voltage ratio
+    ratio = 10 ** (6.02 / 20)
+    shunt = 50 * (ratio + 1) / (ratio - 1)
+    series = 50 * (ratio ** 2 - 1) / (2 * ratio)
+    deck = folder / f"pad_{temperature}.cir"
+    deck.write_text("\n".join([
+        "* matched 6.02 dB pad",
+        f".temp {temperature}",
+        "V1 in 0 dc 0 ac 1 portnum 1 z0 50",
+        f"R1 in 0 {shunt}",
+        f"R2 in out {series}",
+        f"R3 out 0 {shunt}",
+        "V2 out 0 dc 0 ac 0 portnum 2 z0 50",
+        ".control",
+        "set num_threads=1",
+        "sp lin 1 2.4e9 2.4e9 1",
+        "let raw = real(nf)",
+        "let loss = -db(s_2_1)",
+        "echo nf_raw = $&raw",
+        "echo loss = $&loss",
+        ".endc",
+        ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=60)
+    values = dict(re.findall(r"^(nf_raw|loss) = (\S+)", result.stdout, re.M))
+    if result.returncode != 0 or len(values) != 2:
+        pytest.fail(f"ngspice failed on the pad:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return float(values["nf_raw"]), float(values["loss"])
+
+
+@pytest.mark.parametrize("temperature, expected", [(85, 6.73), (-40, 5.33)])
+def test_pad_reads_its_290_kelvin_noise_figure(tmp_path, temperature, expected):
+    raw, loss = pad_noise_figure(tmp_path, temperature)
+    referred = nf290.refer_to_290(raw, temperature)
+    print(f"6.02 dB pad at {temperature} C: loss {loss:.3f} dB, ngspice NF {raw:.3f} dB, at 290 K {referred:.3f} dB")
+    assert loss == pytest.approx(6.02, rel=0, abs=0.01)
+    assert raw == pytest.approx(6.02, rel=0, abs=0.02), "ngspice refers the source to the circuit's temperature"
+    assert referred == pytest.approx(expected, rel=0, abs=0.05)
+
+
+def test_conversion_by_hand():
+    # At 290 K nothing changes; a 3 dB figure at 85 C is 1 + (1.995 - 1) 358.15 / 290
+    assert nf290.refer_to_290(3.0, 290 - nf290.KELVIN) == pytest.approx(3.0, rel=1e-12, abs=0)
+    hand = 10 * math.log10(1 + (10 ** 0.3 - 1) * 358.15 / 290)
+    assert nf290.refer_to_290(3.0, 85.0) == pytest.approx(hand, rel=1e-12, abs=0)
+    assert nf290.refer_to_290(0.0, 85.0) == 0.0
+
+
+@pytest.mark.parametrize("temperature", [None, float("nan"), -273.15, -300.0])
+def test_conversion_needs_a_temperature(temperature):
+    with pytest.raises(ValueError, match="temperature"):
+        nf290.refer_to_290(1.0, temperature)
+
+
+def run_script(folder, text, temperature="85"):
+    if text is not None:
+        (folder / "sp_nf.txt").write_text(text)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(folder)
+    if temperature is not None:
+        environment["SIGNOFF_TEMP"] = temperature
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "nf290.py")], capture_output=True, text=True,
+                          env=environment, timeout=60)
+
+
+def test_script_takes_the_worst_point(tmp_path):
+    # Unequal values in both orders: the worst of the band is reported
+    for text in ("2.4e9 1.2\n2.44e9 1.5\n", "2.4e9 1.5\n2.44e9 1.2\n"):
+        result = run_script(tmp_path, text)
+        print(result.stdout.strip())
+        assert result.returncode == 0
+        assert float(result.stdout.split("=")[1]) == pytest.approx(nf290.refer_to_290(1.5, 85.0), rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("text, temperature, message", [
+    ("2.4e9 1.2\n", None, "SIGNOFF_TEMP is not set"),
+    (None, "85", "wrote no"),
+    ("2.4e9 garbled\n", "85", "does not parse"),
+    ("", "85", "holds no noise figure"),
+    ("2.4e9 1.2\n", "cold", "could not convert"),
+])
+def test_script_fails_without_its_inputs(tmp_path, text, temperature, message):
+    result = run_script(tmp_path, text, temperature)
+    print(result.stderr.strip())
+    assert result.returncode != 0 and message in result.stderr
+
+
+# IIP3
+
+import numpy as np  # noqa: E402
+
+import ip3  # noqa: E402
+
+STEP = 1e-12
+
+
+def two_tone_files(folder, a1, a3, a5=0.0, noise=0.0):
+    """Output files of a memoryless amplifier y = a1 x + a3 x^3 + a5 x^5 driven by the bench's two tones.
+
+    x is the voltage that each tone's available power gives across a matched 50 ohm input.
+    """
+    time = np.arange(0, 60e-9 + STEP / 2, STEP)
+    rng = np.random.default_rng(1)
+    for level in ip3.LEVELS:
+        amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10))
+        x = amplitude * (np.cos(2 * math.pi * ip3.TONES[0] * time) + np.cos(2 * math.pi * ip3.TONES[1] * time))
+        y = a1 * x + a3 * x ** 3 + a5 * x ** 5 + noise * rng.standard_normal(time.size)
+        np.savetxt(folder / f"ip3_{int(-level)}.txt", np.column_stack([time, y]))
+
+
+def measured(folder):
+    levels = {level: ip3.products(*ip3.read(folder / f"ip3_{int(-level)}.txt")) for level in ip3.LEVELS}
+    return ip3.iip3(levels)
+
+
+def hand_iip3(a1, a3):
+    # The input amplitude where the IM3 line, 3/4 a3 A^3, meets the fundamental, a1 A
+    amplitude = math.sqrt(4 / 3 * abs(a1 / a3))
+    return 10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3)
+
+
+def test_iip3_of_a_cubic_by_hand(tmp_path):
+    # A gain of 10 (20 dB) and a third-order coefficient that puts IIP3 near +5 dBm
+    a1, a3 = 10.0, -40.0
+    two_tone_files(tmp_path, a1, a3)
+    value, slope, level, bound = measured(tmp_path)
+    print(f"cubic: IIP3 {value:.3f} dBm at {level:g} dBm a tone, slope {slope:.3f}; by hand {hand_iip3(a1, a3):.3f} dBm")
+    assert not bound and level == -45
+    assert slope == pytest.approx(3, rel=0, abs=0.01)
+    assert value == pytest.approx(hand_iip3(a1, a3), rel=0, abs=0.05)
+
+
+def test_steep_slope_steps_down(tmp_path):
+    # A strong fifth-order term bends the IM3 slope at the top pair, so the next pair down is taken
+    a1, a3, a5 = 10.0, -40.0, -6e5
+    two_tone_files(tmp_path, a1, a3, a5)
+    value, slope, level, bound = measured(tmp_path)
+    print(f"with a fifth-order term: IIP3 {value:.3f} dBm at {level:g} dBm, slope {slope:.3f}")
+    assert level < -45 and abs(slope - 3) <= 0.3 and not bound
+
+
+def test_product_under_the_floor_gives_a_bound(tmp_path):
+    # No third-order term and some noise: IM3 stays in the floor, and the floor's bound is reported
+    two_tone_files(tmp_path, 10.0, 0.0, noise=1e-6)
+    value, slope, level, bound = measured(tmp_path)
+    print(f"no IM3: bound {value:.2f} dBm at {level:g} dBm")
+    assert bound and slope is None and level == -45
+    assert value > 0
+
+
+def test_no_usable_pair_fails():
+    # Slopes of 2 at every pair, as a second-order product would give
+    levels = {level: (level + 20, 2 * level, -200.0) for level in ip3.LEVELS}
+    with pytest.raises(ip3.IP3Error, match="slope of 3"):
+        ip3.iip3(levels)
+
+
+def test_missing_and_garbled_runs_fail(tmp_path):
+    with pytest.raises(ip3.IP3Error, match="wrote no"):
+        ip3.read(tmp_path / "ip3_40.txt")
+    (tmp_path / "ip3_40.txt").write_text("0 1\nnot numbers\n")
+    with pytest.raises(ip3.IP3Error, match="does not parse"):
+        ip3.read(tmp_path / "ip3_40.txt")
+    (tmp_path / "ip3_45.txt").write_text("0 1\n1e-9 2\n")
+    with pytest.raises(ip3.IP3Error, match="samples"):
+        ip3.read(tmp_path / "ip3_45.txt")
+    with pytest.raises(ip3.IP3Error, match="missing"):
+        ip3.iip3({-40.0: (0.0, -80.0, -150.0)})
