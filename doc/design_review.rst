@@ -36,7 +36,10 @@ First review
      - The supply current came to 5.03 mA at ``ff_hot_high`` with a simple mirror.
      - serious
      - M3 in whole fingers of M1, a replica cascode, a target of 4.3 mA.
-     - Not built yet (the LNA).
+     - The ``op`` bench at all 8 corners (``signoff sim signoff/lna.toml op --schematic``: 4.17 to
+       4.26 mA), the row ``idd_mc``, and a 200-sample ``op`` run outside CI (mean 4.21 mA, sigma
+       0.20 mA, mean plus three sigma 4.80 mA, worst 4.65 mA), all on the schematic
+       (``doc/lna.md``).
    * - 3
      - Without on-chip decoupling and with M2's gate on VDD, mu fell to 0.90.
      - serious
@@ -63,20 +66,24 @@ First review
      - ngspice's noise figure refers the source to the circuit's temperature.
      - serious
      - The ``sp`` post script converts to a 290 K source.
-     - Not built yet (the ``sp`` bench).
+     - ``tests/test_benches.py::test_pad_reads_its_290_kelvin_noise_figure`` (6.725 dB at 85 C,
+       5.329 dB at -40 C), ``test_conversion_by_hand`` and ``test_script_fails_without_its_inputs``
+       (no ``SIGNOFF_TEMP`` fails).
    * - 7
      - IIP3 was read in compression, and ``ss_cold`` has a null of the third-order coefficient.
      - serious
      - Levels from -45 dBm, at most two steps down, a stated floor.
-     - Not built yet (the ``ip3`` bench).
+     - ``benches/ip3.py`` prints the slope it used. ``tests/test_benches.py`` compares it with a
+       hand value from a fitted third-order coefficient (``test_iip3_of_a_cubic_by_hand``), steps
+       down on a bent slope, bounds a product under the floor and fails without a usable pair.
    * - 8
      - Gain at ``ss_hot`` came to 14.98 dB with the corner's spiral loss.
      - serious
      - Every spiral needs a typical ωL/Rs of at least 16.
      - The strapped ``lg`` reaches 22.5 typical and 16.4 at ``ss_hot`` in ``signoff`` at commit
        82643d5 (the gate inductor's notes), and ``tests/test_lg.py`` holds its extracted typical
-       value at 18 or more.
-       Ls and Ld are not built yet.
+       value at 18 or more. Ld reaches 24.2 and Ls 15.7 in the model. The schematic holds the gain
+       at ``ss_hot`` (``doc/lna.md``).
    * - 9
      - The benches at every corner overran CI's hour.
      - serious
@@ -120,7 +127,9 @@ First review
      - M1 keeps only 140 mV above saturation at ``ss_cold``.
      - minor
      - The ``op`` bench prints each device's margin.
-     - Not built yet (the ``op`` bench).
+     - ``op`` prints ``margin_m1_v`` to ``margin_m4_v`` at every corner; on the schematic M1 keeps
+       0.51 V at ``ss_cold`` with the replica bias, and M2 0.15 V. The crossing run and the run
+       after extraction are not made yet.
 
 Second review
 -------------
