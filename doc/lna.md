@@ -35,7 +35,7 @@ The benches are xschem schematics in `benches/` that place the LNA as `XDUT` and
 
     signoff sim signoff/lna.toml sp --schematic
 
-and the figures below come from such runs at commit fe4dbdc.
+and the figures below come from such runs at commit 491e31f.
 
 | corner | S11, dB | S21, dB | NF at 290 K, dB | S12, dB | Idd, mA | mu, least |
 |---|---|---|---|---|---|---|
