@@ -53,7 +53,7 @@ S11, S21 and NF are the worst points of the band from 2.400 to 2.4835 GHz. Gain 
 Two binding rows are missed on the schematic:
 
 - **Stability.** With 1 nH in series with every pin, the least of mu and mu' is -0.99 at every corner. The one VSS bond carries both the input loop (through Ls) and the return of the output tank, so the drain current feeds back into M1's source. Near 1.6 GHz the on-chip supply decoupling CD also resonates with the VDD and VSS bonds. Without the VSS bond, mu stays at or above 1.000, and at 0.1 GHz it is exactly 1 because the series capacitors leave the two ports lossless there. An exploration that kept the input loop on VSS and moved the output tank's returns to VDD, removed CD, and added damping and bleed resistors reached 1.062 at every corner, but only with Ld's shield tied to VDD and a resistor in series with Lg's shield. In this library a spiral's shield is tied to its guard ring, which is the substrate, so that version cannot be built as it stands.
-- **IIP3.** The `ip3` bench gives -10.09 dBm at `tt` (slope 3.24 between -45 and -40 dBm a tone), against at least -10 dBm. The other corners have not been run.
+- **IIP3.** The `ip3` bench (`signoff sim signoff/lna.toml ip3 --schematic`, at commit 491e31f) gives -10.09 dBm at `tt`, with an IM3 slope of 3.24 between -45 and -40 dBm a tone, and six of the eight corners fall under -10 dBm. The worst are `ss_cold` (-15.51 dBm) and `ss_lean_passives` (-15.28 dBm), where the slope at the top pair bent past 3.3 and the bench stepped down to -50 and -45 dBm. The best is `ff_lossy_passives` with -5.82 dBm.
 
 ## Supply current over mismatch
 
