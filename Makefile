@@ -16,7 +16,7 @@ SPIRALS := lg ld ls
 CELLS := lg ld ls
 SCHEMATICS := $(CELLS) lna
 FLOORPLANS := lna
-BENCHES := lgq op sp stab ip3
+BENCHES := lgq op sp stab ip3 p1db
 VIEWS := $(BUILD)/stack.json \
 	$(SPIRALS:%=$(BUILD)/gds/%.gds) \
 	$(BUILD)/models/inductor2.lib \

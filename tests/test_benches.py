@@ -184,3 +184,57 @@ def test_missing_and_garbled_runs_fail(tmp_path):
         ip3.read(tmp_path / "ip3_45.txt")
     with pytest.raises(ip3.IP3Error, match="missing"):
         ip3.iip3({-40.0: (0.0, -80.0, -150.0)})
+
+
+# P1dB
+
+import p1db  # noqa: E402
+
+
+def staircase_file(folder, a1, a3):
+    """The output of y = a1 x + a3 x^3 over the bench's staircase, x the voltage of each level across 50 ohm."""
+    time = np.arange(0, len(p1db.LEVELS) * p1db.STEP + STEP / 2, STEP)
+    index = np.minimum((time / p1db.STEP).astype(int), len(p1db.LEVELS) - 1)
+    amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (np.array(p1db.LEVELS, dtype=float)[index] / 10))
+    x = amplitude * np.sin(2 * math.pi * p1db.FREQ * time)
+    np.savetxt(folder / "p1db.txt", np.column_stack([time, a1 * x + a3 * x ** 3]))
+
+
+def test_p1db_of_a_cubic_by_hand(tmp_path):
+    # The gain falls 1 dB where 3/4 a3 A^2 / a1 = 10^(-1/20) - 1, that is A^2 = 0.1453 a1 / |a3|
+    a1, a3 = 10.0, -8000.0
+    staircase_file(tmp_path, a1, a3)
+    value, compressed = p1db.p1db(list(p1db.LEVELS), p1db.output_dbm(*p1db.read(tmp_path / "p1db.txt")))
+    square = (1 - 10 ** (-1 / 20)) / 0.75 * a1 / abs(a3)
+    hand = 10 * math.log10(square / (2 * 50) / 1e-3)
+    print(f"cubic: P1dB {value:.3f} dBm, by hand {hand:.3f} dBm")
+    assert compressed
+    assert value == pytest.approx(hand, rel=0, abs=0.3)
+
+
+def test_no_compression_gives_the_last_level():
+    levels = list(p1db.LEVELS)
+    value, compressed = p1db.p1db(levels, [level + 20 for level in levels])
+    assert not compressed and value == levels[-1]
+
+
+def test_compression_just_past_one_db():
+    # The gain falls 0.99 dB at one level and 1.01 dB at the next: the point lies between them
+    levels = [-40, -38, -36]
+    value, compressed = p1db.p1db(levels, [-20.0, -18.99, -17.01])
+    assert compressed and -38 < value < -36
+    value, compressed = p1db.p1db(levels, [-20.0, -18.99, -16.99 + 0.98])
+    assert not compressed
+
+
+def test_p1db_inputs_must_be_whole(tmp_path):
+    with pytest.raises(p1db.P1dBError, match="wrote no"):
+        p1db.read(tmp_path / "p1db.txt")
+    (tmp_path / "p1db.txt").write_text("0 1\nx y\n")
+    with pytest.raises(p1db.P1dBError, match="does not parse"):
+        p1db.read(tmp_path / "p1db.txt")
+    (tmp_path / "p1db.txt").write_text("0 1\n1e-9 2\n")
+    with pytest.raises(p1db.P1dBError, match="does not cover"):
+        p1db.read(tmp_path / "p1db.txt")
+    with pytest.raises(p1db.P1dBError, match="pair up"):
+        p1db.p1db([-40, -38], [-20.0])
