@@ -73,4 +73,4 @@ Ls is sized by what its loss costs. In the exploration deck outside the reposito
 
 - The layout, its extraction and every row after extraction are not done yet.
 - The `op` bench reads the devices' saturation margins by their schematic names, so it runs on the schematic only.
-- The `p1db` stretch row reads -25.04 dBm at `tt` (`signoff sim signoff/lna.toml p1db --schematic --corner tt`, at commit 491e31f with the bench added), under its -20 dBm. It gates nothing.
+- The `p1db` stretch row reads -25.04 dBm at `tt` (`signoff sim signoff/lna.toml p1db --schematic --corner tt`, at commit de93f3b), under its -20 dBm. It gates nothing.
