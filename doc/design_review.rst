@@ -44,7 +44,10 @@ First review
      - Without on-chip decoupling and with M2's gate on VDD, mu fell to 0.90.
      - serious
      - ``vcas`` decoupled and fed through a resistor, supply decoupling, the stability row.
-     - Not built yet (the LNA).
+     - The ``stab`` bench at every corner. The row is missed on the schematic (mu -0.99 at every
+       corner, ``doc/lna.md``) and stands in ``signoff/pending``: the one VSS bond carries the input
+       loop and the output tank's return, and the on-chip supply decoupling resonates with the
+       bonds near 1.6 GHz.
    * - 4
      - A closed guard ring reflects ohms into Lg's Rs.
      - serious

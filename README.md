@@ -44,6 +44,14 @@ A design is signed off only when the last line of `signoff run signoff/lna.toml`
 
 These figures come from the runs at commit 41c1b4d. The row `lg_q` asks for at least 10 at every corner. The model and its checks are described in the model notes (`doc/model.md`), the cell in `doc/lg.md`, and the extraction of cells that hold spirals, with the coupling between them, in `doc/extraction.md`.
 
+## The LNA
+
+The LNA (`cells/lna/`) is an inductively degenerated cascode around the three spirals `lg`, `ls` and `ld`, with a stacked replica bias. It is sized on its schematic so far. The benches `op`, `sp`, `stab`, `ip3` and `p1db` in `benches/` place it as `XDUT`, and
+
+    signoff sim signoff/lna.toml sp --schematic
+
+runs one of them at every corner. On the schematic it meets S11, gain, noise figure and supply current at every corner and over mismatch, and misses stability with 1 nH on every pin and IIP3. The design, its figures and what is still open are in `doc/lna.md`.
+
 ## Command line
 
 `emmcoil spiral` draws a spiral in memory, exactly as the library would for a cell, and prints its model figures at the typical corner without writing any file. Lengths are given in um and the frequency in Hz (2.4 GHz by default). With `--shield` the spiral is modelled over the GatPoly shield that the library draws under it. The command is installed in `build/venv/bin` with the package, and `python -m emmcoil spiral` runs the same command. For the geometry of `lg`, which is drawn over a shield, the command
@@ -71,13 +79,14 @@ Without `--shield` the same spiral gives a Cox of 402.4 fF, a Q of 10.44 and a s
 | path | holds |
 |---|---|
 | `emmcoil/stack.py` | the kit's layer stack and process ranges |
-| `emmcoil/draw/` | the spiral, via arrays, the ground shield and the guard ring |
+| `emmcoil/draw/` | the spiral, via arrays, the ground shield, the guard ring, the spiral cell and the device primitives (`mos`, `mim`, `resistor`, `tap`, `mirror`) |
 | `emmcoil/model/` | Greenhouse and Neumann Ls, Rs by equation (1), Cs, Cox, the substrate branch, Q, and the ngspice library |
 | `emmcoil/extract.py` | the extraction of cells that hold spirals, their coupling files, and the LVS view without the shields |
 | `emmcoil/placement.py` | placed spirals, floorplans and the coupling of every pair |
 | `emmcoil/checks/` | the shield check and the spiral check |
-| `cells/lg/` | schematic, symbol, layout script and the schematic's generator |
-| `benches/` | xschem testbenches |
+| `cells/lg/`, `cells/ld/`, `cells/ls/` | the spiral cells: layout script, schematic and symbol (both written by `emmcoil.schematic`) |
+| `cells/lna/` | the LNA's schematic, symbol and floorplan |
+| `benches/` | xschem testbenches and their post scripts |
 | `signoff/` | the sign-off configuration, the copied specification and the pending list |
 | `tests/` | pytest suites; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted faults |
 | `doc/` | the model notes, the gate inductor, the shield study and the design review |
