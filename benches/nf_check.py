@@ -2,11 +2,13 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rerun  # noqa: E402
 
 BOLTZMANN = 1.380649e-23  # J/K
 KELVIN = 273.15
@@ -37,10 +39,7 @@ def main(argv=None):
     temperature = float(re.search(r"^\.temp (\S+)$", text, re.M).group(1))
     (folder / "noise.sp").write_text(noise_deck(text.replace(".param signoff_spare", "*.param signoff_spare")))
 
-    # Load the kit's compiled device models, as signoff does for its own runs
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (folder / ".spiceinit").write_text("".join(f"osdi {models / name}\n" for name in
-                                               ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    rerun.spiceinit(folder)
     result = subprocess.run(["ngspice", "-b", "noise.sp"], capture_output=True, text=True, cwd=folder, timeout=300)
     rows = re.findall(r"^\d+\s+(\S+)\s+(\S+)\s*$", result.stdout, re.M)
     sp = [float(line.split()[1]) for line in (folder / "sp_nf.txt").read_text().splitlines() if line.strip()]
