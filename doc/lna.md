@@ -67,7 +67,7 @@ at commit 2ff69f1 gave a mean of 4.205 mA, a sigma of 0.199 mA (4.7 %), a worst 
 
 The `sp` bench's noise figure equals that of a `.noise` run of the same deck to the printed digit at every point of the band (`build/venv/bin/python benches/nf_check.py` on the `tt` run folder of `signoff sim signoff/lna.toml sp --schematic --corner tt`, at commit fe4dbdc: 0.612 dB at 2.400 GHz, both with the source at 27 C). By hand, Lg's series resistance of 4.81 ohm in series with the 50 ohm source accounts for 0.40 dB of the 0.61 dB, and Ls's 0.75 ohm for 0.06 dB, which leaves about 0.15 dB for M1, M2 and the bias resistors.
 
-Ls is sized by what its loss costs. Running the `tt` run folder of the `sp` bench again with Ls's series resistance at zero (`build/venv/bin/python benches/ls_share.py` on that folder) raised the worst S21 of the band from 17.99 to 18.17 dB and lowered the worst noise figure at 290 K from 0.632 to 0.620 dB. Ls's 0.75 ohm therefore costs 0.18 dB of gain and 0.01 dB of noise figure, and a wider Ls would buy little.
+Ls is sized by what its loss costs. Running the `tt` run folder of the `sp` bench again with Ls's series resistance at zero (`build/venv/bin/python benches/ls_share.py` on that folder, at commit 1c41979) raised the worst S21 of the band from 17.99 to 18.17 dB and lowered the worst noise figure at 290 K from 0.632 to 0.620 dB. Ls's 0.75 ohm therefore costs 0.18 dB of gain and 0.01 dB of noise figure, and a wider Ls would buy little.
 
 ## Limits
 
