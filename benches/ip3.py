@@ -1,11 +1,11 @@
 # IIP3 from the two-tone runs of the ip3 bench
 
-import math
 import os
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waves  # noqa: E402
 
 TONES = (2.43e9, 2.45e9)  # Hz
 START, WINDOW = 10e-9, 50e-9  # s
@@ -24,32 +24,20 @@ class IP3Error(ValueError):
 
 def read(path):
     """Time and output voltage of a wrdata file, the samples of the window only."""
-    path = Path(path)
-    if not path.is_file():
-        raise IP3Error(f"the ip3 run wrote no {path.name}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise IP3Error(f"{path.name} does not parse: {error}") from None
-    if data.shape[1] < 2:
-        raise IP3Error(f"{path.name} holds no voltage column")
-    time, voltage = data[:, 0], data[:, 1]
+    time, voltage = waves.load(path, IP3Error, "ip3")
     kept = (time >= START - 1e-15) & (time < START + WINDOW - 1e-15)
     if kept.sum() < 1000:
-        raise IP3Error(f"{path.name} holds {kept.sum()} samples in the {WINDOW * 1e9:g} ns window")
+        raise IP3Error(f"{Path(path).name} holds {kept.sum()} samples in the {WINDOW * 1e9:g} ns window")
     return time[kept], voltage[kept]
 
 
 def power_dbm(time, voltage, freq):
-    """Power in dBm into the load of the component of voltage at freq, by correlation over the window.
+    """Power in dBm into the load of the component at freq over the window.
 
     Every product of the two tones on the grid of the window's 20 MHz lies a whole number of its cycles
     from every other, so the correlation of one leaves the others out.
     """
-    step = np.gradient(time)
-    phasor = 2 * np.sum(voltage * np.exp(-2j * math.pi * freq * time) * step) / (step.sum())
-    watts = abs(phasor) ** 2 / (2 * LOAD)
-    return 10 * math.log10(watts / 1e-3) if watts > 0 else -math.inf
+    return waves.power_dbm(time, voltage, freq, LOAD)
 
 
 def products(time, voltage):

@@ -1,11 +1,11 @@
 # Input 1 dB compression point from the staircase of the p1db bench
 
-import math
 import os
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waves  # noqa: E402
 
 FREQ = 2.4e9  # Hz
 STEP = 10e-9  # s a level
@@ -19,16 +19,10 @@ class P1dBError(ValueError):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise P1dBError(f"the p1db run wrote no {path.name}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise P1dBError(f"{path.name} does not parse: {error}") from None
-    if data.shape[1] < 2 or data[-1, 0] < len(LEVELS) * STEP - 1e-12:
-        raise P1dBError(f"{path.name} does not cover the {len(LEVELS)} levels of {STEP * 1e9:g} ns")
-    return data[:, 0], data[:, 1]
+    time, voltage = waves.load(path, P1dBError, "p1db")
+    if time[-1] < len(LEVELS) * STEP - 1e-12:
+        raise P1dBError(f"{Path(path).name} does not cover the {len(LEVELS)} levels of {STEP * 1e9:g} ns")
+    return time, voltage
 
 
 def output_dbm(time, voltage):
@@ -39,11 +33,7 @@ def output_dbm(time, voltage):
         kept = (time >= start - 1e-15) & (time < (index + 1) * STEP - 1e-15)
         if kept.sum() < 100:
             raise P1dBError(f"level {index} holds {kept.sum()} samples")
-        span, wave = time[kept], voltage[kept]
-        weight = np.gradient(span)
-        phasor = 2 * np.sum(wave * np.exp(-2j * math.pi * FREQ * span) * weight) / weight.sum()
-        watts = abs(phasor) ** 2 / (2 * LOAD)
-        found.append(10 * math.log10(watts / 1e-3) if watts > 0 else -math.inf)
+        found.append(waves.power_dbm(time[kept], voltage[kept], FREQ, LOAD))
     return found
 
 
