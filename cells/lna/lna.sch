@@ -41,10 +41,10 @@ C {lab_pin.sym} 420 -500 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=CP model=cap_cmim w=9.15u l=9.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -430 0 0 {name=l22 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 500 -370 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CS model=cap_cmim w=14.7u l=14.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CS model=cap_cmim w=15.4u l=15.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 0 {name=l24 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 600 -370 0 0 {name=l25 sig_type=std_logic lab=RFOUT}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M4 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 100 0 0 {name=l26 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -180 70 0 1 {name=l27 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -180 130 0 1 {name=l28 sig_type=std_logic lab=n3}
