@@ -36,18 +36,19 @@ First review
      - The supply current came to 5.03 mA at ``ff_hot_high`` with a simple mirror.
      - serious
      - M3 in whole fingers of M1, a replica cascode, a target of 4.3 mA.
-     - The ``op`` bench at all 8 corners (``signoff sim signoff/lna.toml op --schematic``: 4.17 to
-       4.26 mA), the row ``idd_mc``, and a 200-sample ``op`` run outside CI (mean 4.21 mA, sigma
-       0.20 mA, mean plus three sigma 4.80 mA, worst 4.65 mA), all on the schematic
+     - The ``op`` bench at all 8 corners (``signoff sim signoff/lna.toml op --schematic``: 4.24 to
+       4.36 mA), the row ``idd_mc``, and a 200-sample ``op`` run outside CI (mean 4.28 mA, sigma
+       0.20 mA, mean plus three sigma 4.88 mA, worst 4.72 mA), all on the schematic
        (``doc/lna.md``).
    * - 3
      - Without on-chip decoupling and with M2's gate on VDD, mu fell to 0.90.
      - serious
      - ``vcas`` decoupled and fed through a resistor, supply decoupling, the stability row.
-     - The ``stab`` bench at every corner. The row is missed on the schematic (mu -0.99 at every
-       corner, ``doc/lna.md``) and stands in ``signoff/pending``: the one VSS bond carries the input
-       loop and the output tank's return, and the on-chip supply decoupling resonates with the
-       bonds near 1.6 GHz.
+     - The ``stab`` bench at every corner. The row is missed on the schematic (mu -0.98 at best,
+       ``doc/lna.md``) and stands in ``signoff/pending``: the one VSS bond carries the input loop
+       and the output tank's return, the spirals' Cox to their shields closes the loop through it,
+       and the on-chip supply decoupling resonates with the bonds near 1.6 GHz. The LNA's notes
+       record three attempts; the one that reached 1.062 needs a shield on its own net.
    * - 4
      - A closed guard ring reflects ohms into Lg's Rs.
      - serious
@@ -78,7 +79,9 @@ First review
      - Levels from -45 dBm, at most two steps down, a stated floor.
      - ``benches/ip3.py`` prints the slope it used. ``tests/test_benches.py`` compares it with a
        hand value from a fitted third-order coefficient (``test_iip3_of_a_cubic_by_hand``), steps
-       down on a bent slope, bounds a product under the floor and fails without a usable pair.
+       down on a bent slope, bounds a product under the floor and fails without a usable pair. On
+       the schematic every corner was read at -45 and -40 dBm a tone, with slopes from 3.02 to
+       3.21, and the worst IIP3 is -9.0 dBm (``doc/lna.md``).
    * - 8
      - Gain at ``ss_hot`` came to 14.98 dB with the corner's spiral loss.
      - serious
@@ -131,7 +134,7 @@ First review
      - minor
      - The ``op`` bench prints each device's margin.
      - ``op`` prints ``margin_m1_v`` to ``margin_m4_v`` at every corner; on the schematic M1 keeps
-       0.51 V at ``ss_cold`` with the replica bias, and M2 0.15 V. The crossing run and the run
+       at least 0.18 V (``ff_hot_low``) and M2 at least 0.29 V (``ss_cold``) with the replica bias. The crossing run and the run
        after extraction are not made yet.
 
 Second review

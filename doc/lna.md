@@ -8,22 +8,23 @@ The LNA is an inductively degenerated cascode in `sg13_lv_nmos`. The input devic
 | RFOUT | out | 50 ohm RF output, DC-blocked on chip |
 | VDD | supply | 1.2 V, from 1.08 V to 1.32 V |
 | VSS | supply | ground and substrate |
-| IREF | in | bias reference, 150 uA sunk into the stacked replica |
+| IREF | in | bias reference, 163 uA sunk into the stacked replica |
 
 ## Bias
 
-IREF flows through M4, diode-connected, into M3, diode-connected, both one 4 um finger of M1's unit. M1's gate takes M3's gate through the `rppd` resistor RB, and M2's gate, the node `vcas`, takes the IREF node through the `rppd` resistor RV and is decoupled to VSS by the MIM CV. M1's drain then sits at M3's gate voltage at every supply, because M2 repeats M4's gate-source voltage, so the mirror holds its ratio of 28 to 1 when VDD moves. A `vcas` fed from VDD, as first planned, would leave no cascode in the reference branch able to copy M1's drain voltage, and M1's current would rise with VDD.
+IREF flows through M4, diode-connected, into M3, diode-connected. M3 is one 4 um finger of M1's unit, and M4 eight. M1's gate takes M3's gate through the `rppd` resistor RB, and M2's gate, the node `vcas`, takes the IREF node through the `rppd` resistor RV and is decoupled to VSS by the MIM CV. M1's drain then sits a fixed step under M3's gate voltage at every supply, because M2 repeats M4's gate-source voltage, so the mirror holds its ratio when VDD moves. M4 runs at an eighth of M2's current density, which puts `vcas` about 0.17 V lower than an equal M4 would. With one finger, `vcas` stood at 1.52 V at `ss_cold` on a 1.08 V supply, M2 had no room for the drain's swing there, and IIP3 fell to -15.5 dBm. A `vcas` fed from VDD, as first planned, would leave no cascode in the reference branch able to copy M1's drain voltage, and M1's current would rise with VDD.
 
-The cost is the voltage at the IREF pin, two gate-source voltages, from 1.19 V (`ff_hot_low`) to 1.51 V (`ss_cold`). It lies above VDD at several corners, so the reference source must come from a higher supply.
+The cost is the voltage at the IREF pin, two gate-source voltages, from 1.02 V (`ff_hot_low`) to 1.36 V (`ss_cold`). It lies above VDD at several corners, so the reference source must come from a higher supply.
 
 | device | size |
 |---|---|
 | M1, M2 | 28 fingers of 4 um / 0.13 um |
-| M3, M4 | 1 finger of 4 um / 0.13 um |
+| M3 | 1 finger of 4 um / 0.13 um |
+| M4 | 8 fingers of 4 um / 0.13 um |
 | Lg | `lg`: 5 turns, 12 um wide, 3 um apart, 142 um inside, 7.32 nH, ωL/Rs 23.0 |
 | Ls | `ls`: 2 turns, 24 um wide, 3 um apart, 100 um inside, 0.78 nH, ωL/Rs 15.7 |
 | Ld | `ld`: 5 turns, 14 um wide, 3 um apart, 120 um inside, 6.28 nH, ωL/Rs 24.2 |
-| Cin, Cex, Cp, Cs | `cap_cmim` 57.7, 10.0, 9.15 and 14.7 um square |
+| Cin, Cex, Cp, Cs | `cap_cmim` 57.7, 10.0, 9.15 and 15.4 um square |
 | CV, CD (VDD to VSS) | `cap_cmim` 30 and 60 um square |
 | RB, RV | `rppd` 0.5 um by 20 um |
 
@@ -35,25 +36,30 @@ The benches are xschem schematics in `benches/` that place the LNA as `XDUT` and
 
     signoff sim signoff/lna.toml sp --schematic
 
-and the figures below come from such runs at commit 491e31f.
+and the figures below come from such runs at commit 1d5a643.
 
-| corner | S11, dB | S21, dB | NF at 290 K, dB | S12, dB | Idd, mA | mu, least |
-|---|---|---|---|---|---|---|
-| tt | -17.32 | 17.99 | 0.63 | -30.2 | 4.22 | -0.99 |
-| ss_cold | -16.39 | 17.21 | 0.45 | -31.5 | 4.20 | -0.99 |
-| ss_hot | -14.60 | 15.85 | 0.82 | -31.3 | 4.17 | -0.99 |
-| ff_hot_low | -18.51 | 18.75 | 0.82 | -27.9 | 4.23 | -0.99 |
-| ff_cold_high | -23.37 | 20.41 | 0.46 | -28.4 | 4.26 | -0.99 |
-| ff_hot_high | -17.20 | 19.18 | 0.82 | -28.3 | 4.26 | -0.99 |
-| ff_lossy_passives | -16.29 | 16.78 | 0.61 | -31.6 | 4.20 | -0.99 |
-| ss_lean_passives | -19.98 | 19.66 | 0.65 | -28.4 | 4.23 | -0.99 |
+| corner | S11, dB | S21, dB | NF at 290 K, dB | S12, dB | IIP3, dBm | Idd, mA | mu, least |
+|---|---|---|---|---|---|---|---|
+| tt | -14.57 | 17.58 | 0.62 | -31.2 | -4.99 | 4.29 | -0.99 |
+| ss_cold | -14.35 | 17.04 | 0.44 | -32.6 | -7.57 | 4.33 | -0.98 |
+| ss_hot | -13.01 | 15.64 | 0.81 | -32.4 | -5.44 | 4.24 | -0.98 |
+| ff_hot_low | -15.83 | 18.20 | 0.82 | -29.0 | -8.86 | 4.25 | -0.99 |
+| ff_cold_high | -19.08 | 19.78 | 0.46 | -29.5 | -6.18 | 4.36 | -0.99 |
+| ff_hot_high | -15.29 | 18.51 | 0.82 | -29.3 | -5.73 | 4.28 | -0.99 |
+| ff_lossy_passives | -14.56 | 16.43 | 0.61 | -32.5 | -2.63 | 4.26 | -0.98 |
+| ss_lean_passives | -16.12 | 19.13 | 0.64 | -29.6 | -9.01 | 4.33 | -0.99 |
 
-S11, S21 and NF are the worst points of the band from 2.400 to 2.4835 GHz. Gain is tightest at `ss_hot`, with 0.85 dB of margin. In 20 mismatch samples at the typical corner the gain stays above 17.8 dB and S11 below -16.3 dB.
+S11, S21 and NF are the worst points of the band from 2.400 to 2.4835 GHz. Gain is tightest at `ss_hot`, with 0.64 dB of margin, and IIP3 at `ss_lean_passives`, with 1.0 dB. The `ip3` bench read every corner at -45 and -40 dBm a tone, with IM3 slopes from 3.02 to 3.21. In 20 mismatch samples at the typical corner the gain stays above 17.3 dB and S11 below -14.0 dB. M1 keeps at least 0.18 V above saturation (`ff_hot_low`) and M2 at least 0.29 V (`ss_cold`).
 
-Two binding rows are missed on the schematic:
+Cs trades gain against IIP3 through the swing at the drain. With Cs 14.7 um square the worst gain was 16.05 dB and the worst IIP3 -11.25 dBm, and with 16.3 um square 15.20 dB and -6.68 dBm.
 
-- **Stability.** With 1 nH in series with every pin, the least of mu and mu' is -0.99 at every corner. The one VSS bond carries both the input loop (through Ls) and the return of the output tank, so the drain current feeds back into M1's source. Near 1.6 GHz the on-chip supply decoupling CD also resonates with the VDD and VSS bonds. Without the VSS bond, mu stays at or above 1.000, and at 0.1 GHz it is exactly 1 because the series capacitors leave the two ports lossless there. An exploration that kept the input loop on VSS and moved the output tank's returns to VDD, removed CD, and added damping and bleed resistors reached 1.062 at every corner, but only with Ld's shield tied to VDD and a resistor in series with Lg's shield. In this library a spiral's shield is tied to its guard ring, which is the substrate, so that version cannot be built as it stands.
-- **IIP3.** The `ip3` bench (`signoff sim signoff/lna.toml ip3 --schematic`, at commit 491e31f) gives -10.09 dBm at `tt`, with an IM3 slope of 3.24 between -45 and -40 dBm a tone, and six of the eight corners fall under -10 dBm. The worst are `ss_cold` (-15.51 dBm) and `ss_lean_passives` (-15.28 dBm), where the slope at the top pair bent past 3.3 and the bench stepped down to -50 and -45 dBm. The best is `ff_lossy_passives` with -5.82 dBm.
+One binding row is missed on the schematic: stability. With 1 nH in series with every pin, the least of mu and mu' is -0.99 at every corner. The one VSS bond carries both the input loop (through Ls) and the return of the output tank, so the drain current feeds back into M1's source. Near 1.6 GHz the on-chip supply decoupling CD also resonates with the VDD and VSS bonds. Without the VSS bond, mu stays at or above 1.000, and at 0.1 GHz it is exactly 1 because the series capacitors leave the two ports lossless there. Three attempts are recorded here, all in exploration decks outside the repository:
+
+1. The design as it stands: -0.99 at every corner.
+2. The output tank's returns (Cp, CV) moved to VDD, CD removed, rppd bleed resistors of about 1.5 kohm from RFIN and RFOUT to VSS, 4 kohm across Ld, and small spirals with resistors across them in series at both ports reached 1.062 at every corner. It needs Ld's shield tied to VDD and a resistor in series with Lg's shield. In this library a spiral's shield is tied to its guard ring, which is the substrate, so it cannot be built as it stands.
+3. The same with every shield on VSS reached 1.062 and met every other row, but only with smaller spirals of less Cox: Lg of 8.9 nH at ωL/Rs 12.7 and Ld of 4.5 nH at 11.2. These break the spiral budget of 16 and would put the extracted Lg under the row `lg_q` at `ss_hot`.
+
+The spirals' Cox to the shield, and so to VSS, is what closes the loop through the VSS bond. A buildable way out is a spiral whose shield frame is tied to its own net rather than to its ring, or a second ground pin, which the port list does not have.
 
 ## Supply current over mismatch
 
@@ -61,16 +67,16 @@ A 200-sample `op` run at the typical corner, outside CI, made with
 
     signoff sim signoff/lna.toml op --schematic --corner tt --samples 200
 
-at commit 2ff69f1 gave a mean of 4.205 mA, a sigma of 0.199 mA (4.7 %), a worst sample of 4.650 mA and a mean plus three sigma of 4.802 mA. At `ff_hot_high` the current is 4.257 mA, so the worse of the two is 4.80 mA, under the 5 mA limit. The replica holds the current within 2.3 % from corner to corner, so mismatch, not the corners, sets the margin here.
+at commit 1d5a643 gave a mean of 4.277 mA, a sigma of 0.201 mA (4.7 %), a worst sample of 4.722 mA and a mean plus three sigma of 4.880 mA. At `ff_hot_high` the current is 4.277 mA, so the worse of the two is 4.88 mA, under the 5 mA limit. The replica holds the current within 2.9 % from corner to corner, so mismatch, not the corners, sets the margin here.
 
 ## Noise figure checks
 
-The `sp` bench's noise figure equals that of a `.noise` run of the same deck to the printed digit at every point of the band (`build/venv/bin/python benches/nf_check.py` on the `tt` run folder of `signoff sim signoff/lna.toml sp --schematic --corner tt`, at commit fe4dbdc: 0.612 dB at 2.400 GHz, both with the source at 27 C). By hand, Lg's series resistance of 4.81 ohm in series with the 50 ohm source accounts for 0.40 dB of the 0.61 dB, and Ls's 0.75 ohm for 0.06 dB, which leaves about 0.15 dB for M1, M2 and the bias resistors.
+The `sp` bench's noise figure equals that of a `.noise` run of the same deck to the printed digit at every point of the band (`build/venv/bin/python benches/nf_check.py` on the `tt` run folder of `signoff sim signoff/lna.toml sp --schematic --corner tt`, at commit 1d5a643: 0.604 dB at 2.400 GHz, both with the source at 27 C). By hand, Lg's series resistance of 4.81 ohm in series with the 50 ohm source accounts for 0.40 dB of it, and Ls's 0.75 ohm for 0.06 dB, which leaves about 0.15 dB for M1, M2 and the bias resistors.
 
-Ls is sized by what its loss costs. Running the `tt` run folder of the `sp` bench again with Ls's series resistance at zero (`build/venv/bin/python benches/ls_share.py` on that folder, at commit 1c41979) raised the worst S21 of the band from 17.99 to 18.17 dB and lowered the worst noise figure at 290 K from 0.632 to 0.620 dB. Ls's 0.75 ohm therefore costs 0.18 dB of gain and 0.01 dB of noise figure, and a wider Ls would buy little.
+Ls is sized by what its loss costs. Running the same run folder again with Ls's series resistance at zero (`build/venv/bin/python benches/ls_share.py` on that folder, at commit 1d5a643) raised the worst S21 of the band from 17.58 to 17.77 dB and lowered the worst noise figure at 290 K from 0.624 to 0.613 dB. Ls's 0.75 ohm therefore costs 0.19 dB of gain and 0.01 dB of noise figure, and a wider Ls would buy little.
 
 ## Limits
 
 - The layout, its extraction and every row after extraction are not done yet.
 - The `op` bench reads the devices' saturation margins by their schematic names, so it runs on the schematic only.
-- The `p1db` stretch row reads -25.04 dBm at `tt` (`signoff sim signoff/lna.toml p1db --schematic --corner tt`, at commit de93f3b), under its -20 dBm. It gates nothing.
+- The `p1db` stretch row reads -21.24 dBm at `tt` (`signoff sim signoff/lna.toml p1db --schematic --corner tt`, at commit 1d5a643), under its -20 dBm. It gates nothing.
