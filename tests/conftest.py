@@ -32,3 +32,18 @@ def need(*tools):
     missing = [tool for tool in tools if not shutil.which(tool)]
     if missing:
         pytest.fail(f"the test needs {', '.join(missing)} on PATH")
+
+
+def run_ngspice(deck, names, timeout=120):
+    """Run a deck in batch in its own folder; returns the run and the values it echoed as NAME = number."""
+    import re
+    import subprocess
+    need("ngspice")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent,
+                            timeout=timeout)
+    pattern = "|".join(re.escape(name) for name in names)
+    return result, dict(re.findall(rf"^({pattern}) = (\S+)", result.stdout, re.M))
+
+
+def ngspice_failed(deck, result):
+    pytest.fail(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")

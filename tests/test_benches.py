@@ -2,13 +2,12 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, need
+from conftest import ROOT, need, ngspice_failed, run_ngspice
 
 sys.path.insert(0, str(ROOT / "benches"))
 import nf290  # noqa: E402
@@ -39,10 +38,9 @@ def pad_noise_figure(folder, temperature):
         "echo loss = $&loss",
         ".endc",
         ".end", ""]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=60)
-    values = dict(re.findall(r"^(nf_raw|loss) = (\S+)", result.stdout, re.M))
+    result, values = run_ngspice(deck, ("nf_raw", "loss"), timeout=60)
     if result.returncode != 0 or len(values) != 2:
-        pytest.fail(f"ngspice failed on the pad:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+        ngspice_failed(deck, result)
     return float(values["nf_raw"]), float(values["loss"])
 
 

@@ -2,12 +2,11 @@
 
 import math
 import re
-import subprocess
 
 import numpy as np
 import pytest
 
-from conftest import need
+from conftest import need, ngspice_failed, run_ngspice
 from emmcoil import segments as segmentfile
 from emmcoil.model import figures, quality, spice
 
@@ -34,11 +33,11 @@ def ngspice_impedance(folder, library, name, freqs):
     lines += ["ac dec 2000 1e8 1e11", "let zi = imag(v(p))", f"wrdata {sweep} zi", ".endc", ".end", ""]
     deck = folder / f"{name}_q.cir"
     deck.write_text("\n".join(lines))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120)
-    values = dict(re.findall(r"^(z[ri]\d+) = (\S+)", result.stdout, re.M))
+    names = [f"z{part}{index}" for index in range(len(freqs)) for part in "ri"]
+    result, values = run_ngspice(deck, names)
     text = result.stdout + result.stderr
     if result.returncode != 0 or len(values) != 2 * len(freqs) or re.search(r"error|warning", text, re.I):
-        pytest.fail(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+        ngspice_failed(deck, result)
     impedances = [complex(float(values[f"zr{index}"]), float(values[f"zi{index}"])) for index in range(len(freqs))]
     return impedances, np.loadtxt(sweep)
 

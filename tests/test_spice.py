@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import need
+from conftest import need, ngspice_failed, run_ngspice
 from emmcoil import segments as segmentfile
 from emmcoil.model import figures, resistance, spice
 
@@ -30,11 +30,10 @@ def ac_impedance(deck, title, deck_lines, corner, temperature, sources, impedanc
         "echo zi = $&zi",
         ".endc",
         ".end", ""]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent, timeout=60)
-    values = dict(re.findall(r"^(zr|zi) = (\S+)", result.stdout, re.M))
+    result, values = run_ngspice(deck, ("zr", "zi"), timeout=60)
     text = (result.stdout + result.stderr).lower()
     if result.returncode != 0 or len(values) != 2 or "error" in text or "warning" in text:
-        pytest.fail(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+        ngspice_failed(deck, result)
     return complex(float(values["zr"]), float(values["zi"]))
 
 

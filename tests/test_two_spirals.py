@@ -1,13 +1,11 @@
 # Two placed spirals: one coupling file for both netlists, and the size of the coupling
 
 import math
-import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, need
+from conftest import ROOT, need, ngspice_failed, run_ngspice
 from emmcoil import extract, placement
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -52,8 +50,7 @@ def s21(folder, name, netlists, coupling):
         "echo s21_im = $&other",
         ".endc",
         ".end", ""]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120)
-    values = dict(re.findall(r"^(s21_re|s21_im) = (\S+)", result.stdout, re.M))
+    result, values = run_ngspice(deck, ("s21_re", "s21_im"))
     text = (result.stdout + result.stderr).lower()
     return result, values, text
 
@@ -61,7 +58,7 @@ def s21(folder, name, netlists, coupling):
 def run(folder, name, netlists, coupling):
     result, values, text = s21(folder, name, netlists, coupling)
     if result.returncode != 0 or len(values) != 2 or "error" in text:
-        pytest.fail(f"ngspice failed on {name}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+        ngspice_failed(folder / f"{name}.cir", result)
     wave = complex(float(values["s21_re"]), float(values["s21_im"]))
     # Two spirals with nothing between them but ground give no S21 at all
     size = 20 * math.log10(abs(wave)) if abs(wave) > 0 else -math.inf
