@@ -12,8 +12,8 @@ SIGNOFF_LVS := signoff run signoff/lna.toml -v -D view=lvs --only lvs
 # Run the project's own sources, also in a copy whose venv was installed from elsewhere
 export PYTHONPATH := $(CURDIR)
 
-SPIRALS := lg ld ls
-CELLS := lg ld ls
+SPIRALS := lg ld ls lp
+CELLS := lg ld ls lp
 SCHEMATICS := $(CELLS) lna
 FLOORPLANS := lna
 BENCHES := lgq op sp stab ip3 p1db

@@ -1,6 +1,7 @@
 # Drain and source inductors of the LNA
 
 import importlib.util
+import json
 import math
 
 import pytest
@@ -42,6 +43,14 @@ def test_extracted_spiral_meets_its_target(spiral_build, tmp_path, name):
     lines = [f".include {spiral_build / 'models' / 'inductor2.lib'}", f".include {target}",
              f".include {spiral_build / 'extracted' / f'{name}.coupling.spice'}", f"XDUT a b 0 {name}"]
     z = series_impedance(tmp_path, lines, 0, 27)
+
+    # Take away the shunt branch that a shield tied to LA puts across the spiral, from LB back to LA
+    figures = json.loads((spiral_build / "models" / f"{name}.json").read_text())["figures"]
+    if figures["tie"]:
+        omega = 2 * math.pi * 2.4e9
+        across = 1 / (2 * figures["rsi"] + 1 / (1j * omega * figures["cox"] / 2))
+        print(f"{name}: the shield on LA puts {across:.5f} S across the spiral")
+        z = 1 / (1 / z - across)
     inductance = z.imag / (2 * math.pi * 2.4e9) * 1e9
     print(f"extracted {name} at the typical corner: {z.real:.3f} + j{z.imag:.2f} ohm, {inductance:.3f} nH, "
           f"wL/Rs {z.imag / z.real:.2f}")

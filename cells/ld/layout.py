@@ -10,10 +10,12 @@ SPACE = 3.0
 INNER = 120.0
 STRAP = True
 RING = {"distance": 10.0, "width": 1.0, "gap": 2.0}
+# The shield sits on LA, the supply end, so that Cox stays in the output tank and off the ground pin
+TIE = "LA"
 
 
 def build(build_dir="build", name="ld"):
-    return inductor.build(build_dir, name, TURNS, WIDTH, SPACE, INNER, STRAP, RING)
+    return inductor.build(build_dir, name, TURNS, WIDTH, SPACE, INNER, STRAP, RING, TIE)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ RAY = 2  # dbu
 
 # name: (layer, datatype); the kit's via and lower metal layers, which the drawing code does not use
 GDS = {**{name: layers.LAYERS[name] for name in ("GatPoly", "Cont", "Activ", "pSD", "Metal1", "TopMetal1",
-                                                  "TopMetal2", "IND")},
+                                                  "TopVia2", "TopMetal2", "IND")},
        "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
        "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0)}
 CUTS = {"Cont": ("GatPoly", "Activ", "Metal1"), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
@@ -269,10 +269,34 @@ def _roots(netted, potentials, piece):
     return {potentials.root(net) for net in _nets_in(netted, db.Region(piece))}
 
 
+def _lead(layout, top, drawn, label):
+    """The TopMetal2 polygon that carries a port's text."""
+    index = layout.find_layer(*layers.LAYERS["TopMetal2.text"])
+    texts = [] if index is None else [shape.text for shape in top.shapes(index).each() if shape.is_text()]
+    found = [text for text in texts if text.string == label]
+    if len(found) != 1:
+        raise CheckError(f"the cell labels {label} {len(found)} times on TopMetal2, not once")
+    spot = db.Box(found[0].x - 1, found[0].y - 1, found[0].x + 1, found[0].y + 1)
+    return drawn["TopMetal2"].interacting(db.Region(spot))
+
+
+def _tied_to_lead(lead, drawn, netted, potentials, marker, reference):
+    """Whether a TopVia2 cut outside the marker joins the lead to TopMetal1 on the frame's net."""
+    cuts = (drawn["TopVia2"] & lead) - db.Region(marker)
+    return reference in {potentials.root(net) for net in _nets_in(netted["TopMetal1"], cuts)}
+
+
 def check(gds, cell, segments):
-    """Faults of the ground shield and guard ring of the spiral in a cell, read with its segment file."""
+    """Faults of the ground shield and guard ring of the spiral in a cell, read with its segment file.
+
+    A shield tied to LA (its record says so) must reach the LA lead through a via stack outside the
+    marker and stay off the ring, which holds the substrate.
+    """
     layout, top = read_layout(gds, cell)
     record = read_record(segments)
+    tie = (record.shield or {}).get("tie", "ring")
+    if tie not in ("ring", "LA"):
+        raise CheckError(f"segment file {segments} ties the shield to {tie!r}, which the check does not know")
     units = _Units(layout.dbu)
     drawn = {name: _drawn(layout, top, name) for name in GDS}
 
@@ -341,10 +365,20 @@ def check(gds, cell, segments):
     elif not far:
         faults.append(f"missing ring: no p+ Activ with Metal1 runs round the marker {RING_DISTANCE:g} um or more "
                       f"from it, cut at most once")
-    elif reference is not None and not any(_roots(netted["Metal1"], potentials, piece) == {reference} and
-                                           _roots(netted["Activ"], potentials, piece) == {reference}
-                                           for piece in far):
+    elif tie == "ring" and reference is not None and not any(
+            _roots(netted["Metal1"], potentials, piece) == {reference} and
+            _roots(netted["Activ"], potentials, piece) == {reference} for piece in far):
         faults.append("missing ring: the ring's Activ and Metal1 are not on the net of the shield's frame")
+    elif tie == "LA" and reference is not None and any(
+            reference in _roots(netted["Metal1"], potentials, piece) | _roots(netted["Activ"], potentials, piece)
+            for piece in far):
+        faults.append("shield on the ring: the frame is tied to LA, so a tie to the ring shorts LA to the substrate")
+
+    # Follow a shield tied to LA up to the lead
+    if tie == "LA" and reference is not None:
+        lead = _lead(layout, top, drawn, "LA")
+        if not _tied_to_lead(lead, drawn, netted, potentials, marker, reference):
+            faults.append("shield not tied to LA: no via stack joins the frame's net to the LA lead outside the marker")
     return faults
 
 

@@ -18,6 +18,8 @@ LAYERS = {
     "TopMetal1.nofill": (126, 23), "TopMetal2.nofill": (134, 23),
     "NWell": (31, 0), "Substrate": (40, 0), "SalBlock": (28, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0),
     "Metal5": (67, 0), "Metal5.text": (67, 25), "MIM": (36, 0), "Vmim": (129, 0), "TopMetal1.text": (126, 25),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "TopVia1": (125, 0),
 }
 NOFILL = ["Activ.nofill", "GatPoly.nofill", "Metal1.nofill", "Metal2.nofill", "Metal3.nofill", "Metal4.nofill",
           "Metal5.nofill", "TopMetal1.nofill", "TopMetal2.nofill"]

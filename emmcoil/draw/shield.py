@@ -5,7 +5,7 @@ import math
 
 import klayout.db as db
 
-from . import layers
+from . import layers, via
 
 DBU = 0.001  # um
 STRIP = 1.5  # um
@@ -18,6 +18,11 @@ CUT = 2.0  # um
 TIE = 3.0  # um
 # side: (axis of the strips' length, sign of the outer end)
 QUADRANTS = {"bottom": (1, -1), "right": (0, 1), "top": (1, 1), "left": (0, -1)}
+# where the frame is tied: to the guard ring, or up to the outer lead LA through a via stack
+TIES = ("ring", "LA")
+# A frame tied to LA at one point is stacked from Metal1 up to TopMetal1, so its own resistance stays small
+STACKED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+MARGIN = 0.15  # um between the cuts of touching frame boxes
 
 
 class ShieldError(ValueError):
@@ -39,6 +44,9 @@ class Shield:
     cut: tuple  # (x1, x2) of the frame's cut in its top side
     ties: list  # Metal1 boxes from the frame to the ring
     points: list  # where each tie meets the frame's centre line
+    tie: str = "ring"
+    ladder: dict = dataclasses.field(default_factory=dict)  # via stack boxes by layer, with the tie to LA
+    layers: tuple = ("Metal1",)  # of the frame
 
     def record(self):
         """The part that the model reads, kept in the spiral's segment file."""
@@ -47,8 +55,9 @@ class Shield:
         return {"layer": "GatPoly", "strip": self.strip, "slot": self.slot,
                 "strips": [list(strip) for strip in self.strips], "contacts_per_strip": self.contacts_per_strip,
                 "box": list(self.box),
-                "frame": {"layer": "Metal1", "width": self.width, "line": list(line), "cut": list(self.cut),
-                          "ties": [list(point) for point in self.points]}}
+                "frame": {"layer": "Metal1", "layers": list(self.layers), "width": self.width, "line": list(line),
+                          "cut": list(self.cut), "ties": [list(point) for point in self.points]},
+                "tie": self.tie}
 
 
 def _grid(value, up=False):
@@ -173,15 +182,44 @@ def _ties(inner, frame, ring):
                                                                       for point in points]
 
 
-def layout(segments, outer, edge, strip=STRIP, slot=SLOT, overhang=OVERHANG, frame=FRAME, cut=CUT, ring=None):
+def _ladder(segments, edge, bottom, frame, bands):
+    """The frame stacked up to TopMetal1, and TopVia2 up to the outer lead LA where the lead crosses its bottom band.
+
+    The lead's port end runs one lead width past the marker's bottom edge, as the spiral generator draws it.
+    """
+    metal = next((layer for layer in segments[0].layers if layer.name == "TopMetal2"), None)
+    if metal is None:
+        raise ShieldError("the outer lead has no TopMetal2, so the frame cannot be tied to LA")
+    x1, _, x2, _ = segments[0].outline(metal)
+    if edge - (x2 - x1) > bottom - frame + 1e-9:
+        raise ShieldError(f"the outer lead ends {edge - (x2 - x1) - (bottom - frame):g} um above the bottom of the "
+                          "frame, so the frame cannot be tied to LA")
+    box = (x1, bottom - frame, x2, bottom)
+    shapes = {}
+    try:
+        for band in bands:
+            for name, boxes in via.ladder(band, STACKED[0], STACKED[-1], MARGIN).items():
+                shapes.setdefault(name, []).extend(boxes)
+        shapes["TopVia2"] = via.ladder(box, "TopMetal1", "TopMetal2")["TopVia2"]
+    except ValueError as error:
+        raise ShieldError(f"the frame cannot be tied to LA: {error}") from None
+    return shapes, ((x1 + x2) / 2, bottom - frame / 2)
+
+
+def layout(segments, outer, edge, strip=STRIP, slot=SLOT, overhang=OVERHANG, frame=FRAME, cut=CUT, ring=None,
+           tie="ring"):
     """The shield under a spiral centred on the origin whose marker box is (-outer, edge, outer, outer).
 
     Diagonal slots split it into four quadrants, and each quadrant's strips run at right angles to the
     turn sides above them, from the diagonal out to a Metal1 frame just outside the marker. The frame is
     cut once at the top middle. No GatPoly lies under the leads, the underpass or the return stub, and a
-    strip that such a gap cuts keeps only the part joined to its outer end. Metal1 ties join the frame to
-    the guard ring, whose inner box `ring` is, when one is given.
+    strip that such a gap cuts keeps only the part joined to its outer end. With `tie` "ring", Metal1 ties
+    join the frame to the guard ring, whose inner box `ring` is, when one is given. With "LA", the frame
+    is left off the ring and joins the outer lead through a via stack where the lead crosses its bottom band,
+    so the shield sits on LA's net.
     """
+    if tie not in TIES:
+        raise ShieldError(f"the shield is tied to one of {', '.join(TIES)}, not {tie!r}")
     least = max(layers.rule("Gat_a"), 2 * max(layers.rule("Cnt_d"), layers.rule("M1_c1")) + layers.rule("Cnt_a"))
     if not least <= strip <= WIDEST_STRIP:
         raise ShieldError(f"strips must be {least:g} to {WIDEST_STRIP:g} um wide, not {strip}")
@@ -241,8 +279,17 @@ def layout(segments, outer, edge, strip=STRIP, slot=SLOT, overhang=OVERHANG, fra
              (cut / 2, half, outside[2], outside[3]),                  # top, right of the cut
              (outside[0], half, -cut / 2, outside[3]),                 # top, left of the cut
              (outside[0], outside[1], -half, outside[3])]              # left
-    ties, points = _ties(inner, frame, ring) if ring is not None else ([], [])
-    return Shield(strip, slot, strips, bands, contacts, per_strip or 0, inner, frame, (-cut / 2, cut / 2), ties, points)
+    ladder, stacked = {}, ("Metal1",)
+    if tie == "LA":
+        # Split the frame into boxes that only touch, one stack each
+        pieces = [bands[0], (half, bottom, outside[2], outside[3]), (cut / 2, half, half, outside[3]),
+                  (-half, half, -cut / 2, outside[3]), (outside[0], bottom, -half, outside[3])]
+        ladder, point = _ladder(segments, edge, bottom, frame, pieces)
+        ties, points, stacked = [], [tuple(_grid(value) for value in point)], STACKED
+    else:
+        ties, points = _ties(inner, frame, ring) if ring is not None else ([], [])
+    return Shield(strip, slot, strips, bands, contacts, per_strip or 0, inner, frame, (-cut / 2, cut / 2), ties, points,
+                  tie, ladder, stacked)
 
 
 def _region(boxes):
@@ -252,15 +299,18 @@ def _region(boxes):
     return region.merged()
 
 
-def draw(cell, record, outer, edge, ring, **sizes):
-    """Draw the shield under a drawn spiral, tied to its guard ring, and record it on the spiral's record.
+def draw(cell, record, outer, edge, ring, tie="ring", **sizes):
+    """Draw the shield under a drawn spiral, tied to its guard ring or to LA, and record it on the spiral's record.
 
     `ring` is the inner box (x1, y1, x2, y2) of the guard ring's metal in um. Returns the Shield.
     """
-    shield = layout(record.segments, outer, edge, ring=ring, **sizes)
+    shield = layout(record.segments, outer, edge, ring=ring, tie=tie, **sizes)
     layout_ = cell.layout()
     cell.shapes(layout_.layer(*layers.LAYERS["GatPoly"])).insert(_region(shield.strips))
     cell.shapes(layout_.layer(*layers.LAYERS["Cont"])).insert(_region(shield.contacts))
     cell.shapes(layout_.layer(*layers.LAYERS["Metal1"])).insert(_region(shield.frame + shield.ties))
+    for name, boxes in shield.ladder.items():
+        if name != "Metal1":
+            cell.shapes(layout_.layer(*layers.LAYERS[name])).insert(_region(boxes))
     record.shield = shield.record()
     return shield

@@ -21,7 +21,9 @@ def figures(spiral, kit, freq=None):
 
     The shunt branch is taken over the spiral's shield when it has one. Q is equation (2) with port m
     grounded, and srf is the self-resonance in Hz, infinite when it lies above the 1 THz that the search
-    covers.
+    covers. A shield tied to LA returns the shunt branch to LA, so there Q and srf are those with LA
+    grounded, which equation (2) gives alike, and the shield's own branch to the substrate (plate,
+    rsub, csub) lies across LA and the ring.
     """
     freq = spiral.freq if freq is None else freq
     inductance = greenhouse.inductance(spiral.segments)
@@ -45,6 +47,13 @@ def figures(spiral, kit, freq=None):
         "freq": freq,
     }
     values["wl_over_r"] = 2 * math.pi * freq * inductance / series.total
+
+    # Add the shield's own branch when it is tied to LA
+    values.update(tie=0, plate=0.0, rsub=0.0, csub=0.0, subbulk=0.0)
+    if spiral.shield is not None and spiral.shield.get("tie", "ring") == "LA":
+        found = substrate.plate(spiral.shield, kit)
+        values.update(tie=1, plate=found.c, rsub=found.substrate.rsi, csub=found.substrate.csi,
+                      subbulk=found.substrate.bulk)
 
     # Add Q and the self-resonance
     shunt = {name: values[name] for name in ("ls", "rs", "cs", "cox", "rsi", "csi")}
@@ -74,6 +83,9 @@ def build(build_dir, names):
         if spiral.shield is not None:
             print(f"{name}: {values['cover']:.1%} of the footprint lies over the shield; "
                   "the substrate loss of the rest is left out")
+        if values["tie"]:
+            print(f"{name}: the shield is tied to LA, and reaches the substrate through {values['plate'] * 1e12:.2f} pF "
+                  f"of oxide and {values['rsub']:.4g} ohm with {values['csub'] * 1e15:.1f} fF under it")
     folder = spice.write(build_dir, kit, written)
     print(f"wrote {folder / 'inductor2.lib'} and {len(written)} standalone subcircuits")
 

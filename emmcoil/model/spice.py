@@ -4,9 +4,10 @@ from pathlib import Path
 
 from .. import stack as stackmodule
 
-PARAMETERS = ("ls", "rs", "rs1", "rsv", "rsp", "share", "cs", "cox", "rsi", "csi", "bulk", "shunt", "turns", "din",
-              "freq")
+PARAMETERS = ("ls", "rs", "rs1", "rsv", "rsp", "share", "cs", "cox", "rsi", "csi", "bulk", "tie", "plate", "rsub",
+              "csub", "subbulk", "shunt", "turns", "din", "freq")
 LEAST_RESISTANCE = 1e-6  # ohm
+OPEN = 1e12  # ohm
 READINGS = ("w", "s", "d", "nr_r")
 
 
@@ -50,11 +51,19 @@ def _body(kit):
             ".func rsi_port(corner) {max(2*rsi*(1-bulk+bulk*scale_blk(corner)), "
             f"{number(LEAST_RESISTANCE)})}}",
             "C2 p p_si {shunt*cox/2}",
-            "R2 p_si sub r={rsi_port(spiral)}",
-            "C4 p_si sub {shunt*csi/2}",
+            "R2 p_si sh r={rsi_port(spiral)}",
+            "C4 p_si sh {shunt*csi/2}",
             "C3 m m_si {shunt*cox/2}",
-            "R3 m_si sub r={rsi_port(spiral)}",
-            "C5 m_si sub {shunt*csi/2}"]
+            "R3 m_si sh r={rsi_port(spiral)}",
+            "C5 m_si sh {shunt*csi/2}",
+            "* the shield sh: on the ring with tie = 0, where it is sub itself, or on p with tie = 1, where it",
+            "* reaches sub through the oxide under it (plate) and the substrate below (rsub with its bulk share",
+            "* subbulk, in parallel with csub)",
+            f"R4 sh sub r={{(tie > 0.5) ? {number(OPEN)} : {number(LEAST_RESISTANCE)}}}",
+            f"R5 sh p r={{(tie > 0.5) ? {number(LEAST_RESISTANCE)} : {number(OPEN)}}}",
+            "C6 sh sh_si {shunt*tie*plate}",
+            f"R6 sh_si sub r={{max(rsub*(1-subbulk+subbulk*scale_blk(spiral)), {number(LEAST_RESISTANCE)})}}",
+            "C7 sh_si sub {shunt*tie*csub}"]
 
 
 def library(kit):

@@ -200,7 +200,11 @@ def unshielded(segments, stack):
     RSi = (rho_epi t_epi + rho_bulk t_b) / A and CSi = eps0 A / (t_epi / eps_epi + t_b / eps_bulk).
     The ground is taken right below the spiral, not at the guard ring, so this is an estimate.
     """
-    area = capacitance.footprint(segments, stack).area() * DBU ** 2
+    return under(capacitance.footprint(segments, stack).area() * DBU ** 2, stack)
+
+
+def under(area, stack):
+    """The branch through the epitaxial layer and the bulk under a plate of `area` um2, as `unshielded` takes it."""
     figures = {}
     for name, layer in (("epi", stack.epi), ("bulk", stack.bulk)):
         if not isinstance(layer, dict):
@@ -209,6 +213,7 @@ def unshielded(segments, stack):
             if key not in layer:
                 raise SubstrateError(f"the stack's {name} layer lacks its {key}")
             figures[name, key] = _number(layer[key], f"the {name} {key}", above=0)
+    area = _number(area, "the plate's area", above=0)
 
     radius = math.sqrt(area / math.pi)
     depth = min(figures["bulk", "thickness"], math.pi * radius / 4)
@@ -219,6 +224,43 @@ def unshielded(segments, stack):
               + depth / figures["bulk", "permittivity"]) * METRE
     return Branch(rsi=(epi + bulk) / plate, csi=EPSILON0 * plate / series, bulk=bulk / (epi + bulk),
                   area=area, depth=depth)
+
+
+@dataclasses.dataclass(frozen=True)
+class Plate:
+    """A shield tied to a lead seen from the substrate: the oxide under it, then the substrate to the ring."""
+
+    c: float  # F, strips and frame over the oxide
+    substrate: Branch
+
+
+def plate(shield, stack):
+    """The branch from a shield tied to a lead down to the substrate.
+
+    The oxide capacitance takes the shield as one plane with its slots closed, as `plane` does, over
+    height 0 of the stack, where the ITF puts the substrate, with the fringe along its outline, and the
+    frame as a line of its stacked metals with a fringe along both edges. The substrate under the whole
+    shield, frame included, is taken as `under` takes it, so it is an estimate of the same kind as for an
+    unshielded spiral.
+    """
+    region, top = plane(shield, stack)
+    _, _, layer, _ = read_shield(shield, stack)
+    line = read_frame(shield, stack)
+    frame = shield["frame"]
+    width = _number(frame["width"], "the frame's width", above=0)
+    metals = [stack.conductor(name) for name in frame.get("layers", [frame["layer"]])]
+    low, high = min(metal.bottom for metal in metals), max(metal.top for metal in metals)
+    try:
+        c = 0.0
+        for area, edge, bottom, thickness in ((region.area() * DBU ** 2, region.edges().length() * DBU,
+                                               layer.bottom, top - layer.bottom),
+                                              (line.length * width, 2 * line.length, low, high - low)):
+            c += area * stack.area_capacitance(0.0, bottom) * 1e-18
+            c += edge * METRE * EPSILON0 * stack.permittivity(0.0, bottom) * capacitance.fringe(bottom, thickness)
+    except StackError as error:
+        raise SubstrateError(str(error)) from None
+    x1, y1, x2, y2 = line.line
+    return Plate(c=c, substrate=under((x2 - x1 + width) * (y2 - y1 + width), stack))
 
 
 def shielded(segments, stack, shield):
@@ -310,7 +352,21 @@ def read_frame(shield, stack):
         raise SubstrateError(f"the frame's cut {cut} does not lie in its top side")
     if not isinstance(frame["ties"], (list, tuple)) or not frame["ties"]:
         raise SubstrateError("the shield's frame is not tied to the ring")
-    result = Frame(line, cut, metal.sheet / width, ())
+
+    # Take the stacked metals in parallel
+    names = frame.get("layers", [frame["layer"]])
+    if not isinstance(names, (list, tuple)) or not names or frame["layer"] not in names:
+        raise SubstrateError(f"the frame's layers {names!r} must be a list that holds its layer {frame['layer']}")
+    conductance = 0.0
+    for name in names:
+        try:
+            sheet = stack.conductor(name).sheet
+        except (StackError, TypeError):
+            raise SubstrateError(f"the frame's layer {name!r} is not a conductor of the stack") from None
+        if not sheet > 0:
+            raise SubstrateError(f"the frame's layer {name} has no sheet resistance")
+        conductance += width / sheet
+    result = Frame(line, cut, 1 / conductance, ())
     ties = []
     for index, point in enumerate(frame["ties"]):
         if not isinstance(point, (list, tuple)) or len(point) != 2:

@@ -1,0 +1,217 @@
+# Shields tied to LA: drawing, check, model and extraction
+
+import importlib.util
+import json
+import math
+import re
+import shutil
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT, need
+from emmcoil import segments as segmentfile
+from emmcoil.checks import CheckError
+from emmcoil.checks import shield as check
+from emmcoil.draw import shield, via
+from emmcoil.model import spice, substrate
+from test_spice import ac_impedance
+
+EPSILON0 = 8.854e-12  # F/m
+
+
+def load_layout(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_layout", ROOT / "cells" / name / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def drawn_lp(tmp_path_factory):
+    """lp as its cell draws it, shield tied to LA, with its model."""
+    from emmcoil import model
+    folder = tmp_path_factory.mktemp("lp")
+    load_layout("lp").build(folder)
+    model.build(folder, ["lp"])
+    return folder
+
+
+def _nm(*box):
+    return db.Box(*(round(value * 1000) for value in box))
+
+
+def damaged(source, folder, damage=None, record=None):
+    """lp of a build folder changed by damage(cell) and its record by record(data), in a new folder."""
+    layout = db.Layout()
+    layout.read(str(source / "gds" / "lp.gds"))
+    if damage:
+        damage(layout.cell("lp"))
+    gds, segments = folder / "gds" / "lp.gds", folder / "spirals" / "lp.json"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    segments.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    data = json.loads((source / "spirals" / "lp.json").read_text())
+    if record:
+        record(data)
+    segments.write_text(json.dumps(data))
+    return gds, segments
+
+
+def faults_of(gds, segments):
+    faults = check.check(gds, "lp", segments)
+    print(f"{len(faults)} faults", *faults[:6], sep="\n  ")
+    return faults
+
+
+def marker_of(cell):
+    layout = cell.layout()
+    return db.Region(cell.begin_shapes_rec(layout.find_layer(*check.GDS["IND"]))).bbox()
+
+
+# Drawing
+
+def test_tie_is_recorded(drawn_lp):
+    record = segmentfile.load(drawn_lp / "spirals" / "lp.json")
+    frame = record.shield["frame"]
+    print(f"tie {record.shield['tie']}, frame layers {frame['layers']}, ties {frame['ties']}")
+    assert record.shield["tie"] == "LA"
+    assert frame["layers"][0] == "Metal1" and frame["layers"][-1] == "TopMetal1"
+    assert len(frame["ties"]) == 1
+
+
+def test_unknown_tie_is_refused(drawn_lp):
+    record = segmentfile.load(drawn_lp / "spirals" / "lp.json")
+    with pytest.raises(shield.ShieldError, match="tied to one of"):
+        shield.layout(record.segments, 60.0, -60.0, tie="VDD")
+
+
+def test_lead_too_short_for_the_stack_is_refused(tmp_path):
+    # A 4 um lead ends 1 um above the bottom of the frame, which lies 2 + 3 um under the marker
+    from emmcoil.draw import inductor
+    with pytest.raises(shield.ShieldError, match="outer lead ends 1 um above"):
+        inductor.build(tmp_path, "short", 2, 4.0, 3.0, 50.0, True, None, "LA")
+
+
+def test_ladder_bad_inputs():
+    with pytest.raises(ValueError, match="no via stack"):
+        via.ladder((0, 0, 10, 3), "TopMetal2", "Metal1")
+    with pytest.raises(ValueError, match="narrower than TopMetal1"):
+        via.ladder((0, 0, 10, 1.5), "Metal5", "TopMetal1")
+    shapes = via.ladder((0, 0, 10, 3), "Metal1", "Metal2")
+    assert set(shapes) == {"Metal1", "Via1", "Metal2"}
+
+
+# Check
+
+def test_lp_as_drawn_passes(drawn_lp):
+    assert faults_of(drawn_lp / "gds" / "lp.gds", drawn_lp / "spirals" / "lp.json") == []
+
+
+def test_stack_without_its_top_vias_fails(tmp_path, drawn_lp):
+    def damage(cell):
+        layer = cell.layout().find_layer(*check.GDS["TopVia2"])
+        kept = db.Region(cell.shapes(layer)) & db.Region(marker_of(cell))
+        cell.shapes(layer).clear()
+        cell.shapes(layer).insert(kept)
+    assert faults_of(*damaged(drawn_lp, tmp_path, damage)) == [
+        "shield not tied to LA: no via stack joins the frame's net to the LA lead outside the marker"]
+
+
+def test_frame_tied_to_the_ring_as_well_fails(tmp_path, drawn_lp):
+    def damage(cell):
+        box = marker_of(cell)
+        middle = (box.bottom + box.top) / 2000
+        # Run Metal1 from the left side of the frame out over the ring
+        cell.shapes(cell.layout().find_layer(*check.GDS["Metal1"])).insert(
+            _nm(box.left / 1000 - 12.0, middle - 1.5, box.left / 1000 - 3.0, middle + 1.5))
+    faults = faults_of(*damaged(drawn_lp, tmp_path, damage))
+    assert faults == ["shield on the ring: the frame is tied to LA, so a tie to the ring shorts LA to the substrate"]
+
+
+def test_record_of_a_ring_tie_on_a_cell_tied_to_la_fails(tmp_path, drawn_lp):
+    def record(data):
+        data["shield"]["tie"] = "ring"
+    faults = faults_of(*damaged(drawn_lp, tmp_path, record=record))
+    assert faults == ["missing ring: the ring's Activ and Metal1 are not on the net of the shield's frame"]
+
+
+def test_garbled_tie_raises(tmp_path, drawn_lp):
+    def record(data):
+        data["shield"]["tie"] = "VDD"
+    with pytest.raises(CheckError, match="ties the shield to 'VDD'"):
+        gds, segments = damaged(drawn_lp, tmp_path, record=record)
+        check.check(gds, "lp", segments)
+
+
+def test_missing_la_label_raises(tmp_path, drawn_lp):
+    def damage(cell):
+        layer = cell.layout().find_layer(*shield.layers.LAYERS["TopMetal2.text"])
+        for item in list(cell.shapes(layer).each()):
+            if item.is_text() and item.text.string == "LA":
+                cell.shapes(layer).erase(item)
+    with pytest.raises(CheckError, match="labels LA 0 times"):
+        gds, segments = damaged(drawn_lp, tmp_path, damage)
+        check.check(gds, "lp", segments)
+
+
+# Model
+
+def test_plate_against_a_hand_value(drawn_lp, kit):
+    record = segmentfile.load(drawn_lp / "spirals" / "lp.json")
+    found = substrate.plate(record.shield, kit)
+
+    # GatPoly over 0.4 um of Trench (8.85) and 0.4 um of field oxide (3.95), Metal1 over those and
+    # 0.04 um of nitride (6.5) and 0.64 um of oxide (4.1), areas only
+    poly = EPSILON0 / (0.4e-6 / 8.85 + 0.4e-6 / 3.95)
+    metal1 = EPSILON0 / (0.4e-6 / 8.85 + 0.4e-6 / 3.95 + 0.04e-6 / 6.5 + 0.64e-6 / 4.1)
+    x1, y1, x2, y2 = record.shield["box"]
+    width = record.shield["frame"]["width"]
+    frame = 2 * ((x2 - x1) + (y2 - y1) + 4 * width / 2) * width
+    hand = ((x2 - x1) * (y2 - y1) * poly + frame * metal1) * 1e-12
+    print(f"plate {found.c * 1e12:.3f} pF against {hand * 1e12:.3f} pF by hand without fringe; "
+          f"substrate {found.substrate.rsi:.1f} ohm")
+    assert 1.0 < found.c / hand < 1.35
+    assert found.substrate.rsi > 100
+
+
+def test_plate_against_magic(drawn_lp, tmp_path):
+    # Magic's capacitance from the shield's net to the substrate is a second method for the plate
+    from emmcoil import extract
+    need("magic")
+    folder = tmp_path / "build"
+    shutil.copytree(drawn_lp, folder)
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "lp.spice").write_text(".subckt lp LA LB VSS\n.ends\n")
+    target = extract.extract(folder, "lp")
+    found = re.search(r"^C\d+ LA VSS (\S+)$", target.read_text(), re.M)
+    assert found, target.read_text()
+    magic = float(found.group(1).replace("p", "e-12").replace("f", "e-15"))
+    model = json.loads((folder / "models" / "lp.json").read_text())["figures"]["plate"]
+    print(f"plate {model * 1e12:.3f} pF, Magic {magic * 1e12:.3f} pF")
+    assert 0.5 < model / magic < 1.5
+
+
+def test_plate_branch_in_ngspice(drawn_lp, tmp_path):
+    # With m open, the spiral and the shunt branch at m only close a loop back to p, so p sees the plate alone
+    figures = json.loads((drawn_lp / "models" / "lp.json").read_text())["figures"]
+    freq = 1e9
+    omega = 2 * math.pi * freq
+    under = 1 / (1 / figures["rsub"] + 1j * omega * figures["csub"])
+    hand = 1 / (1j * omega * figures["plate"]) + under
+    lines = [f".include {drawn_lp / 'models' / 'inductor2.lib'}", f".include {drawn_lp / 'models' / 'lp.lib'}",
+             "X1 a m 0 lp_model", "Rm m 0 1e15"]
+    z = ac_impedance(tmp_path / "plate.cir", "* plate of a shield tied to LA", lines, 0, 27,
+                     ["V1 a 0 dc 0 ac 1"], "-v(a)/i(v1)", freq)
+    print(f"p to sub {z:.2f} ohm, by hand {hand:.2f} ohm")
+    assert abs(z - hand) < 0.01 * abs(hand)
+
+
+def test_plate_leaves_with_the_shunt(drawn_lp, tmp_path):
+    values = json.loads((drawn_lp / "models" / "lp.json").read_text())
+    text = spice.instance_parameters(values["figures"], values["readings"], shunt=0)
+    lines = [f".include {drawn_lp / 'models' / 'inductor2.lib'}", f"X1 a m 0 inductor2 {text}", "Rm m 0 1e15"]
+    z = ac_impedance(tmp_path / "noshunt.cir", "* plate left out", lines, 0, 27, ["V1 a 0 dc 0 ac 1"],
+                     "-v(a)/i(v1)", 1e9)
+    print(f"p to sub with shunt = 0: {abs(z):.3g} ohm")
+    assert abs(z) > 1e9
