@@ -17,6 +17,9 @@ from .draw import layers
 
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 SPIRAL_LAYERS = ("TopMetal2", "TopMetal1", "TopVia2")
+# A shield tied to LA, from its strips up to the via stack that joins it to the lead
+SHIELD_LAYERS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+                 "TopVia1", "TopMetal1", "TopVia2")
 MARKER_LAYERS = ("IND", "IND.pin", "IND.text")
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
 PROBE = 0.1  # um beyond the marker, where a lead's net is looked up
@@ -84,6 +87,42 @@ def strip_spirals(layout, cell):
             cell.shapes(layer).clear()
     return [(box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
             for box in (polygon.bbox() for polygon in marker.each())]
+
+
+def tied_to_la(record):
+    """Whether a spiral's shield is tied to its LA lead rather than to its ring."""
+    return bool(record.shield) and record.shield.get("tie", "ring") == "LA"
+
+
+def _shield_box(placed):
+    """The outer box in um of a placed spiral's shield frame."""
+    frame = placed.record.shield["frame"]
+    half = frame["width"] / 2
+    x1, y1, x2, y2 = frame["line"]
+    corners = [placed.point(x, y) for x, y in ((x1 - half, y1 - half), (x2 + half, y2 + half))]
+    return (min(corners[0][0], corners[1][0]), min(corners[0][1], corners[1][1]),
+            max(corners[0][0], corners[1][0]), max(corners[0][1], corners[1][1]))
+
+
+def strip_shields(layout, cell, boxes):
+    """Take the shields tied to LA out of a flat cell, from the GatPoly up to the tie's TopVia2.
+
+    Magic would write such a shield's capacitance to the substrate as a plain capacitor from LA's net to
+    the substrate node, with nothing of the substrate's resistance under it, so the model's plate branch
+    is written in its place. Nothing else may lie inside a shield's frame.
+    """
+    if not boxes:
+        return
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(*(round(value / layout.dbu) for value in box)))
+    for name in SHIELD_LAYERS:
+        layer = layout.find_layer(*layers.LAYERS[name])
+        if layer is None:
+            continue
+        kept = db.Region(cell.begin_shapes_rec(layer)) - region
+        cell.shapes(layer).clear()
+        cell.shapes(layer).insert(kept)
 
 
 def lvs_view(source, target, cell_name):
@@ -339,14 +378,31 @@ def _model(build_dir, cell):
     return json.loads(path.read_text())
 
 
-def spiral_lines(build_dir, placed, nets, ground, shunt_prefix):
-    """The inductor2 instance of a spiral and its shunt branches, written as wiring, on the given nets."""
+def plate_branch(name, shield, substrate, figures):
+    """A shield tied to LA down to the substrate as wiring: its oxide, then RSi in parallel with CSi."""
+    from .model import spice
+    node = f"{name}_pl"
+    return [f"C{name}_pl {shield} {node} {spice.number(figures['plate'])}",
+            f"R{name}_sub {node} {substrate} {spice.number(figures['rsub'])}",
+            f"C{name}_sub {node} {substrate} {spice.number(figures['csub'])}"]
+
+
+def spiral_lines(build_dir, placed, nets, ground, shunt_prefix, substrate=None):
+    """The inductor2 instance of a spiral and its shunt branches, written as wiring, on the given nets.
+
+    The shunt branches end on `ground`, the shield's net. A shield tied to LA also gets its plate branch
+    to `substrate`, at the typical substrate resistivity, and the instance's third pin goes there.
+    """
     from .model import spice
     model = _model(build_dir, placed.cell)
-    parameters = spice.instance_parameters(model["figures"], model["readings"], shunt=0,
-                                           guard=placement.guard(placed.cell))
-    return [f"{placement.INDUCTOR} {nets[0]} {nets[1]} {ground} inductor2 {parameters}",
-            *shunt_branches(shunt_prefix, nets, ground, model["figures"])]
+    figures = model["figures"]
+    parameters = spice.instance_parameters(figures, model["readings"], shunt=0, guard=placement.guard(placed.cell))
+    tied = bool(figures.get("tie"))
+    if tied and substrate is None:
+        raise ExtractError(f"the shield of {placed.name or placed.cell} is tied to LA, and no substrate net is given")
+    return [f"{placement.INDUCTOR} {nets[0]} {nets[1]} {substrate if tied else ground} inductor2 {parameters}",
+            *shunt_branches(shunt_prefix, nets, ground, figures),
+            *(plate_branch(shunt_prefix, ground, substrate, figures) if tied else [])]
 
 
 def spiral_subcircuit(build_dir, cell):
@@ -357,7 +413,8 @@ def spiral_subcircuit(build_dir, cell):
         raise ExtractError(f"the spiral cell {cell} must have the ports {', '.join(PORTS)}, not {', '.join(ports)}")
     record = segmentfile.load(Path(build_dir) / "spirals" / f"{cell}.json")
     inside = placement.Placed((), cell, db.DTrans(), record)
-    return [f".subckt {cell} {' '.join(ports)}", *spiral_lines(build_dir, inside, PORTS[:2], PORTS[2], cell),
+    ground = PORTS[0] if tied_to_la(record) else PORTS[2]
+    return [f".subckt {cell} {' '.join(ports)}", *spiral_lines(build_dir, inside, PORTS[:2], ground, cell, PORTS[2]),
             f".ends {cell}"]
 
 
@@ -412,7 +469,11 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
     for item in placed:
         nets = lead_nets(netlist, regions, layout, cell, item, given)
         ground = shield_net(netlist, regions, layout, cell, _marker_box(item)) or substrate
+        if tied_to_la(item.record) and ground != nets[0]:
+            raise ExtractError(f"the shield of {item.name or item.cell} is tied to LA, but lies on {ground}, "
+                               f"not on LA's net {nets[0]}")
         spirals.append((item, nets, ground))
+    strip_shields(layout, cell, [_shield_box(item) for item, _, _ in spirals if tied_to_la(item.record)])
 
     # Extract the wiring without the spirals
     layout.write(str(folder / f"{cell_name}.gds"))
@@ -423,11 +484,11 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
     lines, kinds = [], []
     for item, nets, ground in spirals:
         if not item.path:
-            lines.extend(spiral_lines(build_dir, item, nets, ground, cell_name))
+            lines.extend(spiral_lines(build_dir, item, nets, ground, cell_name, substrate))
             continue
-        # Wire the spiral cell's ports in its schematic's order
+        # Wire the spiral cell's ports in its schematic's order, the ring of a shield tied to LA to the substrate
         order = schematic_ports(build_dir / "netlists" / f"{item.cell}.spice", item.cell)
-        wired = dict(zip(PORTS, (*nets, ground)))
+        wired = dict(zip(PORTS, (*nets, substrate if tied_to_la(item.record) else ground)))
         lines.append(f"{item.path[0]} {' '.join(wired[port] for port in order)} {item.cell}")
         if item.cell not in kinds:
             kinds.append(item.cell)

@@ -175,21 +175,61 @@ def test_plate_against_a_hand_value(drawn_lp, kit):
     assert found.substrate.rsi > 100
 
 
-def test_plate_against_magic(drawn_lp, tmp_path):
-    # Magic's capacitance from the shield's net to the substrate is a second method for the plate
+def _magic_plate(drawn_lp, folder):
+    """Magic's capacitance from LA to the substrate on lp with its spiral metal out and its shield kept."""
     from emmcoil import extract
     need("magic")
+    folder.mkdir()
+    layout, cell = extract.read_cell(drawn_lp / "gds" / "lp.gds", "lp")
+    extract.prepare(layout, cell)
+    layout.write(str(folder / "lp.gds"))
+    text = extract.run_magic(folder / "lp.gds", "lp", folder)
+    found = [extract.spice_number(value) for value in re.findall(r"^C\S* (?:LA VSS|VSS LA) (\S+)", text, re.M)]
+    assert found, text
+    return sum(found)
+
+
+def test_plate_against_magic(drawn_lp, tmp_path):
+    # Magic's capacitance from the shield's net to the substrate is a second method for the plate
+    magic = _magic_plate(drawn_lp, tmp_path / "magic")
+    model = json.loads((drawn_lp / "models" / "lp.json").read_text())["figures"]["plate"]
+    print(f"plate {model * 1e12:.3f} pF, Magic {magic * 1e12:.3f} pF")
+    assert 0.5 < model / magic < 1.5
+
+
+def _extracted(drawn_lp, folder):
+    from emmcoil import extract
+    need("magic")
+    shutil.copytree(drawn_lp, folder)
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "lp.spice").write_text(".subckt lp LA LB VSS\n.ends\n")
+    return extract.extract(folder, "lp").read_text()
+
+
+def test_extraction_writes_the_plate_branch_for_magic(drawn_lp, tmp_path):
+    # The shield leaves Magic's copy, so no plain capacitor from LA to the substrate is left of it
+    text = _extracted(drawn_lp, tmp_path / "build")
+    print(text)
+    plain = [float(value.replace("f", "e-15").replace("p", "e-12")) for value in
+             re.findall(r"^C\d+ (?:LA VSS|VSS LA) (\S+)$", text, re.M)]
+    assert sum(plain) < 20e-15
+    figures = json.loads((tmp_path / "build" / "models" / "lp.json").read_text())["figures"]
+    assert f"Clp_pl LA lp_pl {spice.number(figures['plate'])}" in text
+    assert f"Rlp_sub lp_pl VSS {spice.number(figures['rsub'])}" in text
+    assert re.search(r"^Rlp_si\d lp_ox\d LA ", text, re.M)
+    assert re.search(r"^XL1 LA LB VSS inductor2 .* tie=1 ", text, re.M)
+
+
+def test_spiral_cell_subcircuit_returns_the_shunt_to_la(drawn_lp, tmp_path):
+    from emmcoil import extract
     folder = tmp_path / "build"
     shutil.copytree(drawn_lp, folder)
     (folder / "netlists").mkdir()
     (folder / "netlists" / "lp.spice").write_text(".subckt lp LA LB VSS\n.ends\n")
-    target = extract.extract(folder, "lp")
-    found = re.search(r"^C\d+ LA VSS (\S+)$", target.read_text(), re.M)
-    assert found, target.read_text()
-    magic = float(found.group(1).replace("p", "e-12").replace("f", "e-15"))
-    model = json.loads((folder / "models" / "lp.json").read_text())["figures"]["plate"]
-    print(f"plate {model * 1e12:.3f} pF, Magic {magic * 1e12:.3f} pF")
-    assert 0.5 < model / magic < 1.5
+    lines = extract.spiral_subcircuit(folder, "lp")
+    print(*lines, sep="\n")
+    assert [line.split()[2] for line in lines if line.startswith("Rlp_si")] == ["LA", "LA"]
+    assert [line.split()[2] for line in lines if line.startswith(("Rlp_sub", "Clp_sub"))] == ["VSS", "VSS"]
 
 
 def test_plate_branch_in_ngspice(drawn_lp, tmp_path):
