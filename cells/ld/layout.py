@@ -5,7 +5,7 @@ import argparse
 from emmcoil.draw import inductor
 
 TURNS = 5
-WIDTH = 14.0
+WIDTH = 16.0
 SPACE = 3.0
 INNER = 120.0
 STRAP = True

@@ -10,14 +10,24 @@ C {iopin.sym} -400 -560 0 0 {name=p2 lab=RFOUT}
 C {iopin.sym} -400 -520 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -400 -480 0 0 {name=p4 lab=VSS}
 C {iopin.sym} -400 -440 0 0 {name=p5 lab=IREF}
-C {sg13g2_pr/cap_cmim.sym} -200 -300 0 0 {name=CIN model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} -200 -330 0 0 {name=l1 sig_type=std_logic lab=RFIN}
+C {lp/lp.sym} -500 -300 0 0 {name=XLPI}
+C {lab_pin.sym} -500 -330 0 0 {name=l42 sig_type=std_logic lab=RFIN}
+C {lab_pin.sym} -500 -270 0 0 {name=l43 sig_type=std_logic lab=pin}
+C {lab_pin.sym} -480 -300 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} -420 -300 0 0 {name=RSI w=10u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -420 -330 0 0 {name=l45 sig_type=std_logic lab=RFIN}
+C {lab_pin.sym} -420 -270 0 0 {name=l46 sig_type=std_logic lab=pin}
+C {sg13g2_pr/rppd.sym} -340 -300 0 0 {name=RBI w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -340 -330 0 0 {name=l47 sig_type=std_logic lab=RFIN}
+C {lab_pin.sym} -340 -270 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -200 -300 0 0 {name=CIN model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 -330 0 0 {name=l1 sig_type=std_logic lab=pin}
 C {lab_pin.sym} -200 -270 0 0 {name=l2 sig_type=std_logic lab=a1}
 C {lg/lg.sym} -100 -300 0 0 {name=XLG}
 C {lab_pin.sym} -100 -330 0 0 {name=l3 sig_type=std_logic lab=a1}
 C {lab_pin.sym} -100 -270 0 0 {name=l4 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -80 -300 0 1 {name=l5 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CEX model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CEX model=cap_cmim w=11.75u l=11.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=l6 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 0 -270 0 0 {name=l7 sig_type=std_logic lab=s1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M1 l=0.13u w=112u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -29,7 +39,7 @@ C {ls/ls.sym} 300 -100 0 0 {name=XLS}
 C {lab_pin.sym} 300 -130 0 0 {name=l12 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 300 -70 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 -100 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M2 l=0.13u w=112u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M2 l=0.13u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -400 0 0 {name=l15 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 220 -430 0 1 {name=l16 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 220 -370 0 1 {name=l17 sig_type=std_logic lab=d1}
@@ -38,13 +48,23 @@ C {ld/ld.sym} 400 -500 0 0 {name=XLD}
 C {lab_pin.sym} 400 -530 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 -470 0 0 {name=l20 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 420 -500 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=CP model=cap_cmim w=9.15u l=9.15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=CP model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -430 0 0 {name=l22 sig_type=std_logic lab=dout}
-C {lab_pin.sym} 500 -370 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CS model=cap_cmim w=15.4u l=15.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 -370 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CS model=cap_cmim w=15.2u l=15.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 0 {name=l24 sig_type=std_logic lab=dout}
-C {lab_pin.sym} 600 -370 0 0 {name=l25 sig_type=std_logic lab=RFOUT}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M4 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -370 0 0 {name=l25 sig_type=std_logic lab=pout}
+C {lp/lp.sym} 700 -400 0 0 {name=XLPO}
+C {lab_pin.sym} 700 -430 0 0 {name=l49 sig_type=std_logic lab=RFOUT}
+C {lab_pin.sym} 700 -370 0 0 {name=l50 sig_type=std_logic lab=pout}
+C {lab_pin.sym} 720 -400 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 780 -400 0 0 {name=RSO w=10u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 -430 0 0 {name=l52 sig_type=std_logic lab=RFOUT}
+C {lab_pin.sym} 780 -370 0 0 {name=l53 sig_type=std_logic lab=pout}
+C {sg13g2_pr/rppd.sym} 860 -400 0 0 {name=RBO w=1u l=8.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 -430 0 0 {name=l54 sig_type=std_logic lab=RFOUT}
+C {lab_pin.sym} 860 -370 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 100 0 0 {name=l26 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -180 70 0 1 {name=l27 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -180 130 0 1 {name=l28 sig_type=std_logic lab=n3}
@@ -62,7 +82,4 @@ C {lab_pin.sym} 100 120 0 0 {name=l36 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 100 180 0 0 {name=l37 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/cap_cmim.sym} 200 150 0 0 {name=CV model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 120 0 0 {name=l38 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 200 180 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=CD model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 120 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 180 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 180 0 0 {name=l39 sig_type=std_logic lab=VDD}

@@ -60,6 +60,19 @@ Q is evaluated at the design frequency with Rs of that frequency. Cp falls with 
 
 These figures come from the model step of `make` and from `emmcoil spiral` at commit 41c1b4d. Of `lg`'s footprint of 61164 um2, 92.1 % lies over the shield (the figure `cover`). Of RSi, 0.07 ohm lies in the frame, which has nine ties. With one tie at the bottom the frame alone would give 4.0 ohm. Without the shield, 98.6 % of RSi lies in the bulk, counted down to 110 um.
 
+### A shield tied to LA
+
+A spiral cell can tie its shield to its outer lead instead of its ring (`inductor.build(..., tie="LA")`). The load inductor `ld` does, because its LA end sits on VDD, the AC ground of the LNA's output, so its Cox stays in the output tank and off the one ground pin (`doc/lna.md`). The frame is then stacked from Metal1 up to TopMetal1, with a via array in every layer, and joined to the LA lead by a row of TopVia2 cuts where the lead crosses the frame's bottom band. With one tie the stacked frame keeps RSi small (0.69 ohm for `ld`, where a Metal1 frame alone would give 4.3 ohm). The shunt branch of each port then returns to LA, and Q and the self-resonance are those with LA grounded, which equation (2) gives alike.
+
+The shield itself then meets the substrate through its own oxide, so the model adds a plate branch from LA to the ring: `plate`, the capacitance of the shield with its slots closed over height 0 of the stack plus its fringe, and of the stacked frame, in series with `rsub` and `csub`, the epitaxial layer and bulk under the whole frame as the unshielded branch takes them. Its bulk share `subbulk` follows `RSBLK` at the corner. The model step of `make` printed these figures at commit 411e298 for `lp` and at the present Ld size for `ld`:
+
+| cell | plate | rsub | csub | by hand, areas only | Magic |
+|---|---|---|---|---|---|
+| `lp` | 0.757 pF | 2059 ohm | 24.5 fF | 0.702 pF | 1.014 pF |
+| `ld` | 6.08 pF | 702 ohm | 73.9 fF | | |
+
+The hand value takes the shield's box over 0.4 um of Trench and 0.4 um of field oxide and the frame over those and the nitride and the first oxide. Magic counts a fringe on every edge of every 1.5 um strip, which the closed plane leaves out, so it reads 34 % more (`tests/test_shield_tie.py`). The substrate under the plate is the same estimate as for an unshielded spiral, and the LNA's stability was held at half of `rsub` while it was sized.
+
 ## ngspice library
 
 `make` writes `build/models/inductor2.lib` with `.subckt inductor2 p m sub` and one standalone subcircuit `NAME_model p m sub` a spiral in `build/models/NAME.lib` for your own benches.
@@ -72,6 +85,8 @@ These figures come from the model step of `make` and from `emmcoil spiral` at co
 | `rsp`, `share` | the part of `rs` in strapped pieces, and TopMetal2's share of their current |
 | `rsi`, `csi` | the substrate branch of the whole spiral at the typical corner |
 | `bulk` | the share of `rsi` in the bulk, 0 over a shield |
+| `tie` | 0 for a shield on the ring (or none), 1 for a shield tied to LA, whose shunt branches then end on p |
+| `plate`, `rsub`, `csub`, `subbulk` | a shield tied to LA: its oxide capacitance to the substrate, the substrate under it, and the bulk share of `rsub` |
 | `shunt` | 1 for the shunt branches, 0 for an extracted netlist, which writes them as wiring capacitance |
 | `turns`, `din` | the true turns and inner diameter, which LVS does not compare |
 | `freq` | the design frequency of `rs` |
@@ -92,6 +107,7 @@ The bulk share of RSi follows `RSBLK` in the same way: `spiral = -1` takes the l
 | Q and self-resonance | an ngspice AC run of the standalone subcircuit of `lg` with m and sub grounded, with and without the shield, within 2 % at three frequencies and where Im(Z) crosses zero | `tests/test_quality.py` |
 | Cox | Magic's capacitance of the spiral net in the strapped `lg` over its shield, within 25 % (442.2 fF against 527.0 fF at commit 41c1b4d). The copy for Magic leaves out the no-fill layers, which Magic reads as obstructions that hide the shield | `tests/test_extract.py` |
 | the written subcircuit | an ngspice AC run of `-1/Y21` against the Python figures within 2 %, at the typical corner and at `spiral = -1` and 85 C, and of the shunt branches at each corner | `tests/test_spice.py` |
+| plate | a hand value of the areas without fringe (1.0 to 1.35 times), Magic's capacitance of the shield's net (0.5 to 1.5 times), and an ngspice AC run of the plate branch of `lp` against its hand impedance within 1 % | `tests/test_shield_tie.py` |
 
 `emmcoil.model.neumann` integrates the Neumann double line integral of dl . dl' / r numerically over the same segments, with no Grover formula. Each cross section is cut into filaments of equal current (up to 8 across and 2 up for pairs closer than three widths, 2 by 1 further apart), and the second segment's filaments lie on a grid one finer each way, so no two filaments meet, even within one segment. Along each segment, Gauss-Legendre points (4 a panel) sit on panels that grow by at most 2.5 times from the closest filament distance, so the near-singular part of the kernel is resolved. Segments at right angles give nothing, because dl . dl' is zero. On the spirals of the tests the two methods agree within 2 %, and the Neumann value runs about 0.3 % higher on a plain spiral, because the filament grid underestimates a bar's own geometric mean distance.
 
