@@ -43,12 +43,13 @@ First review
    * - 3
      - Without on-chip decoupling and with M2's gate on VDD, mu fell to 0.90.
      - serious
-     - ``vcas`` decoupled and fed through a resistor, supply decoupling, the stability row.
-     - The ``stab`` bench at every corner. The row is missed on the schematic (mu -0.98 at best,
-       ``doc/lna.md``) and stands in ``signoff/pending``: the one VSS bond carries the input loop
-       and the output tank's return, the spirals' Cox to their shields closes the loop through it,
-       and the on-chip supply decoupling resonates with the bonds near 1.6 GHz. The LNA's notes
-       record three attempts; the one that reached 1.062 needs a shield on its own net.
+     - ``vcas`` decoupled and fed through a resistor, and the stability row. The supply MIM of the
+       fix was built and then taken out again, because with one VSS pin it made the LNA unstable
+       (findings 21 to 24).
+     - The ``stab`` bench at every corner on the schematic (``signoff sim signoff/lna.toml stab
+       --schematic``: 1.064 at worst, at commit 57164ca) and ``benches/stab_probe.py``, which puts
+       the supply MIM back and reads -0.76 with it (``doc/lna.md``). The row after extraction comes
+       with the layout.
    * - 4
      - A closed guard ring reflects ohms into Lg's Rs.
      - serious
@@ -243,3 +244,58 @@ spirals, keeps the schematic's instance paths and writes each cell's coupling fi
        ``test_coupling_just_inside_one_is_written_inside``,
        ``test_missing_repeated_and_stray_pairs_are_refused`` and
        ``test_matrix_that_is_not_positive_definite_is_refused``.
+
+Stability with one ground pin
+-----------------------------
+
+The first LNA read mu = -0.99 at every corner with 1 nH on every pin. Exploration runs took the
+loop apart one part at a time, and ``benches/stab_probe.py`` puts each part of the fix back in the
+design of commit 57164ca.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The one VSS bond carried the input loop and the return of the output tank, CV and the
+       supply MIM, and the supply MIM resonated with the two bonds near 1.6 GHz.
+     - critical
+     - Ld, Cp and CV return to VDD, and no MIM lies across VDD and VSS. The supply is decoupled
+       on the board.
+     - The ``stab`` bench at every corner, and ``benches/stab_probe.py``: a 60 um supply MIM in
+       series with 10, 30, 100 and 300 ohm gives -0.76, -0.17, 0.46 and 1.03.
+   * - 22
+     - A shield on its ring puts a spiral's Cox from the drain to VSS, which couples the output
+       into the VSS bond, and the library could tie a shield to nothing else.
+     - critical
+     - A shield can be tied to its LA lead through a frame stacked up to TopMetal1
+       (``tie="LA"``). ``ld`` and the suppressors ``lp`` are tied so. The shield check follows the
+       tie up to the lead and fails a shield tied to both, and the fault ``untied_la`` drops the
+       tie's TopVia2 and must fail it.
+     - ``tests/test_shield_tie.py`` (the tie drawn, recorded and checked, a missing TopVia2, a tie
+       to the ring as well, a record that disagrees, garbled inputs), the fault ``untied_la`` in
+       ``signoff/lna.toml``, and ``benches/stab_probe.py``: the suppressors' shields on their rings
+       give 0.56.
+   * - 23
+     - A shield tied to a lead meets the substrate through its own oxide, 6.08 pF for ``ld``, and
+       Magic writes that as a plain capacitor from LA's net to the substrate.
+     - serious
+     - The model adds the plate branch, the oxide in series with the substrate under the shield,
+       and the extraction takes such a shield out of Magic's copy and writes the model's branch.
+       The substrate is an estimate: the LNA stays stable with it at half (1.057) and nearly
+       loses its margin at a quarter (1.015).
+     - ``tests/test_shield_tie.py`` (the plate against a hand value and against Magic, the branch
+       in ngspice, the extraction's netlist) and ``benches/stab_probe.py``.
+   * - 24
+     - With DC-blocked ports, mu tends to exactly 1 at 0.1 GHz, and at 20 GHz the bonds leave both
+       ports nearly lossless too, so no lossless network could reach 1.05 at either end.
+     - serious
+     - ``rppd`` bleed resistors from RFIN and RFOUT to VSS, and at each port a 0.36 nH spiral
+       ``lp`` with 33 ohm across it in series, about 20 ohm at 20 GHz and 1 ohm at 2.4 GHz. They
+       cost about 1 dB of gain at ``ss_hot``, won back by a wider Ld.
+     - The ``stab`` bench at every corner (least mu at 0.1 GHz and at 20 GHz above 1.06).

@@ -236,3 +236,48 @@ def test_p1db_inputs_must_be_whole(tmp_path):
         p1db.read(tmp_path / "p1db.txt")
     with pytest.raises(p1db.P1dBError, match="pair up"):
         p1db.p1db([-40, -38], [-20.0])
+
+
+# Stability probe
+
+import stab_probe  # noqa: E402
+
+CELLS = """.subckt lp LA LB VSS
+XL1 LA LB VSS inductor2 w=1e-05 cox=6e-14 tie=1 plate=7e-13 rsub=2000 shunt=1
+.ends lp
+.subckt ld LA LB VSS
+XL1 LA LB VSS inductor2 w=1.6e-05 cox=5e-13 tie=1 plate=6e-12 rsub=702 shunt=1
+.ends ld
+.subckt lna RFIN RFOUT VDD VSS IREF
+XCCV vcas VDD cap_cmim w=30u l=30u m=1
+.ends lna
+"""
+
+
+def test_probe_adds_the_supply_mim_to_the_lna_only():
+    changed = stab_probe.supply_mim(CELLS, 30)
+    print(changed)
+    lna = stab_probe.block(changed, "lna")
+    assert "XCCD VDD probe_cd cap_cmim w=60u l=60u m=1\nRCD probe_cd VSS 30\n.ends" in lna
+    assert stab_probe.block(changed, "ld") == stab_probe.block(CELLS, "ld")
+
+
+def test_probe_unties_one_cell():
+    changed = stab_probe.untied(CELLS)
+    assert " tie=0 " in stab_probe.block(changed, "lp") and " tie=1 " in stab_probe.block(changed, "ld")
+    with pytest.raises(stab_probe.ProbeError, match="not tied to LA"):
+        stab_probe.untied(changed)
+
+
+def test_probe_scales_the_substrate_of_ld_only():
+    changed = stab_probe.substrate(CELLS, 0.25)
+    assert " rsub=175.5 " in stab_probe.block(changed, "ld") and " rsub=2000 " in stab_probe.block(changed, "lp")
+
+
+def test_probe_refuses_missing_cells_and_folders(tmp_path):
+    with pytest.raises(stab_probe.ProbeError, match="no subcircuit ld"):
+        stab_probe.substrate(CELLS.replace(".subckt ld ", ".subckt lx "), 0.5)
+    with pytest.raises(stab_probe.ProbeError, match="0 values of rsub"):
+        stab_probe.substrate(CELLS.replace(" rsub=702", ""), 0.5)
+    with pytest.raises(SystemExit, match="holds no run folder"):
+        stab_probe.main([str(tmp_path)])

@@ -1,0 +1,98 @@
+# Stability of the LNA with parts of its design undone
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rerun  # noqa: E402
+
+
+class ProbeError(ValueError):
+    pass
+
+
+def block(cells, name):
+    """The text of one subcircuit of a run's cells."""
+    found = re.search(rf"^\.subckt {name} .*?^\.ends", cells, re.M | re.S)
+    if not found:
+        raise ProbeError(f"the run's cells hold no subcircuit {name}")
+    return found.group(0)
+
+
+def supply_mim(cells, resistance):
+    """The LNA with a 60 um supply MIM from VDD to VSS through a series resistor."""
+    lna = block(cells, "lna")
+    added = lna.replace("\n.ends", f"\nXCCD VDD probe_cd cap_cmim w=60u l=60u m=1\nRCD probe_cd VSS {resistance}\n.ends")
+    return cells.replace(lna, added)
+
+
+def untied(cells, name="lp"):
+    """A spiral cell with its shield on the ring instead of its LA lead."""
+    spiral = block(cells, name)
+    changed, count = re.subn(r" tie=1 ", " tie=0 ", spiral)
+    if count != 1:
+        raise ProbeError(f"the subcircuit {name} is not tied to LA")
+    return cells.replace(spiral, changed)
+
+
+def substrate(cells, factor, name="ld"):
+    """A spiral cell with the substrate under its shield scaled by a factor."""
+    spiral = block(cells, name)
+    changed, count = re.subn(r" rsub=(\S+)", lambda match: f" rsub={float(match.group(1)) * factor:.6g}", spiral)
+    if count != 1:
+        raise ProbeError(f"the subcircuit {name} has {count} values of rsub, not one")
+    return cells.replace(spiral, changed)
+
+
+PROBES = {
+    "as drawn": lambda cells: cells,
+    "supply MIM through 10 ohm": lambda cells: supply_mim(cells, 10),
+    "supply MIM through 30 ohm": lambda cells: supply_mim(cells, 30),
+    "supply MIM through 100 ohm": lambda cells: supply_mim(cells, 100),
+    "supply MIM through 300 ohm": lambda cells: supply_mim(cells, 300),
+    "suppressors' shields on the ring": untied,
+    "Ld's substrate at half": lambda cells: substrate(cells, 0.5),
+    "Ld's substrate at a quarter": lambda cells: substrate(cells, 0.25),
+}
+
+
+def least(folder):
+    """mu_min of one run folder, run again."""
+    rerun.spiceinit(folder)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True, cwd=folder, timeout=300)
+    found = re.search(r"^mu_min = (\S+)", result.stdout, re.M)
+    if result.returncode != 0 or not found:
+        raise ProbeError(f"ngspice failed in {folder}:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+    return float(found.group(1))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the stab bench again with parts of the LNA's design undone")
+    parser.add_argument("runs", help="the stab bench's folder of corners written by signoff (one run folder each)")
+    arguments = parser.parse_args(argv)
+    source = Path(arguments.runs)
+    corners = sorted(folder for folder in source.iterdir() if (folder / "run.sp").is_file() and "." not in folder.name)
+    if not corners:
+        sys.exit(f"stab_probe: {source} holds no run folder")
+    try:
+        for probe, change in PROBES.items():
+            found = {}
+            for corner in corners:
+                copy = source / f"{corner.name}.probe"
+                if copy.exists():
+                    shutil.rmtree(copy)
+                shutil.copytree(corner, copy)
+                (copy / "cells.spice").write_text(change((corner / "cells.spice").read_text()))
+                found[corner.name] = least(copy)
+            worst = min(found, key=found.get)
+            print(f"{probe:34s} least mu {found[worst]:.3f} at {worst}", flush=True)
+    except ProbeError as error:
+        sys.exit(f"stab_probe: {error}")
+
+
+if __name__ == "__main__":
+    main()

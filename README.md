@@ -46,11 +46,11 @@ These figures come from the runs at commit 41c1b4d. The row `lg_q` asks for at l
 
 ## The LNA
 
-The LNA (`cells/lna/`) is an inductively degenerated cascode around the three spirals `lg`, `ls` and `ld`, with a stacked replica bias. It is sized on its schematic so far. The benches `op`, `sp`, `stab`, `ip3` and `p1db` in `benches/` place it as `XDUT`, and
+The LNA (`cells/lna/`) is an inductively degenerated cascode around the spirals `lg`, `ls` and `ld`, with a stacked replica bias and a suppressor spiral `lp` at each RF port. Its output network returns to VDD, and Ld's shield is tied to its VDD end, so that it stays stable with 1 nH of bond wire on every pin and one ground pin. It is sized on its schematic so far. The benches `op`, `sp`, `stab`, `ip3` and `p1db` in `benches/` place it as `XDUT`, and
 
     signoff sim signoff/lna.toml sp --schematic
 
-runs one of them at every corner. On the schematic it meets S11, gain, noise figure and supply current at every corner and over mismatch, and misses stability with 1 nH on every pin and IIP3. The design, its figures and what is still open are in `doc/lna.md`.
+runs one of them at every corner. On the schematic it meets every binding row at every corner and over mismatch: S11, gain, noise figure, IIP3, supply current and stability. The design, its figures and what is still open are in `doc/lna.md`.
 
 ## Command line
 
@@ -79,12 +79,12 @@ Without `--shield` the same spiral gives a Cox of 402.4 fF, a Q of 10.44 and a s
 | path | holds |
 |---|---|
 | `emmcoil/stack.py` | the kit's layer stack and process ranges |
-| `emmcoil/draw/` | the spiral, via arrays, the ground shield, the guard ring, the spiral cell and the device primitives (`mos`, `mim`, `resistor`, `tap`, `mirror`) |
+| `emmcoil/draw/` | the spiral, via arrays and stacks, the ground shield (tied to its ring or to its LA lead), the guard ring, the spiral cell and the device primitives (`mos`, `mim`, `resistor`, `tap`, `mirror`) |
 | `emmcoil/model/` | Greenhouse and Neumann Ls, Rs by equation (1), Cs, Cox, the substrate branch, Q, and the ngspice library |
 | `emmcoil/extract.py` | the extraction of cells that hold spirals, their coupling files, and the LVS view without the shields |
 | `emmcoil/placement.py` | placed spirals, floorplans and the coupling of every pair |
 | `emmcoil/checks/` | the shield check and the spiral check |
-| `cells/lg/`, `cells/ld/`, `cells/ls/` | the spiral cells: layout script, schematic and symbol (both written by `emmcoil.schematic`) |
+| `cells/lg/`, `cells/ld/`, `cells/ls/`, `cells/lp/` | the spiral cells: layout script, schematic and symbol (both written by `emmcoil.schematic`) |
 | `cells/lna/` | the LNA's schematic, symbol and floorplan |
 | `benches/` | xschem testbenches and their post scripts |
 | `signoff/` | the sign-off configuration, the copied specification and the pending list |

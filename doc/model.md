@@ -62,16 +62,16 @@ These figures come from the model step of `make` and from `emmcoil spiral` at co
 
 ### A shield tied to LA
 
-A spiral cell can tie its shield to its outer lead instead of its ring (`inductor.build(..., tie="LA")`). The load inductor `ld` does, because its LA end sits on VDD, the AC ground of the LNA's output, so its Cox stays in the output tank and off the one ground pin (`doc/lna.md`). The frame is then stacked from Metal1 up to TopMetal1, with a via array in every layer, and joined to the LA lead by a row of TopVia2 cuts where the lead crosses the frame's bottom band. With one tie the stacked frame keeps RSi small (0.69 ohm for `ld`, where a Metal1 frame alone would give 4.3 ohm). The shunt branch of each port then returns to LA, and Q and the self-resonance are those with LA grounded, which equation (2) gives alike.
+A spiral cell can tie its shield to its outer lead instead of its ring (`inductor.build(..., tie="LA")`). The load inductor `ld` does, because its LA end sits on VDD, the AC ground of the LNA's output, so its Cox stays in the output tank and off the one ground pin (`doc/lna.md`). The frame is then stacked from Metal1 up to TopMetal1, with a via array in every layer, and joined to the LA lead by a row of TopVia2 cuts where the lead crosses the frame's bottom band. With one tie the stacked frame keeps RSi small (0.65 ohm for a 14 um `ld`, where a Metal1 frame alone gave 4.31 ohm, and 0.69 ohm for the present 16 um `ld`). The shunt branch of each port then returns to LA, and Q and the self-resonance are those with LA grounded, which equation (2) gives alike.
 
-The shield itself then meets the substrate through its own oxide, so the model adds a plate branch from LA to the ring: `plate`, the capacitance of the shield with its slots closed over height 0 of the stack plus its fringe, and of the stacked frame, in series with `rsub` and `csub`, the epitaxial layer and bulk under the whole frame as the unshielded branch takes them. Its bulk share `subbulk` follows `RSBLK` at the corner. The model step of `make` printed these figures at commit 411e298 for `lp` and at the present Ld size for `ld`:
+The shield itself then meets the substrate through its own oxide, so the model adds a plate branch from LA to the ring: `plate`, the capacitance of the shield with its slots closed over height 0 of the stack plus its fringe, and of the stacked frame, in series with `rsub` and `csub`, the epitaxial layer and bulk under the whole frame as the unshielded branch takes them. Its bulk share `subbulk` follows `RSBLK` at the corner. The model step of `make` printed these figures at commit 57164ca:
 
 | cell | plate | rsub | csub | by hand, areas only | Magic |
 |---|---|---|---|---|---|
 | `lp` | 0.757 pF | 2059 ohm | 24.5 fF | 0.702 pF | 1.014 pF |
 | `ld` | 6.08 pF | 702 ohm | 73.9 fF | | |
 
-The hand value takes the shield's box over 0.4 um of Trench and 0.4 um of field oxide and the frame over those and the nitride and the first oxide. Magic counts a fringe on every edge of every 1.5 um strip, which the closed plane leaves out, so it reads 34 % more (`tests/test_shield_tie.py`). The substrate under the plate is the same estimate as for an unshielded spiral, and the LNA's stability was held at half of `rsub` while it was sized.
+The hand value takes the shield's box over 0.4 um of Trench and 0.4 um of field oxide and the frame over those and the nitride and the first oxide. Magic counts a fringe on every edge of every 1.5 um strip, which the closed plane leaves out, so it reads 34 % more (`tests/test_shield_tie.py`). The substrate under the plate is the same estimate as for an unshielded spiral. The LNA's stability still holds with `rsub` of `ld` at half the estimate, and its margin is nearly gone at a quarter (`doc/lna.md`).
 
 ## ngspice library
 
