@@ -28,6 +28,15 @@ def lg_build(tmp_path_factory):
     return folder
 
 
+def load_layout(name):
+    """The layout script of a cell under cells/, loaded as a module."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(f"{name}_layout", ROOT / "cells" / name / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def need(*tools):
     missing = [tool for tool in tools if not shutil.which(tool)]
     if missing:

@@ -1,22 +1,14 @@
 # Drain and source inductors of the LNA
 
-import importlib.util
 import json
 import math
 
 import pytest
 
-from conftest import ROOT, need
+from conftest import load_layout, need
 
 # name: (least wL/Rs of the extracted cell at the typical corner, nH range of Ls)
 TARGETS = {"ld": (16.0, (5.5, 7.0)), "ls": (12.0, (0.6, 0.9))}
-
-
-def load_layout(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_layout", ROOT / "cells" / name / "layout.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,5 @@
 # Shields tied to LA: drawing, check, model and extraction
 
-import importlib.util
 import json
 import math
 import re
@@ -9,7 +8,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, need
+from conftest import load_layout, need
 from emmcoil import segments as segmentfile
 from emmcoil.checks import CheckError
 from emmcoil.checks import shield as check
@@ -18,13 +17,6 @@ from emmcoil.model import spice, substrate
 from test_spice import ac_impedance
 
 EPSILON0 = 8.854e-12  # F/m
-
-
-def load_layout(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_layout", ROOT / "cells" / name / "layout.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")
