@@ -339,7 +339,7 @@ def read_frame(shield, stack):
     if missing:
         raise SubstrateError(f"the shield's frame lacks {', '.join(missing)}")
     try:
-        metal = stack.conductor(frame["layer"])
+        stack.conductor(frame["layer"])
     except (StackError, TypeError):
         raise SubstrateError(f"the frame's layer {frame['layer']!r} is not a conductor of the stack") from None
     width = _number(frame["width"], "the frame's width", above=0)
