@@ -211,6 +211,29 @@ def test_untied_strip_fails(tmp_path, drawn_lg):
     assert faults == [next(fault for fault in faults if fault.startswith("strip not tied: 1 GatPoly pieces"))]
 
 
+def test_every_tie_joins_the_frame_to_the_ring(drawn_lg):
+    """Catches a tie drawn short of the frame or of the ring, which leaves a stub on one of them."""
+    layout = db.Layout()
+    layout.read(str(drawn_lg / "gds" / "lg.gds"))
+    record = segmentfile.load(drawn_lg / "spirals" / "lg.json")
+    metal1 = db.Region(shapes(layout.cell("lg"), "Metal1")).merged()
+
+    # Take the Metal1 in the gap between the frame's outer edge and the ring's inner edge
+    width = record.shield["frame"]["width"]
+    x1, y1, x2, y2 = record.shield["box"]
+    frame = db.Region(_nm(x1 - width, y1 - width, x2 + width, y2 + width))
+    ring = db.Region(_nm(*guard.inner_box(marker(record), lg_layout.RING["distance"])))
+    pieces = (metal1 & (ring - frame)).merged()
+
+    # Grow each edge by 5 nm to find the pieces that touch it
+    on_frame = pieces.interacting(frame.sized(5) - frame)
+    on_ring = pieces.interacting(ring - ring.sized(-5))
+    print(f"{pieces.count()} tie pieces across the gap for {len(record.shield['frame']['ties'])} ties; "
+          f"{on_frame.count()} touch the frame, {on_ring.count()} the ring")
+    assert pieces.count() == len(record.shield["frame"]["ties"]) == 9
+    assert on_frame.count() == on_ring.count() == pieces.count()
+
+
 @pytest.mark.parametrize("side", ["right", "left"])
 def test_frame_cut_off_near_the_top_leaves_its_strips_untied(tmp_path, drawn_lg, side):
     # A second cut in the frame's top band parts the strips beyond it from the tie, on either side
