@@ -5,7 +5,7 @@ import layout as lg_layout
 import pytest
 
 from conftest import need
-from emmcoil import extract
+from emmcoil import extract, placement
 from emmcoil.draw import layers
 from emmcoil.model import figures, spice
 from emmcoil import segments as segmentfile
@@ -94,6 +94,26 @@ def test_spice_numbers(text, value):
 def test_garbled_spice_number_fails():
     with pytest.raises(extract.ExtractError, match="not a SPICE number"):
         extract.spice_number("1.2.3x")
+
+
+@pytest.mark.parametrize("rotation, mirror", [(90, 0), (180, 0), (270, 1), (0, 1)])
+def test_shield_box_of_a_turned_placement(lg_build, rotation, mirror):
+    """Catches a shield box taken from one corner only, which a turned or mirrored placement swaps."""
+    record = segmentfile.load(lg_build / "spirals" / "lg.json")
+    frame = record.shield["frame"]
+    half = frame["width"] / 2
+    x1, y1, x2, y2 = frame["line"]
+    trans = placement.transformation(200.0, -50.0, rotation, mirror)
+    placed = placement.Placed(("XL1",), "lg", trans, record)
+    found = extract._shield_box(placed)
+
+    # Move the outer box of the frame with KLayout's own box transform
+    moved = trans * db.DBox(x1 - half, y1 - half, x2 + half, y2 + half)
+    expected = (moved.left, moved.bottom, moved.right, moved.top)
+    print(f"rotation {rotation}, mirror {mirror}: shield box {found}, expected {expected}")
+    assert found == pytest.approx(expected, abs=1e-6)
+    sides = sorted((x2 - x1 + 2 * half, y2 - y1 + 2 * half))
+    assert sorted((found[2] - found[0], found[3] - found[1])) == pytest.approx(sides, abs=1e-6)
 
 
 def test_lvs_view_removes_only_the_shield(lg_build, tmp_path):
