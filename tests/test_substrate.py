@@ -259,6 +259,7 @@ def test_garbled_shield_fails(kit, changes, message):
     ((-44.9, -2.0, 20.0, -0.5, "left"), "0.1 um short of the frame"),
     ((-46.2, -2.0, 20.0, -0.5, "right"), "short of the frame on the right"),
     ((-50.0, -2.0, -45.5, -0.5, "left"), "does not reach in"),
+    ((-50.0, -2.0, -45.0, -0.5, "left"), "does not reach in"),
     ((20.0, -2.0, -46.2, -0.5, "left"), "empty or turned over"),
     ((-46.2, -2.0, "x", -0.5, "left"), "must be a number"),
 ])
@@ -349,6 +350,8 @@ def test_frame_positions_go_round_from_the_cut():
     ({"ties": []}, "not tied to the ring"),
     ({"ties": [[3.0, 3.0]]}, "does not lie on the shield's frame"),
     ({"cut": [200.0, 201.0]}, "does not lie in its top side"),
+    ({"cut": np.array([7.25, 7.75])}, "cut must be two coordinates"),
+    ({"layers": {"Metal1"}}, "must be a list that holds"),
     ({"width": 0}, "the frame's width must be above 0"),
     ({"layer": "NoMetal"}, "not a conductor of the stack"),
 ])
