@@ -17,7 +17,7 @@ from conftest import ROOT, need
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import primitives  # noqa: E402
 
-from emmcoil.draw import layers, mim, mirror, mos, resistor, tap  # noqa: E402
+from emmcoil.draw import drawing, layers, mim, mirror, mos, resistor, tap  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
 LVS_DECK = KIT / "lvs" / "sg13g2.lvs"
@@ -478,7 +478,7 @@ def test_limits(kind, given, complaint):
         print(f"{kind} {given}: drawn, ports {sorted(ports)}")
         assert ports
         return
-    with pytest.raises(tap.SizeError, match=complaint) as raised:
+    with pytest.raises(drawing.SizeError, match=complaint) as raised:
         function(cell, **given)
     print(f"{kind} {given}: {raised.value}")
     assert isinstance(raised.value, ValueError)

@@ -1,7 +1,7 @@
 # MIM capacitor (cap_cmim)
 
 from . import layers
-from .tap import Drawing, SizeError, size, snap, spread
+from .drawing import Drawing, SizeError, size, snap, spread
 
 MODEL = "cap_cmim"
 

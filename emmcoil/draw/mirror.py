@@ -1,7 +1,7 @@
 # Current mirror row of sg13_lv_nmos fingers
 
 from . import layers, mos
-from .tap import Drawing, SizeError, count, size
+from .drawing import Drawing, SizeError, count, size
 
 
 def sequence(n_ref, n_out, dummies):

@@ -1,7 +1,8 @@
 # Multi-finger sg13_lv_nmos
 
 from . import layers
-from .tap import Drawing, SizeError, count, least_side, size, snap, snap_down, snap_up, spread, tie
+from .drawing import Drawing, SizeError, count, size, snap, snap_down, snap_up, spread
+from .tap import least_side, tie
 
 MODEL = "sg13_lv_nmos"
 ENDS = ("top", "both")

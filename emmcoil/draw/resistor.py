@@ -1,7 +1,7 @@
 # Salicide-blocked p+ poly resistor (rppd)
 
 from . import layers
-from .tap import Drawing, SizeError, count, size, snap, snap_up, spread
+from .drawing import Drawing, SizeError, count, size, snap, snap_up, spread
 
 MODEL = "rppd"
 
