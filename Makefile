@@ -102,7 +102,7 @@ $(BUILD)/lvs/%.gds: $(BUILD)/gds/%.gds emmcoil/extract.py
 	$(PYTHON) -m emmcoil.extract --build $(BUILD) --lvs-view $*
 
 bench: setup
-	$(PYTHON) -m emmcoil.model.timing
+	$(PYTHON) -m emmcoil.timing
 
 schematics: $(BUILD)/models/inductor2.lib
 	$(PYTHON) -m emmcoil.schematic --build $(BUILD) $(SPIRALS)

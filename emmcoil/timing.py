@@ -4,9 +4,9 @@ import argparse
 import os
 import time
 
-from .. import stack as stackmodule
-from ..draw import spiral
-from . import greenhouse, neumann
+from . import stack as stackmodule
+from .draw import spiral
+from .model import greenhouse, neumann
 
 # what, method, turns, width, space, inner, aim in s
 RUNS = [

@@ -81,6 +81,7 @@ Without `--shield` the same spiral gives a Cox of 402.4 fF, a Q of 6.85 and a se
 | `emmcoil/stack.py` | the kit's layer stack and process ranges |
 | `emmcoil/draw/` | the spiral, via arrays and stacks, the ground shield (tied to its ring or to its LA lead), the guard ring, the spiral cell and the device primitives (`mos`, `mim`, `resistor`, `tap`, `mirror`) with the grid and box helpers that they share (`drawing`) |
 | `emmcoil/model/` | Greenhouse and Neumann Ls, Rs by equation (1), Cs, Cox, the substrate branch, Q, and the ngspice library |
+| `emmcoil/timing.py` | the timing of the Greenhouse sum and the Neumann integral (`make bench`) |
 | `emmcoil/extract.py` | the extraction of cells that hold spirals, their coupling files, and the LVS view without the shields |
 | `emmcoil/placement.py` | placed spirals, floorplans and the coupling of every pair |
 | `emmcoil/checks/` | the shield check and the spiral check |
