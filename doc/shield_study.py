@@ -61,7 +61,8 @@ def sweep(kit):
     branches = {}
     for case, cover in zip(CASES, (None, patterned, solid)):
         found = substrate.branch(segments, kit, cover, inductor.ring_taps((-outer, edge, outer, outer), lg_layout.RING))
-        branches[case] = (capacitance.cox(segments, kit, shield=cover), found.rsi, found.csi)
+        plane = None if cover is None else substrate.plane(cover, kit)
+        branches[case] = (capacitance.cox(segments, kit, plane), found.rsi, found.csi)
 
     # Eddy current of the plate, coupled through the Neumann integral
     loops = plate_loops(kit, outer + shield.OVERHANG)

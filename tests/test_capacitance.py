@@ -6,7 +6,7 @@ import pytest
 
 from emmcoil import stack
 from emmcoil.draw import layers, spiral
-from emmcoil.model import capacitance
+from emmcoil.model import capacitance, substrate
 from emmcoil.segments import Layer, Segment
 
 
@@ -182,7 +182,7 @@ def test_bar_over_a_shield(kit):
     whole = dict(_shield(), strips=[[-101.2, low, 50.0, low + 1.5, "left"] for low in range(-20, 20, 2)])
     plate, edge = _grounds(kit, metal.bottom, metal.thickness, gat.top)
     expected = 900 * plate + 200 * edge
-    value = capacitance.cox(bar, kit, whole)
+    value = capacitance.cox(bar, kit, substrate.plane(whole, kit))
     print(f"90 x 10 um bar over GatPoly (top {gat.top:g} um): Cox {value * 1e15:.3f} fF, by hand "
           f"{expected * 1e15:.3f} fF, over the substrate {capacitance.cox(bar, kit) * 1e15:.3f} fF")
     assert value == pytest.approx(expected, rel=1e-3, abs=0)
@@ -190,7 +190,7 @@ def test_bar_over_a_shield(kit):
     substrate_plate, substrate_edge = _grounds(kit, metal.bottom, metal.thickness, 0.0)
     # Half: 450 um2 and 100 um of outline over each ground
     expected = 450 * (plate + substrate_plate) + 100 * (edge + substrate_edge)
-    value = capacitance.cox(bar, kit, _shield())
+    value = capacitance.cox(bar, kit, substrate.plane(_shield(), kit))
     print(f"left half over GatPoly: Cox {value * 1e15:.3f} fF, by hand {expected * 1e15:.3f} fF")
     assert value == pytest.approx(expected, rel=1e-3, abs=0)
 
@@ -198,5 +198,5 @@ def test_bar_over_a_shield(kit):
 def test_shield_above_the_metal_fails(kit):
     low = [Segment("lead", (-40.0, 0.0), (40.0, 0.0), (Layer("TopMetal2", 10.0, 0.1, 0.9),))]
     with pytest.raises(capacitance.CapacitanceError, match="not above the shield's top"):
-        capacitance.cox(low, kit, _shield())
+        capacitance.cox(low, kit, substrate.plane(_shield(), kit))
     print("metal under the shield's top rejected")

@@ -46,8 +46,9 @@ def library(kit, turns, width, space, inner, strap, freq, shielded=False):
     series = resistance.series(record, kit, freq).total
     inductance = greenhouse.inductance(segments)
     branch = substrate.branch(segments, kit, plate, inductor.ring_taps(marker))
+    plane = None if plate is None else substrate.plane(plate, kit)
     shunt = {"ls": inductance, "rs": series, "cs": capacitance.cs(segments, kit),
-             "cox": capacitance.cox(segments, kit, plate), "rsi": branch.rsi, "csi": branch.csi}
+             "cox": capacitance.cox(segments, kit, plane), "rsi": branch.rsi, "csi": branch.csi}
     return {
         "l_greenhouse_nh": inductance * 1e9,
         "l_neumann_nh": neumann.inductance(segments) * 1e9,

@@ -249,7 +249,7 @@ def test_garbled_shield_fails(kit, changes, message):
     with pytest.raises(substrate.SubstrateError, match=message):
         substrate.branch(bar(kit), kit, record)
     with pytest.raises(substrate.SubstrateError, match=message):
-        capacitance.cox(bar(kit), kit, record)
+        substrate.plane(record, kit)
     print(f"{changes}: {message}")
 
 

@@ -29,6 +29,7 @@ def figures(spiral, kit, freq=None):
     inductance = greenhouse.inductance(spiral.segments)
     series = resistance.series(spiral, kit, freq)
     branch = substrate.branch(spiral.segments, kit, spiral.shield, spiral.ring)
+    plane = None if spiral.shield is None else substrate.plane(spiral.shield, kit)
     values = {
         "ls": inductance,
         "rs": series.total,
@@ -37,7 +38,7 @@ def figures(spiral, kit, freq=None):
         "rsp": series.strap,
         "share": series.share,
         "cs": capacitance.cs(spiral.segments, kit),
-        "cox": capacitance.cox(spiral.segments, kit, spiral.shield),
+        "cox": capacitance.cox(spiral.segments, kit, plane),
         "rsi": branch.rsi,
         "csi": branch.csi,
         "bulk": branch.bulk,

@@ -126,7 +126,7 @@ def footprint(segments, stack):
     return union.merged()
 
 
-def cox(segments, stack, shield=None):
+def cox(segments, stack, plane=None):
     """Cox in F: the whole spiral over the oxide down to its ground, area and fringe.
 
     The substrate is taken at height 0 of the stack, the bottom of the ITF's lowest dielectric (Trench),
@@ -138,16 +138,17 @@ def cox(segments, stack, shield=None):
     first, because neighbouring turns of one conductor screen each other's edges from the substrate, and
     the field under so narrow a gap is nearly that under solid metal, so a closed gap counts as area too.
 
-    With a shield (the record of `emmcoil.draw.shield`), metal over the shield sees a ground plane at the
-    top of its layer, and so does the outline over it for the fringe. The rest still sees the substrate.
+    With a shield, `plane` holds its closed plane and the top of its layer in um, as
+    `emmcoil.model.substrate.plane` gives them. Metal over the plane sees a ground at that top, and so
+    does the outline over it for the fringe. The rest still sees the substrate.
     """
     segments = _check(segments, stack)
     found = levels(segments)
-    plane, top = db.Region(), 0.0
-    if shield is not None:
-        # Import here, because the substrate module imports this one
-        from . import substrate
-        plane, top = substrate.plane(shield, stack)
+    top = 0.0
+    if plane is None:
+        plane = db.Region()
+    else:
+        plane, top = plane
         low = min(height for height, _ in found)
         if low <= top:
             raise CapacitanceError(f"the spiral's metal at {low:g} um is not above the shield's top at {top:g} um")
