@@ -116,6 +116,25 @@ def test_shield_box_of_a_turned_placement(lg_build, rotation, mirror):
     assert sorted((found[2] - found[0], found[3] - found[1])) == pytest.approx(sides, abs=1e-6)
 
 
+@pytest.mark.parametrize("rotation, mirror", [(90, 0), (180, 0), (270, 1), (0, 1)])
+def test_marker_box_of_a_turned_placement(lg_build, rotation, mirror):
+    """Catches a marker box taken from one corner only, which a turned or mirrored placement swaps."""
+    record = segmentfile.load(lg_build / "spirals" / "lg.json")
+    trans = placement.transformation(200.0, -50.0, rotation, mirror)
+    placed = placement.Placed(("XL1",), "lg", trans, record)
+    found = extract._marker_box(placed)
+
+    # Read the drawn IND marker, which lies in lg's own frame
+    layout, cell = extract.read_cell(lg_build / "gds" / "lg.gds", "lg")
+    marker = db.Region(cell.begin_shapes_rec(layout.find_layer(*layers.LAYERS["IND"]))).bbox()
+
+    # Move it with KLayout's own box transform
+    moved = trans * marker.to_dtype(layout.dbu)
+    expected = (moved.left, moved.bottom, moved.right, moved.top)
+    print(f"rotation {rotation}, mirror {mirror}: marker box {found}, expected {expected}")
+    assert found == pytest.approx(expected, abs=1e-6)
+
+
 def test_lvs_view_removes_only_the_shield(lg_build, tmp_path):
     source, target = lg_build / "gds" / "lg.gds", tmp_path / "lvs" / "lg.gds"
     removed = extract.lvs_view(source, target, "lg")
