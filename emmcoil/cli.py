@@ -10,7 +10,7 @@ from pathlib import Path
 from . import stack as stackmodule
 from .draw import guard, inductor
 from .draw import shield as shielding
-from .draw import spiral as drawing
+from .draw import spiral as spiral_drawing
 from .model import capacitance, figures, finite_difference, greenhouse, neumann, quality, resistance, substrate
 from .segments import Spiral
 
@@ -46,9 +46,9 @@ def _turns(text):
     return value
 
 
-def spiral_figures(kit, turns, width, space, inner, strap=False, freq=drawing.DEFAULT_FREQ, shield=False):
+def spiral_figures(kit, turns, width, space, inner, strap=False, freq=spiral_drawing.DEFAULT_FREQ, shield=False):
     """The model figures of the spiral that the library draws, in nH, ohm, fF and GHz."""
-    segments, vias, outer, edge = drawing.path(kit, turns, width, space, inner, strap=strap, freq=freq)
+    segments, vias, outer, edge = spiral_drawing.path(kit, turns, width, space, inner, strap=strap, freq=freq)
     record = Spiral("spiral", turns, width, space, inner, freq, segments, vias, {}, strap)
     marker = (-outer, edge, outer, outer)
     record.ring = inductor.ring_taps(marker)
@@ -108,8 +108,8 @@ def parser():
     spiral.add_argument("--inner", type=_length, required=True, help="inner diameter in um")
     spiral.add_argument("--strap", action="store_true", help="strap every turn with TopMetal1")
     spiral.add_argument("--shield", action="store_true", help="model the spiral over the library's GatPoly shield")
-    spiral.add_argument("--freq", type=_frequency, default=drawing.DEFAULT_FREQ,
-                        help=f"frequency in Hz (default {drawing.DEFAULT_FREQ:g})")
+    spiral.add_argument("--freq", type=_frequency, default=spiral_drawing.DEFAULT_FREQ,
+                        help=f"frequency in Hz (default {spiral_drawing.DEFAULT_FREQ:g})")
     spiral.add_argument("--json", action="store_true", help="print one JSON object")
     spiral.set_defaults(run=_spiral)
     return top
@@ -128,7 +128,7 @@ def main(argv=None):
     # Stop on a bad input with the library's own message
     try:
         arguments.run(arguments)
-    except (drawing.GeometryError, stackmodule.StackError, resistance.ResistanceError,
+    except (spiral_drawing.GeometryError, stackmodule.StackError, resistance.ResistanceError,
             capacitance.CapacitanceError, greenhouse.InductanceError, neumann.NeumannError,
             shielding.ShieldError, substrate.SubstrateError, quality.QualityError) as error:
         print(f"emmcoil {arguments.command}: {error}", file=sys.stderr)

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ..draw import layers
-from ..draw import spiral as drawing
+from ..draw import spiral as spiral_drawing
 from . import CheckError, read_layout, read_record
 from . import main as main_of_checks
 
@@ -13,7 +13,7 @@ PATH_LAYERS = ("TopMetal2", "TopMetal1", "TopVia2")
 def _record(path):
     record = read_record(path)
     try:
-        swept = drawing.regions(record.segments, record.vias)
+        swept = spiral_drawing.regions(record.segments, record.vias)
     except (TypeError, ValueError, AttributeError) as error:
         raise CheckError(f"{path} is not a segment file: {error}") from None
     unknown = sorted(set(swept) - set(PATH_LAYERS))
@@ -27,11 +27,11 @@ def _scales(dbu):
 
     Every shape is compared on the finer grid, so both ratios must be whole numbers.
     """
-    unit = min(dbu, drawing.DBU)
-    drawn, swept = dbu / unit, drawing.DBU / unit
+    unit = min(dbu, spiral_drawing.DBU)
+    drawn, swept = dbu / unit, spiral_drawing.DBU / unit
     if abs(drawn - round(drawn)) > 1e-9 or abs(swept - round(swept)) > 1e-9:
         raise CheckError(f"the layout's database unit {dbu:g} um is no whole multiple or fraction of "
-                         f"{drawing.DBU:g} um")
+                         f"{spiral_drawing.DBU:g} um")
     return db.ICplxTrans(round(drawn)), db.ICplxTrans(round(swept)), unit
 
 
