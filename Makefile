@@ -19,7 +19,7 @@ SPIRALS := lg ld ls lp
 CELLS := lg ld ls lp
 SCHEMATICS := $(CELLS) lna
 FLOORPLANS := lna
-BENCHES := lgq op sp stab ip3 p1db
+BENCHES := lgq op bias sp stab ip3 p1db
 VIEWS := $(BUILD)/stack.json \
 	$(SPIRALS:%=$(BUILD)/gds/%.gds) \
 	$(BUILD)/models/inductor2.lib \

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Operating point of the LNA} -300 -400 0 0 0.4 0.4 {}
-T {idd_ma is the VDD current with IREF fed from VDD; margin_* is each device's Vds less its saturation voltage; iref_headroom_v is VDD less the IREF pin} -300 -360 0 0 0.25 0.25 {}
+T {idd_ma is the VDD current with IREF fed from VDD, and iref_headroom_v is VDD less the IREF pin. Both read the bench's own nodes, so they run on the schematic and the extracted netlist alike} -300 -360 0 0 0.25 0.25 {}
 C {lna/lna.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} -80 -20 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 80 -20 0 0 {name=l2 sig_type=std_logic lab=out}
@@ -15,7 +15,7 @@ C {lab_pin.sym} -80 20 0 0 {name=l5 sig_type=std_logic lab=iref}
 C {vsource.sym} -200 -100 0 0 {name=VVDD value="\{vdd\}"}
 C {lab_pin.sym} -200 -130 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 -70 0 0 {name=l7 sig_type=std_logic lab=0}
-C {isource.sym} -200 100 0 0 {name=IREF value="163u"}
+C {isource.sym} -200 100 0 0 {name=IREF value="150u"}
 C {lab_pin.sym} -200 70 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 130 0 0 {name=l9 sig_type=std_logic lab=iref}
 C {res.sym} -300 0 0 0 {name=RIN value="50"}
@@ -29,14 +29,6 @@ C {code_shown.sym} 300 -300 0 0 {name=control only_toplevel=false value=".includ
 op
 let idd = -i(vvdd)*1000
 echo idd_ma = $&idd
-let margin = @n.xdut.xmm1.nsg13_lv_nmos[vsat]
-echo margin_m1_v = $&margin
-let margin = @n.xdut.xmm2.nsg13_lv_nmos[vsat]
-echo margin_m2_v = $&margin
-let margin = @n.xdut.xmm3.nsg13_lv_nmos[vsat]
-echo margin_m3_v = $&margin
-let margin = @n.xdut.xmm4.nsg13_lv_nmos[vsat]
-echo margin_m4_v = $&margin
 let pin = v(iref)
 echo v_iref_v = $&pin
 let headroom = v(vdd) - v(iref)

@@ -15,7 +15,7 @@ C {lab_pin.sym} -80 20 0 0 {name=l5 sig_type=std_logic lab=iref}
 C {vsource.sym} -200 -100 0 0 {name=VVDD value="\{vdd\}"}
 C {lab_pin.sym} -200 -130 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 -70 0 0 {name=l7 sig_type=std_logic lab=0}
-C {isource.sym} -200 100 0 0 {name=IREF value="163u"}
+C {isource.sym} -200 100 0 0 {name=IREF value="150u"}
 C {lab_pin.sym} -200 70 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 130 0 0 {name=l9 sig_type=std_logic lab=iref}
 C {vsource.sym} -500 0 0 0 {name=VENV value="pwl(0 0.00632456 1e-08 0.00632456 1.0001e-08 0.00796214 2e-08 0.00796214 2.0001e-08 0.0100237 3e-08 0.0100237 3.0001e-08 0.0126191 4e-08 0.0126191 4.0001e-08 0.0158866 5e-08 0.0158866 5.0001e-08 0.02 6e-08 0.02 6.0001e-08 0.0251785 7e-08 0.0251785 7.0001e-08 0.0316979 8e-08 0.0316979 8.0001e-08 0.0399052 9e-08 0.0399052 9.0001e-08 0.0502377 1e-07 0.0502377 1.00001e-07 0.0632456 1.1e-07 0.0632456 1.10001e-07 0.0796214 1.2e-07 0.0796214 1.20001e-07 0.100237 1.3e-07 0.100237 1.30001e-07 0.126191 1.4e-07 0.126191 1.40001e-07 0.158866 1.5e-07 0.158866 1.50001e-07 0.2 1.6e-07 0.2)"}

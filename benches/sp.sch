@@ -15,7 +15,7 @@ C {lab_pin.sym} -80 20 0 0 {name=l5 sig_type=std_logic lab=iref}
 C {vsource.sym} -200 -100 0 0 {name=VVDD value="\{vdd\}"}
 C {lab_pin.sym} -200 -130 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 -70 0 0 {name=l7 sig_type=std_logic lab=0}
-C {isource.sym} -200 100 0 0 {name=IREF value="163u"}
+C {isource.sym} -200 100 0 0 {name=IREF value="150u"}
 C {lab_pin.sym} -200 70 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 130 0 0 {name=l9 sig_type=std_logic lab=iref}
 C {vsource.sym} -300 0 0 0 {name=V1 value="dc 0 ac 1 portnum 1 z0 50"}

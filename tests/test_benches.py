@@ -284,3 +284,47 @@ def test_probe_refuses_missing_cells_and_folders(tmp_path):
         stab_probe.substrate(CELLS.replace(" rsub=702", ""), 0.5)
     with pytest.raises(SystemExit, match="holds no run folder"):
         stab_probe.main([str(tmp_path)])
+
+
+# Source loop probe
+
+import source_loop  # noqa: E402
+
+SOURCE_CELLS = """.subckt ls LA LB VSS
+XL1 LA LB VSS inductor2 w=2.4e-05 ls=7.76477e-10 rs=0.747811 shunt=1
+.ends ls
+.subckt lg LA LB VSS
+XL1 LA LB VSS inductor2 w=1.2e-05 ls=7.32e-09 rs=4.81 shunt=1
+.ends lg
+"""
+
+
+def test_source_loop_raises_ls_alone():
+    changed = source_loop.raised(SOURCE_CELLS, 1e-10)
+    print(stab_probe.block(changed, "ls"))
+    assert " ls=8.76477e-10 " in stab_probe.block(changed, "ls")
+    assert stab_probe.block(changed, "lg") == stab_probe.block(SOURCE_CELLS, "lg")
+    assert " ls=7.77477e-10 " in stab_probe.block(source_loop.raised(SOURCE_CELLS, 1e-12), "ls")
+
+
+def test_source_loop_refuses_bad_cells_and_runs(tmp_path):
+    with pytest.raises(stab_probe.ProbeError, match="no subcircuit ls"):
+        source_loop.raised(SOURCE_CELLS.replace(".subckt ls ", ".subckt lx "), 1e-10)
+    with pytest.raises(stab_probe.ProbeError, match="2 values of ls"):
+        source_loop.raised(SOURCE_CELLS.replace(" rs=0.747811", " ls=1e-9"), 1e-10)
+    with pytest.raises(stab_probe.ProbeError, match="must be positive"):
+        source_loop.raised(SOURCE_CELLS, 0)
+    with pytest.raises(stab_probe.ProbeError, match="sets no temperature"):
+        source_loop.temperature("* deck\n.param vdd=1.2\n")
+    assert source_loop.temperature("* deck\n.temp -40\n") == "-40"
+    with pytest.raises(stab_probe.ProbeError, match="does not parse"):
+        source_loop.figures("s21_db = 15.2\nnf_db = nan(x)\n")
+    with pytest.raises(stab_probe.ProbeError, match="not finite"):
+        source_loop.figures("s21_db = 15.2\nnf_db = nan\n")
+    assert source_loop.figures("s21_db = 15.2\nmu_min = 1.06\n") == {"s21_db": 15.2, "mu_min": 1.06}
+    (tmp_path / "sp" / "tt").mkdir(parents=True)
+    (tmp_path / "sp" / "tt" / "run.sp").write_text("* run\n")
+    with pytest.raises(stab_probe.ProbeError, match="no run folder for ss_hot"):
+        source_loop.folders(tmp_path, ["ss_hot", "tt"])
+    with pytest.raises(SystemExit, match="no run folder"):
+        source_loop.main([str(tmp_path / "missing")])

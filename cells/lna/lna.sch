@@ -48,7 +48,7 @@ C {ld/ld.sym} 400 -500 0 0 {name=XLD}
 C {lab_pin.sym} 400 -530 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 -470 0 0 {name=l20 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 420 -500 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=CP model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=CP model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -430 0 0 {name=l22 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 500 -370 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CS model=cap_cmim w=15.2u l=15.2u m=1 spiceprefix=X}
@@ -64,22 +64,32 @@ C {lab_pin.sym} 780 -370 0 0 {name=l53 sig_type=std_logic lab=pout}
 C {sg13g2_pr/rppd.sym} 860 -400 0 0 {name=RBO w=1u l=8.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 -430 0 0 {name=l54 sig_type=std_logic lab=RFOUT}
 C {lab_pin.sym} 860 -370 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -220 100 0 0 {name=l26 sig_type=std_logic lab=IREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M4 l=0.13u w=5.14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 100 0 0 {name=l26 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -180 70 0 1 {name=l27 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -180 130 0 1 {name=l28 sig_type=std_logic lab=n3}
 C {lab_pin.sym} -180 100 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 250 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -220 250 0 0 {name=l30 sig_type=std_logic lab=n3}
+C {lab_pin.sym} -220 250 0 0 {name=l30 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -180 220 0 1 {name=l31 sig_type=std_logic lab=n3}
 C {lab_pin.sym} -180 280 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 250 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=RB w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 120 0 0 {name=l34 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 0 120 0 0 {name=l34 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 0 180 0 0 {name=l35 sig_type=std_logic lab=g1}
-C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=RV w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 120 0 0 {name=l36 sig_type=std_logic lab=IREF}
+C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=RV w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 120 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 180 0 0 {name=l37 sig_type=std_logic lab=vcas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 300 0 0 {name=l56 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 120 270 0 1 {name=l57 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 120 330 0 1 {name=l58 sig_type=std_logic lab=n6}
+C {lab_pin.sym} 120 300 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 450 0 0 {name=l60 sig_type=std_logic lab=n6}
+C {lab_pin.sym} 120 420 0 1 {name=l61 sig_type=std_logic lab=n6}
+C {lab_pin.sym} 120 480 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 450 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 150 0 0 {name=CV model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 120 0 0 {name=l38 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 200 180 0 0 {name=l39 sig_type=std_logic lab=VDD}
