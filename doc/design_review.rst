@@ -306,9 +306,9 @@ The substrate returned to the ring
 A finite-difference solve of the substrate under the shields of ``ld`` and ``lp`` as drawn, with
 the ring as the return, put the model's half-space ``rsub`` at well over twice the resistance to
 the ring, and the stability row failed on the solved figures. The plan's substrate paragraph was
-amended, and these findings of the third review are covered as follows. The rest of that review
-(findings 27 to 30 and 32) belongs to the bias, the layout and the extraction, and stands in
-``signoff/pending`` until those are built.
+amended, and these findings of the third review are covered as follows. Findings 27, 29 and 30 are
+covered in the next section. Findings 28 and 32 belong to the layout and the extraction, and stand
+in ``signoff/pending`` until those are built.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +350,52 @@ amended, and these findings of the third review are covered as follows. The rest
        solved at unit conductivity.
      - ``tests/test_finite_difference.py`` (the slab's capacitance against a parallel-plate hand
        value within 1 %, and R C of a two-layer slab against eps times the mean resistivity).
+
+The bias and the source loop
+----------------------------
+
+The LNA's bias moved to a low-voltage cascode mirror that runs from its own supply, and the design
+was checked with the source route's inductance added. The figures come from the runs named in
+``doc/lna.md`` at commit 153b1eb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Inductance in the source loop is not extracted. 0.1 nH more between M1's source and the
+       VSS pin took the gain at ``ss_hot`` from 15.40 to 14.88 dB on the former design, under the
+       row.
+     - serious
+     - The new bias and a smaller Cp (2.5 um for 3.5 um) raise the gain at ``ss_hot`` to 15.61 dB,
+       and to 15.32 dB with Ls raised by 0.1 nH. The layout's routes and their extraction wait for
+       the layout.
+     - ``benches/source_loop.py`` on the sign-off run (every row met at ``ss_hot``, ``tt`` and in
+       the 20 samples with Ls raised by 0.1 nH), with its tests in ``tests/test_benches.py``. The
+       Neumann comparison of a route and the extracted benches wait for the layout.
+   * - 29
+     - A divider for ``vcas`` moves it by about 0.18 V over the supply range, more than the window
+       between M1's saturation and M4's.
+     - minor
+     - ``vcas`` comes from two diode-connected 1 um devices fed from VDD through 21 kohm. It moves
+       by 0.13 V over the supply range at ``tt``, and its impedance is 7.6 to 18.3 kohm. The window
+       is still narrower than that at the fast corners, so the sizes keep M1 at least 0.11 V above
+       saturation and let M4 leave saturation by up to 86 mV at ``ff_hot_high``, which moves the
+       mirror's ratio by about 0.2 %.
+     - The ``bias`` bench at every corner (each device's margin and the bias nodes), the ``op``
+       bench at ``tt`` with VDD at 1.08 and 1.32 V (4.276 and 4.310 mA), and the
+       ``iref_headroom`` row on the schematic (0.336 V at ``ss_cold`` against 0.2 V).
+   * - 30
+     - The ``op`` bench read margins by schematic names, so ``idd``, ``idd_mc`` and
+       ``iref_headroom`` would not be read after extraction.
+     - minor
+     - ``op`` prints only ``idd_ma``, ``v_iref_v`` and ``iref_headroom_v``, from the bench's own
+       nodes. The margins moved to the ``bias`` bench, which has no row and runs on the schematic
+       only.
+     - The ``op`` bench in every sign-off run. Its run on the extracted netlist waits for the
+       layout.

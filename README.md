@@ -46,7 +46,7 @@ These figures come from the runs at commit 41c1b4d. The row `lg_q` asks for at l
 
 ## The LNA
 
-The LNA (`cells/lna/`) is an inductively degenerated cascode around the spirals `lg`, `ls` and `ld`, with a stacked replica bias and a suppressor spiral `lp` at each RF port. Its output network returns to VDD, and Ld's shield is tied to its VDD end, so that it stays stable with 1 nH of bond wire on every pin and one ground pin. It is sized on its schematic so far. The benches `op`, `sp`, `stab`, `ip3` and `p1db` in `benches/` place it as `XDUT`, and
+The LNA (`cells/lna/`) is an inductively degenerated cascode around the spirals `lg`, `ls` and `ld`, with a low-voltage cascode mirror for its bias and a suppressor spiral `lp` at each RF port. Its output network returns to VDD, and Ld's shield is tied to its VDD end, so that it stays stable with 1 nH of bond wire on every pin and one ground pin. It is sized on its schematic so far. The benches `op`, `bias`, `sp`, `stab`, `ip3` and `p1db` in `benches/` place it as `XDUT`, and
 
     signoff sim signoff/lna.toml sp --schematic
 

@@ -10,27 +10,44 @@ The spirals are the library's own cells `lg`, `ls`, `ld` and `lp`, each over its
 | RFOUT | out | 50 ohm RF output, DC-blocked on chip |
 | VDD | supply | 1.2 V, from 1.08 V to 1.32 V, and the AC ground of the output network |
 | VSS | supply | ground and substrate |
-| IREF | in | bias reference, 163 uA sunk into the stacked replica |
+| IREF | in | bias reference, 150 uA sunk into the low-voltage cascode mirror |
 
 ## Bias
 
-IREF flows through M4, diode-connected, into M3, diode-connected. M3 is one 4 um finger of M1's unit, and M4 sixteen. M1's gate takes M3's gate through the `rppd` resistor RB, and M2's gate, the node `vcas`, takes the IREF node through the `rppd` resistor RV and is decoupled to VDD by the MIM CV. M1's drain then sits a fixed step under M3's gate voltage at every supply, because M2 repeats M4's gate-source voltage, so the mirror holds its ratio when VDD moves. M4 runs at about a tenth of M2's current density, which lowers `vcas` and leaves M2 room for the drain's swing at `ss_cold`. A `vcas` fed from VDD, as first planned, would leave no cascode in the reference branch able to copy M1's drain voltage, and M1's current would rise with VDD.
+IREF flows into the drain of the cascode M4 and on through M3 to VSS. M3's gate sits on the IREF node, so the pin stays one gate-source voltage above VSS. M3 is one 4 um finger of M1's unit, and its gate reaches M1's through the `rppd` resistor RB, so M1 carries 28 times IREF. M4 runs at M2's current density (5.14 um against M2's 144 um over 28) and shares M2's gate `vcas`, so M3's drain follows M1's drain and the mirror holds its ratio as VDD moves.
 
-The cost is the voltage at the IREF pin, two gate-source voltages, from 0.98 V (`ff_hot_low`) to 1.33 V (`ss_cold`). It lies above VDD at several corners, so the reference source must come from a higher supply. The specification now asks for VDD less the IREF pin's voltage to be at least 0.2 V at every corner (`iref_headroom`), and the `op` bench prints it as `iref_headroom_v`: it reads -0.249 V at `ss_cold` and 0.045 V at `tt`, so the row is not met and stands in `signoff/pending`.
+`vcas` comes from two diode-connected 1 um devices, M6 over M5, fed from VDD through the `rppd` resistor RV (0.5 um by 40 um, about 21 kohm). The stack runs in weak inversion on a few microamperes, so `vcas` tracks two threshold voltages and follows VDD only through the logarithm of its current. CV decouples `vcas` to VDD, and the impedance of RV and the stack lies in series with it across the supply, so it must stay far above 300 ohm. It is 10.8 kohm at `tt`, 18.3 kohm at `ss_cold` and 7.6 kohm at `ff_hot_high` (an exploration run of the `op` decks of commit 153b1eb outside the repository, with CV taken out and a 1 A AC current into `vcas` at 1 MHz). Over the supply range at `tt`, `vcas` moves from 1.009 to 1.137 V, 0.13 V against the 0.18 V of a divider. No bias node needs a voltage above VDD. At `ss_cold` the stack is starved and `vcas` sits 14 mV under VDD.
+
+M1 needs `vcas` above M2's gate-source voltage plus M1's saturation voltage, and M4 needs it below the two gate-source voltages of M3 and M4 less M4's saturation voltage. That window is about 0.1 V wide at the fast corners, and the resistor feed moves `vcas` with VDD by about as much again, so the two devices cannot both keep a margin at every corner. The sizes favour M1, the signal device, because its margin sets IIP3 at `ff_hot_low`. M4 then leaves saturation at the high supply, by 86 mV at `ff_hot_high`, where M3's drain sits 54 mV under M1's. Idd there reads 4.380 mA, against 4.372 mA with 2 um devices in the stack, which keep M4 in saturation but leave M1 0.06 V and take 0.8 dB of IIP3 at `ff_hot_low` (-9.34 against -8.56 dBm, exploration runs of the same decks outside the repository).
+
+| corner | IREF pin, V | headroom, V | `vcas`, V | M1's drain, V | M3's drain, V | margin M1, V | margin M3, V | margin M4, V | margin M2, V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.659 | 0.541 | 1.078 | 0.425 | 0.398 | 0.200 | 0.175 | 0.047 | 0.563 |
+| ss_cold | 0.744 | 0.336 | 1.066 | 0.337 | 0.327 | 0.129 | 0.120 | 0.226 | 0.548 |
+| ss_hot | 0.699 | 0.381 | 1.022 | 0.346 | 0.328 | 0.110 | 0.094 | 0.153 | 0.508 |
+| ff_hot_low | 0.583 | 0.497 | 0.932 | 0.366 | 0.337 | 0.122 | 0.094 | 0.013 | 0.486 |
+| ff_cold_high | 0.629 | 0.691 | 1.123 | 0.488 | 0.453 | 0.277 | 0.242 | -0.035 | 0.636 |
+| ff_hot_high | 0.576 | 0.744 | 1.041 | 0.472 | 0.418 | 0.231 | 0.179 | -0.086 | 0.623 |
+| ff_lossy_passives | 0.603 | 0.597 | 1.010 | 0.415 | 0.383 | 0.189 | 0.158 | 0.001 | 0.569 |
+| ss_lean_passives | 0.713 | 0.487 | 1.133 | 0.426 | 0.405 | 0.209 | 0.190 | 0.102 | 0.571 |
+
+The headroom is the `op` bench's `iref_headroom_v` and every other column the `bias` bench's, from `signoff run signoff/lna.toml` and `signoff sim signoff/lna.toml bias --schematic` at commit 153b1eb. The `bias` bench reads the devices by their schematic names, so it has no row and runs on the schematic only. The `op` bench's two figures read only the bench's own nodes and run on the extracted netlist as well.
 
 | device | size |
 |---|---|
 | M1 | 28 fingers of 4 um / 0.13 um |
 | M2 | 36 fingers of 4 um / 0.13 um |
 | M3 | 1 finger of 4 um / 0.13 um |
-| M4 | 16 fingers of 4 um / 0.13 um |
+| M4 | 1 finger of 5.14 um / 0.13 um |
+| M5, M6 (the `vcas` stack) | 1 finger of 1 um / 0.13 um each |
 | Lg | `lg`: 5 turns, 12 um wide, 3 um apart, 142 um inside, 7.32 nH, ωL/Rs 23.0, shield on the ring |
 | Ls | `ls`: 2 turns, 24 um wide, 3 um apart, 100 um inside, 0.78 nH, ωL/Rs 15.7, shield on the ring |
 | Ld | `ld`: 5 turns, 16 um wide, 3 um apart, 120 um inside, 6.38 nH, ωL/Rs 26.7, shield on LA, ring 60 um from the marker |
 | suppressors | `lp`: 2 turns, 10 um wide, 3 um apart, 50 um inside, 0.36 nH, shield on LA, ring 60 um from the marker, each with RSI or RSO across it |
-| Cin, Cex, Cp, Cs | `cap_cmim` 50, 11.75, 3.5 and 15.2 um square |
+| Cin, Cex, Cp, Cs | `cap_cmim` 50, 11.75, 2.5 and 15.2 um square |
 | CV (`vcas` to VDD) | `cap_cmim` 30 um square |
-| RB, RV | `rppd` 0.5 um by 20 um |
+| RB | `rppd` 0.5 um by 20 um |
+| RV (VDD to `vcas`) | `rppd` 0.5 um by 40 um |
 | RSI, RSO (across the suppressors) | `rppd` 10 um by 1 um, 33 ohm |
 | RBI, RBO (RFIN and RFOUT to VSS) | `rppd` 1 um by 4 um (1.1 kohm) and 1 um by 8.5 um (2.3 kohm) |
 
@@ -46,12 +63,12 @@ The `stab` bench puts 1 nH in series with every pin and reads the least of mu an
 - At 0.1 GHz the series capacitors leave both ports lossless, and mu tends to exactly 1. The bleed resistors RBI and RBO give each port the loss that holds mu over 1.05 there.
 - At 20 GHz the bonds make both ports nearly lossless in the same way. Each suppressor is a 0.36 nH spiral with 33 ohm across it, close to its own reactance at 20 GHz, so it adds about 20 ohm in series there and about 1 ohm at 2.4 GHz. Their shields are tied to their pin ends, because Cox from a pin to VSS couples the output into the VSS bond again (mu 0.59 at `ss_cold` with the suppressors' shields on their rings).
 
-The design meets the row at every corner, with 1.063 at `ss_hot` the least. The margin rests on the substrate under the shields of `ld` and `lp`, which the model takes from a finite-difference solve to the rings (`doc/model.md`). With `rsub` of both at 0.7 times the model mu reads 1.056 at worst, and at 1.4 times 1.065, both at `ff_cold_high`. You rerun these variations with
+The design meets the row at every corner, with 1.063 at `ff_cold_high` the least. The margin rests on the substrate under the shields of `ld` and `lp`, which the model takes from a finite-difference solve to the rings (`doc/model.md`). With `rsub` of both at 0.7 times the model mu reads 1.054 at worst, and at 1.4 times 1.064, both at `ff_cold_high`. You rerun these variations with
 
     signoff sim signoff/lna.toml stab --schematic
     build/venv/bin/python benches/stab_probe.py build/signoff/lna.sim.stab/spec/stab
 
-and the least mu of the present design and of each variation comes from that script at commit 44d8ec2. The least mu at `ff_cold_high` lies in a narrow dip at 2.51 GHz, where the output tank resonates. The bench samples 40 points a decade. In an exploration run outside the repository the same deck at 800 points a decade read 1.0636 there against the bench's 1.0638, and 1.0537 with `rsub` at 0.7 times. The stability costs about 1 dB of gain at `ss_hot`, 0.3 dB in the bleeds and 0.7 dB in the suppressors, measured in exploration decks outside the repository on an intermediate sizing by taking each out. Ld was widened from 14 to 16 um, which raises its parallel loss resistance, and M2 and M4 were resized, to win back the margins of gain and IIP3.
+and the least mu of the present design and of each variation comes from that script at commit 153b1eb. The bench samples 40 points a decade. On the design of commit 44d8ec2 the least mu at `ff_cold_high` lay in a narrow dip at 2.51 GHz, where the output tank resonates, and in an exploration run outside the repository the same deck at 800 points a decade read 1.0636 there against the bench's 1.0638, and 1.0537 with `rsub` at 0.7 times. The stability costs about 1 dB of gain at `ss_hot`, 0.3 dB in the bleeds and 0.7 dB in the suppressors, measured in exploration decks outside the repository on an intermediate sizing by taking each out. Ld was widened from 14 to 16 um, which raises its parallel loss resistance, and M2 and M4 were resized, to win back the margins of gain and IIP3.
 
 Earlier attempts, recorded for the reasoning:
 
@@ -81,24 +98,44 @@ The benches are xschem schematics in `benches/` that place the LNA as `XDUT` and
 
     signoff sim signoff/lna.toml sp --schematic
 
-and the figures below come from `signoff run signoff/lna.toml` at commit 44d8ec2, which runs every bench on the schematic too.
+and the figures below come from `signoff run signoff/lna.toml` at commit 153b1eb, which runs every bench on the schematic too.
 
 | corner | S11, dB | S21, dB | NF at 290 K, dB | S12, dB | IIP3, dBm | Idd, mA | mu, least |
 |---|---|---|---|---|---|---|---|
-| tt | -21.20 | 17.34 | 1.03 | -30.0 | -4.76 | 4.27 | 1.069 |
-| ss_cold | -23.69 | 16.88 | 0.78 | -31.4 | -7.24 | 4.32 | 1.064 |
-| ss_hot | -19.19 | 15.40 | 1.32 | -31.2 | -4.99 | 4.22 | 1.063 |
-| ff_hot_low | -16.52 | 17.77 | 1.28 | -28.2 | -8.24 | 4.23 | 1.069 |
-| ff_cold_high | -18.65 | 19.43 | 0.78 | -28.5 | -6.18 | 4.35 | 1.064 |
-| ff_hot_high | -16.05 | 18.12 | 1.28 | -28.4 | -5.35 | 4.26 | 1.069 |
-| ff_lossy_passives | -20.95 | 16.19 | 1.06 | -31.2 | -2.08 | 4.24 | 1.064 |
-| ss_lean_passives | -19.18 | 18.79 | 1.04 | -28.7 | -8.74 | 4.32 | 1.069 |
+| tt | -19.58 | 17.66 | 1.03 | -29.8 | -4.68 | 4.29 | 1.069 |
+| ss_cold | -20.56 | 17.13 | 0.80 | -31.3 | -4.21 | 4.25 | 1.064 |
+| ss_hot | -17.71 | 15.61 | 1.35 | -31.1 | -4.46 | 4.24 | 1.063 |
+| ff_hot_low | -14.88 | 18.09 | 1.28 | -28.0 | -8.56 | 4.33 | 1.069 |
+| ff_cold_high | -16.74 | 19.74 | 0.78 | -28.3 | -6.81 | 4.34 | 1.063 |
+| ff_hot_high | -15.38 | 18.49 | 1.27 | -28.2 | -6.03 | 4.38 | 1.069 |
+| ff_lossy_passives | -20.27 | 16.49 | 1.05 | -31.0 | -2.62 | 4.29 | 1.064 |
+| ss_lean_passives | -16.50 | 19.15 | 1.04 | -28.6 | -7.56 | 4.30 | 1.069 |
 
-S11, S21 and NF are the worst points of the band from 2.400 to 2.4835 GHz. Gain is tightest at `ss_hot`, with 0.40 dB of margin, IIP3 at `ss_lean_passives`, with 1.26 dB, and stability at `ss_hot`, with 0.013. The `ip3` bench read every corner at -45 and -40 dBm a tone, with IM3 slopes from 3.06 to 3.19. In 20 mismatch samples at the typical corner the gain stays above 17.11 dB, S11 below -19.7 dB and NF below 1.05 dB. M1 keeps at least 0.17 V above saturation (`ff_hot_low`) and M2 at least 0.31 V (`ss_cold`).
+S11, S21 and NF are the worst points of the band from 2.400 to 2.4835 GHz. Gain is tightest at `ss_hot`, with 0.61 dB of margin, IIP3 at `ff_hot_low`, with 1.44 dB, and stability at `ff_cold_high`, with 0.013. In 20 mismatch samples at the typical corner the gain stays above 17.45 dB, S11 below -18.5 dB and NF below 1.05 dB. The `p1db` stretch row reads -21.04 dBm at `tt`. `benches/stab_probe.py` on the same run's `stab` folder gives 1.054 with `rsub` of `ld` and `lp` at 0.7 times the model and 1.064 at 1.4 times.
 
-Against the design as it stood before the substrate was solved (commit 57164ca), the wider rings and the lower `rsub` of the suppressors moved the noise figure up by up to 0.04 dB and the gain down by up to 0.04 dB. That is what the lower `rsub` of the input suppressor's plate branch on RFIN would do (1556 ohm, where the estimate had 2059 ohm), but no run separates it from the other changes.
+Cs trades gain against IIP3 through the swing at the drain, about 2.7 dB of IIP3 for 1 dB of gain, because the drain's swing is bounded by M2's margin. Raising Ld's parallel loss resistance, here by the wider turns, moves both at once, because less of the drain's power is lost in the tank. Cp tunes the output tank. At 2.5 um it puts the tank's peak nearer the band at `ss_hot` than 3.5 um did, which buys 0.26 dB of gain there for 0.34 dB of IIP3 at `ff_hot_low` (exploration runs of the same decks outside the repository).
 
-Cs trades gain against IIP3 through the swing at the drain, about 2.7 dB of IIP3 for 1 dB of gain, because the drain's swing is bounded by M2's margin. Raising Ld's parallel loss resistance, here by the wider turns, moves both at once, because less of the drain's power is lost in the tank.
+## Inductance in the source loop
+
+The layout's route from M1's source through Ls to the VSS pin adds about 0.1 nH that the schematic leaves out, and every 0.1 nH there is degeneration that the match did not plan. `benches/source_loop.py` runs the benches of a sign-off run again with Ls's inductance raised by 0.1 nH, at `ss_hot` and `tt` and in the 20 mismatch samples, and prints every figure. You run it with
+
+    build/venv/bin/python benches/source_loop.py build/signoff/lna/spec --jobs 8
+
+and on the run of commit 153b1eb it gave these figures, every row still met:
+
+| row | `ss_hot` | `tt` | 20 samples at `tt` |
+|---|---|---|---|
+| S11, dB | -20.15 | -23.39 | -21.69 at worst |
+| S21, dB | 15.32 | 17.33 | 17.13 at worst |
+| NF at 290 K, dB | 1.34 | 1.02 | 1.04 at worst |
+| S12, dB | -31.2 | -29.9 | -29.8 at worst |
+| IIP3, dBm | -3.97 | -4.22 | |
+| Idd, mA | 4.24 | 4.29 | 4.91 at worst |
+| IREF headroom, V | 0.381 | 0.541 | 0.525 at worst |
+| mu, least | 1.063 | 1.069 | |
+| P1dB, dBm (stretch) | | -20.64 | |
+
+The extra inductance costs 0.29 dB of gain at `ss_hot`, and the match moves into the band, so S11 improves. With the former bias and Cp of 3.5 um, the same change read 14.88 dB at `ss_hot` (an exploration run of the same decks outside the repository, at commit 18d58f7), under the row. The new bias and the smaller Cp won that margin back, and the gain at `ss_hot` with the route is now 15.32 dB.
 
 ## Supply current over mismatch
 
@@ -106,7 +143,7 @@ A 200-sample `op` run at the typical corner, outside CI, made with
 
     signoff sim signoff/lna.toml op --schematic --corner tt --samples 200
 
-at commit 57164ca gave a mean of 4.259 mA, a sigma of 0.209 mA (4.9 %), a worst sample of 4.901 mA and a mean plus three sigma of 4.886 mA. At `ff_hot_high` the current is 4.261 mA, so the worse of the two is 4.89 mA, under the 5 mA limit. The replica holds the current within 2.9 % from corner to corner, so mismatch, not the corners, sets the margin here.
+at commit 153b1eb gave a mean of 4.277 mA, a sigma of 0.206 mA (4.8 %), a worst sample of 4.908 mA and a mean plus three sigma of 4.894 mA. At `ff_hot_high` the current is 4.380 mA, so the worse of the two is 4.89 mA, under the 5 mA limit. Mismatch between M3's one finger and M1 sets the spread, and the corners move the current by only 3.2 %. The same bench at `tt` with VDD at 1.08 and 1.32 V (`--at vdd=1.08,1.32`) reads 4.276 and 4.310 mA, so the mirror holds its ratio within 0.8 % over the supply range while `vcas` moves from 1.009 to 1.137 V.
 
 ## Noise figure checks
 
@@ -118,6 +155,7 @@ Ls is sized by what its loss costs. Running the same run folder again with Ls's 
 
 - The layout, its extraction and every row after extraction are not done yet.
 - Stability depends on the substrate resistance under the shields of `ld` and `lp`, which the model solves to their rings on the specification's epitaxial layer and bulk with a floating backside. It holds at 0.7 times the model's figures, and it falls steeply below that. A backside held at ground, as by a conductive die attach, lowers `rsub` to 421 ohm for `ld` and 1329 ohm for `lp`, 0.75 and 0.85 times the floating figures (an exploration run of the solve with `backside="ground"` at commit 836b76b, outside the repository), which lies inside that range. No bench runs with the backside grounded. In the block, the rings of the neighbouring `ls` and output `lp` take part of `ld`'s substrate current too, which the cell's own solve leaves out: with them at their floorplan places the solve gives 468 ohm, 0.83 times (an exploration run at commit c4c210b, outside the repository). The LNA's layout adds M1's substrate ties and the VSS wiring, so the extraction must solve `rsub` with every tap of the block.
-- The `op` bench reads the devices' saturation margins by their schematic names, so it runs on the schematic only.
-- The `p1db` stretch row reads -21.39 dBm at `tt` (`signoff run signoff/lna.toml`, at commit 44d8ec2), under its -20 dBm. It gates nothing.
-- The isolation stretch row reads -28.2 dB at worst, against -40 dB. The couplings of Ld to Ls and to the output suppressor account for about 4 dB of it. It gates nothing.
+- The `bias` bench reads the devices' saturation margins by their schematic names, so it runs on the schematic only. The `op` bench's figures run on both views.
+- M4 leaves saturation at the high supply at the fast corners (the Bias section), which moves the mirror's ratio by about 0.2 %.
+- The `p1db` stretch row reads -21.04 dBm at `tt` (`signoff run signoff/lna.toml`, at commit 153b1eb), under its -20 dBm. It gates nothing.
+- The isolation stretch row reads -28.0 dB at worst (the same run), against -40 dB. The couplings of Ld to Ls and to the output suppressor account for about 4 dB of it. It gates nothing.
