@@ -2,8 +2,6 @@
 
 import argparse
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -26,8 +24,7 @@ def lossless(cells, name="ls"):
 
 
 def figures(folder):
-    rerun.spiceinit(folder)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True, cwd=folder, timeout=300)
+    result = rerun.ngspice(folder)
     gain = re.search(r"^s21_db = (\S+)", result.stdout, re.M)
     if result.returncode != 0 or not gain or not (folder / "sp_nf.txt").is_file():
         sys.exit(f"ls_share: ngspice failed in {folder}:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
@@ -41,11 +38,7 @@ def main(argv=None):
     parser.add_argument("run", help="a run folder of the sp bench written by signoff (holds run.sp and cells.spice)")
     arguments = parser.parse_args(argv)
     source = Path(arguments.run)
-    copy = source.parent / (source.name + ".lossless_ls")
-    if copy.exists():
-        shutil.rmtree(copy)
-    shutil.copytree(source, copy)
-    (copy / "cells.spice").write_text(lossless((source / "cells.spice").read_text()))
+    copy = rerun.copied(source, "lossless_ls", lossless)
     drawn, ideal = figures(source), figures(copy)
     print(f"Ls as drawn:          S21 {drawn[0]:.3f} dB, NF at 290 K {drawn[1]:.3f} dB (worst of the band)")
     print(f"Ls without resistance: S21 {ideal[0]:.3f} dB, NF at 290 K {ideal[1]:.3f} dB")

@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -39,8 +38,7 @@ def main(argv=None):
     temperature = float(re.search(r"^\.temp (\S+)$", text, re.M).group(1))
     (folder / "noise.sp").write_text(noise_deck(text.replace(".param signoff_spare", "*.param signoff_spare")))
 
-    rerun.spiceinit(folder)
-    result = subprocess.run(["ngspice", "-b", "noise.sp"], capture_output=True, text=True, cwd=folder, timeout=300)
+    result = rerun.ngspice(folder, "noise.sp")
     rows = re.findall(r"^\d+\s+(\S+)\s+(\S+)\s*$", result.stdout, re.M)
     sp = [float(line.split()[1]) for line in (folder / "sp_nf.txt").read_text().splitlines() if line.strip()]
     if result.returncode != 0 or not sp or len(rows) != len(sp):

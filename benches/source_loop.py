@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -54,13 +53,8 @@ def figures(text):
 
 def run(bench, folder, added):
     """Figures of one run folder, copied with Ls raised and run again with its post script."""
-    copy = folder.with_name(f"{folder.name}.route")
-    if copy.exists():
-        shutil.rmtree(copy)
-    shutil.copytree(folder, copy)
-    (copy / "cells.spice").write_text(raised((folder / "cells.spice").read_text(), added))
-    rerun.spiceinit(copy)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True, cwd=copy)
+    copy = rerun.copied(folder, "route", lambda cells: raised(cells, added))
+    result = rerun.ngspice(copy, timeout=None)
     (copy / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
         raise ProbeError(f"ngspice failed in {copy}:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")

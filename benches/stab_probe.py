@@ -2,8 +2,6 @@
 
 import argparse
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -64,8 +62,7 @@ PROBES = {
 
 def least(folder):
     """mu_min of one run folder, run again."""
-    rerun.spiceinit(folder)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True, cwd=folder, timeout=300)
+    result = rerun.ngspice(folder)
     found = re.search(r"^mu_min = (\S+)", result.stdout, re.M)
     if result.returncode != 0 or not found:
         raise ProbeError(f"ngspice failed in {folder}:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
@@ -84,12 +81,7 @@ def main(argv=None):
         for probe, change in PROBES.items():
             found = {}
             for corner in corners:
-                copy = source / f"{corner.name}.probe"
-                if copy.exists():
-                    shutil.rmtree(copy)
-                shutil.copytree(corner, copy)
-                (copy / "cells.spice").write_text(change((corner / "cells.spice").read_text()))
-                found[corner.name] = least(copy)
+                found[corner.name] = least(rerun.copied(corner, "probe", change))
             worst = min(found, key=found.get)
             print(f"{probe:34s} least mu {found[worst]:.3f} at {worst}", flush=True)
     except ProbeError as error:
