@@ -8,6 +8,11 @@ import klayout.db as db
 from . import layers
 
 DBU = 0.001  # um
+# The library's own bounds where the kit's device table gives none that can be drawn (it allows a 1 mm wide rppd
+# and a 10 m tie): no strip, bus or space wider than the kit's widest nmos finger, and no side longer than the
+# kit's longest rppd body.
+WIDEST = 10.0  # um, nmos_maxW
+LONGEST = 1000.0  # um, rppd_maxL
 
 
 class SizeError(ValueError):
@@ -26,8 +31,8 @@ def snap_down(value):
     return round(math.floor(value / layers.GRID + 1e-6) * layers.GRID, 6)
 
 
-def size(name, value, least=None):
-    """A dimension in um: a positive number on the grid and no less than `least`."""
+def size(name, value, least=None, greatest=None):
+    """A dimension in um: a positive number on the grid, no less than `least` and no more than `greatest`."""
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SizeError(f"{name} must be a number of um, not {value!r}")
     if value <= 0:
@@ -36,11 +41,13 @@ def size(name, value, least=None):
         raise SizeError(f"{name} = {value:g} um is off the {layers.GRID * 1000:g} nm grid")
     if least is not None and value < least - 1e-9:
         raise SizeError(f"{name} must be at least {least:g} um, not {value:g} um")
+    if greatest is not None and value > greatest + 1e-9:
+        raise SizeError(f"{name} must be at most {greatest:g} um, not {value:g} um")
     return snap(value)
 
 
-def count(name, value, least=1):
-    """A whole number of at least `least`."""
+def count(name, value, least=1, greatest=None):
+    """A whole number of at least `least` and at most `greatest`."""
     if isinstance(value, bool) or not isinstance(value, int):
         if isinstance(value, float) and value.is_integer():
             value = int(value)
@@ -48,6 +55,8 @@ def count(name, value, least=1):
             raise SizeError(f"{name} must be a whole number, not {value!r}")
     if value < least:
         raise SizeError(f"{name} must be at least {least}, not {value}")
+    if greatest is not None and value > greatest:
+        raise SizeError(f"{name} must be at most {greatest}, not {value}")
     return value
 
 

@@ -24,6 +24,9 @@ LAYERS = {
 NOFILL = ["Activ.nofill", "GatPoly.nofill", "Metal1.nofill", "Metal2.nofill", "Metal3.nofill", "Metal4.nofill",
           "Metal5.nofill", "TopMetal1.nofill", "TopMetal2.nofill"]
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+# The parameter table of the kit's PCells, with each device's least and greatest sizes
+DEVICE_FILE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+PREFIXES = {"m": 1e3, "u": 1.0, "n": 1e-3}  # to um
 
 
 @lru_cache(maxsize=1)
@@ -43,3 +46,29 @@ def rule(name):
     if name not in values:
         raise stack.StackError(f"the kit has no rule value {name}")
     return float(values[name])
+
+
+@lru_cache(maxsize=1)
+def devices():
+    """The parameter table of the kit's PCells."""
+    path = stack.kit_root() / DEVICE_FILE
+    if not path.is_file():
+        raise stack.StackError(f"the kit's device table {path} is missing")
+    try:
+        return json.loads(path.read_text())["techParams"]
+    except (ValueError, KeyError) as error:
+        raise stack.StackError(f"{path} does not parse: {error}") from None
+
+
+def device(name):
+    """One entry of the kit's device table: a length in um (from "10u" or "1m") or a plain number."""
+    values = devices()
+    if name not in values:
+        raise stack.StackError(f"the kit's device table has no entry {name}")
+    text = str(values[name]).strip()
+    try:
+        if text and text[-1] in PREFIXES:
+            return float(text[:-1]) * PREFIXES[text[-1]]
+        return float(text)
+    except ValueError:
+        raise stack.StackError(f"the kit's device table gives {name} as {text!r}, not a number") from None

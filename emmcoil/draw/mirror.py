@@ -1,7 +1,7 @@
 # Current mirror row of sg13_lv_nmos fingers
 
 from . import layers, mos
-from .drawing import Drawing, SizeError, count, size
+from .drawing import WIDEST, Drawing, SizeError, count, size
 
 
 def sequence(n_ref, n_out, dummies):
@@ -39,13 +39,17 @@ def draw(cell, n_ref=2, n_out=4, w=2.0, l=0.5, dummies=1, ties=True, bus=0.5, or
     that. Where output fingers lie on both sides of the reference, D_OUT closes D_REF in on Metal1, so
     D_REF must then be reached from Metal2. Returns {"G", "S", "D_REF", "D_OUT", "B"} as (layer, box) in
     um on Metal1; B is left out without ties, and a ring encloses the other ports in Metal1.
+
+    Each device takes 1 to mos.greatest() fingers, and so do the dummies of both ends together; w, l and bus
+    are bounded as in mos.draw. A size outside raises SizeError.
     """
-    n_ref = count("n_ref", n_ref)
-    n_out = count("n_out", n_out)
-    dummies = count("dummies", dummies)
-    w = size("w", w, mos.least_width())
-    l = size("l", l, layers.rule("Gat_a"))
-    bus = size("bus", bus, layers.rule("M1_a"))
+    most, widest, longest = mos.greatest()
+    n_ref = count("n_ref", n_ref, 1, most)
+    n_out = count("n_out", n_out, 1, most)
+    dummies = count("dummies", dummies, 1, most // 2)
+    w = size("w", w, mos.least_width(), widest)
+    l = size("l", l, layers.rule("Gat_a"), longest)
+    bus = size("bus", bus, layers.rule("M1_a"), WIDEST)
     if ties not in mos.TIES:
         raise SizeError(f"ties must be True, False or 'ring', not {ties!r}")
 

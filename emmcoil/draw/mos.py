@@ -1,7 +1,7 @@
 # Multi-finger sg13_lv_nmos
 
 from . import layers
-from .drawing import Drawing, SizeError, count, size, snap, snap_down, snap_up, spread
+from .drawing import WIDEST, Drawing, SizeError, count, size, snap, snap_down, snap_up, spread
 from .tap import least_side, tie
 
 MODEL = "sg13_lv_nmos"
@@ -26,6 +26,14 @@ def _rules():
 def least_width():
     """Narrowest finger that holds a contact in its source and drain."""
     return layers.rule("Cnt_a") + 2 * layers.rule("Cnt_c")
+
+
+def greatest():
+    """Most fingers of one device, and its widest and longest finger in um, from the kit's device table.
+
+    The table's nmos_maxW is read as the width of one finger, which is what w names here.
+    """
+    return int(layers.device("nmos_maxNG")), layers.device("nmos_maxW"), layers.device("nmos_maxL")
 
 
 def units(owner, fingers):
@@ -220,11 +228,15 @@ def draw(cell, fingers=2, w=4.0, l=0.13, ends="top", ties=True, bus=0.5, origin=
     a substrate tie of the caller's must lie within the reach of rule LU.b. Returns
     {"G", "S", "D", "B"} as (layer, box) in um on Metal1; B is left out without ties, and a ring
     encloses the other ports in Metal1.
+
+    Sizes run from one finger of least_width() by Gat.a to the kit's greatest() and a bus of at most
+    WIDEST um; a size outside raises SizeError.
     """
-    fingers = count("fingers", fingers)
-    w = size("w", w, least_width())
-    l = size("l", l, layers.rule("Gat_a"))
-    bus = size("bus", bus, layers.rule("M1_a"))
+    most, widest, longest = greatest()
+    fingers = count("fingers", fingers, 1, most)
+    w = size("w", w, least_width(), widest)
+    l = size("l", l, layers.rule("Gat_a"), longest)
+    bus = size("bus", bus, layers.rule("M1_a"), WIDEST)
     if ends not in ENDS:
         raise SizeError(f"ends must be one of {', '.join(ENDS)}, not {ends!r}")
     if ties not in TIES:

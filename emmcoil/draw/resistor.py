@@ -1,7 +1,7 @@
 # Salicide-blocked p+ poly resistor (rppd)
 
 from . import layers
-from .drawing import Drawing, SizeError, count, size, snap, snap_up, spread
+from .drawing import LONGEST, WIDEST, Drawing, SizeError, count, size, snap, snap_up, spread
 
 MODEL = "rppd"
 
@@ -9,6 +9,11 @@ MODEL = "rppd"
 def least_space():
     """Closest bars: their heads' poly and their Metal1 apart."""
     return max(layers.rule("Gat_b"), layers.rule("M1_b"), layers.rule("M1_e"))
+
+
+def most_bars():
+    """Most bars in series: the kit's table allows an rppd at most rppd_maxB bends, read here as bars."""
+    return int(layers.device("rppd_maxB"))
 
 
 def bars(l, segments):
@@ -26,14 +31,17 @@ def draw(cell, w=0.5, l=5.0, segments=1, space=0.5, origin=(0.0, 0.0)):
     neighbouring bars are joined at alternate ends in Metal1, so the kit's LVS deck reads each bar as an
     rppd of w by l / segments with no bend. Bars are `space` um apart. Returns {"PLUS", "MINUS"} as
     ("Metal1", box) in um: PLUS at the bottom of the first bar, MINUS at the free end of the last.
+
+    w runs from Rppd.a to WIDEST um, l up to LONGEST um with each bar at least Rppd.e long, segments up to
+    most_bars() and space from least_space() to WIDEST um; a size outside raises SizeError.
     """
-    w = size("w", w, layers.rule("Rppd_a"))
-    l = size("l", l)
-    segments = count("segments", segments)
+    w = size("w", w, layers.rule("Rppd_a"), WIDEST)
+    l = size("l", l, None, LONGEST)
+    segments = count("segments", segments, 1, most_bars())
     length = bars(l, segments)
     if length < layers.rule("Rppd_e") - 1e-9:
         raise SizeError(f"each bar must be at least {layers.rule('Rppd_e'):g} um long, not {length:g} um")
-    space = size("space", space, least_space())
+    space = size("space", space, least_space(), WIDEST)
 
     cut, cut_space, enclosure = layers.rule("Cnt_a"), layers.rule("Cnt_b"), layers.rule("Cnt_d")
     gap = layers.rule("Sal_e")  # SalBlock to contact, exactly

@@ -1,7 +1,7 @@
 # Substrate and well ties
 
 from . import layers
-from .drawing import Drawing, SizeError, contacts, size, snap, snap_up
+from .drawing import LONGEST, WIDEST, Drawing, SizeError, contacts, size, snap, snap_up
 
 KINDS = ("ptap1", "ntap1")
 LABELS = {"ptap1": "sub!", "ntap1": "well"}
@@ -30,12 +30,17 @@ def draw(cell, kind="ptap1", width=1.0, length=1.0, origin=(0.0, 0.0)):
 
     The device is marked for the kit's LVS deck: a ptap1 under Substrate with the label sub!, an ntap1 in
     NWell with the label well. Returns {"TIE": ("Metal1", box)}.
+
+    Each side runs from least_side() to LONGEST um, one side at most WIDEST um (a strip), with at least the
+    Activ area Act.d; a size outside raises SizeError.
     """
     if kind not in KINDS:
         raise SizeError(f"kind must be one of {', '.join(KINDS)}, not {kind!r}")
     least = least_side()
-    width = size("width", width, least)
-    length = size("length", length, least)
+    width = size("width", width, least, LONGEST)
+    length = size("length", length, least, LONGEST)
+    if min(width, length) > WIDEST + 1e-9:
+        raise SizeError(f"a {width:g} by {length:g} um tie is wider than {WIDEST:g} um both ways; draw a strip")
     if width * length < layers.rule("Act_d") - 1e-9:
         raise SizeError(f"a {width:g} by {length:g} um tie is under the least Activ area of "
                         f"{layers.rule('Act_d'):g} um2")

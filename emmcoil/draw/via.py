@@ -4,6 +4,7 @@ import math
 
 from ..segments import ViaArray
 from . import layers
+from .drawing import LONGEST, WIDEST, Drawing, SizeError, size, snap_up
 
 # via: (cut rule, space rule, lower enclosure rule, upper enclosure rule)
 VIAS = {"TopVia2": ("TV2_a", "TV2_b", "TV2_c", "TV2_d")}
@@ -87,3 +88,42 @@ def ladder(box, lowest="Metal1", highest="TopMetal2", margin=0.0):
             shapes[metal] = [box]
         shapes[name] = [(x, y, round(x + cut, 4), round(y + cut, 4)) for x in columns for y in rows]
     return shapes
+
+
+def _least_width(metal):
+    return layers.rule({"TopMetal1": "TM1_a", "TopMetal2": "TM2_a", "Metal1": "M1_a"}.get(metal, "Mn_a"))
+
+
+def least_side(lowest="Metal1", highest="TopMetal2"):
+    """Narrowest side of a stack from `lowest` to `highest` that holds a cut of every rung and meets each metal's
+    least width, in um."""
+    names = [rung[0] for rung in LADDER] + [LADDER[-1][2]]
+    if lowest not in names or highest not in names or names.index(lowest) >= names.index(highest):
+        raise SizeError(f"no via stack runs from {lowest!r} up to {highest!r}")
+    rungs = LADDER[names.index(lowest):names.index(highest)]
+    cuts = [layers.rule(cut) + 2 * max(layers.rule(below), layers.rule(above))
+            for _, _, _, cut, _, below, above in rungs]
+    metals = [_least_width(metal) for metal in names[names.index(lowest):names.index(highest) + 1]]
+    return snap_up(max(cuts + metals))
+
+
+def draw(cell, width=5.0, length=5.0, lowest="Metal1", highest="TopMetal2", origin=(0.0, 0.0)):
+    """Draw a via stack from `lowest` up to `highest` over a width by length um box, with its lower left corner at
+    origin.
+
+    Every metal between covers the box and every cut layer fills it at its own rules (see ladder). The box is a
+    strip at most WIDEST um across and LONGEST um along. Returns {"BOTTOM": (lowest, box), "TOP": (highest,
+    box)} in um.
+    """
+    least = least_side(lowest, highest)
+    width = size("width", width, least, LONGEST)
+    length = size("length", length, least, LONGEST)
+    if min(width, length) > WIDEST + 1e-9:
+        raise SizeError(f"a {width:g} by {length:g} um via stack is wider than {WIDEST:g} um both ways; "
+                        f"draw a strip")
+    box = (0.0, 0.0, width, length)
+    drawing = Drawing()
+    for name, boxes in ladder(box, lowest, highest).items():
+        for shape in boxes:
+            drawing.add(name, shape)
+    return drawing.place(cell, origin, {"BOTTOM": (lowest, box), "TOP": (highest, box)})
