@@ -9,6 +9,8 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc
 SIGNOFF := signoff run signoff/lna.toml -v
 # The kit's LVS deck cannot read a spiral over GatPoly, so the same LVS also runs on views without the shields
 SIGNOFF_LVS := signoff run signoff/lna.toml -v -D view=lvs --only lvs
+# Every device primitive at its cases: the kit's DRC, LVS and extraction
+SIGNOFF_PRIMITIVES := signoff run signoff/primitives.toml -v
 # Run the project's own sources, also in a copy whose venv was installed from elsewhere
 export PYTHONPATH := $(CURDIR)
 # Keep numerical libraries on one thread a process, because the substrate solve ran slower with more
@@ -28,7 +30,8 @@ VIEWS := $(BUILD)/stack.json \
 	$(CELLS:%=$(BUILD)/extracted/%.spice) \
 	$(CELLS:%=$(BUILD)/extracted/%.coupling.spice) \
 	$(FLOORPLANS:%=$(BUILD)/extracted/%.coupling.spice) \
-	$(CELLS:%=$(BUILD)/lvs/%.gds)
+	$(CELLS:%=$(BUILD)/lvs/%.gds) \
+	$(BUILD)/primitives/.written
 
 # Time one step and keep its exit status
 timed = start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; \
@@ -41,12 +44,14 @@ timed = start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; \
 all: views checks
 	@$(call timed,sign-off,$(SIGNOFF))
 	@$(call timed,LVS without shields,$(SIGNOFF_LVS))
+	@$(call timed,primitives sign-off,$(SIGNOFF_PRIMITIVES))
 
 test: views
 	@$(call timed,pytest,$(PYTHON) -m pytest -v tests)
 	@$(call timed,shield and spiral checks,$(MAKE) --no-print-directory checks)
 	@$(call timed,sign-off,$(SIGNOFF))
 	@$(call timed,LVS without shields,$(SIGNOFF_LVS))
+	@$(call timed,primitives sign-off,$(SIGNOFF_PRIMITIVES))
 
 checks: setup $(SPIRALS:%=$(BUILD)/gds/%.gds)
 	$(PYTHON) -m emmcoil.checks.shield --build $(BUILD) $(SPIRALS)
@@ -100,6 +105,11 @@ $(CELLS:%=$(BUILD)/extracted/%.coupling.spice): $(BUILD)/extracted/%.coupling.sp
 
 $(BUILD)/lvs/%.gds: $(BUILD)/gds/%.gds emmcoil/extract.py
 	$(PYTHON) -m emmcoil.extract --build $(BUILD) --lvs-view $*
+
+# Each case of the device primitives as a GDS and a netlist, named in signoff/primitives.toml
+$(BUILD)/primitives/.written: tests/cases/primitives.py $(VENV)/.installed $(wildcard emmcoil/draw/*.py)
+	$(PYTHON) tests/cases/primitives.py $(@D)
+	touch $@
 
 bench: setup
 	$(PYTHON) -m emmcoil.timing

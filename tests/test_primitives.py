@@ -1,391 +1,36 @@
-# Device primitives in the kit's decks
+# Device primitives: their ports, the mirror's order and their size limits. The kit's DRC, LVS and extraction
+# of every case run in signoff/primitives.toml.
 
-import math
-import os
-import re
-import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
-from collections import namedtuple
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, need
+from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import primitives  # noqa: E402
 
-from emmcoil.draw import drawing, layers, mim, mirror, mos, resistor, tap  # noqa: E402
-
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
-LVS_DECK = KIT / "lvs" / "sg13g2.lvs"
-MAIN_DECK = KIT / "drc" / "ihp-sg13g2.drc"
-EXTRA_DECK = KIT / "drc" / "rule_decks" / "sg13g2_maximal.drc"
-FINISHED = re.compile(r"(tables '[\w ]+'|maximum ruleSet) completed")
-GAP = 25.0  # um between cells on the DRC sheet, past the latch-up rules' reach (LU.a, LU.b)
-
-# The runs that signoff makes of the kit's decks, less density and antennas: (name, deck, switches, rules that
-# the run must declare)
-FLAT = {"run_mode": "flat", "no_recommended": "false"}
-RUNS = [
-    ("front", MAIN_DECK, FLAT | {"run_mode": "deep"} | {f"no_{part}": "true" for part in
-                                                         ("beol", "offgrid", "angle", "pin", "forbidden")},
-     {"Act.a", "Cnt.c"}),
-    ("back", MAIN_DECK, FLAT | {"no_feol": "true"}, {"M1.b", "TM1.a", "cont_drw_Offgrid"}),
-    ("extra", EXTRA_DECK, FLAT, {"NW.a", "MIM.g", "Rppd.c", "Gat.c", "LU.a"}),
-]
-
-# Smallest or largest sizes that each primitive takes, drawn on the DRC sheet as well
-INSIDE = {
-    "mos_least": ("mos", {"fingers": 1, "w": 0.3, "l": 0.13}),
-    "mim_least": ("mim", {"w": 1.14, "l": 1.145}),
-    "mim_greatest": ("mim", {"w": 75.0, "l": 75.0}),
-    "resistor_least": ("resistor", {"w": 0.5, "l": 1.0, "segments": 2, "space": 0.22}),
-    "ptap_least": ("tap", {"width": 0.3, "length": 0.41}),
-    "ntap_least": ("tap", {"kind": "ntap1", "width": 0.3, "length": 0.41}),
-    "mirror_least": ("mirror", {"n_ref": 1, "n_out": 1, "w": 0.3, "l": 0.13}),
-}
-FAULT = "fault_metal1"
-
-Violation = namedtuple("Violation", "rule text cell box")
-Device = namedtuple("Device", "name nets model params")
-
-
-# Running the decks
-
-def run_drc(gds, top, folder):
-    """Every violation that the kit's decks find in a cell, and the rules that they declared."""
-    need("klayout")
-    declared, found = set(), []
-    for name, deck, switches, expected in RUNS:
-        report = folder / f"{name}.lyrdb"
-        values = {"input": gds, "report": report, "topcell": top, "top_cell": top, "thr": 1, "threads": 1,
-                  "log": os.devnull} | switches
-        command = ["klayout", "-b", "-r", str(deck)] + [word for key, value in values.items()
-                                                        for word in ("-rd", f"{key}={value}")]
-        print(f"running {deck.name} ({name}) on {gds.name}")
-        result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=600)
-        if result.returncode != 0 or not FINISHED.search(result.stdout):
-            pytest.fail(f"{deck.name} ({name}) stopped early:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-        rules, items = read_report(report, top)
-        if expected - rules:
-            pytest.fail(f"{deck.name} ({name}) did not run the rules {sorted(expected - rules)}")
-        declared |= rules
-        found += items
-    return declared, found
-
-
-def read_report(path, top):
-    """The rules and the violations in a KLayout report database."""
-    try:
-        root = ElementTree.parse(path).getroot()
-    except (OSError, ElementTree.ParseError) as error:
-        pytest.fail(f"{path} is no readable report: {error}")
-    if root.findtext("top-cell") != top or root.find("items") is None:
-        pytest.fail(f"{path} is no report on {top}")
-    texts = {entry.findtext("name"): " ".join((entry.findtext("description") or "").split())
-             for entry in root.iterfind(".//categories/category")}
-    found = []
-    for item in root.iterfind("items/item"):
-        rule = item.findtext("category", "").strip("'\"")
-        shapes = " ".join(value.text or "" for value in item.iterfind("values/value"))
-        points = [tuple(map(float, pair)) for pair in re.findall(r"(-?\d[\d.e+-]*),(-?\d[\d.e+-]*)", shapes)]
-        xs, ys = zip(*points) if points else ((0.0,), (0.0,))
-        cell = (item.findtext("cell") or top).split(":")[0]
-        found.append(Violation(rule, texts.get(rule, rule), cell, (min(xs), min(ys), max(xs), max(ys))))
-    return set(texts), found
-
-
-def run_lvs(gds, top, folder):
-    """The netlist that the kit's LVS deck extracts from a cell, as the project runs it."""
-    need("klayout")
-    target = folder / f"{top}.cir"
-    command = ["klayout", "-b", "-r", str(LVS_DECK), "-rd", f"input={gds}", "-rd", f"topcell={top}",
-               "-rd", f"target_netlist={target}", "-rd", f"report={folder / (top + '.lvsdb')}",
-               "-rd", "log=/dev/null", "-rd", "run_mode=flat", "-rd", "thr=1", "-rd", "net_only=true",
-               "-rd", "no_simplify=true", "-rd", "top_lvl_pins=true"]
-    print(f"extracting {top} with {LVS_DECK.name}")
-    result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=300)
-    if result.returncode != 0 or not target.is_file():
-        pytest.fail(f"the kit's LVS deck failed on {gds}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-    return target.read_text()
-
-
-# Reading and matching netlists
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-MOS_MODELS = {mos.MODEL}
-SWAPPED = {mos.MODEL: (0, 2), resistor.MODEL: (0, 1)}
-
-
-def number(text):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
-    if not found:
-        raise ValueError(f"{text!r} is no SPICE number")
-    return float(found[1]) * SCALE.get(found[2] or "", 1.0)
-
-
-def devices(text):
-    """The device lines of a SPICE netlist: name, nets, model and parameters (lower-case keys)."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    result = []
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith(("*", ".")):
-            continue
-        plain = [at for at, word in enumerate(words) if "=" not in word]
-        model = plain[-1]
-        if model < 2 or any("=" in word for word in words[1:model]):
-            raise ValueError(f"no device in the line {line!r}")
-        params = {}
-        for word in words[model + 1:]:
-            key, value = word.split("=", 1)
-            params[key.lower()] = number(value)
-        result.append(Device(words[0], tuple(words[1:model]), words[model], params))
-    return result
-
-
-def fingers_joined(found):
-    """Fingers of one MOS (same model, gate, bulk, length and source-drain pair) as one device with w summed and ng."""
-    groups, others = {}, []
-    for device in found:
-        if device.model not in MOS_MODELS:
-            others.append(device)
-            continue
-        drain, gate, source, bulk = device.nets
-        key = (device.model, gate, bulk, frozenset((drain, source)), round(device.params["l"] * 1e12))
-        if key in groups:
-            first = groups[key]
-            params = dict(first.params, w=first.params["w"] + device.params["w"], ng=first.params["ng"] + 1)
-            groups[key] = first._replace(params=params)
-        else:
-            groups[key] = device._replace(params={"w": device.params["w"], "l": device.params["l"], "ng": 1})
-    return list(groups.values()) + others
-
-
-def labelled(net):
-    return bool(re.fullmatch(r"[A-Z][A-Z0-9_]*", net))
-
-
-def orderings(device):
-    yield device.nets
-    if device.model in SWAPPED:
-        first, second = SWAPPED[device.model]
-        nets = list(device.nets)
-        nets[first], nets[second] = nets[second], nets[first]
-        yield tuple(nets)
-
-
-def close(want, have):
-    return have is not None and math.isclose(want, have, rel_tol=1e-6, abs_tol=1e-15)
-
-
-def match(expected, found):
-    """Pair each expected device with a found one of its model, sizes and nets. Upper-case expected nets are
-    labels and must be found by name; lower-case ones stand for unlabelled nets, one for one. Returns the pairs,
-    or raises AssertionError."""
-    found = fingers_joined(found)
-    if len(expected) != len(found):
-        raise AssertionError(f"{len(expected)} devices expected, {len(found)} found")
-
-    def unify(want, have, nets):
-        if want.model != have.model or not all(close(value, have.params.get(key)) for key, value in
-                                               want.params.items()):
-            return None
-        for order in orderings(have):
-            mapping = dict(nets)
-            for wanted, got in zip(want.nets, order):
-                if labelled(wanted):
-                    if wanted != got:
-                        break
-                elif wanted in mapping:
-                    if mapping[wanted] != got:
-                        break
-                elif labelled(got) or got in mapping.values():
-                    break
-                else:
-                    mapping[wanted] = got
-            else:
-                if len(want.nets) == len(order):
-                    return mapping
-        return None
-
-    def search(index, used, nets):
-        if index == len(expected):
-            return []
-        for at, have in enumerate(found):
-            if at in used:
-                continue
-            mapping = unify(expected[index], have, nets)
-            if mapping is not None:
-                rest = search(index + 1, used | {at}, mapping)
-                if rest is not None:
-                    return [(expected[index], have)] + rest
-        return None
-
-    pairs = search(0, frozenset(), {})
-    if pairs is None:
-        raise AssertionError("no pairing of the expected devices with the extracted ones:\n  expected "
-                             + "\n  expected ".join(map(str, expected)) + "\n  found "
-                             + "\n  found ".join(map(str, found)))
-    return pairs
-
-
-def describe(device):
-    """Model, nets and sizes, in um and um2."""
-    units = {"w": (1e6, "u"), "l": (1e6, "u"), "ps": (1e6, "u"), "p": (1e6, "u"), "a": (1e12, "p"),
-             "ng": (1, ""), "b": (1, "")}
-    sizes = " ".join(f"{key}={value * units[key][0]:.6g}{units[key][1]}" for key, value in device.params.items()
-                     if key in units)
-    return f"{device.model} {' '.join(device.nets)} {sizes}"
-
-
-# Shared builds
-
-@pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("primitives")
-    print(f"drawing {len(primitives.CASES)} cases into {folder}")
-    return primitives.build(folder), folder
-
-
-@pytest.fixture(scope="module")
-def sheet(cases):
-    """Every case, every case at a limit and one faulty cell side by side in one layout, checked in one run of
-    each deck; returns {cell: [violations]} and the rules declared."""
-    written, folder = cases
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for gds, _, _ in written.values():
-        layout.read(str(gds))
-    for name, (kind, given) in INSIDE.items():
-        primitives.MODULES[kind].draw(layout.create_cell(name), **given)
-    fault = layout.create_cell(FAULT)
-    fault.shapes(layout.layer(*layers.LAYERS["Metal1"])).insert(db.Box(0, 0, 100, 2000))
-
-    top = layout.create_cell("sheet")
-    places, x = {}, 0.0
-    for name in list(written) + list(INSIDE) + [FAULT]:
-        cell = layout.cell(name)
-        box = cell.dbbox()
-        shift = x - box.left
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(shift, -box.bottom))))
-        places[name] = (x, 0.0, x + box.width(), box.height())
-        x += box.width() + GAP
-    gds = folder / "sheet.gds"
-    layout.write(str(gds))
-
-    declared, found = run_drc(gds, "sheet", folder)
-    by_cell = {name: [] for name in places}
-    for violation in found:
-        owner = violation.cell if violation.cell in places else None
-        if owner is None:
-            middle = ((violation.box[0] + violation.box[2]) / 2, (violation.box[1] + violation.box[3]) / 2)
-            owner = next((name for name, (x1, y1, x2, y2) in places.items()
-                          if x1 - 1 <= middle[0] <= x2 + 1 and y1 - 1 <= middle[1] <= y2 + 1), "sheet")
-        by_cell.setdefault(owner, []).append(violation)
-    print(f"the decks declared {len(declared)} rules and found {len(found)} violations on the sheet")
-    return by_cell, declared
-
-
-def show(violations):
-    for violation in violations:
-        print(f"  {violation.rule} at {violation.box}: {violation.text[:120]}")
-
-
-# DRC
-
-@pytest.mark.parametrize("name", list(primitives.CASES) + list(INSIDE))
-def test_drc_clean(sheet, name):
-    by_cell, _ = sheet
-    violations = by_cell[name]
-    print(f"{name}: {len(violations)} violations")
-    show(violations)
-    assert violations == []
-
-
-def test_drc_nothing_between_cells(sheet):
-    by_cell, _ = sheet
-    show(by_cell.get("sheet", []))
-    assert by_cell.get("sheet", []) == []
-
-
-def test_drc_finds_a_narrow_metal(sheet):
-    by_cell, declared = sheet
-    rules = {violation.rule for violation in by_cell[FAULT]}
-    print(f"a Metal1 line 0.1 um wide breaks {sorted(rules)}")
-    show(by_cell[FAULT])
-    assert "M1.a" in declared
-    assert rules == {"M1.a"}
-
-
-def test_drc_report_must_be_readable(tmp_path):
-    garbled = tmp_path / "garbled.lyrdb"
-    garbled.write_text("<report-database><top-cell>sheet")
-    with pytest.raises(pytest.fail.Exception):
-        read_report(garbled, "sheet")
-    with pytest.raises(pytest.fail.Exception):
-        read_report(tmp_path / "missing.lyrdb", "sheet")
-
-
-# LVS
-
-@pytest.mark.parametrize("name", list(primitives.CASES))
-def test_lvs_extracts_the_device(cases, name):
-    written, folder = cases
-    gds, spice, _ = written[name]
-    expected = devices(spice.read_text())
-    found = devices(run_lvs(gds, name, folder))
-    pairs = match(expected, found)
-    for want, have in pairs:
-        print(f"{name}: expected {describe(want)}")
-        print(f"{' ' * len(name)}  extracted {describe(have)}")
-
-
-def test_match_refuses_a_wrong_size():
-    expected = devices("XM1 D G S B sg13_lv_nmos w=8u l=0.13u ng=2")
-    right = devices("M$1 S G D B sg13_lv_nmos L=0.13u W=4u\nM$2 D G S B sg13_lv_nmos L=0.13u W=4u")
-    assert len(match(expected, right)) == 1
-    for wrong in ("M$1 S G D B sg13_lv_nmos L=0.13u W=4u\nM$2 D G S B sg13_lv_nmos L=0.13u W=4.01u",
-                  "M$1 S G D B sg13_lv_nmos L=0.13u W=4u\nM$2 D G S B sg13_lv_nmos L=0.14u W=4u",
-                  "M$1 S G D B sg13_lv_nmos L=0.13u W=8u",
-                  "M$1 S G D B sg13_lv_nmos L=0.13u W=4u\nM$2 D G S B sg13_lv_nmos L=0.13u W=4u\n"
-                  "M$3 D G S B sg13_lv_nmos L=0.13u W=4u"):
-        print(f"refused: {wrong.splitlines()}")
-        with pytest.raises(AssertionError):
-            match(expected, devices(wrong))
-
-
-def test_match_refuses_wrong_nets():
-    expected = devices("XR1 PLUS n1 sub rppd w=1u l=4u\nXR2 n1 MINUS sub rppd w=1u l=4u")
-    assert len(match(expected, devices("R$1 PLUS \\$4 \\$1 rppd w=1u l=4u\nR$2 MINUS \\$4 \\$1 rppd w=1u l=4u"))) == 2
-    for wrong in ("R$1 PLUS \\$4 \\$1 rppd w=1u l=4u\nR$2 MINUS \\$5 \\$1 rppd w=1u l=4u",
-                  "R$1 PLUS MINUS \\$1 rppd w=1u l=4u\nR$2 MINUS PLUS \\$1 rppd w=1u l=4u",
-                  "R$1 PLUS \\$4 \\$1 rppd w=1u l=4u\nR$2 MINUS \\$4 \\$2 rppd w=1u l=4u",
-                  ""):
-        print(f"refused: {wrong.splitlines()}")
-        with pytest.raises(AssertionError):
-            match(expected, devices(wrong))
-
-
-def test_garbled_netlist_fails():
-    for garbled in ("M$1 S G D B sg13_lv_nmos L=0.13x W=4u", "M$1 sg13_lv_nmos", "XC1 A B cap_cmim w=10u l"):
-        print(f"refused: {garbled}")
-        with pytest.raises(ValueError):
-            devices(garbled)
+from emmcoil import stack  # noqa: E402
+from emmcoil.draw import drawing, layers, mim, mirror, mos, resistor, tap, via  # noqa: E402
 
 
 # Ports
 
 def region(cell, name):
     return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layers.LAYERS[name]))).merged()
+
+
+# The ports that each generator returns
+GENERATOR_PORTS = {"mos": {"D", "G", "S", "B"}, "mirror": {"D_REF", "D_OUT", "G", "S", "B"}, "mim": {"PLUS", "MINUS"},
+                   "resistor": {"PLUS", "MINUS"}, "tap": {"TIE"}, "via": {"BOTTOM", "TOP"}}
+
+
+def on_metal(cell, ports):
+    for port, (layer, (x1, y1, x2, y2)) in ports.items():
+        shape = db.Region(db.Box(*(round(value / cell.layout().dbu) for value in (x1, y1, x2, y2))))
+        assert x1 < x2 and y1 < y2
+        assert (shape - region(cell, layer)).is_empty(), f"{port} is not wholly on {layer}"
 
 
 @pytest.mark.parametrize("name", list(primitives.CASES))
@@ -399,12 +44,66 @@ def test_ports_lie_on_metal(name):
     box = cell.dbbox()
     print(f"{name} at {origin}: extent ({box.left:g}, {box.bottom:g}, {box.right:g}, {box.top:g}), ports {ports}")
     assert (round(box.left, 6), round(box.bottom, 6)) == origin
-    expected = set(primitives.netlist(name).splitlines()[1].split()[2:])
+    expected = GENERATOR_PORTS[kind] - ({"B"} if given.get("ties") is False else set())
     assert set(ports) == expected
-    for port, (layer, (x1, y1, x2, y2)) in ports.items():
-        shape = db.Region(db.Box(*(round(value / layout.dbu) for value in (x1, y1, x2, y2))))
-        assert x1 < x2 and y1 < y2
-        assert (shape - region(cell, layer)).is_empty(), f"{port} is not wholly on {layer}"
+    on_metal(cell, ports)
+
+
+@pytest.mark.parametrize("name", list(primitives.CASES))
+def test_case_labels_its_netlist_ports(name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    labelled = primitives.draw(name, cell)
+    ports = primitives.ports_of(primitives.netlist(name))
+    print(f"{name}: labelled {sorted(labelled)}, netlist ports {ports}")
+    assert sorted(labelled) == sorted(ports)
+    on_metal(cell, labelled)
+    texts = set()
+    for layer in primitives.TEXTS.values():
+        texts |= {shape.text.string for shape in cell.shapes(layout.layer(*layers.LAYERS[layer])).each()
+                  if shape.is_text()}
+    assert texts == set(ports)
+
+
+def test_cases_stand_at_both_ends():
+    """Each generator has a case at its defaults, and one at each end of every size that it takes."""
+    names = primitives.CASES
+    for kind in primitives.MODULES:
+        assert any(given == {} or given == {"kind": "ntap1"} for k, given in names.values() if k == kind), kind
+    most, widest, longest = mos.greatest()
+    assert primitives.CASES["mos_greatest"][1] == {"fingers": most, "w": widest, "l": longest,
+                                                          "bus": drawing.WIDEST}
+    assert primitives.CASES["mos_least"][1] == {"fingers": 1, "w": round(mos.least_width(), 6), "l": layers.rule("Gat_a"),
+                                                "bus": layers.rule("M1_a")}
+    assert primitives.CASES["resistor_greatest"][1] == {"w": drawing.WIDEST, "l": drawing.LONGEST,
+                                                        "segments": resistor.most_bars(), "space": drawing.WIDEST}
+    assert primitives.CASES["resistor_least_space"][1]["space"] == resistor.least_space()
+    assert primitives.CASES["mirror_greatest"][1] == {"n_ref": most, "n_out": most, "dummies": most // 2,
+                                                      "w": widest, "l": longest, "bus": drawing.WIDEST}
+    assert primitives.CASES["via_least"][1] == {"width": via.least_side(), "length": via.least_side()}
+    assert primitives.CASES["ptap_least"][1]["width"] == pytest.approx(tap.least_side())
+    side, least, greatest = mim.limits()
+    assert primitives.CASES["mim_greatest"][1]["w"] * primitives.CASES["mim_greatest"][1]["l"] == greatest
+
+
+def test_netlist_of_a_tie_holds_its_partner():
+    text = primitives.netlist("ptap_default")
+    print(text)
+    assert primitives.ports_of(text) == ["TIE", "D", "G", "S"]
+    assert "XM1 D G S TIE sg13_lv_nmos w=1u l=0.13u ng=1" in text
+    text = primitives.netlist("via_greatest")
+    print(text)
+    assert "XR1 PLUS MINUS sub rppd w=0.5u l=5u ps=0 b=0" in text
+
+
+def test_unknown_case_is_refused(tmp_path):
+    import subprocess
+    result = subprocess.run([sys.executable, str(ROOT / "tests" / "cases" / "primitives.py"), str(tmp_path),
+                             "nosuchcase"], capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode != 0 and "no case nosuchcase" in result.stderr
+    assert not list(tmp_path.iterdir())
 
 
 # Mirror order
@@ -465,6 +164,27 @@ LIMITS = [
     ("mirror", {"n_ref": 1, "n_out": 1}, None), ("mirror", {"n_ref": 0}, "at least 1"),
     ("mirror", {"n_out": 1.5}, "whole"), ("mirror", {"dummies": 0}, "at least 1"), ("mirror", {"w": 0.295}, "at least"),
     ("mirror", {"l": 0.125}, "at least"), ("mirror", {"ties": "sides"}, "ties"),
+    # The greatest sizes, and one step past each
+    ("mos", {"fingers": 100, "w": 10.0, "l": 10.0, "bus": 10.0}, None), ("mos", {"fingers": 101}, "at most 100"),
+    ("mos", {"w": 10.005}, "at most 10"), ("mos", {"l": 10.005}, "at most 10"), ("mos", {"bus": 10.005}, "at most 10"),
+    ("resistor", {"w": 10.0, "l": 1000.0, "segments": 100, "space": 10.0}, None),
+    ("resistor", {"w": 10.005}, "at most 10"), ("resistor", {"l": 1000.005}, "at most 1000"),
+    ("resistor", {"l": 101.0, "segments": 101}, "at most 100"), ("resistor", {"segments": 2, "space": 10.005}, "at most"),
+    ("tap", {"width": 10.0, "length": 1000.0}, None), ("tap", {"width": 1000.0, "length": 10.0}, None),
+    ("tap", {"length": 1000.005}, "at most 1000"), ("tap", {"width": 10.005, "length": 10.005}, "strip"),
+    ("tap", {"kind": "ntap1", "width": 10.0, "length": 1000.0}, None),
+    ("mirror", {"n_ref": 100, "n_out": 100, "dummies": 50, "w": 10.0, "l": 10.0, "bus": 10.0}, None),
+    ("mirror", {"n_ref": 101}, "at most 100"), ("mirror", {"n_out": 101}, "at most 100"),
+    ("mirror", {"dummies": 51}, "at most 50"), ("mirror", {"w": 10.005}, "at most"), ("mirror", {"l": 10.005}, "at most"),
+    ("mirror", {"bus": 10.005}, "at most"),
+    # Via stacks: least and greatest sides, and the metals that they join
+    ("via", {"width": 2.0, "length": 2.0}, None), ("via", {"width": 1.995}, "at least 2"),
+    ("via", {"width": 10.0, "length": 1000.0}, None), ("via", {"length": 1000.005}, "at most 1000"),
+    ("via", {"width": 10.005, "length": 10.005}, "strip"), ("via", {"width": 0.0}, "positive"),
+    ("via", {"width": 5.0025}, "grid"), ("via", {"lowest": "Metal2", "highest": "Metal3", "width": 0.5,
+                                                 "length": 0.5}, None),
+    ("via", {"lowest": "TopMetal2", "highest": "Metal1"}, "no via stack"),
+    ("via", {"lowest": "Metal1", "highest": "Metal1"}, "no via stack"), ("via", {"highest": "Metal6"}, "no via stack"),
 ]
 
 
@@ -491,3 +211,27 @@ def test_limits_are_the_kits():
           f"bars {resistor.least_space()} um apart")
     assert (side, least, greatest) == (layers.rule("Mim_a"), layers.rule("Mim_f"), layers.rule("Mim_g"))
     assert mos.least_width() == pytest.approx(layers.rule("Cnt_a") + 2 * layers.rule("Cnt_c"))
+    # The kit's device table gives nmos_maxNG = 100, nmos_maxW = nmos_maxL = 10u and rppd_maxB = 100
+    print(f"nmos at most {mos.greatest()}; rppd at most {resistor.most_bars()} bars; stack side {via.least_side()} um")
+    assert mos.greatest() == (100, 10.0, 10.0)
+    assert resistor.most_bars() == 100
+    # From Metal1 to TopMetal2 the bound is TopMetal2's least width, 2 um (TM2_a); TopVia2 with its enclosures
+    # needs 0.9 + 2 * 0.5 = 1.9 um (TV2_a, TV2_c, TV2_d). From Metal2 to Metal3 it is a Via2 cut in its enclosure.
+    assert via.least_side() == 2.0 == layers.rule("TM2_a")
+    assert via.least_side("Metal2", "Metal3") == pytest.approx(layers.rule("Vn_a") + 2 * layers.rule("Vn_c1"))
+
+
+@pytest.mark.parametrize("entry, text, complaint", [("nmos_maxW", "10u", None), ("rppd_maxL", "1m", None),
+                                                     ("nmos_maxNG", "100", None), ("nmos_maxW", "ten", "not a number"),
+                                                     ("nmos_maxW", "", "not a number"), ("nokey", None, "no entry")])
+def test_device_table_entries(monkeypatch, entry, text, complaint):
+    table = {} if text is None else {entry: text}
+    monkeypatch.setattr(layers, "devices", lambda: table)
+    if complaint is None:
+        value = layers.device(entry)
+        print(f"{entry} = {text!r}: {value} um")
+        assert value == {"10u": 10.0, "1m": 1000.0, "100": 100.0}[text]
+        return
+    with pytest.raises(stack.StackError, match=complaint) as raised:
+        layers.device(entry)
+    print(f"{entry} = {text!r}: {raised.value}")
