@@ -12,7 +12,7 @@ and you run the tests and then the same sign-off with
 
     make test
 
-Both also run the shield and spiral checks (`make checks`) and the LVS of the views without the shields' GatPoly (`signoff run signoff/lna.toml -D view=lvs --only lvs`), which stand in where the PDK's LVS deck cannot read a shielded spiral. `make bench` times the Greenhouse sum and the Neumann integral on one core. Both `make` and `make test` set up a Python virtual environment in `build/venv` with the package and its test extra on the first run. They need these tools on your `PATH`, together with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`:
+Both also run the shield and spiral checks (`make checks`) and the LVS of the views without the shields' GatPoly (`signoff run signoff/lna.toml -D view=lvs --only lvs`), which stand in where the PDK's LVS deck cannot read a shielded spiral, and then `signoff run signoff/primitives.toml`, which runs the kit's DRC, LVS and extraction on every device primitive at each of its cases (`tests/cases/primitives.py`, drawn by `make` into `build/primitives/`; the datasheet is `doc/primitives.md`). Each of these steps fails the command when it fails. `make bench` times the Greenhouse sum and the Neumann integral on one core. Both `make` and `make test` set up a Python virtual environment in `build/venv` with the package and its test extra on the first run. They need these tools on your `PATH`, together with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`:
 
 | tool | used for |
 |---|---|
@@ -24,7 +24,7 @@ Both also run the shield and spiral checks (`make checks`) and the LVS of the vi
 | `pdftotext` (Debian's `poppler-utils`) | reading the process specification |
 | Python 3.11 | the package, with `klayout`, `numpy`, `scipy` and `pyamg` from PyPI |
 
-A design is signed off only when the last line of `signoff run signoff/lna.toml` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is still open.
+A design is signed off only when the last line of its `signoff run` (`signoff/lna.toml` for the LNA, `signoff/primitives.toml` for the device primitives) reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is still open.
 
 ## The gate inductor
 
@@ -79,7 +79,7 @@ Without `--shield` the same spiral gives a Cox of 402.4 fF, a Q of 6.85 and a se
 | path | holds |
 |---|---|
 | `emmcoil/stack.py` | the kit's layer stack and process ranges |
-| `emmcoil/draw/` | the spiral, via arrays and stacks, the ground shield (tied to its ring or to its LA lead), the guard ring, the spiral cell and the device primitives (`mos`, `mim`, `resistor`, `tap`, `mirror`) with the grid and box helpers that they share (`drawing`) |
+| `emmcoil/draw/` | the spiral, via arrays and stacks, the ground shield (tied to its ring or to its LA lead), the guard ring, the spiral cell and the device primitives (`mos`, `mim`, `resistor`, `tap`, `mirror`, `via`), each refusing a size outside its limits, with the grid and box helpers that they share (`drawing`) |
 | `emmcoil/model/` | Greenhouse and Neumann Ls, Rs by equation (1), Cs, Cox, the substrate branch, Q, and the ngspice library |
 | `emmcoil/timing.py` | the timing of the Greenhouse sum and the Neumann integral (`make bench`) |
 | `emmcoil/extract.py` | the extraction of cells that hold spirals, their coupling files, and the LVS view without the shields |
@@ -90,4 +90,4 @@ Without `--shield` the same spiral gives a Cox of 402.4 fF, a Q of 6.85 and a se
 | `benches/` | xschem testbenches and their post scripts |
 | `signoff/` | the sign-off configuration, the copied specification and the pending list |
 | `tests/` | pytest suites; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted faults |
-| `doc/` | the model notes, the gate inductor, the shield study and the design review |
+| `doc/` | the model notes, the gate inductor, the shield study, the device primitives' datasheet (written by `doc/primitives.py`), the CI times and the design review |
