@@ -399,3 +399,38 @@ was checked with the source route's inductance added. The figures come from the 
        only.
      - The ``op`` bench in every sign-off run. Its run on the extracted netlist waits for the
        layout.
+
+The primitives' sign-off
+------------------------
+
+Every device primitive moved to ``signoff run signoff/primitives.toml``, and the project's own runs of
+the kit's DRC and LVS decks left the tests. Findings 35 and 39 of the fourth review are covered as
+follows. Findings 33, 34, 36, 37 and 38 belong to the differential pair, which is not built yet; its
+three rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - CI ran only ``signoff/lna.toml``, so a landing that broke a primitive or the pair would pass
+       CI.
+     - serious
+     - ``make test``, which ``.ci/run`` calls, runs ``signoff run signoff/primitives.toml -v`` whole
+       as its own timed step after the LNA's sign-off and its LVS stand-in, and the command fails when
+       that step fails (SIGNOFF FAIL exits 1).
+     - The step in the Makefile's ``test`` target. Its run at commit 4da1b58: drc, lvs and pex pass on
+       all 26 cells, and the verdict is SIGNOFF OPEN, open only on the pair's three rows.
+   * - 39
+     - Four sizes of every generator would bring the kit's DRC near the step's budget of 5 minutes on
+       two cores.
+     - minor
+     - Taps and via stacks stand at their defaults and both ends only; every other generator at its
+       defaults, one other size and both ends, each case its own cell: 26 cells.
+     - ``taskset -c 0,1 signoff run signoff/primitives.toml`` at commit 4da1b58: 51 s wall for the whole
+       run, DRC 50 s of it (``doc/ci.md``). No sheet cell was needed.
