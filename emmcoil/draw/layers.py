@@ -29,16 +29,20 @@ DEVICE_FILE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 PREFIXES = {"m": 1e3, "u": 1.0, "n": 1e-3}  # to um
 
 
+def _table(relative, key, what):
+    path = stack.kit_root() / relative
+    if not path.is_file():
+        raise stack.StackError(f"the kit's {what} {path} are missing")
+    try:
+        return json.loads(path.read_text())[key]
+    except (ValueError, KeyError) as error:
+        raise stack.StackError(f"{path} does not parse: {error}") from None
+
+
 @lru_cache(maxsize=1)
 def rules():
     """The rule values of the kit's DRC deck, in um."""
-    path = stack.kit_root() / RULE_FILE
-    if not path.is_file():
-        raise stack.StackError(f"the kit's rule values {path} are missing")
-    try:
-        return json.loads(path.read_text())["drc_rules"]
-    except (ValueError, KeyError) as error:
-        raise stack.StackError(f"{path} does not parse: {error}") from None
+    return _table(RULE_FILE, "drc_rules", "rule values")
 
 
 def rule(name):
@@ -51,13 +55,7 @@ def rule(name):
 @lru_cache(maxsize=1)
 def devices():
     """The parameter table of the kit's PCells."""
-    path = stack.kit_root() / DEVICE_FILE
-    if not path.is_file():
-        raise stack.StackError(f"the kit's device table {path} is missing")
-    try:
-        return json.loads(path.read_text())["techParams"]
-    except (ValueError, KeyError) as error:
-        raise stack.StackError(f"{path} does not parse: {error}") from None
+    return _table(DEVICE_FILE, "techParams", "device parameters")
 
 
 def device(name):
