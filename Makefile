@@ -31,6 +31,7 @@ VIEWS := $(BUILD)/stack.json \
 	$(CELLS:%=$(BUILD)/extracted/%.coupling.spice) \
 	$(FLOORPLANS:%=$(BUILD)/extracted/%.coupling.spice) \
 	$(CELLS:%=$(BUILD)/lvs/%.gds) \
+	$(BUILD)/gds/lna.gds $(BUILD)/lvs/lna.gds \
 	$(BUILD)/primitives/.written
 
 # Time one step and keep its exit status
@@ -75,6 +76,11 @@ $(BUILD)/stack.json: $(VENV)/.installed emmcoil/stack.py
 
 $(BUILD)/gds/%.gds $(BUILD)/spirals/%.json: cells/$$*/layout.py $(BUILD)/stack.json $(wildcard emmcoil/draw/*.py)
 	$(PYTHON) cells/$*/layout.py --build $(BUILD)
+
+# The LNA places the spiral cells at its floorplan and records its RF routes
+$(BUILD)/gds/lna.gds $(BUILD)/routes/lna.json &: cells/lna/layout.py cells/lna/floorplan.csv \
+		$(SPIRALS:%=$(BUILD)/gds/%.gds) $(wildcard emmcoil/draw/*.py) emmcoil/placement.py
+	$(PYTHON) cells/lna/layout.py --build $(BUILD)
 
 $(BUILD)/models/inductor2.lib: $(SPIRALS:%=$(BUILD)/spirals/%.json) $(wildcard emmcoil/model/*.py)
 	$(PYTHON) -m emmcoil.model --build $(BUILD) $(SPIRALS)

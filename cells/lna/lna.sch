@@ -93,3 +93,14 @@ C {lab_pin.sym} 120 450 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 150 0 0 {name=CV model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 120 0 0 {name=l38 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 200 180 0 0 {name=l39 sig_type=std_logic lab=VDD}
+T {Row-end dummies of M1 and M3} 300 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MD1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l64 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 420 -30 0 1 {name=l65 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 420 30 0 1 {name=l66 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 420 0 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MD3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 150 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 120 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 180 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 150 0 1 {name=l71 sig_type=std_logic lab=VSS}
