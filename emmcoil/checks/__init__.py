@@ -42,13 +42,18 @@ def read_record(path):
     return record
 
 
-def run(build_dir, cell, kind, check):
-    """Run one check on one cell of a build folder and write BUILD/reports/CELL.KIND.json; returns the faults."""
+def run(build_dir, cell, kind, check, segmented=True):
+    """Run one check on one cell of a build folder and write BUILD/reports/CELL.KIND.json; returns the faults.
+
+    The check gets the cell's segment file, or None when it is not segmented. It returns its faults, or a
+    dict that holds them under "faults" beside further entries of the report.
+    """
     build_dir = Path(build_dir)
-    gds, segments = build_dir / "gds" / f"{cell}.gds", build_dir / "spirals" / f"{cell}.json"
+    gds = build_dir / "gds" / f"{cell}.gds"
+    segments = build_dir / "spirals" / f"{cell}.json" if segmented else None
     report = build_dir / "reports" / f"{cell}.{kind}.json"
     report.parent.mkdir(parents=True, exist_ok=True)
-    print(f"{kind} check of {cell}: {gds} with {segments}")
+    print(f"{kind} check of {cell}: {gds}" + (f" with {segments}" if segmented else ""))
 
     # Leave a failed report behind when the cell cannot be checked, so no earlier pass stands
     start = time.perf_counter()
@@ -59,7 +64,12 @@ def run(build_dir, cell, kind, check):
         report.write_text(json.dumps(failed, indent=1) + "\n")
         raise
     print(f"  checked in {time.perf_counter() - start:.2f} s")
-    report.write_text(json.dumps({"cell": cell, "faults": faults, "passed": not faults}, indent=1) + "\n")
+    entries = {}
+    if isinstance(faults, dict):
+        entries = dict(faults)
+        faults = entries.pop("faults")
+    written = {"cell": cell, **entries, "faults": faults, "passed": not faults}
+    report.write_text(json.dumps(written, indent=1) + "\n")
     if faults:
         print(f"{cell}: {kind} check failed: {len(faults)} faults")
         for fault in faults:
@@ -70,17 +80,17 @@ def run(build_dir, cell, kind, check):
     return faults
 
 
-def main(argv, kind, description, check):
+def main(argv, kind, description, check, segmented=True):
     """The command line of one check: every cell named, exit status 1 if any has a fault or cannot be checked."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--build", default="build")
-    parser.add_argument("cells", nargs="+",
-                        help="cells with a layout under BUILD/gds and a segment file under BUILD/spirals")
+    wanted = "a layout under BUILD/gds" + (" and a segment file under BUILD/spirals" if segmented else "")
+    parser.add_argument("cells", nargs="+", help=f"cells with {wanted}")
     arguments = parser.parse_args(argv)
     failed = []
     for cell in arguments.cells:
         try:
-            faults = run(arguments.build, cell, kind, check)
+            faults = run(arguments.build, cell, kind, check, segmented)
         except CheckError as error:
             print(f"{cell}: cannot be checked: {error}")
             failed.append(f"{cell} cannot be checked ({error})")
