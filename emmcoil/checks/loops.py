@@ -53,11 +53,11 @@ def _box(box, dbu):
 
 
 def _describe(box, dbu):
-    return "({:g}, {:g}; {:g}, {:g}) um".format(*_box(box, dbu))
+    return "({:.10g}, {:.10g}; {:.10g}, {:.10g}) um".format(*_box(box, dbu))
 
 
 def _point(x, y, dbu):
-    return f"({_um(x, dbu):g}, {_um(y, dbu):g}) um"
+    return f"({_um(x, dbu):.10g}, {_um(y, dbu):.10g}) um"
 
 
 def _read(layout, cell, name):
@@ -152,7 +152,7 @@ def _crossings(regions, cut, rays, dbu):
 
 
 def _loops(crossings, number):
-    """Crossings of one ray that close a loop round its origin, each as (layer, point)."""
+    """Crossings of one ray that close a loop round its origin, each as (layer, box)."""
     windings = _Windings()
 
     # Join across the other rays first, so that every loop is closed on this ray
@@ -165,9 +165,20 @@ def _loops(crossings, number):
         if not (left and right):
             continue
         if not windings.join(left[0], right[0], 1 if ray == number else 0):
-            centre = polygon.bbox().center()
-            loops.append((name, centre.x, centre.y))
+            loops.append((name, polygon.bbox()))
     return loops
+
+
+def _places(loops):
+    """Loops that cross the ray at one place, such as a strapped turn, as (layers, box) along the ray."""
+    places = []
+    for name, box in sorted(loops, key=lambda loop: (loop[1].bottom, loop[1].top)):
+        if places and box.bottom <= places[-1][1].top:
+            places[-1][0].add(name)
+            places[-1][1] = places[-1][1] + box
+        else:
+            places.append([{name}, db.Box(box)])
+    return [([name for name in CONDUCTORS if name in names], box) for names, box in places]
 
 
 def check(gds, cell, segments=None):
@@ -208,7 +219,10 @@ def check(gds, cell, segments=None):
         rays.append(db.Box(x - SLIT // 2, y, x + SLIT // 2, top_edge))
 
     # Slit and extract once for each batch of rays
-    for batch in _batches(rays):
+    batches = _batches(rays)
+    if len(batches) > 1:
+        print(f"  rays in line with each other: {len(batches)} extractions")
+    for batch in batches:
         slit = db.Region([rays[index] for index in batch])
         cut = {name: region.not_interacting(slit) + (region.interacting(slit) - slit)
                for name, region in regions.items()}
@@ -216,14 +230,16 @@ def check(gds, cell, segments=None):
         for number, index in enumerate(batch):
             place, (x, y) = origins[index]
             box = _describe(footprints[place].bbox(), dbu)
-            loops = _loops(crossings, number)
-            reports[place]["loops"] = len(loops)
+            places = _places(_loops(crossings, number))
+            reports[place]["loops"] = len(places)
             crossed = sum(1 for crossing in crossings if crossing[0] == number)
             print(f"  footprint {box}: ray from {_point(x, y, dbu)} crosses {crossed} conductor pieces, "
-                  f"{len(loops)} close a loop")
-            for name, px, py in loops:
-                faults.append(f"closed loop round the footprint {box}: {name} crosses the ray from "
-                              f"{_point(x, y, dbu)} at {_point(px, py, dbu)}")
+                  f"closes a loop at {len(places)} places")
+            for names, crossing in places:
+                centre = crossing.center()
+                verb = "crosses" if len(names) == 1 else "cross"
+                faults.append(f"closed loop round the footprint {box}: {' and '.join(names)} {verb} the ray from "
+                              f"{_point(x, y, dbu)} at {_point(centre.x, centre.y, dbu)}")
     return {"footprints": reports, "faults": faults}
 
 
