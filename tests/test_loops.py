@@ -139,6 +139,52 @@ def test_loop_through_plain_activ_fails(kit, tmp_path):
     assert len(faults) == 1 and "Metal1 crosses the ray" in faults[0]
 
 
+@pytest.mark.parametrize("closed", [False, True])
+def test_loop_across_a_mim_capacitor(kit, tmp_path, closed):
+    block = cases.Block(kit)
+    x1, y1, x2, y2 = block.outside()
+    cases.frame(block, "Metal5", (x1, y1, x2, y2), gaps=[(-2.0, 2.0)])
+    block.add("MIM", x2 - 1.7, -5.7, x2 - 0.3, -2.3)
+    block.add("Vmim", x2 - 1.25, -4.25, x2 - 0.75, -3.75)
+    block.add("TopMetal1", x2 - 2.0, -8.0, x2, 6.0)
+    block.add("TopVia1", x2 - 1.25, 4.0, x2 - 0.75, 4.5)
+    if closed:
+        block.add("TopVia1", x2 - 1.25, -7.5, x2 - 0.75, -7.0)
+    print(f"drew a Metal5 loop round the ring, its right side bridged by a MIM capacitor to TopMetal1"
+          f"{' and by TopVia1 beside it' if closed else ''}")
+    faults = faults_of(block, tmp_path)
+    if closed:
+        assert len(faults) == 1 and "Metal5 crosses the ray" in faults[0]
+    else:
+        assert faults == []
+
+
+def test_plate_over_the_centre_moves_the_ray(kit, tmp_path):
+    block = cases.Block(kit)
+    x1, y1, x2, y2 = block.marker
+    middle = ((x1 + x2) / 2, (y1 + y2) / 2)
+    block.add("Metal3", middle[0] - 10.0, middle[1] - 10.0, middle[0] + 10.0, middle[1] + 10.0)
+    print("drew a Metal3 plate over the footprint's centre")
+    assert faults_of(block, tmp_path) == []
+    origin = check.check(block.write(tmp_path), block.name)["footprints"][0]["origin"]
+    print(f"  the ray starts at {origin}")
+    assert origin != list(middle)
+
+    # Strap the ring's cut as a control; the ray now misses the cut, so the loop crosses it on the ring
+    cases.strap(block)
+    print("added a Metal1 strap across the ring's cut")
+    faults = faults_of(block, tmp_path)
+    assert len(faults) == 1 and "Metal1 and Activ cross the ray" in faults[0]
+
+
+def test_plate_over_the_whole_footprint_fails(kit, tmp_path):
+    block = cases.Block(kit)
+    block.add("Metal3", *block.marker)
+    print("drew a Metal3 plate over the whole footprint")
+    faults = faults_of(block, tmp_path)
+    assert len(faults) == 1 and "cover the whole footprint" in faults[0]
+
+
 # Several placed spirals
 
 @pytest.mark.parametrize("arrangement", ["row", "column"])
