@@ -84,7 +84,7 @@ Without `--shield` the same spiral gives a Cox of 402.4 fF, a Q of 6.85 and a se
 | `emmcoil/timing.py` | the timing of the Greenhouse sum and the Neumann integral (`make bench`) |
 | `emmcoil/extract.py` | the extraction of cells that hold spirals, their coupling files, and the LVS view without the shields |
 | `emmcoil/placement.py` | placed spirals, floorplans and the coupling of every pair |
-| `emmcoil/checks/` | the shield check and the spiral check |
+| `emmcoil/checks/` | the shield check, the spiral check and the check for loops round the spirals placed in a block |
 | `cells/lg/`, `cells/ld/`, `cells/ls/`, `cells/lp/` | the spiral cells: layout script, schematic and symbol (both written by `emmcoil.schematic`) |
 | `cells/lna/` | the LNA's schematic, symbol and floorplan |
 | `benches/` | xschem testbenches and their post scripts |

@@ -151,6 +151,31 @@ The `sp` bench's noise figure equals that of a `.noise` run of the same deck to 
 
 Ls is sized by what its loss costs. Running the same run folder again with Ls's series resistance at zero (`build/venv/bin/python benches/ls_share.py` on that folder, at commit 57164ca) raised the worst S21 of the band from 17.38 to 17.54 dB and lowered the worst noise figure at 290 K from 0.994 to 0.981 dB. Ls's 0.75 ohm therefore costs 0.16 dB of gain and 0.01 dB of noise figure, and a wider Ls would buy little.
 
+## Loops round the spirals
+
+A conductor that closes a loop round a spiral carries the current that the spiral's field induces in it. A loop round `lg` through its guard ring would add several ohms to Lg's series resistance, which is why every ring is cut. When the block's layout is drawn, you check it for such loops with
+
+```
+build/venv/bin/python -m emmcoil.checks.loops --build build lna
+```
+
+The check flattens the cell and takes every merged `IND` shape as the footprint of one placed spiral. From the footprint's centre, or from the nearest point in it that no conductor covers, a slit 2 dbu wide is cut upward through every layer to beyond the cell. The nets of the slit layout are extracted through their contacts and vias, and each conductor piece on the slit joins the nets just left and right of it. A chain of nets that crosses the slit a net number of times other than zero is a loop round that footprint. Two wires that cross on different layers with a via at only one end close no loop.
+
+| layer | taken as |
+|---|---|
+| Activ | conductor, less GatPoly (a MOS channel) |
+| GatPoly | conductor, less SalBlock and PolyRes (an `rppd` body) |
+| Metal1 to Metal5, TopMetal1, TopMetal2 | conductors |
+| MIM | conductor, joined to TopMetal1 by Vmim and never to Metal5 |
+| Cont | joins Activ and GatPoly to Metal1 |
+| Via1 to Via4, TopVia1, TopVia2 | join the neighbouring metals |
+
+The substrate and NWell are not conductors, so two taps are never joined through them. A spiral's own turns run from LA to LB and close no loop. A wire between LA and LB does, unless it runs through an `rppd` body as the suppressors' resistors do. A VSS strap across a ring's cut fails, and so do two ring ties joined round the cut side.
+
+Each fault names the footprint by its box in um, the layers on which the loop crosses the slit, and the point where it does. Note that this point lies on the loop but need not be the wire that closed it: a slit that misses a ring's cut reports a strapped ring where it crosses the ring. The report `build/reports/lna.loops.json` lists each footprint's box, the origin of its slit and the number of places where a loop crosses it. A GDS that is missing or cannot be read, a missing cell and a cell without `IND` shapes cannot be checked. The report is then written as failed, and the command exits with status 1, as it does on any fault.
+
+Footprints whose slits would run in line, such as spirals placed in one column, are extracted separately. Five of the built spiral cells (`ld`, `lg`, `ls`, `lp` and `ld` again) placed in a row and flattened, 1.64 mm by 0.44 mm, are checked in 4.2 s, and `ld` alone in 1.4 s.
+
 ## Limits
 
 - The layout, its extraction and every row after extraction are not done yet.
