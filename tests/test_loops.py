@@ -110,6 +110,23 @@ def test_ring_ties_joined_round_the_cut_fail(kit, tmp_path):
     assert len(faults) == 1 and "Metal1 crosses the ray" in faults[0]
 
 
+def test_loop_that_crosses_the_ray_three_times_fails(kit, tmp_path):
+    block = cases.Block(kit)
+    x1, y1, x2, y2 = block.outside()
+    top = y2 + 12.0
+    block.add("Metal1", x1, y1, x2, y1 + 2.0)
+    block.add("Metal1", x1, y1, x1 + 2.0, y2)
+    block.add("Metal1", x2 - 2.0, y1, x2, top)
+    block.add("Metal1", -5.0, top - 2.0, x2, top)
+    block.add("Metal1", -5.0, top - 8.0, -3.0, top)
+    block.add("Metal1", -5.0, top - 8.0, 5.0, top - 6.0)
+    block.add("Metal1", 3.0, y2 - 2.0, 5.0, top - 6.0)
+    block.add("Metal1", x1, y2 - 2.0, 5.0, y2)
+    print("drew a Metal1 loop round the ring whose top side snakes across the ray three times")
+    faults = faults_of(block, tmp_path)
+    assert len(faults) == 1 and "Metal1 crosses the ray" in faults[0]
+
+
 def test_wire_between_the_leads_fails(kit, tmp_path):
     block = cases.Block(kit)
     (x1, y), (x2, _) = cases.lead_tails(block)
