@@ -76,6 +76,16 @@ def _conductors(layout, cell):
     return regions
 
 
+def _covered(layout, cell, box):
+    """Every drawn conductor and cut shape that touches a box, channels and resistor bodies included."""
+    covered = db.Region()
+    for name in (*CONDUCTORS, *CUTS):
+        index = layout.find_layer(*layers.LAYERS[name])
+        if index is not None:
+            covered.insert(cell.begin_shapes_rec_touching(index, box))
+    return covered
+
+
 def _origin(footprint, covered):
     """A point in the footprint clear of every conductor, the nearest to its box's centre; None if there is none."""
     centre = footprint.bbox().center()
@@ -195,9 +205,6 @@ def check(gds, cell, segments=None):
         raise CheckError(f"{cell} holds no IND marker, so it places no spiral to check")
     footprints.sort(key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
     regions = _conductors(layout, top)
-    covered = db.Region()
-    for region in regions.values():
-        covered += region
     print(f"  {len(footprints)} footprints; {sum(region.count() for region in regions.values())} conductor "
           f"and cut shapes")
 
@@ -205,7 +212,7 @@ def check(gds, cell, segments=None):
     top_edge = max(top.bbox().top, *(polygon.bbox().top for polygon in footprints)) + 1000
     faults, reports, origins, rays = [], [], [], []
     for footprint in footprints:
-        origin = _origin(footprint, covered.interacting(db.Region(footprint)))
+        origin = _origin(footprint, _covered(layout, top, footprint.bbox()))
         report = {"box": _box(footprint.bbox(), dbu), "origin": None, "loops": None}
         reports.append(report)
         if origin is None:
@@ -224,8 +231,10 @@ def check(gds, cell, segments=None):
         print(f"  rays in line with each other: {len(batches)} extractions")
     for batch in batches:
         slit = db.Region([rays[index] for index in batch])
-        cut = {name: region.not_interacting(slit) + (region.interacting(slit) - slit)
-               for name, region in regions.items()}
+        cut = {}
+        for name, region in regions.items():
+            crossed, clear = region.split_interacting(slit)
+            cut[name] = clear + (crossed - slit)
         crossings = _crossings(regions, cut, [rays[index] for index in batch], dbu)
         for number, index in enumerate(batch):
             place, (x, y) = origins[index]

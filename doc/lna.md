@@ -174,7 +174,7 @@ The substrate and NWell are not conductors, so two taps are never joined through
 
 Each fault names the footprint by its box in um, the layers on which the loop crosses the slit, and the point where it does. Note that this point lies on the loop but need not be the wire that closed it: a slit that misses a ring's cut reports a strapped ring where it crosses the ring. The report `build/reports/lna.loops.json` lists each footprint's box, the origin of its slit and the number of places where a loop crosses it. A GDS that is missing or cannot be read, a missing cell and a cell without `IND` shapes cannot be checked. The report is then written as failed, and the command exits with status 1, as it does on any fault.
 
-Footprints whose slits would run in line, such as spirals placed in one column, are extracted separately. Five of the built spiral cells (`ld`, `lg`, `ls`, `lp` and `ld` again) placed in a row and flattened, 1.64 mm by 0.44 mm, are checked in 4.2 s, and `ld` alone in 1.4 s.
+Footprints whose slits would run in line, such as spirals placed in one column, are extracted separately. Five of the built spiral cells (`ld`, `lg`, `ls`, `lp` and `ld` again) placed in a row and flattened, 1.64 mm by 0.44 mm, are checked in about 4.5 s, and `ld` alone in 1.3 s, on one core.
 
 ## Limits
 
