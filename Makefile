@@ -54,9 +54,11 @@ test: views
 	@$(call timed,LVS without shields,$(SIGNOFF_LVS))
 	@$(call timed,primitives sign-off,$(SIGNOFF_PRIMITIVES))
 
-checks: setup $(SPIRALS:%=$(BUILD)/gds/%.gds)
+checks: setup $(SPIRALS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/lna.gds
 	$(PYTHON) -m emmcoil.checks.shield --build $(BUILD) $(SPIRALS)
 	$(PYTHON) -m emmcoil.checks.spiral --build $(BUILD) $(SPIRALS)
+	$(PYTHON) -m emmcoil.checks.placed --build $(BUILD) lna
+	$(PYTHON) -m emmcoil.checks.loops --build $(BUILD) lna
 
 views: setup $(VIEWS)
 
