@@ -81,7 +81,7 @@ $(BUILD)/gds/%.gds $(BUILD)/spirals/%.json: cells/$$*/layout.py $(BUILD)/stack.j
 
 # The LNA places the spiral cells at its floorplan and records its RF routes
 $(BUILD)/gds/lna.gds $(BUILD)/routes/lna.json &: cells/lna/layout.py cells/lna/floorplan.csv \
-		$(SPIRALS:%=$(BUILD)/gds/%.gds) $(wildcard emmcoil/draw/*.py) emmcoil/placement.py
+		$(SPIRALS:%=$(BUILD)/gds/%.gds) $(BUILD)/stack.json $(wildcard emmcoil/draw/*.py) emmcoil/placement.py
 	$(PYTHON) cells/lna/layout.py --build $(BUILD)
 
 $(BUILD)/models/inductor2.lib: $(SPIRALS:%=$(BUILD)/spirals/%.json) $(wildcard emmcoil/model/*.py)

@@ -1,12 +1,14 @@
 # LNA layout
 
 import argparse
+import dataclasses
 import json
 from pathlib import Path
 
 import klayout.db as db
 
-from emmcoil import placement
+from emmcoil import placement, stack
+from emmcoil.segments import Layer, Segment
 from emmcoil.draw import layers, mim, mos, resistor, tap, via
 from emmcoil.draw.drawing import Drawing
 
@@ -35,9 +37,10 @@ TIE_OFFSET = {"XLPI": 60.0, "XLG": -40.0, "XLS": -60.0, "XLD": -60.0, "XLPO": -6
 class Block:
     """Boxes, stacks and routes of the block in um, and the routes' record."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, kit):
         self.cell = cell
         self.layout = cell.layout()
+        self.kit = kit
         self.routes = []
 
     def box(self, layer, x1, y1, x2, y2):
@@ -58,14 +61,18 @@ class Block:
             db.Text(text, round(x / DBU), round(y / DBU)))
 
     def route(self, name, net, layer, width, points):
-        """A Manhattan run of `width` um through points; each bend is filled, and the run is recorded."""
+        """A Manhattan run of `width` um through points, each bend filled, recorded as segments along its
+        centre line as a spiral records its turns."""
         half = width / 2
+        conductor = self.kit.conductor(layer)
+        metal = Layer(layer, width, conductor.thickness, conductor.bottom)
+        segments = []
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
-            if x1 != x2 and y1 != y2:
-                raise ValueError(f"route {name} bends off the grid between {(x1, y1)} and {(x2, y2)}")
+            if (x1 != x2 and y1 != y2) or (x1, y1) == (x2, y2):
+                raise ValueError(f"route {name} runs off the axes or not at all from {(x1, y1)} to {(x2, y2)}")
             self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-        self.routes.append({"name": name, "net": net, "layer": layer, "width": width,
-                            "points": [list(point) for point in points]})
+            segments.append(dataclasses.asdict(Segment("route", (x1, y1), (x2, y2), (metal,))))
+        self.routes.append({"name": name, "net": net, "segments": segments})
 
     def place(self, module, origin, **arguments):
         return module.draw(self.cell, origin=origin, **arguments)
@@ -109,7 +116,7 @@ def spiral_frame(layout, build_dir, floorplan):
 
 def draw(cell, build_dir, floorplan):
     layout = cell.layout()
-    block = Block(cell)
+    block = Block(cell, stack.cached(build_dir))
     rows = placement.read_floorplan(floorplan)
     placement.place(layout, cell, rows)
     frame = spiral_frame(layout, build_dir, floorplan)
@@ -239,7 +246,7 @@ def draw(cell, build_dir, floorplan):
 
     # VDD: ld's LA down to the pin, with CP from dout
     vdd_x = lead["XLD"]["LA"]
-    block.route("vdd", "VDD", "TopMetal2", widths["XLD"], [(vdd_x, end["XLD"]), (vdd_x, EDGE["bottom"] + 5.0)])
+    block.route("vdd", "VDD", "TopMetal2", widths["XLD"], [(vdd_x, end["XLD"]), (vdd_x, EDGE["bottom"] + 8.0)])
     block.label("TopMetal2", "VDD", vdd_x, EDGE["bottom"] + 5.0)
     cp = block.place(mim, (706.0, -225.0), w=2.5, l=2.5)
     plate = cp["MINUS"][1]
