@@ -434,3 +434,40 @@ three rows stand in ``signoff/pending``.
        defaults, one other size and both ends, each case its own cell: 26 cells.
      - ``taskset -c 0,1 signoff run signoff/primitives.toml`` at commit 4da1b58: 51 s wall for the whole
        run, DRC 50 s of it (``doc/ci.md``). No sheet cell was needed.
+
+The LNA's layout
+----------------
+
+The block is laid out from the library (``cells/lna/layout.py``). Finding 28 and the LVS of the block
+are covered as follows. Findings 26, 27 and 30 wait for the block's extraction, and finding 32 for the
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Joining the cut rings into one VSS net could close the loop that a ring's cut opens, and a
+       loop round ``lg`` would put 3.3 to 5.4 ohm into its Rs.
+     - serious
+     - Each ring is tied to the VSS bus at one point of its bottom side, and the cut lies in its top
+       side. ``emmcoil.checks.loops`` checks the flat block: no conductor of any layer, joined
+       through its contacts and vias, may close a loop round a placed spiral's footprint.
+     - ``tests/test_loops.py`` (a VSS strap across a ring's cut fails, a loop beside a spiral
+       passes, a missing, garbled or markerless input fails, and more), and the check on ``lna``
+       in ``make checks`` (5 footprints, no loop, at commit f6ce7ed).
+   * - LVS
+     - The kit's LVS deck extracts a spiral over its shield as no device, so the block's ``lvs`` item
+       cannot pass.
+     - serious
+     - The item stands as the ``tool:`` row ``lna:lvs:lna``. The same LVS on the view without
+       the shields' GatPoly stands in, with the shield and spiral checks on every placed spiral cut
+       out of the flat block (``emmcoil.checks.placed``).
+     - ``signoff run signoff/lna.toml -D view=lvs --only lvs``: 24 devices and 5 ports match
+       (at commit f6ce7ed), in CI; ``tests/test_placed.py`` (a strap across one placement's cut fails
+       that placement only, in both orders).

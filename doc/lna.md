@@ -151,9 +151,37 @@ The `sp` bench's noise figure equals that of a `.noise` run of the same deck to 
 
 Ls is sized by what its loss costs. Running the same run folder again with Ls's series resistance at zero (`build/venv/bin/python benches/ls_share.py` on that folder, at commit 57164ca) raised the worst S21 of the band from 17.38 to 17.54 dB and lowered the worst noise figure at 290 K from 0.994 to 0.981 dB. Ls's 0.75 ohm therefore costs 0.16 dB of gain and 0.01 dB of noise figure, and a wider Ls would buy little.
 
+## Layout
+
+`cells/lna/layout.py` draws the block from the library, and `make` writes it as `build/gds/lna.gds`. The five spirals sit at the places of `cells/lna/floorplan.csv` in one row with their leads facing down, and the devices, capacitors and resistors lie under them. Every spiral ring is tied to a Metal1 VSS bus under the spirals at one point of its bottom side, away from the cut in its top side.
+
+| part | where it is and how it is joined |
+|---|---|
+| M1, M3 | one row each, side by side under `ls`, gates on top, each row ended by a dummy finger on its own source (MD1 on `s1`, MD3 on VSS), p+ ties on both sides |
+| M2 | under M1, its sources joined to M1's drains by a short Metal1 strap |
+| `s1` | `ls`'s LA lead straight down onto M1's source bus, 20 um of TopMetal2 |
+| VSS | `ls`'s LB lead straight down to the VSS pin, 24 um of TopMetal2, joined to the bus on the way |
+| `g1` | `lg`'s LB lead to M1's gate, 10 um of TopMetal2, under the VSS lead on TopMetal1, with CEX on its way |
+| `a1`, `pin`, RFIN | CIN between `lp` and `lg`, RFIN on TopMetal1 under `pin` to the left edge |
+| `dout` | M2's drains to `ld`'s LB, 16 um of TopMetal2, and on TopMetal1 under VDD to CS |
+| VDD | `ld`'s LA lead straight down to the VDD pin, 16 um of TopMetal2, and along the bottom edge to RV and CV |
+| bias | M4, M5, M6, RV and CV under the VSS bus, IREF and `n3` on Metal2, `vcas` on Metal3 |
+
+| pin | edge | layer |
+|---|---|---|
+| RFIN | left | TopMetal2 |
+| RFOUT | right | TopMetal2 |
+| VDD, VSS, IREF | bottom | TopMetal2 |
+
+The layout script records every RF route as segments along its centre line in `build/routes/lna.json`, as a spiral records its turns, so that the extraction can write their inductance. The gate route `g1` is the longest, about 440 um from `lg` to M1, because M1 sits under `ls` to keep the source loop short. Its inductance adds to Lg's, which the extraction must weigh. Turning `lg` so that its leads face `ls` is the remedy if the match moves too far.
+
+The kit's full DRC deck through `signoff run signoff/lna.toml --only drc` reports no violation on `lna` (at commit f6ce7ed). The kit's LVS deck extracts the shielded spirals as no device, so the `lvs` item of `lna` stands as a `tool:` row. The same LVS on `build/lvs/lna.gds`, the block without its shields' GatPoly (`signoff run signoff/lna.toml -D view=lvs --only lvs`), matches all 24 devices and the 5 ports (at commit f6ce7ed). `python -m emmcoil.checks.placed --build build lna` cuts each placed spiral out of the flat block, with whatever of the block's wiring lies over it, and runs the shield and spiral checks on it, and the loop check runs on the whole block. Both pass on `lna` and run in `make checks`.
+
+The row-end dummies are in the schematic as well. With them, every row still holds on the schematic at every corner (`signoff sim signoff/lna.toml sp --schematic`, `stab` and `op` at commit f6ce7ed): gain 15.61 dB at worst (`ss_hot`), S11 -14.90 dB at worst (`ff_hot_low`), NF 1.35 dB at worst (`ss_hot`), mu 1.063 at worst (`ff_cold_high`) IIP3 -8.55 dBm at worst (`ff_hot_low`, `ip3`) and the supply current 4.38 mA at worst (`ff_hot_high`).
+
 ## Loops round the spirals
 
-A conductor that closes a loop round a spiral carries the current that the spiral's field induces in it. A loop round `lg` through its guard ring would add several ohms to Lg's series resistance, which is why every ring is cut. When the block's layout is drawn, you check it for such loops with
+A conductor that closes a loop round a spiral carries the current that the spiral's field induces in it. A loop round `lg` through its guard ring would add several ohms to Lg's series resistance, which is why every ring is cut. You check the block's layout for such loops with
 
 ```
 build/venv/bin/python -m emmcoil.checks.loops --build build lna
