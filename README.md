@@ -12,7 +12,7 @@ and you run the tests and then the same sign-off with
 
     make test
 
-Both also run the shield and spiral checks (`make checks`) and the LVS of the views without the shields' GatPoly (`signoff run signoff/lna.toml -D view=lvs --only lvs`), which stand in where the PDK's LVS deck cannot read a shielded spiral, and then `signoff run signoff/primitives.toml`, which runs the kit's DRC, LVS and extraction on every device primitive at each of its cases (`tests/cases/primitives.py`, drawn by `make` into `build/primitives/`; the datasheet is `doc/primitives.md`). Each of these steps fails the command when it fails. `make bench` times the Greenhouse sum and the Neumann integral on one core. Both `make` and `make test` set up a Python virtual environment in `build/venv` with the package and its test extra on the first run. They need these tools on your `PATH`, together with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`:
+Both also run the shield and spiral checks on every spiral cell and on every spiral placed in the LNA, and the check for loops round the LNA's spirals (`make checks`), and the LVS of the views without the shields' GatPoly (`signoff run signoff/lna.toml -D view=lvs --only lvs`), which stand in where the PDK's LVS deck cannot read a shielded spiral, and then `signoff run signoff/primitives.toml`, which runs the kit's DRC, LVS and extraction on every device primitive at each of its cases (`tests/cases/primitives.py`, drawn by `make` into `build/primitives/`; the datasheet is `doc/primitives.md`). Each of these steps fails the command when it fails. `make bench` times the Greenhouse sum and the Neumann integral on one core. Both `make` and `make test` set up a Python virtual environment in `build/venv` with the package and its test extra on the first run. They need these tools on your `PATH`, together with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`:
 
 | tool | used for |
 |---|---|
@@ -46,11 +46,11 @@ These figures come from the runs at commit 41c1b4d. The row `lg_q` asks for at l
 
 ## The LNA
 
-The LNA (`cells/lna/`) is an inductively degenerated cascode around the spirals `lg`, `ls` and `ld`, with a low-voltage cascode mirror for its bias and a suppressor spiral `lp` at each RF port. Its output network returns to VDD, and Ld's shield is tied to its VDD end, so that it stays stable with 1 nH of bond wire on every pin and one ground pin. It is sized on its schematic so far. The benches `op`, `bias`, `sp`, `stab`, `ip3` and `p1db` in `benches/` place it as `XDUT`, and
+The LNA (`cells/lna/`) is an inductively degenerated cascode around the spirals `lg`, `ls` and `ld`, with a low-voltage cascode mirror for its bias and a suppressor spiral `lp` at each RF port. Its output network returns to VDD, and Ld's shield is tied to its VDD end, so that it stays stable with 1 nH of bond wire on every pin and one ground pin. It is laid out whole by `cells/lna/layout.py` (`build/gds/lna.gds`, with its RF routes recorded in `build/routes/lna.json`), clean in the kit's DRC and matched in LVS on the view without the shields' GatPoly; its extraction is not built yet. The benches `op`, `bias`, `sp`, `stab`, `ip3` and `p1db` in `benches/` place it as `XDUT`, and
 
     signoff sim signoff/lna.toml sp --schematic
 
-runs one of them at every corner. On the schematic it meets the rows of S11, gain, noise figure, IIP3, supply current and stability at every corner and over mismatch, with the substrate under its shields solved to their rings. The new row `iref_headroom` is not met yet, because its bias needs the IREF pin above VDD at `ss_cold`. The design, its figures and what is still open are in `doc/lna.md`.
+runs one of them at every corner. On the schematic it meets the rows of S11, gain, noise figure, IIP3, supply current, stability and IREF headroom at every corner and over mismatch, with the substrate under its shields solved to their rings. The design, its figures and what is still open are in `doc/lna.md`.
 
 ## Command line
 
@@ -84,9 +84,9 @@ Without `--shield` the same spiral gives a Cox of 402.4 fF, a Q of 6.85 and a se
 | `emmcoil/timing.py` | the timing of the Greenhouse sum and the Neumann integral (`make bench`) |
 | `emmcoil/extract.py` | the extraction of cells that hold spirals, their coupling files, and the LVS view without the shields |
 | `emmcoil/placement.py` | placed spirals, floorplans and the coupling of every pair |
-| `emmcoil/checks/` | the shield check, the spiral check and the check for loops round the spirals placed in a block |
+| `emmcoil/checks/` | the shield check, the spiral check, both run on the spirals placed in a block (`placed`), and the check for loops round them |
 | `cells/lg/`, `cells/ld/`, `cells/ls/`, `cells/lp/` | the spiral cells: layout script, schematic and symbol (both written by `emmcoil.schematic`) |
-| `cells/lna/` | the LNA's schematic, symbol and floorplan |
+| `cells/lna/` | the LNA's schematic, symbol, floorplan and layout script |
 | `benches/` | xschem testbenches and their post scripts |
 | `signoff/` | the sign-off configuration, the copied specification and the pending list |
 | `tests/` | pytest suites; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted faults |
