@@ -65,7 +65,7 @@ def test_strap_across_one_cut_fails_that_placement(kit, tmp_path, strapped):
     floorplan = build(kit, tmp_path, ROWS, strap_at=strapped)
     message, reports = failures(tmp_path, floorplan)
     bad, good = ROWS[strapped][0], ROWS[1 - strapped][0]
-    assert message is not None and f"shield check of {bad}" in message and good not in message
+    assert message is not None and f"shield check: {bad} has" in message and good not in message
     assert not reports[f"{bad}.shield.json"]["passed"]
     assert reports[f"{good}.shield.json"]["passed"]
 

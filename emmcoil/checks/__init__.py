@@ -15,6 +15,33 @@ class CheckError(ValueError):
     pass
 
 
+class Windings:
+    """Union-find over nets that keeps each net's winding number round one origin relative to its root."""
+
+    def __init__(self):
+        self.parent, self.offset = {}, {}
+
+    def find(self, net):
+        if self.parent.get(net, net) == net:
+            return net, 0
+        root, offset = self.find(self.parent[net])
+        self.parent[net] = root
+        self.offset[net] += offset
+        return root, self.offset[net]
+
+    def root(self, net):
+        return self.find(net)[0]
+
+    def join(self, first, second, step):
+        """Record that second winds step more than first; returns False when that closes a loop."""
+        (one, below), (other, above) = self.find(first), self.find(second)
+        if one == other:
+            return below + step == above
+        self.parent[other] = one
+        self.offset[other] = below + step - above
+        return True
+
+
 def read_layout(gds, cell_name):
     """The layout and the named cell of a GDS file; a missing or unreadable file or cell is a CheckError."""
     gds = Path(gds)
@@ -80,6 +107,21 @@ def run(build_dir, cell, kind, check, segmented=True):
     return faults
 
 
+def run_all(build_dir, cells, kind, check, segmented=True):
+    """Run one check on every cell; returns a line for each cell that has a fault or cannot be checked."""
+    failed = []
+    for cell in cells:
+        try:
+            faults = run(build_dir, cell, kind, check, segmented)
+        except CheckError as error:
+            print(f"{cell}: cannot be checked: {error}")
+            failed.append(f"{cell} cannot be checked ({error})")
+            continue
+        if faults:
+            failed.append(f"{cell} has {len(faults)} faults")
+    return failed
+
+
 def main(argv, kind, description, check, segmented=True):
     """The command line of one check: every cell named, exit status 1 if any has a fault or cannot be checked."""
     parser = argparse.ArgumentParser(description=description)
@@ -87,15 +129,6 @@ def main(argv, kind, description, check, segmented=True):
     wanted = "a layout under BUILD/gds" + (" and a segment file under BUILD/spirals" if segmented else "")
     parser.add_argument("cells", nargs="+", help=f"cells with {wanted}")
     arguments = parser.parse_args(argv)
-    failed = []
-    for cell in arguments.cells:
-        try:
-            faults = run(arguments.build, cell, kind, check, segmented)
-        except CheckError as error:
-            print(f"{cell}: cannot be checked: {error}")
-            failed.append(f"{cell} cannot be checked ({error})")
-            continue
-        if faults:
-            failed.append(f"{cell} has {len(faults)} faults")
+    failed = run_all(arguments.build, arguments.cells, kind, check, segmented)
     if failed:
         sys.exit(f"emmcoil.checks.{kind}: {'; '.join(failed)}")

@@ -5,7 +5,7 @@ from bisect import bisect_right
 import klayout.db as db
 
 from ..draw import layers
-from . import CheckError, read_layout
+from . import CheckError, Windings, read_layout
 from . import main as main_of_checks
 
 SLIT = 2  # dbu
@@ -18,30 +18,6 @@ CONDUCTORS = ("TopMetal2", "TopMetal1", "MIM", "Metal5", "Metal4", "Metal3", "Me
 CUTS = {"Cont": ("Activ", "GatPoly", "Metal1"), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
         "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"),
         "TopVia2": ("TopMetal1", "TopMetal2"), "Vmim": ("MIM", "TopMetal1")}
-
-
-class _Windings:
-    """Union-find over nets that keeps each net's winding number round one origin relative to its root."""
-
-    def __init__(self):
-        self.parent, self.offset = {}, {}
-
-    def find(self, net):
-        if self.parent.get(net, net) == net:
-            return net, 0
-        root, offset = self.find(self.parent[net])
-        self.parent[net] = root
-        self.offset[net] += offset
-        return root, self.offset[net]
-
-    def join(self, first, second, step):
-        """Record that second winds step more than first; returns False when that closes a loop."""
-        (one, below), (other, above) = self.find(first), self.find(second)
-        if one == other:
-            return below + step == above
-        self.parent[other] = one
-        self.offset[other] = below + step - above
-        return True
 
 
 def _um(value, dbu):
@@ -163,7 +139,7 @@ def _crossings(regions, cut, rays, dbu):
 
 def _loops(crossings, number):
     """Crossings of one ray that close a loop round its origin, each as (layer, box)."""
-    windings = _Windings()
+    windings = Windings()
 
     # Join across the other rays first, so that every loop is closed on this ray
     ordered = sorted(crossings, key=lambda crossing: crossing[0] == number)

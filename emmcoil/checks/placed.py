@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import placement
-from . import CheckError, read_layout, run, shield, spiral
+from . import CheckError, read_layout, run_all, shield, spiral
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -66,17 +66,8 @@ def main(argv=None):
         folder, names = cut_out(arguments.build, arguments.block, arguments.floorplan)
     except CheckError as error:
         sys.exit(f"emmcoil.checks.placed: {arguments.block} cannot be checked: {error}")
-    failed = []
-    for kind, module in (("shield", shield), ("spiral", spiral)):
-        for name in names:
-            try:
-                faults = run(folder, name, kind, module.check)
-            except CheckError as error:
-                print(f"{name}: cannot be checked: {error}")
-                failed.append(f"{kind} check of {name} cannot run ({error})")
-                continue
-            if faults:
-                failed.append(f"{kind} check of {name} has {len(faults)} faults")
+    failed = [f"{kind} check: {line}" for kind, module in (("shield", shield), ("spiral", spiral))
+              for line in run_all(folder, names, kind, module.check)]
     if failed:
         sys.exit(f"emmcoil.checks.placed: {'; '.join(failed)}")
 

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ..draw import layers
-from . import CheckError, read_layout, read_record
+from . import CheckError, Windings, read_layout, read_record
 from . import main as main_of_checks
 
 WIDEST_STRIP = 3.0  # um
@@ -106,35 +106,19 @@ def _keepouts(gatpoly, top_metal2, marker, record, units):
     return faults
 
 
-class _Potentials:
-    """Union-find over nets that keeps each net's winding number relative to its root."""
+class _Potentials(Windings):
+    """Windings that keep every root whose nets close a loop."""
 
     def __init__(self):
-        self.parent, self.offset, self.conflicts = {}, {}, set()
-
-    def find(self, net):
-        if self.parent.get(net, net) == net:
-            return net, 0
-        root, offset = self.find(self.parent[net])
-        self.parent[net] = root
-        self.offset[net] += offset
-        return root, self.offset[net]
+        super().__init__()
+        self.conflicts = set()
 
     def join(self, first, second, step):
-        """Record that the winding number of second is that of first plus step."""
-        (one, below), (other, above) = self.find(first), self.find(second)
-        if one == other:
-            if below + step != above:
-                self.conflicts.add(one)
-            return
-        self.parent[other] = one
-        self.offset[other] = below + step - above
-
-    def root(self, net):
-        return self.find(net)[0]
+        if not super().join(first, second, step):
+            self.conflicts.add(self.root(first))
 
     def looped(self):
-        return {self.find(net)[0] for net in self.conflicts}
+        return {self.root(net) for net in self.conflicts}
 
 
 def _net(polygon):
