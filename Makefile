@@ -8,7 +8,7 @@ XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc
 SIGNOFF := signoff run signoff/lna.toml -v
 # The kit's LVS deck cannot read a spiral over GatPoly, so the same LVS also runs on views without the shields
-SIGNOFF_LVS := signoff run signoff/lna.toml -v -D view=lvs --only lvs
+SIGNOFF_LVS := signoff run signoff/lna_lvs.toml -v --only lvs
 # Every device primitive at its cases: the kit's DRC, LVS and extraction
 SIGNOFF_PRIMITIVES := signoff run signoff/primitives.toml -v
 # Run the project's own sources, also in a copy whose venv was installed from elsewhere

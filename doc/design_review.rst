@@ -467,7 +467,10 @@ datasheet.
      - serious
      - The item stands as the ``tool:`` row ``lna:lvs:lna``. The same LVS on the view without
        the shields' GatPoly stands in, with the shield and spiral checks on every placed spiral cut
-       out of the flat block (``emmcoil.checks.placed``).
-     - ``signoff run signoff/lna.toml -D view=lvs --only lvs``: 24 devices and 5 ports match
+       out of the flat block (``emmcoil.checks.placed``). The stand-in runs from its own
+       configuration, ``signoff/lna_lvs.toml``, because run from ``signoff/lna.toml`` the ``tool:``
+       rows held its failures open: with IREF's label taken off the view, that run ended OPEN and
+       exited 0, and the new one ends in SIGNOFF FAIL.
+     - ``signoff run signoff/lna_lvs.toml --only lvs``: 24 devices and 5 ports match
        (at commit f6ce7ed), in CI; ``tests/test_placed.py`` (a strap across one placement's cut fails
        that placement only, in both orders).

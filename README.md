@@ -12,7 +12,7 @@ and you run the tests and then the same sign-off with
 
     make test
 
-Both also run the shield and spiral checks on every spiral cell and on every spiral placed in the LNA, and the check for loops round the LNA's spirals (`make checks`), and the LVS of the views without the shields' GatPoly (`signoff run signoff/lna.toml -D view=lvs --only lvs`), which stand in where the PDK's LVS deck cannot read a shielded spiral, and then `signoff run signoff/primitives.toml`, which runs the kit's DRC, LVS and extraction on every device primitive at each of its cases (`tests/cases/primitives.py`, drawn by `make` into `build/primitives/`; the datasheet is `doc/primitives.md`). Each of these steps fails the command when it fails. `make bench` times the Greenhouse sum and the Neumann integral on one core. Both `make` and `make test` set up a Python virtual environment in `build/venv` with the package and its test extra on the first run. They need these tools on your `PATH`, together with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`:
+Both also run the shield and spiral checks on every spiral cell and on every spiral placed in the LNA, and the check for loops round the LNA's spirals (`make checks`), and the LVS of the views without the shields' GatPoly (`signoff run signoff/lna_lvs.toml --only lvs`), which stand in where the PDK's LVS deck cannot read a shielded spiral and fail the command on any mismatch, and then `signoff run signoff/primitives.toml`, which runs the kit's DRC, LVS and extraction on every device primitive at each of its cases (`tests/cases/primitives.py`, drawn by `make` into `build/primitives/`; the datasheet is `doc/primitives.md`). Each of these steps fails the command when it fails. `make bench` times the Greenhouse sum and the Neumann integral on one core. Both `make` and `make test` set up a Python virtual environment in `build/venv` with the package and its test extra on the first run. They need these tools on your `PATH`, together with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`:
 
 | tool | used for |
 |---|---|

@@ -175,7 +175,7 @@ Ls is sized by what its loss costs. Running the same run folder again with Ls's 
 
 The layout script records every RF route as segments along its centre line in `build/routes/lna.json`, as a spiral records its turns, so that the extraction can write their inductance. The gate route `g1` is the longest, about 440 um from `lg` to M1, because M1 sits under `ls` to keep the source loop short. Its inductance adds to Lg's, which the extraction must weigh. Turning `lg` so that its leads face `ls` is the remedy if the match moves too far.
 
-The kit's full DRC deck through `signoff run signoff/lna.toml --only drc` reports no violation on `lna` (at commit f6ce7ed). The kit's LVS deck extracts the shielded spirals as no device, so the `lvs` item of `lna` stands as a `tool:` row. The same LVS on `build/lvs/lna.gds`, the block without its shields' GatPoly (`signoff run signoff/lna.toml -D view=lvs --only lvs`), matches all 24 devices and the 5 ports (at commit f6ce7ed). `python -m emmcoil.checks.placed --build build lna` cuts each placed spiral out of the flat block, with whatever of the block's wiring lies over it, and runs the shield and spiral checks on it, and the loop check runs on the whole block. Both pass on `lna` and run in `make checks`.
+The kit's full DRC deck through `signoff run signoff/lna.toml --only drc` reports no violation on `lna` (at commit f6ce7ed). The kit's LVS deck extracts the shielded spirals as no device, so the `lvs` item of `lna` stands as a `tool:` row. The same LVS on `build/lvs/lna.gds`, the block without its shields' GatPoly (`signoff run signoff/lna_lvs.toml --only lvs`), matches all 24 devices and the 5 ports (at commit f6ce7ed). `python -m emmcoil.checks.placed --build build lna` cuts each placed spiral out of the flat block, with whatever of the block's wiring lies over it, and runs the shield and spiral checks on it, and the loop check runs on the whole block. Both pass on `lna` and run in `make checks`.
 
 The row-end dummies are in the schematic as well. With them, every row still holds on the schematic at every corner (`signoff sim signoff/lna.toml sp --schematic`, `stab` and `op` at commit f6ce7ed): gain 15.61 dB at worst (`ss_hot`), S11 -14.90 dB at worst (`ff_hot_low`), NF 1.35 dB at worst (`ss_hot`), mu 1.063 at worst (`ff_cold_high`) IIP3 -8.55 dBm at worst (`ff_hot_low`, `ip3`) and the supply current 4.38 mA at worst (`ff_hot_high`).
 
