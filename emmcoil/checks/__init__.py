@@ -15,6 +15,20 @@ class CheckError(ValueError):
     pass
 
 
+def extract_nets(label, dbu, regions, names, cuts):
+    """A netlist extractor over regions keyed by layer name, each joined to itself and each cut to the layers
+    that `cuts` names for it."""
+    extractor = db.LayoutToNetlist(label, dbu)
+    for name in names:
+        extractor.register(regions[name], name)
+        extractor.connect(regions[name])
+    for via, joined in cuts.items():
+        for name in joined:
+            extractor.connect(regions[via], regions[name])
+    extractor.extract_netlist()
+    return extractor
+
+
 class Windings:
     """Union-find over nets that keeps each net's winding number round one origin relative to its root."""
 

@@ -5,7 +5,7 @@ from bisect import bisect_right
 import klayout.db as db
 
 from ..draw import layers
-from . import CheckError, Windings, read_layout
+from . import CheckError, Windings, extract_nets, read_layout
 from . import main as main_of_checks
 
 SLIT = 2  # dbu
@@ -113,14 +113,7 @@ def _crossings(regions, cut, rays, dbu):
 
     The nets are those of the slit layout, extracted once for every ray together.
     """
-    extractor = db.LayoutToNetlist("loops", dbu)
-    for name in (*CONDUCTORS, *CUTS):
-        extractor.register(cut[name], name)
-        extractor.connect(cut[name])
-    for via, joined in CUTS.items():
-        for name in joined:
-            extractor.connect(cut[via], cut[name])
-    extractor.extract_netlist()
+    extractor = extract_nets("loops", dbu, cut, (*CONDUCTORS, *CUTS), CUTS)
 
     found = []
     for name in CONDUCTORS:

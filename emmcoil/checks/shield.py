@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ..draw import layers
-from . import CheckError, Windings, read_layout, read_record
+from . import CheckError, Windings, extract_nets, read_layout, read_record
 from . import main as main_of_checks
 
 WIDEST_STRIP = 3.0  # um
@@ -135,15 +135,8 @@ def _wind(regions, ray, dbu):
 
     Returns the netted cut regions, the potentials and, per joined net, the layers that cross the ray.
     """
-    extractor = db.LayoutToNetlist("shield", dbu)
     cut = {name: region - ray for name, region in regions.items()}
-    for name in STACK:
-        extractor.register(cut[name], name)
-        extractor.connect(cut[name])
-    for via, joined in CUTS.items():
-        for name in joined:
-            extractor.connect(cut[via], cut[name])
-    extractor.extract_netlist()
+    extractor = extract_nets("shield", dbu, cut, STACK, CUTS)
     netted = {name: cut[name].nets(extractor, "net") for name in STACK}
 
     # Join the two sides of every conductor that the ray crosses
