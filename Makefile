@@ -20,16 +20,16 @@ export OPENBLAS_NUM_THREADS := 1
 SPIRALS := lg ld ls lp
 CELLS := lg ld ls lp
 SCHEMATICS := $(CELLS) lna
-FLOORPLANS := lna
+# Cells that the extraction writes: the spiral cells and the LNA, with its spirals and RF routes
+EXTRACTED := $(CELLS) lna
 BENCHES := lgq op bias sp stab ip3 p1db
 VIEWS := $(BUILD)/stack.json \
 	$(SPIRALS:%=$(BUILD)/gds/%.gds) \
 	$(BUILD)/models/inductor2.lib \
 	$(SCHEMATICS:%=$(BUILD)/netlists/%.spice) \
 	$(BENCHES:%=$(BUILD)/netlists/%.spice) \
-	$(CELLS:%=$(BUILD)/extracted/%.spice) \
-	$(CELLS:%=$(BUILD)/extracted/%.coupling.spice) \
-	$(FLOORPLANS:%=$(BUILD)/extracted/%.coupling.spice) \
+	$(EXTRACTED:%=$(BUILD)/extracted/%.spice) \
+	$(EXTRACTED:%=$(BUILD)/extracted/%.coupling.spice) \
 	$(CELLS:%=$(BUILD)/lvs/%.gds) \
 	$(BUILD)/gds/lna.gds $(BUILD)/lvs/lna.gds \
 	$(BUILD)/primitives/.written
@@ -98,17 +98,15 @@ $(BENCHES:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: benches/%.sch
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) --netlist_filename $(@F) benches/$*.sch
 	@grep -q '^\.control' $@ || { echo "xschem wrote no control section in $@"; rm -f $@; exit 1; }
 
-$(CELLS:%=$(BUILD)/extracted/%.spice): $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlists/%.spice \
-		$(BUILD)/models/inductor2.lib emmcoil/extract.py emmcoil/placement.py $$(wildcard cells/$$*/floorplan.csv)
+$(EXTRACTED:%=$(BUILD)/extracted/%.spice): $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlists/%.spice \
+		$(BUILD)/models/inductor2.lib emmcoil/extract.py emmcoil/routes.py emmcoil/placement.py \
+		$$(wildcard cells/$$*/floorplan.csv)
 	$(PYTHON) -m emmcoil.extract --build $(BUILD) $*
 
-# Before a cell is laid out, its coupling file comes from its floorplan
-$(FLOORPLANS:%=$(BUILD)/extracted/%.coupling.spice): $(BUILD)/extracted/%.coupling.spice: cells/$$*/floorplan.csv \
-		$(SPIRALS:%=$(BUILD)/spirals/%.json) emmcoil/extract.py emmcoil/placement.py
-	$(PYTHON) -m emmcoil.extract --build $(BUILD) --coupling-file $*
+$(BUILD)/extracted/lna.spice: $(BUILD)/routes/lna.json $(SPIRALS:%=$(BUILD)/netlists/%.spice)
 
 # The extraction writes each cell's coupling file beside its netlist
-$(CELLS:%=$(BUILD)/extracted/%.coupling.spice): $(BUILD)/extracted/%.coupling.spice: $(BUILD)/extracted/%.spice
+$(EXTRACTED:%=$(BUILD)/extracted/%.coupling.spice): $(BUILD)/extracted/%.coupling.spice: $(BUILD)/extracted/%.spice
 	@test -f $@ || { echo "the extraction wrote no $@"; exit 1; }
 
 $(BUILD)/lvs/%.gds: $(BUILD)/gds/%.gds emmcoil/extract.py

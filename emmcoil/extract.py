@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import placement, stack
+from . import placement, routes, stack
 from . import segments as segmentfile
 from .draw import layers
 
@@ -290,6 +290,29 @@ def magic_elements(text):
     return lines
 
 
+FLOATING = 1e12  # ohm, a DC path that no AC figure sees
+
+
+def floating_ties(elements, ports, substrate):
+    """A resistor of FLOATING ohm to the substrate from every net that only capacitors touch.
+
+    Magic can extract a piece of conductor with no device on it (part of a resistor's poly), and ngspice finds
+    no operating point with such a node, so it falls back to a transient, which may leave a node unsettled.
+    """
+    touched, held = {}, set()
+    for line in elements:
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "Cc" and len(words) >= 4:
+            for net in words[1:3]:
+                touched.setdefault(net, True)
+        else:
+            held.update(word for word in words[1:] if "=" not in word)
+    floating = sorted(net for net in touched if net not in held and net not in ports and net != substrate)
+    return [f"Rfloat{number} {net} {substrate} {FLOATING:g}" for number, net in enumerate(floating, 1)]
+
+
 def schematic_ports(netlist, cell_name):
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -391,7 +414,7 @@ def plate_branch(name, shield, substrate, figures, kit):
             f"C{name}_sub {node} {substrate} {spice.number(figures['csub'])}"]
 
 
-def spiral_lines(build_dir, placed, nets, ground, shunt_prefix, substrate=None):
+def spiral_lines(build_dir, placed, nets, ground, shunt_prefix, substrate=None, leads=""):
     """The inductor2 instance of a spiral and its shunt branches, written as wiring, on the given nets.
 
     The shunt branches end on `ground`, the shield's net. A shield tied to LA also gets its plate branch
@@ -404,7 +427,7 @@ def spiral_lines(build_dir, placed, nets, ground, shunt_prefix, substrate=None):
     tied = bool(figures.get("tie"))
     if tied and substrate is None:
         raise ExtractError(f"the shield of {placed.name or placed.cell} is tied to LA, and no substrate net is given")
-    return [f"{placement.INDUCTOR} {nets[0]} {nets[1]} {substrate if tied else ground} inductor2 {parameters}",
+    return [f"{placement.INDUCTOR} {nets[0]} {nets[1]} {substrate if tied else ground} inductor2 {parameters}{leads}",
             *shunt_branches(shunt_prefix, nets, ground, figures),
             *(plate_branch(shunt_prefix, ground, substrate, figures, stack.cached(build_dir)) if tied else [])]
 
@@ -418,7 +441,11 @@ def spiral_subcircuit(build_dir, cell):
     record = segmentfile.load(Path(build_dir) / "spirals" / f"{cell}.json")
     inside = placement.Placed((), cell, db.DTrans(), record)
     ground = PORTS[0] if tied_to_la(record) else PORTS[2]
-    return [f".subckt {cell} {' '.join(ports)}", *spiral_lines(build_dir, inside, PORTS[:2], ground, cell, PORTS[2]),
+    # The routes of each placement come in as parameters, zero where a port has none
+    names = [name for port in ("LA", "LB") for name in routes.PORTS[port][:3]]
+    passed = "".join(f" {name}={{{name}}}" for name in names)
+    return [f".subckt {cell} {' '.join(ports)} {' '.join(f'{name}=0' for name in names)}",
+            *spiral_lines(build_dir, inside, PORTS[:2], ground, cell, PORTS[2], passed),
             f".ends {cell}"]
 
 
@@ -442,12 +469,20 @@ def floorplan_of(cell_name):
     return Path(__file__).resolve().parent.parent / "cells" / cell_name / placement.FLOORPLAN
 
 
-def write_couplings(build_dir, cell_name, placed, source):
-    """Write build/extracted/CELL.coupling.spice for the placed spirals; returns the pairs."""
+def write_couplings(build_dir, cell_name, placed, source, leads=()):
+    """Write build/extracted/CELL.coupling.spice for the placed spirals and the routes at their leads; returns
+    the spirals' pairs."""
     pairs = placement.couplings(placed)
+    text = placement.coupling_text(cell_name, placed, pairs, source)
+    if leads:
+        try:
+            found = routes.couplings(placed, leads)
+            text += "\n".join(routes.coupling_lines(found, len(pairs) + 1)) + "\n"
+        except routes.RouteError as error:
+            raise ExtractError(str(error)) from None
     target = Path(build_dir) / "extracted" / f"{cell_name}.coupling.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(placement.coupling_text(cell_name, placed, pairs, source))
+    target.write_text(text)
     return target, pairs
 
 
@@ -463,9 +498,15 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
 
-    # Find the placed spirals before anything is flattened
+    # Find the placed spirals before anything is flattened, and the routes at their leads in a block
     layout, cell = read_cell(gds, cell_name)
     placed = placed_spirals(build_dir, cell_name, layout, cell, floorplan)
+    leads = []
+    if any(item.path for item in placed):
+        try:
+            leads = routes.load(build_dir / routes.FOLDER / f"{cell_name}.json", [item.name.split(".")[0] for item in placed])
+        except routes.RouteError as error:
+            raise ExtractError(str(error)) from None
 
     # Flatten with the top cell's labels only, take the spirals out, and find each spiral's nets
     netlist, regions = prepare(layout, cell)
@@ -493,7 +534,8 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
         # Wire the spiral cell's ports in its schematic's order, the ring of a shield tied to LA to the substrate
         order = schematic_ports(build_dir / "netlists" / f"{item.cell}.spice", item.cell)
         wired = dict(zip(PORTS, (*nets, substrate if tied_to_la(item.record) else ground)))
-        lines.append(f"{item.path[0]} {' '.join(wired[port] for port in order)} {item.cell}")
+        values = route_parameters(build_dir, leads, item)
+        lines.append(f"{item.path[0]} {' '.join(wired[port] for port in order)} {item.cell}{values}")
         if item.cell not in kinds:
             kinds.append(item.cell)
     subcircuits = [line for kind in kinds for line in spiral_subcircuit(build_dir, kind)]
@@ -505,12 +547,24 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
         "* metal, each spiral an inductor2 instance with shunt = 0 and its shunt branches written as wiring",
         *subcircuits,
         f".subckt {cell_name} {' '.join(ports)}",
-        *elements, *lines,
+        *elements, *lines, *floating_ties(elements + lines, ports, substrate),
         f".ends {cell_name}", ""]))
-    couplings, pairs = write_couplings(build_dir, cell_name, placed, f"the layout {gds}")
+    couplings, pairs = write_couplings(build_dir, cell_name, placed, f"the layout {gds}", leads)
     print(f"wrote {target} and {couplings}: {len(elements)} elements from Magic, {len(placed)} spirals, "
-          f"{len(pairs)} couplings, Magic's capacitance {magic_capacitance(chr(10).join(elements)) * 1e15:.1f} fF")
+          f"{len(leads)} routed leads, {len(pairs)} couplings of spirals, "
+          f"Magic's capacitance {magic_capacitance(chr(10).join(elements)) * 1e15:.1f} fF")
     return target
+
+
+def route_parameters(build_dir, leads, item):
+    """The instance parameters of a placed spiral's routes, as text to follow its instance line."""
+    model = _model(build_dir, item.cell)
+    try:
+        values = routes.parameters(stack.cached(build_dir), leads, item.path[0], model["figures"]["freq"])
+    except routes.RouteError as error:
+        raise ExtractError(str(error)) from None
+    from .model import spice
+    return "".join(f" {name}={spice.number(value)}" for name, value in values.items())
 
 
 def _marker_box(placed):

@@ -176,3 +176,17 @@ def test_untied_shield_fails(lg_build, tmp_path):
     layout.write(str(gds))
     with pytest.raises(extract.ExtractError, match="reaches no net label"):
         extract.shield_nets(gds, "lg")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_only_nets_held_by_capacitors_alone_are_tied(order):
+    """A poly piece that Magic extracts with capacitors only gets a DC path; a net with a device, a spiral's
+    net, a port and the substrate do not."""
+    elements = ["C1 piece RFIN 0.24f", "C2 piece VSS 0.96f", "C3 gate VSS 2f", "X1 drain gate VSS VSS sg13_lv_nmos w=4u",
+                "C4 RFIN VSS 1f", "C5 other VSS 0.5f", "C6 lead VSS 3f"][::order]
+    spiral = ["XLG lead gate VSS lg la=1e-10"]
+    alone = extract.floating_ties(elements, ["RFIN", "VSS"], "VSS")
+    placed = extract.floating_ties(elements + spiral, ["RFIN", "VSS"], "VSS")
+    print(alone, placed, sep="\n")
+    assert [tie.split()[1] for tie in alone] == ["lead", "other", "piece"]
+    assert placed == [f"Rfloat1 other VSS {extract.FLOATING:g}", f"Rfloat2 piece VSS {extract.FLOATING:g}"]

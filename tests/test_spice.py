@@ -174,3 +174,24 @@ def test_zero_rsi_simulates(lg_build, kit, tmp_path):
     print(f"rsi = 0: ngspice {found.real:.3g} {found.imag:+.5g}j ohm, Cox alone -{want:.5g}j ohm")
     assert abs(found.real) < 1e-5
     assert -found.imag == pytest.approx(want, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("corner, temperature", [(0, 27), (-1, 85)])
+def test_routes_add_in_series(kit, tmp_path, corner, temperature):
+    """A route of 0.4 nH and 0.5 ohm of TopMetal2 at each port adds to the series branch, its resistance scaled as
+    the spiral's TopMetal2."""
+    values = {"ls": 2e-9, "rs": 1.0, "rs1": 0.0, "rsv": 0.0, "rsp": 0.0, "share": 1.0, "cs": 0.0, "cox": 0.0,
+              "rsi": 0.0, "csi": 0.0, "bulk": 0.0, "tie": 0.0, "plate": 0.0, "rsub": 0.0, "csub": 0.0, "subbulk": 0.0,
+              "turns": 2, "din": 50.0, "freq": 2.4e9}
+    instance = spice.instance_parameters(values, {"w": 10, "s": 3, "d": 100, "nr_r": 2}, shunt=0)
+    (tmp_path / "inductor2.lib").write_text(spice.library(kit))
+    plain = series_impedance(tmp_path, [f".include {tmp_path / 'inductor2.lib'}", f"X1 a b 0 inductor2 {instance}"],
+                             corner, temperature)
+    routed = series_impedance(tmp_path, [f".include {tmp_path / 'inductor2.lib'}",
+                                         f"X1 a b 0 inductor2 {instance} la=0.4n ra2=0.5 lb=0.4n rb2=0.5"],
+                              corner, temperature)
+    omega = 2 * math.pi * 2.4e9
+    scale = plain.real / values["rs"]
+    print(f"corner {corner} at {temperature} C: plain {plain:.4f}, routed {routed:.4f} ohm, TopMetal2 scale {scale:.3f}")
+    assert (routed - plain).imag == pytest.approx(2 * omega * 0.4e-9, rel=1e-3)
+    assert (routed - plain).real == pytest.approx(2 * 0.5 * scale, rel=1e-3)

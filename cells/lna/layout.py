@@ -26,6 +26,8 @@ M1_Y = -216.0
 M2_Y = -236.0
 BIAS_Y = -300.0
 VSS_BUS = (-266.0, -262.0)
+# CS sits just right of ld's VDD lead, so that the tank node dout reaches it in a short run
+CS_X = 745.0
 IREF_X = 410.0
 N3_X = 415.0
 EDGE = {"left": -420.0, "right": 1200.0, "bottom": -345.0}
@@ -60,9 +62,10 @@ class Block:
         self.cell.shapes(self.layout.layer(*layers.LAYERS[f"{layer}.text"])).insert(
             db.Text(text, round(x / DBU), round(y / DBU)))
 
-    def route(self, name, net, layer, width, points):
-        """A Manhattan run of `width` um through points, each bend filled, recorded as segments along its
-        centre line as a spiral records its turns."""
+    def route(self, name, net, layer, width, points, lead=None):
+        """A Manhattan run of `width` um through points, each bend filled. A run that `lead` (instance, port)
+        names is recorded as segments along its centre line, as a spiral records its turns, from that
+        spiral's lead outward; the extraction puts its inductance in series with that lead."""
         half = width / 2
         conductor = self.kit.conductor(layer)
         metal = Layer(layer, width, conductor.thickness, conductor.bottom)
@@ -72,7 +75,10 @@ class Block:
                 raise ValueError(f"route {name} runs off the axes or not at all from {(x1, y1)} to {(x2, y2)}")
             self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
             segments.append(dataclasses.asdict(Segment("route", (x1, y1), (x2, y2), (metal,))))
-        self.routes.append({"name": name, "net": net, "segments": segments})
+        if lead is not None:
+            instance, port = lead
+            self.routes.append({"name": name, "net": net, "lead": {"instance": instance, "port": port},
+                                "segments": segments})
 
     def place(self, module, origin, **arguments):
         return module.draw(self.cell, origin=origin, **arguments)
@@ -134,9 +140,9 @@ def draw(cell, build_dir, floorplan):
     # Input: RFIN pin, its suppressor and bleed, and CIN
     rfin_x = lead["XLPI"]["LA"]
     pin_x = lead["XLPI"]["LB"]
-    block.route("rfin_lead", "RFIN", "TopMetal2", 10.0, [(rfin_x, end["XLPI"]), (rfin_x, -135.0)])
+    block.route("rfin_lead", "RFIN", "TopMetal2", 10.0, [(rfin_x, end["XLPI"]), (rfin_x, -135.0)], ("XLPI", "LA"))
     block.stack((rfin_x - 5, -140.0, rfin_x + 5, -130.0), "TopMetal1", "TopMetal2")
-    block.route("rfin", "RFIN", "TopMetal1", 10.0, [(rfin_x, -135.0), (EDGE["left"] + 5, -135.0)])
+    block.route("rfin", "RFIN", "TopMetal1", 10.0, [(rfin_x, -135.0), (EDGE["left"] + 5, -135.0)], ("XLPI", "LA"))
     block.stack((EDGE["left"], -140.0, EDGE["left"] + 10, -130.0), "TopMetal1", "TopMetal2")
     block.label("TopMetal2", "RFIN", EDGE["left"] + 5, -135.0)
     block.box("TopMetal1", -362.0, -200.0, -352.0, -130.0)
@@ -157,7 +163,8 @@ def draw(cell, build_dir, floorplan):
     block.stack((pin_x - 3.0, y1 - 1.0, pin_x + 3.0, y1 + 1.0), "Metal1", "TopMetal2")
 
     cin = block.place(mim, (-222.0, -247.0), w=50.0, l=50.0)
-    block.route("pin", "pin", "TopMetal2", 10.0, [(pin_x, end["XLPI"]), (pin_x, -236.0), (-228.0, -236.0)])
+    block.route("pin", "pin", "TopMetal2", 10.0, [(pin_x, end["XLPI"]), (pin_x, -236.0), (-228.0, -236.0)],
+                ("XLPI", "LB"))
     plate = cin["PLUS"][1]
     block.box("TopMetal1", -233.0, -241.0, plate[0] + 1.0, -231.0)
     block.stack((-233.0, -241.0, -225.0, -231.0), "TopMetal1", "TopMetal2")
@@ -167,9 +174,9 @@ def draw(cell, build_dir, floorplan):
     a1_x = lead["XLG"]["LA"]
     block.box("Metal5", bottom[2] - 5.0, bottom[3] - 0.5, -150.0, -176.0)
     block.stack((-160.0, -186.0, -150.0, -176.0), "Metal5", "TopMetal1")
-    block.route("a1", "a1", "TopMetal1", 10.0, [(-155.0, -181.0), (a1_x, -181.0)])
+    block.route("a1_lead", "a1", "TopMetal2", 12.0, [(a1_x, end["XLG"]), (a1_x, -181.0)], ("XLG", "LA"))
     block.stack((a1_x - 6.0, -186.0, a1_x + 6.0, -176.0), "TopMetal1", "TopMetal2")
-    block.route("a1_lead", "a1", "TopMetal2", 12.0, [(a1_x, -181.0), (a1_x, end["XLG"])])
+    block.route("a1", "a1", "TopMetal1", 10.0, [(a1_x, -181.0), (-155.0, -181.0)], ("XLG", "LA"))
 
     # M1 and M3 side by side with dummies, M2 under M1, substrate ties on both sides
     m1 = block.row([mos.dummy()] + mos.units("M1", 28) + [mos.dummy()], (382.0, M1_Y))
@@ -184,7 +191,7 @@ def draw(cell, build_dir, floorplan):
     source = m1["S"][1]
     block.stack((source[0], source[1], source[2], source[3] + 3.0), "Metal1", "TopMetal2")
     # Keep s1 5 um off the VSS lead below the lead ends, where both run on past 50 um (TM2.bR)
-    block.route("s1", "s1", "TopMetal2", 20.0, [(s1_x + 2.0, end["XLS"]), (s1_x + 2.0, -199.0)])
+    block.route("s1", "s1", "TopMetal2", 20.0, [(s1_x + 2.0, end["XLS"]), (s1_x + 2.0, -199.0)], ("XLS", "LA"))
     block.box("TopMetal2", s1_x - 8.0, source[1], source[2], -199.0)
     cex = block.place(mim, (315.0, -205.0), w=11.75, l=11.75)
     plate = cex["MINUS"][1]
@@ -195,7 +202,8 @@ def draw(cell, build_dir, floorplan):
 
     # VSS: ls's LB straight down to the pin, joined to the bus on the way
     vss_x = lead["XLS"]["LB"]
-    block.route("ls_vss", "VSS", "TopMetal2", widths["XLS"], [(vss_x, end["XLS"]), (vss_x, EDGE["bottom"] + 12.0)])
+    block.route("ls_vss", "VSS", "TopMetal2", widths["XLS"], [(vss_x, end["XLS"]), (vss_x, EDGE["bottom"] + 12.0)],
+                ("XLS", "LB"))
     block.stack((vss_x - 12.0, vss_low, vss_x + 12.0, vss_high), "Metal1", "TopMetal2")
     block.label("TopMetal2", "VSS", vss_x, EDGE["bottom"] + 5.0)
 
@@ -204,9 +212,9 @@ def draw(cell, build_dir, floorplan):
     gate = m1["G"][1]
     block.box("Metal1", 378.0, -224.0, gate[2], gate[3])
     block.stack((378.0, -224.0, gate[2], -214.0), "Metal1", "TopMetal1")
-    block.route("g1", "g1", "TopMetal2", 10.0, [(g1_x, end["XLG"]), (g1_x, -219.0), (324.0, -219.0)])
+    block.route("g1", "g1", "TopMetal2", 10.0, [(g1_x, end["XLG"]), (g1_x, -219.0), (324.0, -219.0)], ("XLG", "LB"))
     block.stack((319.0, -224.0, 329.0, -214.0), "TopMetal1", "TopMetal2")
-    block.route("g1_under_vss", "g1", "TopMetal1", 10.0, [(324.0, -219.0), (377.0, -219.0)])
+    block.route("g1_under_vss", "g1", "TopMetal1", 10.0, [(324.0, -219.0), (377.0, -219.0)], ("XLG", "LB"))
     rb = block.place(resistor, (365.0, -252.0), w=0.5, l=20.0)
     head = rb["MINUS"][1]
     block.box("Metal1", 364.5, head[1], 366.5, -222.0)
@@ -240,13 +248,15 @@ def draw(cell, build_dir, floorplan):
     block.stack((drain[0], -248.0, drain[2], -238.0), "Metal1", "TopMetal2")
     dout_x = lead["XLD"]["LB"]
     block.route("dout", "dout", "TopMetal2", widths["XLD"],
-                [(dout_x, end["XLD"]), (dout_x, -190.0), (690.0, -190.0), (690.0, -243.0), (drain[0], -243.0)])
+                [(dout_x, end["XLD"]), (dout_x, -190.0), (690.0, -190.0), (690.0, -243.0), (drain[0], -243.0)],
+                ("XLD", "LB"))
     block.stack((682.0, -205.0, 698.0, -195.0), "TopMetal1", "TopMetal2")
-    block.route("dout_cs", "dout", "TopMetal1", 10.0, [(690.0, -200.0), (955.0, -200.0)])
+    block.route("dout_cs", "dout", "TopMetal1", 10.0, [(CS_X + 5.0, -200.0), (690.0, -200.0)], ("XLPO", "LB"))
 
     # VDD: ld's LA down to the pin, with CP from dout
     vdd_x = lead["XLD"]["LA"]
-    block.route("vdd", "VDD", "TopMetal2", widths["XLD"], [(vdd_x, end["XLD"]), (vdd_x, EDGE["bottom"] + 8.0)])
+    block.route("vdd", "VDD", "TopMetal2", widths["XLD"], [(vdd_x, end["XLD"]), (vdd_x, EDGE["bottom"] + 8.0)],
+                ("XLD", "LA"))
     block.label("TopMetal2", "VDD", vdd_x, EDGE["bottom"] + 5.0)
     cp = block.place(mim, (706.0, -225.0), w=2.5, l=2.5)
     plate = cp["MINUS"][1]
@@ -257,16 +267,17 @@ def draw(cell, build_dir, floorplan):
     block.stack((692.0, plate[1] - 1.0, 697.0, plate[3] + 1.5), "TopMetal1", "TopMetal2")
 
     # Output: CS, the suppressor and bleed, and RFOUT
-    cs = block.place(mim, (950.0, -215.0), w=15.2, l=15.2)
+    cs = block.place(mim, (CS_X, -215.0), w=15.2, l=15.2)
     plate = cs["MINUS"][1]
-    block.box("Metal5", plate[2] - 1.0, -212.0, 985.0, -202.0)
-    block.stack((975.0, -212.0, 985.0, -202.0), "Metal5", "TopMetal2")
+    block.box("Metal5", plate[2] - 1.0, -212.0, CS_X + 35.0, -202.0)
+    block.stack((CS_X + 25.0, -212.0, CS_X + 35.0, -202.0), "Metal5", "TopMetal2")
     pout_x = lead["XLPO"]["LB"]
     rfout_x = lead["XLPO"]["LA"]
-    block.route("pout", "pout", "TopMetal2", 10.0, [(980.0, -207.0), (pout_x, -207.0), (pout_x, end["XLPO"])])
+    block.route("pout", "pout", "TopMetal2", 10.0, [(pout_x, end["XLPO"]), (pout_x, -207.0), (CS_X + 30.0, -207.0)],
+                ("XLPO", "LB"))
     block.box("TopMetal2", pout_x - 5.0, -236.0, pout_x + 5.0, -207.0)
     block.route("rfout", "RFOUT", "TopMetal2", 10.0,
-                [(rfout_x, end["XLPO"]), (rfout_x, -135.0), (EDGE["right"] - 5.0, -135.0)])
+                [(rfout_x, end["XLPO"]), (rfout_x, -135.0), (EDGE["right"] - 5.0, -135.0)], ("XLPO", "LA"))
     block.label("TopMetal2", "RFOUT", EDGE["right"] - 5.0, -135.0)
     block.box("TopMetal2", 1108.0, -199.0, 1118.0, -130.0)
     rso = block.place(resistor, (1095.0, -235.0), w=10.0, l=1.0)

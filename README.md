@@ -46,7 +46,7 @@ These figures come from the runs at commit 41c1b4d. The row `lg_q` asks for at l
 
 ## The LNA
 
-The LNA (`cells/lna/`) is an inductively degenerated cascode around the spirals `lg`, `ls` and `ld`, with a low-voltage cascode mirror for its bias and a suppressor spiral `lp` at each RF port. Its output network returns to VDD, and Ld's shield is tied to its VDD end, so that it stays stable with 1 nH of bond wire on every pin and one ground pin. It is laid out whole by `cells/lna/layout.py` (`build/gds/lna.gds`, with its RF routes recorded in `build/routes/lna.json`), clean in the kit's DRC and matched in LVS on the view without the shields' GatPoly; its extraction is not built yet. The benches `op`, `bias`, `sp`, `stab`, `ip3` and `p1db` in `benches/` place it as `XDUT`, and
+The LNA (`cells/lna/`) is an inductively degenerated cascode around the spirals `lg`, `ls` and `ld`, with a low-voltage cascode mirror for its bias and a suppressor spiral `lp` at each RF port. Its output network returns to VDD, and Ld's shield is tied to its VDD end, so that it stays stable with 1 nH of bond wire on every pin and one ground pin. It is laid out whole by `cells/lna/layout.py` (`build/gds/lna.gds`, with its RF routes recorded in `build/routes/lna.json`), clean in the kit's DRC and matched in LVS on the view without the shields' GatPoly, and extracted with its spirals and the inductance of its RF routes (`build/extracted/lna.spice`), on which `signoff` runs every row. After extraction it misses the gain and stability rows by far; `doc/lna.md` gives both views' figures. The benches `op`, `bias`, `sp`, `stab`, `ip3` and `p1db` in `benches/` place it as `XDUT`, and
 
     signoff sim signoff/lna.toml sp --schematic
 
@@ -83,6 +83,7 @@ Without `--shield` the same spiral gives a Cox of 402.4 fF, a Q of 6.85 and a se
 | `emmcoil/model/` | Greenhouse and Neumann Ls, Rs by equation (1), Cs, Cox, the substrate branch, Q, and the ngspice library |
 | `emmcoil/timing.py` | the timing of the Greenhouse sum and the Neumann integral (`make bench`) |
 | `emmcoil/extract.py` | the extraction of cells that hold spirals, their coupling files, and the LVS view without the shields |
+| `emmcoil/routes.py` | a block's RF routes from its layout's record: their inductance and resistance in series with the spirals' leads, and their coupling |
 | `emmcoil/placement.py` | placed spirals, floorplans and the coupling of every pair |
 | `emmcoil/checks/` | the shield check, the spiral check, both run on the spirals placed in a block (`placed`), and the check for loops round them |
 | `cells/lg/`, `cells/ld/`, `cells/ls/`, `cells/lp/` | the spiral cells: layout script, schematic and symbol (both written by `emmcoil.schematic`) |

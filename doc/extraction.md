@@ -52,11 +52,23 @@ A cell with more than one spiral keeps the placement of its spirals in one table
 | `rotation` | 0, 90, 180 or 270 degrees anticlockwise, after the mirror |
 | `mirror` | 1 to mirror about the x axis first, else 0 |
 
-Before the layout exists, the coupling file is computed from the floorplan and the spiral cells' segment files, so that the schematic runs with it:
+Before a block's layout exists, its coupling file can be computed from the floorplan and the spiral cells' segment files, so that the schematic runs with it:
 
     build/venv/bin/python -m emmcoil.extract --build build --coupling-file CELL
 
 Once the layout exists, the same command and the extraction take the placement from the layout, which must match the floorplan row for row. `tests/cases/two_spirals.py` draws two copies of `lg` from `tests/cases/two_spirals.csv` in this way.
+
+## Routes
+
+A block's RF routes carry inductance that Magic does not extract, and 0.1 nH between M1's source and the VSS pin already costs about 0.4 dB of gain. The layout script records each route that joins a spiral's lead as segments along its centre line, from the lead outward, in `build/routes/CELL.json`:
+
+| key | meaning |
+|---|---|
+| `name`, `net` | the route and the schematic net it carries |
+| `lead` | the placed spiral (`instance`) and its port (`LA` or `LB`) that the route joins |
+| `segments` | segment records as a spiral's, kind `route`, on TopMetal2 or TopMetal1 |
+
+The extraction sums each lead's routes into one series branch inside the spiral's `inductor2`: Greenhouse's inductance of its segments as one path (`la`, `lb`), and its resistance by equation (1) at the model's frequency on TopMetal2 and on TopMetal1 (`ra2`, `ra1`, `rb2`, `rb1`), which the model scales with the corner's sheet resistance as it does the spiral's. signoff accepts no inductor of its own in an extracted netlist, so the routes live in the spiral's model, between the port and the lead end (`L8` at LA, `L9` at LB), and are a trace of 1e-18 H on a schematic. A route is thus lumped at its spiral's port, although a part may join it partway: CP and the branch to CS join `dout` within 20 um of `ld`, and the suppressor resistors join RFIN and RFOUT partway along. The coupling file couples each route to every spiral and every other route, with the current of `L8` and `L9` flowing toward the lead, and refuses a coupling outside -1 to 1 or an inductance matrix that is not positive definite. A block whose route record is missing or garbled is not extracted.
 
 ## Limits
 
