@@ -474,3 +474,49 @@ datasheet.
      - ``signoff run signoff/lna_lvs.toml --only lvs``: 24 devices and 5 ports match
        (at commit f6ce7ed), in CI; ``tests/test_placed.py`` (a strap across one placement's cut fails
        that placement only, in both orders).
+
+The LNA after extraction
+------------------------
+
+The block is extracted with its spirals and the inductance of its RF routes, and every row runs on the
+extracted netlist (``doc/lna.md``, section "Results after extraction"). Findings 26, 27 and 30 are
+covered as follows. The rows that the extraction left missed stay in ``signoff/pending`` with their
+extracted figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - An extracted shield's plate branch at the typical resistivity would read too high an
+       ``rsub`` at ``spiral = -1``.
+     - serious
+     - The extraction writes the plate branch with the model's scale by ``spiral``, in ``lna`` as
+       in the spiral cells.
+     - ``tests/test_shield_tie.py::test_extracted_plate_branch_follows_the_corner``; ``stab`` at
+       ``tt`` on the extracted ``lna`` reads 1.066 against 1.069 on the schematic, within 0.01
+       (``signoff run signoff/lna.toml`` at commit 87e5689).
+   * - 27
+     - Inductance in the source loop and the other RF routes is not extracted by Magic.
+     - serious
+     - The layout records every RF route that joins a spiral's lead as segments; the extraction
+       writes each lead's Greenhouse inductance and its resistance by equation (1) in series inside
+       the spiral's model, and couples every route to every spiral and route. signoff accepts no
+       inductor element of its own in an extracted netlist, so the routes live in the model.
+     - ``tests/test_routes.py`` (the gate route within 3 % of the Neumann integral, the straight VSS
+       route against a hand value, direction of the coupling, garbled records), ``tests/test_spice.py``
+       (a route adds in series at both corners), and the sign-off run at commit 87e5689: the source
+       loop adds 0.10 nH, and gain at ``ss_hot`` falls from 15.61 to 9.09 dB, mostly from the
+       layout's capacitance on ``dout``.
+   * - 30
+     - The ``op`` bench read margins by schematic names, which extraction renames.
+     - minor
+     - ``op`` prints only its pin figures; the margins stay in the ``bias`` bench, on the schematic
+       only, as the bench says.
+     - ``idd``, ``idd_mc`` and ``iref_headroom`` run on the extracted netlist in every sign-off:
+       4.36 mA, 4.82 mA and 0.336 V at worst (commit 87e5689).

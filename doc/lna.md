@@ -163,7 +163,7 @@ Ls is sized by what its loss costs. Running the same run folder again with Ls's 
 | VSS | `ls`'s LB lead straight down to the VSS pin, 24 um of TopMetal2, joined to the bus on the way |
 | `g1` | `lg`'s LB lead to M1's gate, 10 um of TopMetal2, under the VSS lead on TopMetal1, with CEX on its way |
 | `a1`, `pin`, RFIN | CIN between `lp` and `lg`, RFIN on TopMetal1 under `pin` to the left edge |
-| `dout` | M2's drains to `ld`'s LB, 16 um of TopMetal2, and on TopMetal1 under VDD to CS |
+| `dout` | M2's drains to `ld`'s LB, 16 um of TopMetal2, and on TopMetal1 under VDD to CS just right of `ld`'s leads |
 | VDD | `ld`'s LA lead straight down to the VDD pin, 16 um of TopMetal2, and along the bottom edge to RV and CV |
 | bias | M4, M5, M6, RV and CV under the VSS bus, IREF and `n3` on Metal2, `vcas` on Metal3 |
 
@@ -178,6 +178,56 @@ The layout script records every RF route as segments along its centre line in `b
 The kit's full DRC deck through `signoff run signoff/lna.toml --only drc` reports no violation on `lna` (at commit f6ce7ed). The kit's LVS deck extracts the shielded spirals as no device, so the `lvs` item of `lna` stands as a `tool:` row. The same LVS on `build/lvs/lna.gds`, the block without its shields' GatPoly (`signoff run signoff/lna_lvs.toml --only lvs`), matches all 24 devices and the 5 ports (at commit f6ce7ed). `python -m emmcoil.checks.placed --build build lna` cuts each placed spiral out of the flat block, with whatever of the block's wiring lies over it, and runs the shield and spiral checks on it, and the loop check runs on the whole block. Both pass on `lna` and run in `make checks`.
 
 The row-end dummies are in the schematic as well. With them, every row still holds on the schematic at every corner (`signoff sim signoff/lna.toml sp --schematic`, `stab` and `op` at commit f6ce7ed): gain 15.61 dB at worst (`ss_hot`), S11 -14.90 dB at worst (`ff_hot_low`), NF 1.35 dB at worst (`ss_hot`), mu 1.063 at worst (`ff_cold_high`) IIP3 -8.55 dBm at worst (`ff_hot_low`, `ip3`) and the supply current 4.38 mA at worst (`ff_hot_high`).
+
+## Results after extraction
+
+`make` extracts the block into `build/extracted/lna.spice` (`emmcoil.extract lna`): Magic's devices and wiring capacitance on a copy without the spirals' metal, each spiral as an `inductor2` at its schematic instance path with its shunt and plate branches, and the RF routes of `build/routes/lna.json` in series with the spirals' leads (`doc/extraction.md`). The coupling file then comes from the layout, with the spirals' pairs equal to the floorplan's and every route coupled to every spiral and route. `signoff run signoff/lna.toml` runs every row on this netlist at every corner and in the 20 samples. You compare it with the schematic by `signoff sim signoff/lna.toml BENCH --schematic`.
+
+The routes, as the extraction writes them at 2.4 GHz and the typical corner (commit 87e5689):
+
+| lead | routes | inductance | resistance |
+|---|---|---|---|
+| `lg` LB (`g1`) | `g1`, `g1_under_vss` | 0.383 nH | 1.01 ohm |
+| `lg` LA (`a1`) | `a1_lead`, `a1` | 0.129 nH | 0.50 ohm |
+| `ls` LA (`s1`) | `s1` | 0.007 nH | 0.03 ohm |
+| `ls` LB (VSS) | `ls_vss` | 0.095 nH | 0.15 ohm |
+| `ld` LB (`dout`) | `dout` | 0.289 nH | 0.54 ohm |
+| `ld` LA (VDD) | `vdd` | 0.107 nH | 0.22 ohm |
+| `lp` LA at RFIN | `rfin_lead`, `rfin` | 0.088 nH | 0.37 ohm |
+| `lp` LB at RFIN | `pin` | 0.120 nH | 0.41 ohm |
+| `lp` LB at RFOUT | `pout`, `dout_cs` | 0.365 nH | 1.01 ohm |
+| `lp` LA at RFOUT | `rfout` | 0.074 nH | 0.26 ohm |
+
+The source loop (`s1` and the VSS route) adds 0.10 nH, the amount that the design was checked to hold on the schematic. `tests/test_routes.py` compares the gate route's inductance with the Neumann integral (within 3 %) and the straight VSS route's with Grover's formula and equation (1) by hand.
+
+Each row's worst figure over the 8 corners, or over the 20 samples at `tt`, on both views. The schematic figures come from `signoff sim signoff/lna.toml BENCH --schematic` at commit 26e3ac8 (the schematic has not changed since), the extracted ones from `signoff run signoff/lna.toml` at commit 87e5689.
+
+| row | limit | schematic | extracted | corner after extraction |
+|---|---|---|---|---|
+| S11 | at most -10 dB | -14.90 dB | -9.95 dB | `ss_hot` |
+| gain | at least 15 dB | 15.61 dB | 9.09 dB | `ss_hot` |
+| noise figure | at most 3 dB | 1.35 dB | 2.17 dB | `ss_hot` |
+| IIP3 | at least -10 dBm | -8.55 dBm | -0.65 dBm | `ff_hot_low` |
+| supply current | at most 5 mA | 4.38 mA | 4.36 mA | `ff_hot_high` |
+| stability | at least 1.05 | 1.063 | 1.028 | `ff_cold_high` |
+| IREF headroom | at least 0.2 V | 0.336 V | 0.336 V | `ss_cold` |
+| supply current, 20 samples | at most 5 mA | 4.91 mA | 4.82 mA | `tt` |
+| gain, 20 samples | at least 15 dB | 17.45 dB | 10.46 dB | `tt` |
+| noise figure, 20 samples | at most 3 dB | 1.045 dB | 1.62 dB | `tt` |
+| S11, 20 samples | at most -10 dB | -18.53 dB | -10.68 dB | `tt` |
+
+The extracted block misses gain by about 6 dB, stability and, by 0.05 dB, S11. Magic puts about 100 fF of wiring on `dout` (the 16 um drain route and the run to CS), and the tank of Ld, CP and the devices has only about 670 fF at 2.4 GHz, so the output resonance falls by several percent, and the 0.29 nH of the drain route adds to Ld. With the routes' inductance and resistance left out of attempt 0 below, the gain at `tt` was already 12.15 dB against 17.65 dB on the schematic, so the capacitance costs the most. On the input, the gate route's 0.38 nH adds 5 % to Lg and 67 fF of wiring sits on `g1`, which moves the match. The rows stay pending with these figures, for the sign-off to close by changes to the layout or the design.
+
+Two layouts were run:
+
+| attempt | change | gain at `ss_hot` | S11 at `ss_hot` | stability at `ff_cold_high` |
+|---|---|---|---|---|
+| 0 | CS beside `lp` at RFOUT, `dout` on 265 um of TopMetal1 to it (run before commit 87e5689, not committed) | 8.52 dB | -10.07 dB | 1.008 |
+| 1 | CS just right of `ld`'s leads, so that `dout` reaches it in 55 um and the rest runs on `pout` (commit 87e5689) | 9.09 dB | -9.95 dB | 1.028 |
+
+The second is kept. It raises the gain by 0.57 dB and the least mu by 0.02, at the cost of 0.12 dB of S11 at `ss_hot`, which retuning the input can recover.
+
+`stab` at `tt` gives 1.066 after extraction and 1.069 on the schematic, within 0.01. The `op` bench's pin figures (`idd_ma`, `iref_headroom_v`) run on the extracted view in every sign-off. Its device margins are read by schematic names in the `bias` bench, which runs on the schematic only.
 
 ## Loops round the spirals
 
