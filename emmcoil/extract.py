@@ -432,7 +432,7 @@ def spiral_lines(build_dir, placed, nets, ground, shunt_prefix, substrate=None, 
             *(plate_branch(shunt_prefix, ground, substrate, figures, stack.cached(build_dir)) if tied else [])]
 
 
-def spiral_subcircuit(build_dir, cell):
+def spiral_subcircuit(build_dir, cell, routed=False):
     """A spiral cell as its own subcircuit, with the ports of its schematic, so that its inductor keeps
     the schematic's instance path."""
     ports = schematic_ports(Path(build_dir) / "netlists" / f"{cell}.spice", cell)
@@ -441,10 +441,10 @@ def spiral_subcircuit(build_dir, cell):
     record = segmentfile.load(Path(build_dir) / "spirals" / f"{cell}.json")
     inside = placement.Placed((), cell, db.DTrans(), record)
     ground = PORTS[0] if tied_to_la(record) else PORTS[2]
-    # The routes of each placement come in as parameters, zero where a port has none
-    names = [name for port in ("LA", "LB") for name in routes.PORTS[port][:3]]
+    # In a routed block the routes of each placement come in as parameters, zero where a port has none
+    names = [name for port in ("LA", "LB") for name in routes.PORTS[port][:3]] if routed else []
     passed = "".join(f" {name}={{{name}}}" for name in names)
-    return [f".subckt {cell} {' '.join(ports)} {' '.join(f'{name}=0' for name in names)}",
+    return [" ".join([f".subckt {cell}", *ports, *(f"{name}=0" for name in names)]),
             *spiral_lines(build_dir, inside, PORTS[:2], ground, cell, PORTS[2], passed),
             f".ends {cell}"]
 
@@ -498,11 +498,12 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
 
-    # Find the placed spirals before anything is flattened, and the routes at their leads in a block
+    # Find the placed spirals before anything is flattened, and the routes at their leads in a block of the
+    # project's, whose layout script records them beside its floorplan
     layout, cell = read_cell(gds, cell_name)
     placed = placed_spirals(build_dir, cell_name, layout, cell, floorplan)
     leads = []
-    if any(item.path for item in placed):
+    if floorplan_of(cell_name).is_file():
         try:
             leads = routes.load(build_dir / routes.FOLDER / f"{cell_name}.json", [item.name.split(".")[0] for item in placed])
         except routes.RouteError as error:
@@ -538,7 +539,7 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
         lines.append(f"{item.path[0]} {' '.join(wired[port] for port in order)} {item.cell}{values}")
         if item.cell not in kinds:
             kinds.append(item.cell)
-    subcircuits = [line for kind in kinds for line in spiral_subcircuit(build_dir, kind)]
+    subcircuits = [line for kind in kinds for line in spiral_subcircuit(build_dir, kind, bool(leads))]
 
     target = build_dir / "extracted" / f"{cell_name}.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
