@@ -229,6 +229,41 @@ The second is kept. It raises the gain by 0.57 dB and the least mu by 0.02, at t
 
 `stab` at `tt` gives 1.066 after extraction and 1.069 on the schematic, within 0.01. The `op` bench's pin figures (`idd_ma`, `iref_headroom_v`) run on the extracted view in every sign-off. Its device margins are read by schematic names in the `bias` bench, which runs on the schematic only.
 
+## Plots
+
+`doc/lna_plots.py` runs the sign-off's `sp` and `stab` decks again over a wider sweep and draws these plots, and KLayout draws the layout. You make them after `signoff run signoff/lna.toml` with `build/venv/bin/python doc/lna_plots.py` (matplotlib comes with the package's `doc` extra). The plots below come from the sign-off run of `.ci/run` at commit 0e5b641, on the extracted netlist.
+
+![S11, S21 and NF from 2 to 3 GHz](lna_sp.png)
+
+![least of mu and mu' from 0.1 to 20 GHz](lna_mu.png)
+
+![the LNA's layout](lna_layout.png)
+
+In the band, from the same sweep (101 points from 2 to 3 GHz, so the figures differ from the rows' 9 points in the band by up to 0.07 dB):
+
+| run | S11 at worst | S21 at worst | NF at worst |
+|---|---|---|---|
+| `tt` | -10.88 dB | 10.68 dB | 1.60 dB |
+| `ss_hot` | -10.02 dB | 9.15 dB | 2.16 dB |
+| `tt`, 1 nH on every pin, as bonded | -9.79 dB | 9.47 dB | 2.00 dB |
+
+The rows hold for the block's own pins, as on a probe station. Bonded with 1 nH on every pin, the match moves down in frequency and the gain falls by about 1.2 dB at `tt`.
+
+## Where the extracted gain goes
+
+After extraction, S21 peaks at 18.6 dB near 2.03 GHz at `tt`, 17 % under the band, so the block has its gain but at the wrong frequency. Probes on copies of the extracted netlist at `tt` (attempt 1's layout, `signoff sim signoff/lna.toml sp --corner tt` with the netlist changed by hand, not committed) take it apart:
+
+| copy of the extracted netlist | S21 at worst in the band at `tt` |
+|---|---|
+| as extracted | 10.62 dB |
+| without Magic's wiring capacitance | 13.09 dB |
+| without the routes' inductance and resistance, and without Magic's capacitance | 15.53 dB |
+| the schematic | 17.65 dB |
+
+Each route alone costs 0.1 to 0.9 dB at `tt`: the drain route 0.9 dB, the gate route 0.7 dB, the route from CIN to `lg` 0.3 dB. The remaining 2.1 dB lies between the schematic and the extracted devices without wiring. The extracted transistors are simulated finger by finger, which signoff's help gives as up to 20 % more gate capacitance than one multi-finger device, and this part was not taken apart further. The devices' junction areas from Magic move the gain by less than 0.5 dB.
+
+Retuning alone does not close the gap. In the same copies, with CEX at 9.5 um (for the input) and Ld's inductance lowered from 6.38 nH to 4.5 nH and 4.0 nH (for the output, a stand-in for a smaller spiral), the peak comes back to 2.36 and 2.48 GHz, but the tank's parallel resistance falls with L, and the gain in the band at `ss_hot` reaches only 13.10 and 12.53 dB, with S11 at -8.44 and -7.34 dB. Shrinking CS instead raises the peak to 2.29 GHz and ruins S11. The parasitics themselves must come down: the drain and gate routes with their capacitance, which means a floorplan with the devices between `lg`, `ls` and `ld` and their leads turned toward them.
+
 ## Loops round the spirals
 
 A conductor that closes a loop round a spiral carries the current that the spiral's field induces in it. A loop round `lg` through its guard ring would add several ohms to Lg's series resistance, which is why every ring is cut. You check the block's layout for such loops with
