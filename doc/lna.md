@@ -262,7 +262,7 @@ After extraction, S21 peaks at 18.6 dB near 2.03 GHz at `tt`, 17 % under the ban
 
 Each route alone costs 0.1 to 0.9 dB at `tt`: the drain route 0.9 dB, the gate route 0.7 dB, the route from CIN to `lg` 0.3 dB. The remaining 2.1 dB lies between the schematic and the extracted devices without wiring. The extracted transistors are simulated finger by finger, which signoff's help gives as up to 20 % more gate capacitance than one multi-finger device, and this part was not taken apart further. The devices' junction areas from Magic move the gain by less than 0.5 dB.
 
-Retuning alone does not close the gap. In the same copies, with CEX at 9.5 um (for the input) and Ld's inductance lowered from 6.38 nH to 4.5 nH and 4.0 nH (for the output, a stand-in for a smaller spiral), the peak comes back to 2.36 and 2.48 GHz, but the tank's parallel resistance falls with L, and the gain in the band at `ss_hot` reaches only 13.10 and 12.53 dB, with S11 at -8.44 and -7.34 dB. Shrinking CS instead raises the peak to 2.29 GHz and ruins S11. The parasitics themselves must come down: the drain and gate routes with their capacitance, which means a floorplan with the devices between `lg`, `ls` and `ld` and their leads turned toward them.
+Retuning alone does not close the gap. In the same copies, with CEX at 9.5 um (for the input) and Ld's inductance lowered from 6.38 nH to 4.5 nH and 4.0 nH (for the output, a stand-in for a smaller spiral), the peak comes back to 2.36 and 2.48 GHz, but the tank's parallel resistance falls with L, and the gain in the band at `ss_hot` reaches only 13.10 and 12.53 dB, with S11 at -8.44 and -7.34 dB. CEX at 9.5 um alone would mend S11 (-14.03 dB at `tt`, -13.03 dB at `ss_hot`) and give 0.9 dB of gain, but the least mu falls from 1.028 to 1.007 at `ff_cold_high` and from 1.066 to 1.043 at `tt` (`stab` in the same copies), so the input cannot be retuned without the stability row. Shrinking CS instead raises the peak to 2.29 GHz and ruins S11. Narrowing the drain route from 16 um to 8 and 4 um in the layout (rebuilt and extracted, not committed) moved S21 at `tt` from 10.62 to 10.72 and 10.64 dB, so its width is not the lever either. The parasitics themselves must come down: the drain and gate routes with their capacitance, which means a floorplan with the devices between `lg`, `ls` and `ld` and their leads turned toward them.
 
 ## Loops round the spirals
 
