@@ -264,6 +264,10 @@ Each route alone costs 0.1 to 0.9 dB at `tt`: the drain route 0.9 dB, the gate r
 
 Retuning alone does not close the gap. In the same copies, with CEX at 9.5 um (for the input) and Ld's inductance lowered from 6.38 nH to 4.5 nH and 4.0 nH (for the output, a stand-in for a smaller spiral), the peak comes back to 2.36 and 2.48 GHz, but the tank's parallel resistance falls with L, and the gain in the band at `ss_hot` reaches only 13.10 and 12.53 dB, with S11 at -8.44 and -7.34 dB. CEX at 9.5 um alone would mend S11 (-14.03 dB at `tt`, -13.03 dB at `ss_hot`) and give 0.9 dB of gain, but the least mu falls from 1.028 to 1.007 at `ff_cold_high` and from 1.066 to 1.043 at `tt` (`stab` in the same copies), so the input cannot be retuned without the stability row. Shrinking CS instead raises the peak to 2.29 GHz and ruins S11. Narrowing the drain route from 16 um to 8 and 4 um in the layout (rebuilt and extracted, not committed) moved S21 at `tt` from 10.62 to 10.72 and 10.64 dB, so its width is not the lever either. The parasitics themselves must come down: the drain and gate routes with their capacitance, which means a floorplan with the devices between `lg`, `ls` and `ld` and their leads turned toward them.
 
+## Planted faults
+
+`tests/faults/halved_input.patch` keeps 14 of M1's 28 fingers in the schematic and in the layout alike, and `signoff/lna.toml` plants it twice: once to fail the gain row and once the noise figure row. Neither can count yet. The gain row fails on the clean design, so signoff reports that the fault can catch nothing, and the fault stays pending until gain passes. With M1 halved, the noise figure at `ss_hot` rises only from 2.17 to 2.44 dB, still under its 3 dB row, so the noise figure entry is a listed miss (`emmcoil:miss:halved_input_nf`). These figures come from `signoff run signoff/lna.toml --only faults` at commit 0e5b641 with both entries added, which took 38 minutes with its own clean copy.
+
 ## Loops round the spirals
 
 A conductor that closes a loop round a spiral carries the current that the spiral's field induces in it. A loop round `lg` through its guard ring would add several ohms to Lg's series resistance, which is why every ring is cut. You check the block's layout for such loops with
