@@ -476,7 +476,7 @@ def write_couplings(build_dir, cell_name, placed, source, leads=()):
     text = placement.coupling_text(cell_name, placed, pairs, source)
     if leads:
         try:
-            found = routes.couplings(placed, leads)
+            found = routes.couplings(placed, leads, pairs)
             text += "\n".join(routes.coupling_lines(found, len(pairs) + 1)) + "\n"
         except routes.RouteError as error:
             raise ExtractError(str(error)) from None
@@ -505,7 +505,8 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
     leads = []
     if floorplan_of(cell_name).is_file():
         try:
-            leads = routes.load(build_dir / routes.FOLDER / f"{cell_name}.json", [item.name.split(".")[0] for item in placed])
+            leads = routes.load(build_dir / routes.FOLDER / f"{cell_name}.json",
+                                [item.path[0] for item in placed if item.path])
         except routes.RouteError as error:
             raise ExtractError(str(error)) from None
 

@@ -120,9 +120,10 @@ class Coupling:
     k: float
 
 
-def couplings(placed, leads):
+def couplings(placed, leads, pairs=None):
     """The coupling of every route to every placed spiral and to every other route, checked with the spirals'
-    own couplings: every k inside -1 to 1 and the whole inductance matrix positive definite."""
+    own couplings (`pairs`, computed here if not given): every k inside -1 to 1 and the whole inductance matrix
+    positive definite."""
     spirals = [(item.inductor, placement.inductance(item), item.segments) for item in placed]
     routes = [(lead.inductor, greenhouse.inductance(lead.segments), lead.segments) for lead in leads]
     found = []
@@ -136,7 +137,7 @@ def couplings(placed, leads):
     # Check the whole matrix, the spirals' own pairs included
     names = [name for name, _, _ in spirals + routes]
     matrix = np.diag([value for _, value, _ in spirals + routes])
-    for pair in placement.couplings(placed):
+    for pair in placement.couplings(placed) if pairs is None else pairs:
         first = names.index(next(item.inductor for item in placed if item.name == pair.first))
         second = names.index(next(item.inductor for item in placed if item.name == pair.second))
         matrix[first, second] = matrix[second, first] = pair.mutual

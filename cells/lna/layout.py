@@ -80,6 +80,11 @@ class Block:
             self.routes.append({"name": name, "net": net, "lead": {"instance": instance, "port": port},
                                 "segments": segments})
 
+    def join(self, head, x1, x2, reach, box, highest):
+        """A Metal1 strap from a resistor's head to `reach` um, and a stack from Metal1 up to `highest` on `box`."""
+        self.box("Metal1", x1, min(head[1], reach), x2, max(head[3], reach))
+        self.stack(box, "Metal1", highest)
+
     def place(self, module, origin, **arguments):
         return module.draw(self.cell, origin=origin, **arguments)
 
@@ -216,12 +221,8 @@ def draw(cell, build_dir, floorplan):
     block.stack((319.0, -224.0, 329.0, -214.0), "TopMetal1", "TopMetal2")
     block.route("g1_under_vss", "g1", "TopMetal1", 10.0, [(324.0, -219.0), (377.0, -219.0)], ("XLG", "LB"))
     rb = block.place(resistor, (365.0, -252.0), w=0.5, l=20.0)
-    head = rb["MINUS"][1]
-    block.box("Metal1", 364.5, head[1], 366.5, -222.0)
-    block.stack((364.5, -226.0, 366.5, -222.0), "Metal1", "TopMetal1")
-    head = rb["PLUS"][1]
-    block.box("Metal1", 364.5, -256.5, 366.5, head[3])
-    block.stack((364.5, -256.5, 366.5, -254.5), "Metal1", "Metal3")
+    block.join(rb["MINUS"][1], 364.5, 366.5, -222.0, (364.5, -226.0, 366.5, -222.0), "TopMetal1")
+    block.join(rb["PLUS"][1], 364.5, 366.5, -256.5, (364.5, -256.5, 366.5, -254.5), "Metal3")
     block.box("Metal3", 364.5, -256.5, IREF_X + 1.0, -254.5)
     block.stack((IREF_X - 1.0, -256.5, IREF_X + 1.0, -254.5), "Metal2", "Metal3")
 
@@ -359,12 +360,8 @@ def bias(block, m2, vss_low, vdd_x):
 
     # RV from VDD, CV across vcas and VDD
     rv = block.place(resistor, (460.0, -330.0), w=0.5, l=40.0)
-    head = rv["MINUS"][1]
-    block.box("Metal1", 459.8, head[1], 461.8, -287.0)
-    block.stack((459.8, -289.0, 461.8, -287.0), "Metal1", "Metal3")
-    head = rv["PLUS"][1]
-    block.box("Metal1", 459.8, -339.0, 461.8, head[3])
-    block.stack((459.8, -339.0, 463.8, -335.0), "Metal1", "TopMetal2")
+    block.join(rv["MINUS"][1], 459.8, 461.8, -287.0, (459.8, -289.0, 461.8, -287.0), "Metal3")
+    block.join(rv["PLUS"][1], 459.8, 461.8, -339.0, (459.8, -339.0, 463.8, -335.0), "TopMetal2")
     cv = block.place(mim, (470.0, -333.0), w=30.0, l=30.0)
     plate = cv["MINUS"][1]
     block.box("Metal5", plate[0], -345.0, plate[2], plate[1] + 1.0)
