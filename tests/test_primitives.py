@@ -106,6 +106,40 @@ def test_unknown_case_is_refused(tmp_path):
     assert not list(tmp_path.iterdir())
 
 
+# Resistor ends
+
+# Pads of an rppd 0.5 um wide in bars 1 um long and 0.5 um apart, drawn at (10, 20): the cover reaches the
+# 0.2 um margin past the bars and a 0.43 um head below them, and each 0.21 um pad starts 0.2 um past its bar
+BOTTOM, TOP = (20.22, 20.43), (21.83, 22.04)
+
+
+def pad(left, end):
+    return (left, end[0], left + 0.5, end[1])
+
+
+@pytest.mark.parametrize("segments, plus, minus", [
+    (1, pad(10.2, BOTTOM), pad(10.2, TOP)),
+    (2, pad(10.2, BOTTOM), pad(11.2, BOTTOM)),
+    (3, pad(10.2, BOTTOM), pad(12.2, TOP)),
+    (4, pad(10.2, BOTTOM), pad(13.2, BOTTOM)),
+])
+def test_resistor_ends_are_the_free_pads(segments, plus, minus):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("resistor")
+    ports = resistor.draw(cell, w=0.5, l=float(segments), segments=segments, space=0.5, origin=(10.0, 20.0))
+    print(f"{segments} bars: PLUS {ports['PLUS']}, MINUS {ports['MINUS']}")
+    assert ports["PLUS"] == ("Metal1", pytest.approx(plus))
+    assert ports["MINUS"] == ("Metal1", pytest.approx(minus))
+
+    # Check that each port is a whole Metal1 piece of its own, so no link joins it to a neighbour
+    metal = region(cell, "Metal1")
+    for port, (layer, box) in ports.items():
+        shape = db.Region(db.Box(*(round(value / layout.dbu) for value in box)))
+        piece = metal.interacting(shape)
+        assert (piece ^ shape).is_empty(), f"{port} at {box} is not a free pad"
+
+
 # Mirror order
 
 def mirrored_about_centre(cell, name):
