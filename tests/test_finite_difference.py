@@ -163,6 +163,8 @@ PLATE = [(-10.0, -10.0, 10.0, 10.0)]
     ([(-12.0, -12.0, 12.0, -9.0)], {}, "overlaps its ring"),
     ([(15.0, -15.0, 16.0)], {}, "four coordinates"),
     ([(16.0, -15.0, 15.0, 15.0)], {}, "empty or turned over"),
+    ([(15.0, -15.0, 15.0, 15.0)], {}, "box 0 of the ring is empty or turned over"),
+    ([(15.0, -15.0, 16.0, -15.0)], {}, "box 0 of the ring is empty or turned over"),
     ([(15.0, -15.0, 16.0, "far")], {}, "must be a number"),
     (ring_round(10.0, 5.0), {"backside": "earth"}, "backside must be one of"),
     (ring_round(10.0, 5.0), {"iterations": 1}, "did not converge"),
@@ -182,6 +184,12 @@ def test_bad_electrode_fails(kit):
         solver.conductance([], ring_round(10.0, 5.0), kit)
     with pytest.raises(solver.SolveError, match="region or a list of boxes"):
         solver.conductance("plate", ring_round(10.0, 5.0), kit)
+
+
+@pytest.mark.parametrize("box", [(-10.0, -10.0, -10.0, 10.0), (-10.0, 10.0, 10.0, 10.0)])
+def test_flat_electrode_fails(kit, box):
+    with pytest.raises(solver.SolveError, match="box 0 of the electrode is empty or turned over"):
+        solver.conductance([box], ring_round(10.0, 5.0), kit)
 
 
 @pytest.mark.parametrize("layer, changes, message", [
