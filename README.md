@@ -20,7 +20,7 @@ Both also run the shield and spiral checks on every spiral cell and on every spi
 | `xschem` | schematic and testbench netlists |
 | `magic` | device and wiring extraction of the cells |
 | `ngspice` | the benches, run by `signoff`, and the model tests |
-| `klayout` | the PDK's LVS deck in the tests |
+| `klayout` | the PDK's DRC deck, and its LVS deck on cells with a spiral, both run by `signoff` |
 | `pdftotext` (Debian's `poppler-utils`) | reading the process specification |
 | Python 3.11 | the package, with `klayout`, `numpy`, `scipy` and `pyamg` from PyPI |
 

@@ -82,7 +82,7 @@ Magic reads the no-fill layers over the marker as obstructions, which hide the s
 
 ## LVS
 
-The PDK's LVS deck takes GatPoly away from an inductor's core, so `lg` over its shield is extracted as an empty netlist, and `signoff` reports LA, LB and VSS without labels. `tests/test_lvs_deck.py` shows this on a small spiral drawn with and without its shield by `tests/cases/shielded_spiral.py`. The LVS item of `lg` therefore stands in `signoff/pending` as a `tool:` row. Two checks stand in:
+The PDK's LVS deck takes GatPoly away from an inductor's core. Its inductor derivations form the core as `ind_core_ = topmetal2.join(topmetal1).and(ind_drw).merged.not(ind_exc)`, and the excluded layers `ind_exc` begin with `gatpoly`. Over the shield the core falls apart into pieces that do not reach both LA and LB, so the deck extracts no inductor from `lg`, and `signoff run signoff/lna.toml` reports the ports LA, LB and VSS without labels. The LVS item of `lg` therefore stands in `signoff/pending` as a `tool:` row. Two checks stand in:
 
 - `make` writes `build/lvs/lg.gds`, the layout with only the GatPoly under the marker removed, and `signoff run signoff/lna_lvs.toml --only lvs` matches it against the schematic.
 - `emmcoil.checks.shield` and `emmcoil.checks.spiral` (`make checks`) read the GDS with the drawn segments. The shield check fails a solid shield, a strip under a turn body that runs parallel to it, GatPoly under the underpass or a lead, a strip that is not tied to the frame, a missing ring, and any conductor loop round the spiral, through whatever layers it closes. A shield that its record ties to LA, as in `ld` and `lp`, must reach the LA lead through TopVia2 outside the marker and stay off the ring. The spiral check compares TopMetal2, TopMetal1 and TopVia2 inside the marker with the drawn segments and vias, so a shorted turn, a strap-only bridge, a cut turn, a missing via array or a stray via fails it.
