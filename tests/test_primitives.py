@@ -108,8 +108,8 @@ def test_unknown_case_is_refused(tmp_path):
 
 # Resistor ends
 
-# Pads of an rppd 0.5 um wide in bars 1 um long and 0.5 um apart, drawn at (10, 20): the cover reaches the
-# 0.2 um margin past the bars and a 0.43 um head below them, and each 0.21 um pad starts 0.2 um past its bar
+# Pads of an rppd 0.5 um wide in bars 1 um long and 0.5 um apart, drawn at (10, 20). The 0.2 um margin and the
+# 0.43 um head put the first bar's foot at (10.2, 20.63), and each 0.21 um pad starts 0.2 um past its bar.
 BOTTOM, TOP = (20.22, 20.43), (21.83, 22.04)
 
 
@@ -132,7 +132,7 @@ def test_resistor_ends_are_the_free_pads(segments, plus, minus):
     assert ports["PLUS"] == ("Metal1", pytest.approx(plus))
     assert ports["MINUS"] == ("Metal1", pytest.approx(minus))
 
-    # Check that each port is a whole Metal1 piece of its own, so no link joins it to a neighbour
+    # Check that no link joins a port to the next bar
     metal = region(cell, "Metal1")
     for port, (layer, box) in ports.items():
         shape = db.Region(db.Box(*(round(value / layout.dbu) for value in box)))
