@@ -28,8 +28,8 @@ RIREF iref 0 10k
 """
 
 
-def linear_copy(text):
-    """The bench's deck with the LNA's instance, its cells and the coupling file replaced by LINEAR."""
+def linear_copy(text, network=LINEAR):
+    """The bench's deck with the LNA's instance, its cells and the coupling file replaced by network."""
     lines, inside = [], False
     for line in text.splitlines():
         word = line.split()[0].lower() if line.split() else ""
@@ -45,7 +45,7 @@ def linear_copy(text):
     if ".control" not in copy or not re.search(r"^\s*tran ", copy, re.M):
         raise ip3.IP3Error("the deck holds no transient in a control block")
     # Runs ngspice on one thread, as the bench does under signoff
-    copy = copy.replace(".control", LINEAR + ".control\nset num_threads=1", 1)
+    copy = copy.replace(".control", network + ".control\nset num_threads=1", 1)
     if not copy.rstrip().endswith(".end"):
         copy += "\n.end"
     return copy + "\n"

@@ -106,26 +106,27 @@ def test_script_fails_without_its_inputs(tmp_path, text, temperature, message):
 import numpy as np  # noqa: E402
 
 import ip3  # noqa: E402
+import ip3_floor  # noqa: E402
 
 STEP = 1e-12
 
 
-def two_tone_files(folder, a1, a3, a5=0.0, noise=0.0):
+def two_tone_files(folder, a1, a3, a5=0.0, noise=0.0, levels=ip3.LEVELS, step=ip3.STEP):
     """Output files of a memoryless amplifier y = a1 x + a3 x^3 + a5 x^5 driven by the bench's two tones.
 
     x is the voltage that each tone's available power gives across a matched 50 ohm input.
     """
-    time = np.arange(0, 60e-9 + STEP / 2, STEP)
+    time = np.arange(0, ip3.START + ip3.WINDOW + step / 2, step)
     rng = np.random.default_rng(1)
-    for level in ip3.LEVELS:
+    for level in levels:
         amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10))
         x = amplitude * (np.cos(2 * math.pi * ip3.TONES[0] * time) + np.cos(2 * math.pi * ip3.TONES[1] * time))
         y = a1 * x + a3 * x ** 3 + a5 * x ** 5 + noise * rng.standard_normal(time.size)
-        np.savetxt(folder / f"ip3_{int(-level)}.txt", np.column_stack([time, y]))
+        np.savetxt(folder / ip3.file_name(level), np.column_stack([time, y]))
 
 
 def measured(folder):
-    levels = {level: ip3.products(*ip3.read(folder / f"ip3_{int(-level)}.txt")) for level in ip3.LEVELS}
+    levels, points = ip3.measure(folder)
     return ip3.iip3(levels)
 
 
@@ -135,10 +136,40 @@ def hand_iip3(a1, a3):
     return 10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3)
 
 
+def lowest_order(freq):
+    """Least order |m| + |n| of a product m f1 + n f2 of the bench's tones at freq."""
+    grid = ip3.TONES[1] - ip3.TONES[0]
+    target, low, high = (round(value / grid) for value in (freq, *ip3.TONES))
+    return min(abs(m) + abs(n) for m in range(-40, 41) for n in range(-40, 41) if m * low + n * high == target)
+
+
+def test_tones_window_and_floor_sit_on_the_grid():
+    grid = ip3.TONES[1] - ip3.TONES[0]
+    assert grid * ip3.WINDOW == pytest.approx(1, rel=0, abs=1e-9)
+    for freq in (*ip3.TONES, *ip3.FLOOR, ip3.TONES[0] - grid, ip3.TONES[1] + grid):
+        assert freq * ip3.WINDOW == pytest.approx(round(freq * ip3.WINDOW), rel=0, abs=1e-6)
+    # IM3 in the band from 2.400 to 2.4835 GHz, and no product below the 13th order on the floor
+    assert 2.400e9 - 1 <= ip3.TONES[0] - grid and ip3.TONES[1] + grid <= 2.4835e9
+    orders = {freq: lowest_order(freq) for freq in ip3.FLOOR}
+    print(f"lowest order of a product on the floor's frequencies: {orders}")
+    assert lowest_order(ip3.TONES[0] - grid) == 3 and min(orders.values()) >= 13
+    assert ip3.START >= 5e-9 and round(ip3.WINDOW / ip3.STEP) == 12500
+
+
+def test_deck_runs_what_the_post_script_reads():
+    text = (ROOT / "benches" / "ip3.sch").read_text()
+    assert "sin(0 \\{amp\\} 2.425e9)" in text and "sin(0 \\{amp\\} 2.450e9)" in text
+    assert "tran 3.2p 60n 0 3.2p" in text
+    assert "(time ge 20n) and (time lt 60n)" in text and ip3.START + ip3.WINDOW == pytest.approx(60e-9)
+    assert "foreach freq " + " ".join(f"{freq / 1e9:.3f}e9" for freq in ip3.FLOOR) in text
+    assert "foreach level " + " ".join(f"{-level:g}" for level in ip3.LEVELS) in text
+    assert f"gt {ip3.POINTS}" in text
+
+
 def test_iip3_of_a_cubic_by_hand(tmp_path):
     # A gain of 10 (20 dB) and a third-order coefficient that puts IIP3 near +5 dBm
     a1, a3 = 10.0, -40.0
-    two_tone_files(tmp_path, a1, a3)
+    two_tone_files(tmp_path, a1, a3, levels=ip3.LEVELS[:2])
     value, slope, level, bound = measured(tmp_path)
     print(f"cubic: IIP3 {value:.3f} dBm at {level:g} dBm a tone, slope {slope:.3f}; by hand {hand_iip3(a1, a3):.3f} dBm")
     assert not bound and level == -45
@@ -149,15 +180,15 @@ def test_iip3_of_a_cubic_by_hand(tmp_path):
 def test_steep_slope_steps_down(tmp_path):
     # A strong fifth-order term bends the IM3 slope at the top pair, so the next pair down is taken
     a1, a3, a5 = 10.0, -40.0, -6e5
-    two_tone_files(tmp_path, a1, a3, a5)
+    two_tone_files(tmp_path, a1, a3, a5, levels=ip3.LEVELS[:3])
     value, slope, level, bound = measured(tmp_path)
     print(f"with a fifth-order term: IIP3 {value:.3f} dBm at {level:g} dBm, slope {slope:.3f}")
-    assert level < -45 and abs(slope - 3) <= 0.3 and not bound
+    assert level == -50 and abs(slope - 3) <= 0.3 and not bound
 
 
 def test_product_under_the_floor_gives_a_bound(tmp_path):
     # No third-order term and some noise: IM3 stays in the floor, and the floor's bound is reported
-    two_tone_files(tmp_path, 10.0, 0.0, noise=1e-6)
+    two_tone_files(tmp_path, 10.0, 0.0, noise=1e-6, levels=ip3.LEVELS[:2])
     value, slope, level, bound = measured(tmp_path)
     print(f"no IM3: bound {value:.2f} dBm at {level:g} dBm")
     assert bound and slope is None and level == -45
@@ -171,9 +202,33 @@ def test_no_usable_pair_fails():
         ip3.iip3(levels)
 
 
+@pytest.mark.parametrize("slope", [3.31, 2.69])
+def test_slope_just_past_its_tolerance_fails(slope):
+    # IM3 well over the floor at both levels, and no level under them to step to
+    levels = {-45.0: (-25.0, -120.0, -200.0), -40.0: (-20.0, -120.0 + 5 * slope, -200.0)}
+    with pytest.raises(ip3.IP3Error, match="missing"):
+        ip3.iip3(levels)
+    levels[-40.0] = (-20.0, -120.0 + 5 * (slope - 0.02 * (slope - 3) / abs(slope - 3)), -200.0)
+    value, found, level, bound = ip3.iip3(levels)
+    assert not bound and abs(found - 3) <= 0.3 and value == pytest.approx(-45 + 95 / 2)
+
+
+def test_im3_just_under_the_floor_margin_gives_the_bound():
+    levels = {-45.0: (-25.0, -150.0 + ip3.MARGIN - 0.01, -150.0), -40.0: (-20.0, -135.0, -145.0)}
+    value, slope, level, bound = ip3.iip3(levels)
+    print(f"IM3 0.01 dB under the margin: bound {value:.3f} dBm")
+    assert bound and slope is None and value == pytest.approx(-45 + (-25.0 - (-150.0 + ip3.MARGIN)) / 2)
+    levels[-45.0] = (-25.0, -150.0 + ip3.MARGIN + 0.01, -150.0)
+    levels[-40.0] = (-20.0, levels[-45.0][1] + 15.0, -145.0)
+    value, slope, level, bound = ip3.iip3(levels)
+    assert not bound and slope == pytest.approx(3.0)
+
+
 def test_missing_and_garbled_runs_fail(tmp_path):
     with pytest.raises(ip3.IP3Error, match="wrote no"):
         ip3.read(tmp_path / "ip3_40.txt")
+    with pytest.raises(ip3.IP3Error, match="wrote no"):
+        ip3.measure(tmp_path)
     (tmp_path / "ip3_40.txt").write_text("0 1\nnot numbers\n")
     with pytest.raises(ip3.IP3Error, match="does not parse"):
         ip3.read(tmp_path / "ip3_40.txt")
@@ -182,6 +237,115 @@ def test_missing_and_garbled_runs_fail(tmp_path):
         ip3.read(tmp_path / "ip3_45.txt")
     with pytest.raises(ip3.IP3Error, match="missing"):
         ip3.iip3({-40.0: (0.0, -80.0, -150.0)})
+
+
+def test_coarser_steps_fail(tmp_path):
+    # Twice the bench's step leaves half the window's samples
+    two_tone_files(tmp_path, 10.0, -40.0, levels=ip3.LEVELS[:1], step=2 * ip3.STEP)
+    with pytest.raises(ip3.IP3Error, match="under the 12500"):
+        ip3.read(tmp_path / "ip3_40.txt")
+
+
+def test_time_points_just_past_the_cap_fail(tmp_path):
+    # Three levels of 20000 rows pass, one row more does not
+    two_tone_files(tmp_path, 10.0, -40.0, a5=-6e5, levels=ip3.LEVELS[:3])
+    for rows in (20000, 20001):
+        # Rows after the window stand for points that the simulator took there
+        path = tmp_path / "ip3_50.txt"
+        data = np.loadtxt(path)[:ip3.POINTS // 3]
+        extra = rows - len(data)
+        later = data[-1, 0] + ip3.STEP * np.arange(1, extra + 1)
+        np.savetxt(path, np.vstack([data, np.column_stack([later, np.zeros(extra)])]))
+        for level in ip3.LEVELS[:2]:
+            data = np.loadtxt(tmp_path / ip3.file_name(level))[:ip3.POINTS // 3]
+            extra = ip3.POINTS // 3 - len(data)
+            later = data[-1, 0] + ip3.STEP * np.arange(1, extra + 1)
+            np.savetxt(tmp_path / ip3.file_name(level), np.vstack([data, np.column_stack([later, np.zeros(extra)])]))
+        if rows == 20000:
+            levels, points = ip3.measure(tmp_path)
+            print(f"three levels of {rows - 1} and {rows} rows: {points} time points pass")
+            assert points == ip3.POINTS
+        else:
+            with pytest.raises(ip3.IP3Error, match="60001 time points"):
+                ip3.measure(tmp_path)
+
+
+def run_post(folder):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "ip3.py")], capture_output=True, text=True,
+                          env=environment, timeout=120)
+
+
+# A memoryless polynomial in place of the LNA, on the bench's own control block. The powers are written as
+# products because ngspice takes x^y of a negative x as |x|^y.
+POLYNOMIAL = """* polynomial stand-in for the LNA
+RIN in 0 50
+BPOLY drive 0 V = 20 * v(in) - 80 * v(in) * v(in) * v(in) + {a5} * v(in) * v(in) * v(in) * v(in) * v(in)
+ROUT drive out 50
+RIREF iref 0 10k
+.param vdd=1.2
+"""
+
+
+def bench_deck():
+    deck = ROOT / "build" / "netlists" / "ip3.spice"
+    if not deck.is_file():
+        pytest.fail(f"the test needs {deck}; build it with make")
+    return deck
+
+
+def run_copy(folder, network):
+    need("ngspice")
+    copy = folder / "ip3_copy.spice"
+    copy.write_text(ip3_floor.linear_copy(bench_deck().read_text(), network))
+    result = subprocess.run(["ngspice", "-b", copy.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        ngspice_failed(copy, result)
+    print("\n".join(line for line in result.stdout.splitlines() if line.startswith("ip3 ")))
+    return run_post(folder)
+
+
+@pytest.mark.parametrize("a5, files, level", [(0.0, 2, -45), (-1.2e6, 3, -50)])
+def test_deck_runs_a_lower_level_only_where_the_slope_needs_it(tmp_path, a5, files, level):
+    # The stand-in gives y = 10 x - 40 x^3 + a5 / 2 x^5 at the load, as the post script's own cases
+    result = run_copy(tmp_path, POLYNOMIAL.format(a5=a5))
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    assert len(list(tmp_path.glob("ip3_[0-9]*.txt"))) == files
+    assert f"iip3_level_dbm = {level}" in result.stdout
+    if a5 == 0:
+        value = float(result.stdout.split("iip3_dbm = ")[1].split()[0])
+        assert value == pytest.approx(hand_iip3(10.0, -40.0), rel=0, abs=0.05)
+
+
+def test_deck_stops_at_the_cap_and_the_post_script_fails(tmp_path):
+    # Slopes that miss at both upper pairs need -55 dBm, which would pass the 60000 time points
+    result = run_copy(tmp_path, POLYNOMIAL.format(a5=-4e6))
+    print(result.stderr.strip())
+    assert not (tmp_path / "ip3_55.txt").exists()
+    assert result.returncode != 0 and "missing" in result.stderr and "of 60000" in result.stderr
+
+
+# The block's IM3 at -45 dBm a tone, the new bench's lowest level at tt (run recorded in the LNA's IIP3 section)
+BLOCK_IM3_DBM = -126.8
+
+
+def test_linear_copy_reads_its_floor_far_under_the_block(tmp_path):
+    need("ngspice")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "ip3_floor.py"), "--deck", str(bench_deck()),
+                             "--folder", str(tmp_path)], capture_output=True, text=True, timeout=300)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    floor = float(result.stdout.split("floor_im3_dbm = ")[1].split()[0])
+    assert floor < BLOCK_IM3_DBM - 40
+
+
+def test_linear_copy_needs_the_lna_and_a_transient():
+    with pytest.raises(ip3.IP3Error, match="XDUT"):
+        ip3_floor.linear_copy("* deck\nV1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n")
+    with pytest.raises(ip3.IP3Error, match="transient"):
+        ip3_floor.linear_copy("* deck\nXDUT a b c d e lna\n.end\n")
 
 
 # P1dB
