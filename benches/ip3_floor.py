@@ -69,7 +69,7 @@ def run(deck, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="IM3 and floor of the ip3 bench on a linear copy of its deck")
     parser.add_argument("--deck", type=Path, default=DECK)
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "ip3_floor")
     arguments = parser.parse_args()

@@ -327,7 +327,8 @@ def test_deck_stops_at_the_cap_and_the_post_script_fails(tmp_path):
     assert result.returncode != 0 and "missing" in result.stderr and "of 60000" in result.stderr
 
 
-# The block's IM3 at -45 dBm a tone, the new bench's lowest level at tt (run recorded in the LNA's IIP3 section)
+# The block's IM3 at -45 dBm a tone, the bench's lowest level at tt, from the run given in the LNA document
+# (Two-tone bench for IIP3)
 BLOCK_IM3_DBM = -126.8
 
 

@@ -16,3 +16,19 @@
 pytest runs on one thread whatever the cores, and took 5.3 minutes, a little over its 5. The build time is what is left of `make test` after its timed steps. That run held the three spiral faults and none of the LNA's `halved_input` faults, which came later.
 
 The primitives' step alone was timed before, pinned to the same two cores (`taskset -c 0,1 signoff run signoff/primitives.toml` at commit 4da1b58): 51 s wall, 87 s user and 6 s system CPU, with DRC at 50 s, LVS at 44 s and extraction at 44 s of the command's own time.
+
+## The ip3 bench
+
+The `ip3` bench runs two levels of 18,758 time points at every corner unless the IM3 slope asks for a third, and it may take at most 60,000 a corner (the LNA document, Two-tone bench for IIP3). Its runs were timed on the extracted netlist at commit 6810194, pinned to two cores with `taskset -c 2,3 signoff sim signoff/lna.toml ip3 --corner C`. For the busy cores, `taskset -c 2,3 signoff run signoff/lna.toml --only spec` ran at the same time from a clone of commit 2830a2c (the same bench), twice, which keeps two ngspice runs of its own on those cores. One `sp` run (`signoff sim signoff/lna.toml sp --corner C --samples 0`) was timed at the same corner under the same load.
+
+| corner | load on cores 2 and 3 | ip3 | sp | ratio |
+|---|---|---|---|---|
+| `tt` | none | 48.1 s | 10.7 to 11.4 s | 4.2 to 4.5 |
+| `tt` | first `--only spec` run | 90.0 s | 24.2 s | 3.7 |
+| `tt` | second `--only spec` run | 83.4 s | 25.5 s | 3.3 |
+| `ss_cold` | first `--only spec` run | 103.9 s | 10.9 s, as that run was ending | |
+| `ss_cold` | second `--only spec` run, as it was ending | 58.7 s | 24.7 s | |
+| `ss_lean_passives` | second `--only spec` run | 75.1 s | | |
+
+The other corners took 46 to 54 s with the `--only spec` run in its last minutes. The longest run, 104 s at `ss_cold`, sets the bench's `minutes` to 6, over three times it. An `sp` run under load takes 24 to 26 s, so the bench stays under 8 of them. At commit 15082fe the old bench (four levels of 60 ns at 1 ps) took 262 s at `tt` and 298 s at `ss_cold` on the same cores, about 24 times a quiet `sp` run. Inside the two `--only spec` runs each `ip3` corner took 37 to 87 s.
+

@@ -229,6 +229,30 @@ The second is kept. It raises the gain by 0.57 dB and the least mu by 0.02, at t
 
 `stab` at `tt` gives 1.066 after extraction and 1.069 on the schematic, within 0.01. The `op` bench's pin figures (`idd_ma`, `iref_headroom_v`) run on the extracted view in every sign-off. Its device margins are read by schematic names in the `bias` bench, which runs on the schematic only.
 
+### Two-tone bench for IIP3
+
+The `ip3` bench drives two tones at 2.425 and 2.450 GHz, so that the third-order products fall at 2.400 and 2.475 GHz, inside the band. Each level is a transient of 60 ns with steps of at most 3.2 ps, and `benches/ip3.py` correlates the output over the window from 20 to 60 ns. That window is one period of the 25 MHz spacing, so every product of the tones lies on its grid and is read without leakage from the others. The floor is read at 2.225, 2.250, 2.275, 2.600, 2.625 and 2.650 GHz, where no product below the 13th order falls. An IM3 product must clear that floor by 6 dB, or else IIP3 is given as the floor's lower bound.
+
+The deck runs -40 and -45 dBm a tone first. It runs -50 dBm only where the IM3 slope of that pair misses 3 by more than 0.25 and IM3 stands at least 5 dB over the floor, and -55 dBm likewise after -50 dBm. These limits are tighter than the post script's 0.3 and 6 dB, so that the post script never lacks a level it needs. The post script counts every time point that ngspice wrote, and a corner fails above 60,000 over all its levels. A level takes 18,758 points, so a corner holds at most three levels, and a corner that needs -55 dBm fails. The deck stops before that level and the post script says so.
+
+The window starts 20 ns after the tones because the extracted block settles slowly. Exploration runs of the new deck outside the repository, at `tt` on the extracted netlist, read IIP3 from runs of 60 to 105 ns a level with the window moved:
+
+| window starts at | 5 ns | 8 ns | 10 ns | 15 ns | 20 ns | 25 to 65 ns |
+|---|---|---|---|---|---|---|
+| IIP3, dBm | -6.62 | 2.03 | 2.09 | 1.63 | 1.49 | 1.10 to 1.67 |
+| floor at -40 dBm a tone, dBm | -103.2 | -131.0 | -140.9 | -147.6 | -160.4 | -165.3 to -147.4 |
+
+A window after 5 ns of settling, with four levels inside 60,000 points, would therefore read IIP3 several dB off, and its floor would hide IM3 at -45 dBm.
+
+The two benches were run on the same extracted netlist, pinned to two cores (`taskset -c 2,3 signoff sim signoff/lna.toml ip3 --corner C`). The present bench ran at commit 15082fe, four levels of 50 ns windows after 10 ns at 1 ps. The new one ran at commit 6810194. Short exploration runs shared the second core during part of the present bench's runs.
+
+| corner | present bench | new bench | difference |
+|---|---|---|---|
+| `tt` | 1.574 dBm, slope 2.943 at -45 dBm, 262 s | 1.487 dBm, slope 3.003 at -45 dBm, 37,516 points, 48 s | -0.087 dB |
+| `ss_cold` | 0.420 dBm, slope 2.915 at -45 dBm, 298 s | 0.443 dBm, slope 3.004 at -45 dBm, 37,516 points, 48 s | +0.023 dB |
+
+At `tt` the new bench reads IM3 at -126.80 dBm at -45 dBm a tone, over a floor of -171.74 dBm. `benches/ip3_floor.py` runs the same deck with the LNA replaced by a linear network (a 0.1 S transconductance into a tank with a Q near 8 and a 50 ohm output) and reads IM3 at -220.39 dBm at -40 dBm a tone and -225.01 dBm at -45 dBm, more than 90 dB under the block's. `tests/test_benches.py` runs it and asserts at least 40 dB.
+
 ## Plots
 
 `doc/lna_plots.py` runs the sign-off's `sp` and `stab` decks again over a wider sweep and draws these plots, and KLayout draws the layout. You make them after `signoff run signoff/lna.toml` with `build/venv/bin/python doc/lna_plots.py` (matplotlib comes with the package's `doc` extra). The plots below come from the sign-off run of `.ci/run` at commit 0e5b641, on the extracted netlist.
