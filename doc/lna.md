@@ -253,6 +253,12 @@ The two benches were run on the same extracted netlist, pinned to two cores (`ta
 
 At `tt` the new bench reads IM3 at -126.80 dBm at -45 dBm a tone, over a floor of -171.74 dBm. `benches/ip3_floor.py` runs the same deck with the LNA replaced by a linear network (a 0.1 S transconductance into a tank with a Q near 8 and a 50 ohm output) and reads IM3 at -220.39 dBm at -40 dBm a tone and -225.01 dBm at -45 dBm, more than 90 dB under the block's. `tests/test_benches.py` runs it and asserts at least 40 dB.
 
+`signoff run signoff/lna.toml --only spec` at commit a4c4620 reads IIP3 at every corner from the pair at -45 and -40 dBm, with slopes from 2.994 to 3.012 and 37,516 time points each:
+
+| corner | `tt` | `ss_cold` | `ss_hot` | `ff_hot_low` | `ff_cold_high` | `ff_hot_high` | `ff_lossy_passives` | `ss_lean_passives` |
+|---|---|---|---|---|---|---|---|---|
+| IIP3, dBm | 1.487 | 0.443 | 0.070 | -0.977 | 1.959 | 1.704 | 2.129 | 0.390 |
+
 ## Plots
 
 `doc/lna_plots.py` runs the sign-off's `sp` and `stab` decks again over a wider sweep and draws these plots, and KLayout draws the layout. You make them after `signoff run signoff/lna.toml` with `build/venv/bin/python doc/lna_plots.py` (matplotlib comes with the package's `doc` extra). The plots below come from the sign-off run of `.ci/run` at commit 0e5b641, on the extracted netlist.
