@@ -87,13 +87,13 @@ $(BUILD)/gds/lna.gds $(BUILD)/routes/lna.json &: cells/lna/layout.py cells/lna/f
 $(BUILD)/models/inductor2.lib: $(SPIRALS:%=$(BUILD)/spirals/%.json) $(wildcard emmcoil/model/*.py)
 	$(PYTHON) -m emmcoil.model --build $(BUILD) $(SPIRALS)
 
-$(SCHEMATICS:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: cells/$$*/$$*.sch xschemrc symbols/inductor2.sym \
+$(SCHEMATICS:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: cells/$$*/$$*.sch xschemrc symbols/inductor2.sym symbols/nmos_finger.sym \
 		$(foreach spiral,$(SPIRALS),cells/$(spiral)/$(spiral).sch)
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(@D)
 	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' -o $(CURDIR)/$(@D) --netlist_filename $(@F) cells/$*/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-$(BENCHES:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: benches/%.sch xschemrc $(wildcard cells/*/*.sch cells/*/*.sym)
+$(BENCHES:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: benches/%.sch xschemrc $(wildcard cells/*/*.sch cells/*/*.sym symbols/*.sym)
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(@D)
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) --netlist_filename $(@F) benches/$*.sch
 	@grep -q '^\.control' $@ || { echo "xschem wrote no control section in $@"; rm -f $@; exit 1; }
