@@ -121,7 +121,7 @@ The sign-off simulates the extracted netlist, in which Magic writes one `sg13_lv
 
 The LVS stand-in matches the new schematic with 88 devices and 5 ports in `lna` (`signoff run signoff/lna_lvs.toml --only lvs` at commit 15fe7b9), against 24 devices before, because netgen merges the parallel fingers on both sides.
 
-Every row on the schematic, before and after the split, at the worst corner or sample (`signoff sim signoff/lna.toml BENCH --schematic` for `sp`, `stab`, `op`, `lgq` and `ip3`, at commit 15082fe before with the option below and the present `ip3` bench added, and at commit e8b1481 merged with 15fe7b9 after):
+Every row on the schematic, before and after the split, at the worst corner or sample (`signoff sim signoff/lna.toml BENCH --schematic` for `sp`, `stab`, `op`, `lgq` and `ip3`, at commit 15082fe before with the option below and the present `ip3` bench added, and at commit 15fe7b9 after (`ip3` at commit 14f4a25, which adds the present bench)):
 
 | row | limit | one device a transistor | one instance a finger | corner after |
 |---|---|---|---|---|
