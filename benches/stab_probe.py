@@ -37,15 +37,42 @@ def untied(cells, name="lp"):
     return cells.replace(spiral, changed)
 
 
+def placements(lna, name):
+    """The instances of one spiral cell in the LNA's subcircuit."""
+    found = []
+    for line in lna.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            nets = [word for word in words[1:] if "=" not in word]
+            if nets and nets[-1] == name:
+                found.append(words[0])
+    if not found:
+        raise ProbeError(f"the lna places no {name}")
+    return found
+
+
 def substrate(cells, factor, names=("ld", "lp")):
-    """Spiral cells with the substrate resistance under their shields scaled by a factor."""
+    """The LNA with the substrate resistance under the shields of the named spiral cells scaled by a factor.
+
+    The extraction writes each placement's plate branch at the LNA's top level as R<instance>_sub, solved with
+    the block's rings and ties, so a schematic run, which has none, is refused.
+    """
+    lna = block(cells, "lna")
+    changed = lna
     for name in names:
-        spiral = block(cells, name)
-        changed, count = re.subn(r" rsub=(\S+)", lambda match: f" rsub={float(match.group(1)) * factor:.6g}", spiral)
-        if count != 1:
-            raise ProbeError(f"the subcircuit {name} has {count} values of rsub, not one")
-        cells = cells.replace(spiral, changed)
-    return cells
+        for instance in placements(lna, name):
+            pattern = rf"^(R{re.escape(instance)}_sub \S+ \S+ )(\S+)( |$)"
+            found = re.findall(pattern, changed, re.M)
+            if len(found) != 1:
+                raise ProbeError(f"the lna has {len(found)} plate branches R{instance}_sub, not one; run the probe "
+                                 "on the extracted view")
+            try:
+                value = float(found[0][1])
+            except ValueError:
+                raise ProbeError(f"R{instance}_sub has the value {found[0][1]!r}, not a number") from None
+            changed = re.sub(pattern, lambda match: f"{match.group(1)}{value * factor:.6g}{match.group(3)}", changed,
+                             flags=re.M)
+    return cells.replace(lna, changed)
 
 
 PROBES = {

@@ -14,6 +14,7 @@ import klayout.db as db
 from . import placement, routes, stack
 from . import segments as segmentfile
 from .draw import layers
+from .model import finite_difference, substrate as substratemodel
 
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 SPIRAL_LAYERS = ("TopMetal2", "TopMetal1", "TopVia2")
@@ -414,11 +415,12 @@ def plate_branch(name, shield, substrate, figures, kit):
             f"C{name}_sub {node} {substrate} {spice.number(figures['csub'])}"]
 
 
-def spiral_lines(build_dir, placed, nets, ground, shunt_prefix, substrate=None, leads=""):
+def spiral_lines(build_dir, placed, nets, ground, shunt_prefix, substrate=None, leads="", plate=True):
     """The inductor2 instance of a spiral and its shunt branches, written as wiring, on the given nets.
 
     The shunt branches end on `ground`, the shield's net. A shield tied to LA also gets its plate branch
-    to `substrate`, which follows the corner's substrate resistivity, and the instance's third pin goes there.
+    to `substrate`, which follows the corner's substrate resistivity, unless `plate` is false, and the
+    instance's third pin goes there.
     """
     from .model import spice
     model = _model(build_dir, placed.cell)
@@ -429,12 +431,12 @@ def spiral_lines(build_dir, placed, nets, ground, shunt_prefix, substrate=None, 
         raise ExtractError(f"the shield of {placed.name or placed.cell} is tied to LA, and no substrate net is given")
     return [f"{placement.INDUCTOR} {nets[0]} {nets[1]} {substrate if tied else ground} inductor2 {parameters}{leads}",
             *shunt_branches(shunt_prefix, nets, ground, figures),
-            *(plate_branch(shunt_prefix, ground, substrate, figures, stack.cached(build_dir)) if tied else [])]
+            *(plate_branch(shunt_prefix, ground, substrate, figures, stack.cached(build_dir)) if tied and plate else [])]
 
 
-def spiral_subcircuit(build_dir, cell, routed=False):
+def spiral_subcircuit(build_dir, cell, routed=False, plate=True):
     """A spiral cell as its own subcircuit, with the ports of its schematic, so that its inductor keeps
-    the schematic's instance path."""
+    the schematic's instance path. Without `plate`, a shield tied to LA gets no plate branch inside it."""
     ports = schematic_ports(Path(build_dir) / "netlists" / f"{cell}.spice", cell)
     if sorted(ports) != sorted(PORTS):
         raise ExtractError(f"the spiral cell {cell} must have the ports {', '.join(PORTS)}, not {', '.join(ports)}")
@@ -445,8 +447,70 @@ def spiral_subcircuit(build_dir, cell, routed=False):
     names = [name for port in ("LA", "LB") for name in routes.PORTS[port][:3]] if routed else []
     passed = "".join(f" {name}={{{name}}}" for name in names)
     return [" ".join([f".subckt {cell}", *ports, *(f"{name}=0" for name in names)]),
-            *spiral_lines(build_dir, inside, PORTS[:2], ground, cell, PORTS[2], passed),
+            *spiral_lines(build_dir, inside, PORTS[:2], ground, cell, PORTS[2], passed, plate),
             f".ends {cell}"]
+
+
+def substrate_taps(layout, cell):
+    """The p+ substrate taps of a cell as boxes in um: Activ under pSD with contacts, outside any NWell.
+
+    These are the library's guard rings and ptap1 ties. A cell without one is an error.
+    """
+    def region(name):
+        index = layout.find_layer(*layers.LAYERS[name])
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+    taps = (region("Activ") & region("pSD")) - region("NWell")
+    taps = taps.interacting(region("Cont") & taps).merged()
+    if taps.is_empty():
+        raise ExtractError(f"{cell.name} has no p+ substrate tap (Activ under pSD with contacts, outside NWell)")
+    boxes = []
+    for piece in taps.decompose_trapezoids_to_region().each():
+        box = piece.bbox()
+        if piece.area() != box.area():
+            raise ExtractError(f"a substrate tap of {cell.name} at {box.center()} does not run along the axes")
+        boxes.append(tuple(value * layout.dbu for value in (box.left, box.bottom, box.right, box.top)))
+    return boxes
+
+
+def block_plates(build_dir, placed, taps):
+    """{instance: figures} of every placed spiral whose shield is tied to LA, with `rsub`, `csub` and
+    `subbulk` solved to every tap of the block, and the cell's own figures kept as `cell_rsub` and `cell_csub`."""
+    kit = stack.cached(build_dir)
+    finite_difference.CACHE = Path(build_dir) / "substrate"
+    found = {}
+    for item in placed:
+        if not (item.path and tied_to_la(item.record)):
+            continue
+        figures = dict(_model(build_dir, item.cell)["figures"])
+        try:
+            branch = substratemodel.block_plate(item.record.shield, kit, item.trans, taps)
+        except substratemodel.SubstrateError as error:
+            raise ExtractError(f"the substrate under the shield of {item.path[0]} ({item.cell}): {error}") from None
+        figures.update(cell_rsub=figures["rsub"], cell_csub=figures["csub"], rsub=branch.rsi, csub=branch.csi,
+                       subbulk=branch.bulk)
+        found[item.path[0]] = figures
+        print(f"{item.path[0]} ({item.cell}): rsub {branch.rsi:.4g} ohm against the cell's own "
+              f"{figures['cell_rsub']:.4g} ohm ({branch.rsi / figures['cell_rsub']:.3f} times), csub "
+              f"{branch.csi * 1e15:.1f} fF against {figures['cell_csub'] * 1e15:.1f} fF, bulk share "
+              f"{branch.bulk:.3f}", flush=True)
+    return found
+
+
+def placement_lines(build_dir, item, nets, ground, substrate, leads, plates):
+    """A placed spiral cell's instance at the block's top level, with its ports in its schematic's order, and
+    the plate branch of a shield tied to LA from its LA net to the substrate, at the placement's own figures."""
+    order = schematic_ports(Path(build_dir) / "netlists" / f"{item.cell}.spice", item.cell)
+    tied = tied_to_la(item.record)
+    if tied and item.path[0] not in plates:
+        raise ExtractError(f"the shield of {item.path[0]} is tied to LA, and the block's substrate was not solved "
+                           f"under it")
+    wired = dict(zip(PORTS, (*nets, substrate if tied else ground)))
+    values = route_parameters(build_dir, leads, item)
+    lines = [f"{item.path[0]} {' '.join(wired[port] for port in order)} {item.cell}{values}"]
+    if tied:
+        lines.extend(plate_branch(item.path[0], nets[0], substrate, plates[item.path[0]], stack.cached(build_dir)))
+    return lines
 
 
 def placed_spirals(build_dir, cell_name, layout=None, cell=None, floorplan=None):
@@ -510,6 +574,10 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
         except routes.RouteError as error:
             raise ExtractError(str(error)) from None
 
+    # Solve the substrate under each shield tied to LA with every tap of the block
+    plates = block_plates(build_dir, placed, substrate_taps(layout, cell)) if any(
+        item.path and tied_to_la(item.record) for item in placed) else {}
+
     # Flatten with the top cell's labels only, take the spirals out, and find each spiral's nets
     netlist, regions = prepare(layout, cell)
     spirals, given = [], {}
@@ -533,20 +601,23 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
         if not item.path:
             lines.extend(spiral_lines(build_dir, item, nets, ground, cell_name, substrate))
             continue
-        # Wire the spiral cell's ports in its schematic's order, the ring of a shield tied to LA to the substrate
-        order = schematic_ports(build_dir / "netlists" / f"{item.cell}.spice", item.cell)
-        wired = dict(zip(PORTS, (*nets, substrate if tied_to_la(item.record) else ground)))
-        values = route_parameters(build_dir, leads, item)
-        lines.append(f"{item.path[0]} {' '.join(wired[port] for port in order)} {item.cell}{values}")
+        # Wire the ring of a shield tied to LA to the substrate, and its plate branch beside the instance
+        lines.extend(placement_lines(build_dir, item, nets, ground, substrate, leads, plates))
         if item.cell not in kinds:
             kinds.append(item.cell)
-    subcircuits = [line for kind in kinds for line in spiral_subcircuit(build_dir, kind, bool(leads))]
+    taken = {word for line in elements for word in line.split()[1:]}
+    clashes = sorted(f"{name}_pl" for name in plates if f"{name}_pl" in taken)
+    if clashes:
+        raise ExtractError(f"Magic's netlist of {cell_name} already holds the plate nodes {', '.join(clashes)}")
+    subcircuits = [line for kind in kinds for line in spiral_subcircuit(build_dir, kind, bool(leads), plate=False)]
 
     target = build_dir / "extracted" / f"{cell_name}.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join([
         f"* {cell_name}, extracted by emmcoil.extract: Magic's devices and wiring on a copy without the spiral",
         "* metal, each spiral an inductor2 instance with shunt = 0 and its shunt branches written as wiring",
+        *(["* the plate branch of each shield tied to LA at the top level, solved with every substrate tap"]
+          if plates else []),
         *subcircuits,
         f".subckt {cell_name} {' '.join(ports)}",
         *elements, *lines, *floating_ties(elements + lines, ports, substrate),

@@ -243,13 +243,21 @@ def test_p1db_inputs_must_be_whole(tmp_path):
 import stab_probe  # noqa: E402
 
 CELLS = """.subckt lp LA LB VSS
-XL1 LA LB VSS inductor2 w=1e-05 cox=6e-14 tie=1 plate=7e-13 rsub=2000 shunt=1
+XL1 LA LB VSS inductor2 w=1e-05 cox=6e-14 tie=1 plate=7e-13 rsub=2000 shunt=0
 .ends lp
 .subckt ld LA LB VSS
-XL1 LA LB VSS inductor2 w=1.6e-05 cox=5e-13 tie=1 plate=6e-12 rsub=702 shunt=1
+XL1 LA LB VSS inductor2 w=1.6e-05 cox=5e-13 tie=1 plate=6e-12 rsub=702 shunt=0
 .ends ld
 .subckt lna RFIN RFOUT VDD VSS IREF
 XCCV vcas VDD cap_cmim w=30u l=30u m=1
+XLD VDD dout VSS ld la=1e-10
+CXLD_pl VDD XLD_pl 6e-12
+RXLD_sub XLD_pl VSS 459 scale={1-0.58+0.58*2}
+CXLD_sub XLD_pl VSS 7.7e-14
+XLPI RFIN XLPI_LB VSS lp
+RXLPI_sub XLPI_pl VSS 1384 scale={1-0.59+0.59*2}
+XLPO RFOUT XLPO_LB VSS lp la=2e-11
+RXLPO_sub XLPO_pl VSS 1381
 .ends lna
 """
 
@@ -269,19 +277,32 @@ def test_probe_unties_one_cell():
         stab_probe.untied(changed)
 
 
-def test_probe_scales_the_substrate_of_ld_and_lp():
+def test_probe_scales_the_block_level_substrate_of_every_placement():
     changed = stab_probe.substrate(CELLS, 0.7)
-    assert " rsub=491.4 " in stab_probe.block(changed, "ld") and " rsub=1400 " in stab_probe.block(changed, "lp")
-    assert stab_probe.block(changed, "lna") == stab_probe.block(CELLS, "lna")
-    alone = stab_probe.substrate(CELLS, 1.4, names=("ld",))
-    assert " rsub=982.8 " in stab_probe.block(alone, "ld") and " rsub=2000 " in stab_probe.block(alone, "lp")
+    print(stab_probe.block(changed, "lna"))
+    lna = stab_probe.block(changed, "lna")
+    assert "\nRXLD_sub XLD_pl VSS 321.3 scale={1-0.58+0.58*2}\n" in lna
+    assert "\nRXLPI_sub XLPI_pl VSS 968.8 scale={1-0.59+0.59*2}\n" in lna
+    assert "\nRXLPO_sub XLPO_pl VSS 966.7\n" in lna
+    assert "\nCXLD_sub XLD_pl VSS 7.7e-14\n" in lna and "\nCXLD_pl VDD XLD_pl 6e-12\n" in lna
+    # The cells' own figures inside their subcircuits stay
+    assert stab_probe.block(changed, "ld") == stab_probe.block(CELLS, "ld")
+    assert stab_probe.block(changed, "lp") == stab_probe.block(CELLS, "lp")
+    alone = stab_probe.block(stab_probe.substrate(CELLS, 1.4, names=("ld",)), "lna")
+    assert " 642.6 " in alone and " 1384 " in alone and " 1381\n" in alone
 
 
-def test_probe_refuses_missing_cells_and_folders(tmp_path):
-    with pytest.raises(stab_probe.ProbeError, match="no subcircuit ld"):
-        stab_probe.substrate(CELLS.replace(".subckt ld ", ".subckt lx "), 0.5)
-    with pytest.raises(stab_probe.ProbeError, match="0 values of rsub"):
-        stab_probe.substrate(CELLS.replace(" rsub=702", ""), 0.5)
+def test_probe_refuses_missing_cells_branches_and_folders(tmp_path):
+    with pytest.raises(stab_probe.ProbeError, match="no subcircuit lna"):
+        stab_probe.substrate(CELLS.replace(".subckt lna ", ".subckt lnx "), 0.5)
+    with pytest.raises(stab_probe.ProbeError, match="places no ld"):
+        stab_probe.substrate(CELLS.replace("XLD VDD dout VSS ld ", "XLD VDD dout VSS lx "), 0.5)
+    with pytest.raises(stab_probe.ProbeError, match="0 plate branches RXLPO_sub"):
+        stab_probe.substrate(CELLS.replace("RXLPO_sub", "RXLPO_other"), 0.5)
+    with pytest.raises(stab_probe.ProbeError, match="2 plate branches RXLD_sub"):
+        stab_probe.substrate(CELLS.replace("RXLD_sub XLD_pl VSS 459", "RXLD_sub XLD_pl VSS 459\nRXLD_sub a VSS 1"), 0.5)
+    with pytest.raises(stab_probe.ProbeError, match="not a number"):
+        stab_probe.substrate(CELLS.replace("VSS 459 ", "VSS 459x "), 0.5)
     with pytest.raises(SystemExit, match="holds no run folder"):
         stab_probe.main([str(tmp_path)])
 

@@ -1,13 +1,16 @@
 # Extraction of lg
 
+import json
+import sys
+
 import klayout.db as db
 import layout as lg_layout
 import pytest
 
-from conftest import need
+from conftest import ROOT, need
 from emmcoil import extract, placement
 from emmcoil.draw import layers
-from emmcoil.model import figures, spice
+from emmcoil.model import figures, spice, substrate
 from emmcoil import segments as segmentfile
 
 
@@ -190,3 +193,69 @@ def test_only_nets_held_by_capacitors_alone_are_tied(order):
     print(alone, placed, sep="\n")
     assert [tie.split()[1] for tie in alone] == ["lead", "other", "piece"]
     assert placed == [f"Rfloat1 other VSS {extract.FLOATING:g}", f"Rfloat2 piece VSS {extract.FLOATING:g}"]
+
+
+# Plate branches of shields tied to LA in a block
+
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import block_substrate as small  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def small_build(tmp_path_factory, kit):
+    """A build folder with the small shielded cell's model: its own plate branch and dummy series figures."""
+    folder = tmp_path_factory.mktemp("small")
+    own = substrate.plate(small.shield(), kit, small.ring())
+    figures = {name: 1e-12 for name in spice.PARAMETERS}
+    figures.update(tie=1, plate=own.c, rsub=own.substrate.rsi, csub=own.substrate.csi, subbulk=own.substrate.bulk,
+                   freq=2.4e9, turns=2)
+    small.model(folder, figures)
+    model = json.loads((folder / "models" / f"{small.CELL}.json").read_text())
+    model["readings"] = {"w": 10.0, "s": 3.0, "d": 50.0, "nr_r": 2}
+    (folder / "models" / f"{small.CELL}.json").write_text(json.dumps(model))
+    return folder
+
+
+def test_block_writes_each_placement_its_own_plate(small_build, kit):
+    # The tie beside X2 gives the two placements different neighbours
+    first, second = small.placed("X1", 0.0, 0.0), small.placed("X2", 200.0, 0.0)
+    taps = [*small.ring(), *small.ring(200.0, 0.0), (222.0, -5.0, 224.0, 5.0)]
+    plates = extract.block_plates(small_build, [first, second], taps)
+    own = json.loads((small_build / "models" / f"{small.CELL}.json").read_text())["figures"]
+    found = {}
+    for item, nets in ((first, ("A1", "B1")), (second, ("A2", "B2"))):
+        lines = extract.placement_lines(small_build, item, nets, nets[0], "VSS", [], plates)
+        print("\n".join(lines))
+        name = item.path[0]
+        assert lines[0] == f"{name} {nets[0]} {nets[1]} VSS {small.CELL}"
+        branch = substrate.block_plate(item.record.shield, kit, item.trans, taps)
+        resistor = [line.split() for line in lines if line.startswith(f"R{name}_sub ")]
+        capacitor = [line.split() for line in lines if line.startswith(f"C{name}_sub ")]
+        plate = [line.split() for line in lines if line.startswith(f"C{name}_pl ")]
+        assert resistor[0][1:4] == [f"{name}_pl", "VSS", spice.number(branch.rsi)]
+        assert resistor[0][4].startswith(f"scale={{1-{spice.number(branch.bulk)}+")
+        assert capacitor[0][1:4] == [f"{name}_pl", "VSS", spice.number(branch.csi)]
+        assert plate[0][1:4] == [nets[0], f"{name}_pl", spice.number(own["plate"])]
+        assert plates[name]["cell_rsub"] == own["rsub"]
+        found[name] = branch.rsi
+    assert found["X2"] < found["X1"] < own["rsub"]
+
+
+def test_spiral_cell_keeps_its_own_plate_and_a_block_leaves_it_out(small_build):
+    item = placement.Placed((), small.CELL, db.DTrans(), small.Record())
+    own = json.loads((small_build / "models" / f"{small.CELL}.json").read_text())["figures"]
+    alone = extract.spiral_lines(small_build, item, ("LA", "LB"), "LA", "small", "VSS")
+    inside = extract.spiral_lines(small_build, item, ("LA", "LB"), "LA", "small", "VSS", plate=False)
+    print("\n".join(alone))
+    assert [line.split()[3] for line in alone if line.startswith("Rsmall_sub ")] == [spice.number(own["rsub"])]
+    assert not [line for line in inside if "_sub " in line or "_pl " in line]
+
+
+def test_tied_placement_without_its_solve_fails(small_build):
+    with pytest.raises(extract.ExtractError, match="was not solved"):
+        extract.placement_lines(small_build, small.placed("X1", 0.0, 0.0), ("A1", "B1"), "A1", "VSS", [], {})
+
+
+def test_block_solve_that_fails_stops_the_extraction(small_build):
+    with pytest.raises(extract.ExtractError, match="overlaps its ring"):
+        extract.block_plates(small_build, [small.placed("X1", 0.0, 0.0)], [*small.ring(), (-2.0, -2.0, 2.0, 2.0)])

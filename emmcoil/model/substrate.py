@@ -429,3 +429,53 @@ def branch(segments, stack, shield=None, ring=None):
     if shield is None:
         return unshielded(segments, stack, ring)
     return shielded(segments, stack, shield)
+
+
+def placed_electrode(shield, stack, trans):
+    """The shield plane and frame that `plate` returns to the substrate, moved by a placement (a DTrans in um)."""
+    region, _ = plane(shield, stack)
+    line = read_frame(shield, stack)
+    width = _number(shield["frame"]["width"], "the frame's width", above=0)
+    return (region + frame_region(line, width)).transformed(trans.to_itype(DBU))
+
+
+def block_margin(electrode, taps, stack):
+    """The solve's margin round a block: the layers' depth, as for a cell, or 0.6 times the block's span.
+
+    A margin under half the span leaves finite_difference.graded no room for its first step at the domain's
+    sides, which is an eighth of the domain wide, so it lays no graded lines between a side and the outermost
+    shape, and a distant tap then raises the resistance instead of lowering it.
+    """
+    try:
+        depth = sum(layer[0] for layer in finite_difference.layers_of(stack))
+        box = (finite_difference.region_of(electrode, "the electrode")
+               + finite_difference.region_of(taps, "the block's taps")).bbox()
+    except finite_difference.SolveError as error:
+        raise SubstrateError(str(error)) from None
+    return max(depth, 0.6 * max(box.width(), box.height()) * DBU)
+
+
+def block_plate(shield, stack, trans, taps):
+    """The substrate under a placed shield tied to LA, returned to every substrate tap of its block.
+
+    `trans` places the spiral cell in the block, and `taps` are the block's tap boxes in um, its rings and
+    ties as drawn. The branch is solved as `returned` solves a cell's, with a margin from `block_margin`,
+    which equals the cell's own for a block no wider than about 1.25 mm. A solve that fails raises.
+    """
+    if not isinstance(taps, (list, tuple)) or not taps:
+        raise SubstrateError("the block has no substrate tap, so the substrate under its shields has no return")
+    boxes = [_box(box, f"tap {index}") for index, box in enumerate(taps)]
+    if not isinstance(stack, Stack):
+        raise SubstrateError(f"no layer stack given ({type(stack).__name__})")
+    electrode = placed_electrode(shield, stack, trans)
+    margin = block_margin(electrode, boxes, stack)
+    try:
+        permittivities = {layer[2] for layer in finite_difference.layers_of(stack)}
+        solution = finite_difference.conductance(electrode, boxes, stack, margin=margin)
+    except finite_difference.SolveError as error:
+        raise SubstrateError(str(error)) from None
+    if len(permittivities) != 1:
+        raise SubstrateError("the epitaxial layer and the bulk differ in permittivity, which the solve's "
+                             "capacitance does not take")
+    return Branch(rsi=solution.resistance, csi=solution.capacitance(permittivities.pop()), bulk=solution.bulk,
+                  area=electrode.area() * DBU ** 2)
