@@ -99,18 +99,26 @@ def least(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the stab bench again with parts of the LNA's design undone")
     parser.add_argument("runs", help="the stab bench's folder of corners written by signoff (one run folder each)")
+    parser.add_argument("--only", action="append", metavar="TEXT",
+                        help="run only the probes whose name holds TEXT (repeat for more); the probes are: "
+                             + "; ".join(PROBES))
     arguments = parser.parse_args(argv)
+    chosen = {name: change for name, change in PROBES.items()
+              if not arguments.only or any(text in name for text in arguments.only)}
+    missed = [text for text in arguments.only or () if not any(text in name for name in PROBES)]
+    if missed:
+        sys.exit(f"stab_probe: no probe holds {', '.join(repr(text) for text in missed)}")
     source = Path(arguments.runs)
     corners = sorted(folder for folder in source.iterdir() if (folder / "run.sp").is_file() and "." not in folder.name)
     if not corners:
         sys.exit(f"stab_probe: {source} holds no run folder")
     try:
-        for probe, change in PROBES.items():
+        for probe, change in chosen.items():
             found = {}
             for corner in corners:
                 found[corner.name] = least(rerun.copied(corner, "probe", change))
             worst = min(found, key=found.get)
-            print(f"{probe:34s} least mu {found[worst]:.3f} at {worst}", flush=True)
+            print(f"{probe:34s} least mu {found[worst]:.4f} at {worst}", flush=True)
     except ProbeError as error:
         sys.exit(f"stab_probe: {error}")
 

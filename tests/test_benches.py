@@ -305,6 +305,8 @@ def test_probe_refuses_missing_cells_branches_and_folders(tmp_path):
         stab_probe.substrate(CELLS.replace("VSS 459 ", "VSS 459x "), 0.5)
     with pytest.raises(SystemExit, match="holds no run folder"):
         stab_probe.main([str(tmp_path)])
+    with pytest.raises(SystemExit, match="no probe holds 'csub'"):
+        stab_probe.main([str(tmp_path), "--only", "rsub", "--only", "csub"])
 
 
 # Source loop probe
