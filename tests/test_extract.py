@@ -218,8 +218,8 @@ def small_build(tmp_path_factory, kit):
 
 def test_block_writes_each_placement_its_own_plate(small_build, kit):
     # The tie beside X2 gives the two placements different neighbours
-    first, second = small.placed("X1", 0.0, 0.0), small.placed("X2", 200.0, 0.0)
-    taps = [*small.ring(), *small.ring(200.0, 0.0), (222.0, -5.0, 224.0, 5.0)]
+    first, second = small.placed("X1", 0.0, 0.0), small.placed("X2", 80.0, 0.0)
+    taps = [*small.ring(), *small.ring(80.0, 0.0), (102.0, -5.0, 104.0, 5.0)]
     plates = extract.block_plates(small_build, [first, second], taps)
     own = json.loads((small_build / "models" / f"{small.CELL}.json").read_text())["figures"]
     found = {}

@@ -18,13 +18,25 @@ The extraction then takes the spirals' TopMetal2, TopMetal1 and TopVia2 out of a
 
 A spiral placed as an instance stays a subcircuit of its own, with the ports of its schematic (`LA`, `LB`, `VSS`), so its inductor keeps the schematic's instance path. In a bench that places the cell as `XDUT`, the inductor of the spiral `XLG` is `L.XDUT.XLG.XL1.L1` in both netlists. Inside the subcircuit, the spiral is an `inductor2` instance `XL1` with `shunt = 0`, and each port's shunt branch is written as wiring, Cox/2 to a node of its own and 2 RSi from there to `VSS`. The instance's `VSS` port is wired to the net of the spiral's shield, found by following its GatPoly up through contacts and vias to a label.
 
-A shield tied to LA must lie on LA's net, or the extraction stops. Its GatPoly, contacts, stacked frame and TopVia2 tie are taken out of Magic's copy, because Magic would write the shield's several picofarads to the substrate as a plain capacitor from LA's net. The shunt branches then end on `LA`, the model's plate branch (`Cld_pl`, `Rld_sub`, `Cld_sub`) runs from `LA` to `VSS`, with the substrate's resistance written at the typical corner and scaled (`scale=`) by its bulk share at the corner's `RSBLK` through `spiral`, as in the model, and the cell's `VSS` port is wired to the substrate. Nothing else may lie inside the frame of such a shield.
+A shield tied to LA must lie on LA's net, or the extraction stops. Its GatPoly, contacts, stacked frame and TopVia2 tie are taken out of Magic's copy, because Magic would write the shield's several picofarads to the substrate as a plain capacitor from LA's net. The shunt branches then end on `LA`, and the cell's `VSS` port is wired to the substrate. The plate branch (the oxide `plate`, then `rsub` in parallel with `csub`) runs from `LA` to `VSS`, with the substrate's resistance written at the typical corner and scaled (`scale=`) by its bulk share at the corner's `RSBLK` through `spiral`, as in the model. In the spiral cell's own netlist it sits inside the cell (`Cld_pl`, `Rld_sub`, `Cld_sub`) with the cell's own figures. In a block it is written at the block's top level instead, one for each placement, as the next section describes. Nothing else may lie inside the frame of such a shield.
 
 | file | holds |
 |---|---|
 | `build/extracted/CELL.spice` | Magic's devices and wiring, one subcircuit for each spiral cell placed, and the cell's subcircuit |
 | `build/extracted/CELL.coupling.spice` | the guard parameter of each spiral cell, and one `K` line for each pair of spirals |
 | `build/extract/CELL/` | the flat copy given to Magic, its script and its output |
+
+## Substrate under a shield in a block
+
+The substrate under a shield tied to LA returns to every p+ tap near it, not only to its own cell's ring, so a block solves it again with all of them. The extraction reads the taps from the block's drawn GDS as Activ under pSD that holds contacts and lies outside every NWell, which is how the library draws its guard rings and `ptap1` ties. The electrode is the spiral cell's shield plane and frame, as the model's plate takes them, moved by the placement. Each shield is then solved by the same finite-difference solve as the cell, with its cache in `build/substrate`. A block with no tap, a tap under a shield, or a solve that fails or does not converge stops the extraction. The cell's own figure is never used in its place.
+
+The solve's sides lie 0.6 times the block's span outside it where that is more than the layers' depth, which is the cell's own margin. With a narrower margin the grid takes no graded steps between its sides and the outermost taps, and a distant tap then raises `rsub` where it should lower it. The margin itself does not move the figure. A 20 um plate with its ring 5 um away read 4571.15 ohm with margins of 754, 1500 and 3000 um, and with its own ring and a second one 3 mm away it read 4806 ohm at the cell's margin, 5 % more than alone, but 4380 ohm with a margin of 3032 um (exploration runs of the solve at commit 15082fe, outside the repository).
+
+In a block, the spiral cell's subcircuit carries no plate branch. The extraction writes it beside the placement's instance, from the placement's LA net to the substrate, with that placement's `rsub`, `csub` and bulk share (`CXLD_pl`, `RXLD_sub` and `CXLD_sub` on the node `XLD_pl`). The oxide `plate` stays the cell's figure. Two placements of one cell, such as `XLPI` and `XLPO`, thus get their own figures, and every inductor keeps its schematic instance path. The extraction prints each placement's figures beside the cell's own:
+
+    XLD (ld): rsub 443.7 ohm against the cell's own 560.7 ohm (0.791 times), csub 90.9 fF against 63.1 fF, bulk share 0.700
+
+Each shield of the LNA takes about three minutes on one core, on a grid of 6 to 7.5 million cells (3.7 GB of memory was seen during the solve of `XLD`), so a build without the cache spends about nine minutes on them (`make views` at commit d478440), and a build with it about 7 s on the whole extraction of the LNA. The cache's key holds the text of the solve's module, so any edit there solves every shield again. Note that with a floating backside the 750 um bulk returns current to a distant tap with only a logarithmic fall-off. A second ring 1 mm from a 23 um shield still lowered its `rsub` by 4.6 % (4000.6 against 3816.9 ohm in `tests/test_block_substrate.py` at commit 145d3ab, which holds that case as an expected failure), so the block's figures depend on every tap of the die, also those that the block does not hold.
 
 ## Coupling
 

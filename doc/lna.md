@@ -63,12 +63,7 @@ The `stab` bench puts 1 nH in series with every pin and reads the least of mu an
 - At 0.1 GHz the series capacitors leave both ports lossless, and mu tends to exactly 1. The bleed resistors RBI and RBO give each port the loss that holds mu over 1.05 there.
 - At 20 GHz the bonds make both ports nearly lossless in the same way. Each suppressor is a 0.36 nH spiral with 33 ohm across it, close to its own reactance at 20 GHz, so it adds about 20 ohm in series there and about 1 ohm at 2.4 GHz. Their shields are tied to their pin ends, because Cox from a pin to VSS couples the output into the VSS bond again (mu 0.59 at `ss_cold` with the suppressors' shields on their rings).
 
-The design meets the row at every corner, with 1.063 at `ff_cold_high` the least. The margin rests on the substrate under the shields of `ld` and `lp`, which the model takes from a finite-difference solve to the rings (`doc/model.md`). With `rsub` of both at 0.7 times the model mu reads 1.054 at worst, and at 1.4 times 1.064, both at `ff_cold_high`. You rerun these variations with
-
-    signoff sim signoff/lna.toml stab --schematic
-    build/venv/bin/python benches/stab_probe.py build/signoff/lna.sim.stab/spec/stab
-
-and the least mu of the present design and of each variation comes from that script at commit 153b1eb. The bench samples 40 points a decade. On the design of commit 44d8ec2 the least mu at `ff_cold_high` lay in a narrow dip at 2.51 GHz, where the output tank resonates, and in an exploration run outside the repository the same deck at 800 points a decade read 1.0636 there against the bench's 1.0638, and 1.0537 with `rsub` at 0.7 times. The stability costs about 1 dB of gain at `ss_hot`, 0.3 dB in the bleeds and 0.7 dB in the suppressors, measured in exploration decks outside the repository on an intermediate sizing by taking each out. Ld was widened from 14 to 16 um, which raises its parallel loss resistance, and M2 and M4 were resized, to win back the margins of gain and IIP3.
+On the schematic the design met the row at every corner, with 1.063 at `ff_cold_high` the least (commit 153b1eb). The margin rests on the substrate under the shields of `ld` and `lp`, which the model takes from a finite-difference solve to the rings (`doc/model.md`). With `rsub` of both at 0.7 times the model, the schematic read 1.054 at worst, and at 1.4 times 1.064, both at `ff_cold_high`, from `benches/stab_probe.py` on the schematic's `stab` folder at that commit, when the probe still scaled the cells' own `rsub`. The bench samples 40 points a decade. On the design of commit 44d8ec2 the least mu at `ff_cold_high` lay in a narrow dip at 2.51 GHz, where the output tank resonates, and in an exploration run outside the repository the same deck at 800 points a decade read 1.0636 there against the bench's 1.0638, and 1.0537 with `rsub` at 0.7 times. The stability costs about 1 dB of gain at `ss_hot`, 0.3 dB in the bleeds and 0.7 dB in the suppressors, measured in exploration decks outside the repository on an intermediate sizing by taking each out. Ld was widened from 14 to 16 um, which raises its parallel loss resistance, and M2 and M4 were resized, to win back the margins of gain and IIP3.
 
 Earlier attempts, recorded for the reasoning:
 
@@ -91,6 +86,38 @@ Until commit d4302c7 the model took the substrate under a shield tied to LA as a
 | the present design, both rings 60 um from their markers | 561 and 1556 ohm | 1.063 | `ss_hot` |
 
 The first row comes from `signoff sim signoff/lna.toml stab --schematic` on the working tree before commit 22c8b4f, with the solve's figures on a 0.5 um grid written into the cells' schematics, the exploration rows from a copy of its run folders with `rsub` scaled and `csub` scaled inversely by a script outside the repository, and the last from the same command at commit 44d8ec2. The exploration showed that `rsub` of both spirals must rise by about 1.9 times, and that the row falls off a cliff below the model's figures, so the margin must hold at 0.7 times. A wider gap to the ring was taken because it raises `rsub` without any resistor in the signal path, where gain at `ss_hot` has only 0.4 dB of margin. The rings grew the cells of `ld` and `lp` by 50 um on each side, so the suppressors moved out by 40 um in the floorplan, and the couplings were computed again. Note that `rsub` grows ever more slowly with the gap, because the bulk under the gap carries more of the current (`doc/model.md`), so a ring farther out buys little more.
+
+### The substrate solved in the block
+
+In the block, the substrate under each shield tied to LA returns to every ring and tie around it, so the extraction solves it again for each placement with all the p+ taps of the drawn layout and writes its plate branch at the LNA's top level (`doc/extraction.md`). The output suppressor `XLPO` and the input one `XLPI` see different neighbours and get their own figures. The extraction (`build/venv/bin/python -m emmcoil.extract --build build lna`) printed these at commit 145d3ab:
+
+| placement | cell | `rsub`, cell's own | `rsub`, in the block | ratio | `csub`, cell's own | `csub`, in the block | bulk share in the block |
+|---|---|---|---|---|---|---|---|
+| `XLD` | `ld` | 560.7 ohm | 443.7 ohm | 0.791 | 63.1 fF | 90.9 fF | 0.700 |
+| `XLPI` | `lp` | 1556 ohm | 1352 ohm | 0.869 | 23.2 fF | 29.7 fF | 0.677 |
+| `XLPO` | `lp` | 1556 ohm | 1350 ohm | 0.868 | 23.2 fF | 29.7 fF | 0.677 |
+
+The bulk share rises from 0.58 in the cells to about 0.7, because the neighbouring rings draw their part of the current through the bulk, so the block's `rsub` also falls further at the corners with the lowest `RSBLK`.
+
+The least mu on the extracted view at each corner, from `taskset -c 4,5 signoff sim signoff/lna.toml stab`, with the cells' own figures (commit 15082fe) and with the block's (commit 145d3ab):
+
+| corner | cells' own `rsub` | block's `rsub` |
+|---|---|---|
+| `tt` | 1.0656 | 1.0607 |
+| `ss_cold` | 1.0567 | 1.0537 |
+| `ss_hot` | 1.0632 | 1.0614 |
+| `ff_hot_low` | 1.0650 | 1.0626 |
+| `ff_cold_high` | 1.0276 | 1.0195 |
+| `ff_hot_high` | 1.0649 | 1.0626 |
+| `ff_lossy_passives` | 1.0636 | 1.0618 |
+| `ss_lean_passives` | 1.0362 | 1.0286 |
+
+The block's solve costs 0.008 of mu at `ff_cold_high`, and the row now misses 1.05 by 0.031 there and by 0.021 at `ss_lean_passives`. The probe scales the three plate branches of the extracted LNA together:
+
+    taskset -c 4,5 signoff sim signoff/lna.toml stab
+    build/venv/bin/python benches/stab_probe.py build/signoff/lna.sim.stab/spec/stab --only "as drawn" --only rsub
+
+At commit 145d3ab it read 1.0195 as drawn, 1.0172 with `rsub` at 0.7 times and 1.0123 at 1.4 times, each at `ff_cold_high`, so on the extracted view both directions cost mu. The design does not yet meet the aim of 1.05 with `rsub` at 0.7 times. Note that before commit d478440 the probe changed only the `rsub` parameter of the spirals' `inductor2` instances, which the extracted view leaves out with `shunt = 0`. On the extracted `stab` run of commit 15082fe it read 1.0276 at `ff_cold_high` with `rsub` at 0.7 times, exactly its figure as drawn.
 
 ## Results on the schematic
 
