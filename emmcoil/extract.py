@@ -431,7 +431,8 @@ def spiral_lines(build_dir, placed, nets, ground, shunt_prefix, substrate=None, 
         raise ExtractError(f"the shield of {placed.name or placed.cell} is tied to LA, and no substrate net is given")
     return [f"{placement.INDUCTOR} {nets[0]} {nets[1]} {substrate if tied else ground} inductor2 {parameters}{leads}",
             *shunt_branches(shunt_prefix, nets, ground, figures),
-            *(plate_branch(shunt_prefix, ground, substrate, figures, stack.cached(build_dir)) if tied and plate else [])]
+            *(plate_branch(shunt_prefix, ground, substrate, figures, stack.cached(build_dir))
+              if tied and plate else [])]
 
 
 def spiral_subcircuit(build_dir, cell, routed=False, plate=True):
