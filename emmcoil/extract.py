@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -474,18 +475,26 @@ def substrate_taps(layout, cell):
     return boxes
 
 
-def block_plates(build_dir, placed, taps):
+def _block_branch(build_dir, shield, trans, taps):
+    """One placement's substrate branch, solved in a worker of its own."""
+    finite_difference.CACHE = Path(build_dir) / "substrate"
+    return substratemodel.block_plate(shield, stack.cached(build_dir), trans, taps)
+
+
+def block_plates(build_dir, placed, taps, workers=None):
     """{instance: figures} of every placed spiral whose shield is tied to LA, with `rsub`, `csub` and
     `subbulk` solved to every tap of the block, and the cell's own figures kept as `cell_rsub` and `cell_csub`."""
-    kit = stack.cached(build_dir)
-    finite_difference.CACHE = Path(build_dir) / "substrate"
+    tied = [item for item in placed if item.path and tied_to_la(item.record)]
+
+    # Solve the placements side by side, one process each, because a block solve takes minutes
+    workers = workers or min(len(tied), os.cpu_count() or 1) or 1
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(_block_branch, str(build_dir), item.record.shield, item.trans, taps) for item in tied]
     found = {}
-    for item in placed:
-        if not (item.path and tied_to_la(item.record)):
-            continue
+    for item, future in zip(tied, futures):
         figures = dict(_model(build_dir, item.cell)["figures"])
         try:
-            branch = substratemodel.block_plate(item.record.shield, kit, item.trans, taps)
+            branch = future.result()
         except substratemodel.SubstrateError as error:
             raise ExtractError(f"the substrate under the shield of {item.path[0]} ({item.cell}): {error}") from None
         figures.update(cell_rsub=figures["rsub"], cell_csub=figures["csub"], rsub=branch.rsi, csub=branch.csi,
