@@ -31,6 +31,9 @@ def supply_mim(cells, resistance):
 def untied(cells, name="lp"):
     """A spiral cell with its shield on the ring instead of its LA lead."""
     spiral = block(cells, name)
+    if re.search(r" shunt=0( |$)", spiral, re.M):
+        raise ProbeError(f"the shunt branches of {name} are wiring in this run, as the extraction writes them, so "
+                         "untying its shield would change nothing; run this probe on a schematic run")
     changed, count = re.subn(r" tie=1 ", " tie=0 ", spiral)
     if count != 1:
         raise ProbeError(f"the subcircuit {name} is not tied to LA")

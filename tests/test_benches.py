@@ -436,10 +436,13 @@ def test_probe_adds_the_supply_mim_to_the_lna_only():
 
 
 def test_probe_unties_one_cell():
-    changed = stab_probe.untied(CELLS)
+    schematic = CELLS.replace(" shunt=0", " shunt=1")
+    changed = stab_probe.untied(schematic)
     assert " tie=0 " in stab_probe.block(changed, "lp") and " tie=1 " in stab_probe.block(changed, "ld")
     with pytest.raises(stab_probe.ProbeError, match="not tied to LA"):
         stab_probe.untied(changed)
+    with pytest.raises(stab_probe.ProbeError, match="would change nothing"):
+        stab_probe.untied(CELLS)
 
 
 def test_probe_scales_the_block_level_substrate_of_every_placement():

@@ -391,9 +391,13 @@ Footprints whose slits would run in line, such as spirals placed in one column, 
 
 ## Limits
 
-- The layout, its extraction and every row after extraction are not done yet.
-- Stability depends on the substrate resistance under the shields of `ld` and `lp`, which the model solves to their rings on the specification's epitaxial layer and bulk with a floating backside. It holds at 0.7 times the model's figures, and it falls steeply below that. A backside held at ground, as by a conductive die attach, lowers `rsub` to 421 ohm for `ld` and 1329 ohm for `lp`, 0.75 and 0.85 times the floating figures (an exploration run of the solve with `backside="ground"` at commit 836b76b, outside the repository), which lies inside that range. No bench runs with the backside grounded. In the block, the rings of the neighbouring `ls` and output `lp` take part of `ld`'s substrate current too, which the cell's own solve leaves out: with them at their floorplan places the solve gives 468 ohm, 0.83 times (an exploration run at commit c4c210b, outside the repository). The LNA's layout adds M1's substrate ties and the VSS wiring, so the extraction must solve `rsub` with every tap of the block.
+- After extraction the block misses the rows of gain, S11 and stability (Results after extraction). The compact floorplan and the retune on the extracted view follow.
+- Stability depends on the substrate resistance under the shields of `ld` and `lp`, which the model solves to their rings on the specification's epitaxial layer and bulk with a floating backside. It holds at 0.7 times the model's figures, and it falls steeply below that. A backside held at ground, as by a conductive die attach, lowers `rsub` to 421 ohm for `ld` and 1329 ohm for `lp`, 0.75 and 0.85 times the floating figures (an exploration run of the solve with `backside="ground"` at commit 836b76b, outside the repository), which lies inside that range. No bench runs with the backside grounded. In the block every tap takes part of the current, and the extraction solves `rsub` of each placement with every tap of the block, which gives 0.79 times the cell's figure for `ld` (Stability with one ground pin).
 - The `bias` bench reads the devices' saturation margins by their schematic names, so it runs on the schematic only. The `op` bench's figures run on both views.
+- The solve takes the backside as floating, so a tap far outside the block still draws current: a ring 1 mm from a small shield lowers its `rsub` by 4.6 %, and the block's figures depend a little on what is placed beside it (`tests/test_block_substrate.py`, an expected failure).
+- The solver's grid lays no graded lines between the domain's sides and the taps where the side's step is more than half the margin, which read 5 % too high with a ring 3 mm away. The block's solve widens its margin to 0.6 times the block's span to avoid it, and the cells never meet it, but the grid itself is not mended.
+- The `ip3` bench can step its tones down once, to -50 dBm, and fails a corner that would need -55 dBm, because 20 ns of settling leaves room for three levels under 60,000 time points. No corner steps down today.
+- The stability probe "suppressors' shields on the ring" would change nothing on the extracted view, where the shunt branches are wiring to LA, so `benches/stab_probe.py` refuses it there, and it runs on a schematic run folder only. The `rsub` probes run on the extracted view only.
 - M4 leaves saturation at the high supply at the fast corners (the Bias section), which moves the mirror's ratio by about 0.2 %.
 - The `p1db` stretch row reads -21.04 dBm at `tt` (`signoff run signoff/lna.toml`, at commit 153b1eb), under its -20 dBm. It gates nothing.
 - The isolation stretch row reads -28.0 dB at worst (the same run), against -40 dB. The couplings of Ld to Ls and to the output suppressor account for about 4 dB of it. It gates nothing.
