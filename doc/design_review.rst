@@ -404,7 +404,8 @@ The primitives' sign-off
 ------------------------
 
 Every device primitive moved to ``signoff run signoff/primitives.toml``, and the project's own runs of
-the kit's DRC and LVS decks left the tests. Findings 35 and 39 of the fourth review are covered as
+the kit's DRC and LVS decks left the tests, the last of them (the LVS deck on a shielded spiral) at
+commit e4da7f8. Findings 35 and 39 of the fourth review are covered as
 follows. Findings 33, 34, 36, 37 and 38 belong to the differential pair, which is not built yet; its
 three rows stand in ``signoff/pending``.
 
@@ -520,3 +521,66 @@ extracted figures.
        only, as the bench says.
      - ``idd``, ``idd_mc`` and ``iref_headroom`` run on the extracted netlist in every sign-off:
        4.36 mA, 4.82 mA and 0.336 V at worst (commit 87e5689).
+
+Sized on the view that is signed off
+------------------------------------
+
+The first extracted LNA read 9.09 dB of gain at ``ss_hot`` against 15.61 dB on its schematic. The plan
+was amended so that the schematic is sized on the devices that the extraction writes, the ``ip3`` bench
+fits a busy machine, and the substrate under a shield tied to LA is solved with the whole block around
+it. Findings 41, 43 and 44 of the fifth review are covered as follows. Finding 40 belongs to the compact
+floorplan, and finding 42 to the LNA's sign-off, both not done yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - Neighbouring rings lower ``rsub`` under a shield tied to LA below its cell's figure, and the
+       stability row rests on it.
+     - serious
+     - The extraction solves ``rsub`` and ``csub`` of every placement of a shield tied to LA with
+       every substrate tap of the block's GDS, and writes each placement's plate branch at the
+       block's top level. ``benches/stab_probe.py`` scales those branches.
+     - ``tests/test_block_substrate.py`` (a second ring beside the shield lowers ``rsub``; the shield
+       with only its own ring returns its cell's figure; a ring 1 mm away still lowers it by 4.6 %,
+       an expected failure listed as ``emmcoil:miss:far_neighbour``, because the floating bulk's
+       fall-off is logarithmic; no taps, a tap under the shield and a solve that does not converge
+       fail), ``tests/test_extract.py::test_block_writes_each_placement_its_own_plate``. The solve
+       gives 443.7 ohm for ``XLD`` (0.791 times its cell's 560.7 ohm) and 1352 and 1350 ohm for
+       ``XLPI`` and ``XLPO`` (0.87 times). ``stab`` on the extracted view reads 1.0195 at worst
+       (``ff_cold_high``) against 1.0276 with the cells' own figures, and ``stab_probe`` 1.0172 with
+       ``rsub`` at 0.7 times and 1.0123 at 1.4 times (commit 145d3ab). The row and the aim at 0.7
+       times are not met yet.
+   * - 43
+     - A cap of 60,000 time points over four levels leaves too little time a level, and tones at the
+       band's edges put IM3 out of the band.
+     - minor
+     - Tones at 2.425 and 2.450 GHz, 3.2 ps steps, a 40 ns window from 20 to 60 ns, because 5 ns of
+       settling read IIP3 8 dB off on the extracted block. The levels at -50 and -55 dBm run only where
+       the slope needs them, and the post script fails above 60,000 time points, so a corner can step
+       down once, not twice, which the LNA's limits record.
+     - ``tests/test_benches.py`` (floor and grid orders, the cap just past 60,000, a slope just past 0.3,
+       IM3 just under the floor margin, missing and garbled files, the deck's stepping on a polynomial
+       stand-in, and ``benches/ip3_floor.py``, the linear copy, at -220.39 dBm against the block's
+       -126.80 dBm). ``signoff sim signoff/lna.toml ip3`` on the same extracted netlist reads 1.487
+       against 1.574 dBm at ``tt`` and 0.443 against 0.420 dBm at ``ss_cold`` (commits 6810194 and
+       15082fe), 48 s against 262 and 298 s. The longest run on two busy cores took 104 s, under
+       ``minutes = 6``.
+   * - 44
+     - One-finger instances with the kit's defaults get unshared diffusions, and one device of many
+       fingers carries a third less gate capacitance than the fingers that Magic extracts.
+     - minor
+     - The schematic places every finger as its own instance, drawn by ``symbols/nmos_finger.sym``
+       with the layout's ``as``, ``ad``, ``ps`` and ``pd`` (0.76 pm2 and 4.38 um a side for a shared
+       strip, 1.52 pm2 and 8.76 um for a strip at the end of a run).
+     - ``benches/bare_devices.py`` and ``tests/test_bare_devices.py``: at ``tt`` the schematic reads
+       15.57 dB of S21 and the extracted view without Magic's wiring and the routes 15.53 dB, S11
+       within 0.29 dB (commit 15fe7b9). The LVS stand-in matches 88 devices. Every row on the
+       schematic before and after is in the LNA's document: gain at ``ss_hot`` 15.61 to 13.80 dB.
+

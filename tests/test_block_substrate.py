@@ -118,3 +118,14 @@ def test_garbled_or_missing_block_fails(tmp_path):
         extract.read_cell(tmp_path / "garbled.gds", "block")
     with pytest.raises(extract.ExtractError, match="cannot read"):
         extract.read_cell(tmp_path / "missing.gds", "block")
+
+
+@pytest.mark.xfail(strict=True, reason="finite_difference.graded lays no graded lines between the domain's sides and "
+                   "the taps where the side's step passes half the margin, so a far ring reads more resistance, not "
+                   "less; the block's solve widens its margin to avoid it")
+def test_far_ring_at_the_default_margin_lowers_the_resistance(kit):
+    plate = substrate.placed_electrode(case.shield(), kit, db.DTrans())
+    alone = finite_difference.conductance(plate, case.ring(), kit)
+    far = finite_difference.conductance(plate, case.ring() + case.ring(3000.0, 0.0), kit)
+    print(f"rsub alone {alone.resistance:.1f} ohm, with a ring 3 mm away {far.resistance:.1f} ohm")
+    assert far.resistance < alone.resistance
