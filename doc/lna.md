@@ -266,23 +266,23 @@ The routes, as the extraction writes them at 2.4 GHz and the typical corner (com
 
 The source loop (`s1` and the VSS route) adds 0.10 nH, the amount that the design was checked to hold on the schematic. `tests/test_routes.py` compares the gate route's inductance with the Neumann integral (within 3 %) and the straight VSS route's with Grover's formula and equation (1) by hand.
 
-Each row's worst figure over the 8 corners, or over the 20 samples at `tt`, on both views. The schematic figures come from `signoff sim signoff/lna.toml BENCH --schematic` at commit 26e3ac8 (the schematic has not changed since), the extracted ones from `signoff run signoff/lna.toml` at commit 87e5689.
+Each row's worst figure over the 8 corners, or over the 20 samples at `tt`, on both views. The schematic figures come from `signoff sim signoff/lna.toml BENCH --schematic` on the schematic with one instance a finger (commit 15fe7b9, `ip3` at 14f4a25), the extracted ones from `signoff run signoff/lna.toml` at commit eb3ccfb, with the present `ip3` bench and the block's substrate solve. The first extracted run (commit 87e5689) read -9.95 dB of S11, 9.09 dB of gain and a mu of 1.028, all at the same corners.
 
 | row | limit | schematic | extracted | corner after extraction |
 |---|---|---|---|---|
-| S11 | at most -10 dB | -14.90 dB | -9.95 dB | `ss_hot` |
-| gain | at least 15 dB | 15.61 dB | 9.09 dB | `ss_hot` |
-| noise figure | at most 3 dB | 1.35 dB | 2.17 dB | `ss_hot` |
-| IIP3 | at least -10 dBm | -8.55 dBm | -0.65 dBm | `ff_hot_low` |
+| S11 | at most -10 dB | -14.67 dB | -10.12 dB | `ss_hot` |
+| gain | at least 15 dB | 13.80 dB | 9.03 dB | `ss_hot` |
+| noise figure | at most 3 dB | 1.46 dB | 2.20 dB | `ss_hot` |
+| IIP3 | at least -10 dBm | -6.15 dBm | -0.96 dBm | `ff_hot_low` |
 | supply current | at most 5 mA | 4.38 mA | 4.36 mA | `ff_hot_high` |
-| stability | at least 1.05 | 1.063 | 1.028 | `ff_cold_high` |
+| stability | at least 1.05 | 1.063 | 1.020 | `ff_cold_high` |
 | IREF headroom | at least 0.2 V | 0.336 V | 0.336 V | `ss_cold` |
-| supply current, 20 samples | at most 5 mA | 4.91 mA | 4.82 mA | `tt` |
-| gain, 20 samples | at least 15 dB | 17.45 dB | 10.46 dB | `tt` |
-| noise figure, 20 samples | at most 3 dB | 1.045 dB | 1.62 dB | `tt` |
-| S11, 20 samples | at most -10 dB | -18.53 dB | -10.68 dB | `tt` |
+| supply current, 20 samples | at most 5 mA | 4.76 mA | 4.82 mA | `tt` |
+| gain, 20 samples | at least 15 dB | 15.19 dB | 10.41 dB | `tt` |
+| noise figure, 20 samples | at most 3 dB | 1.14 dB | 1.64 dB | `tt` |
+| S11, 20 samples | at most -10 dB | -17.48 dB | -10.82 dB | `tt` |
 
-The extracted block misses gain by about 6 dB, stability and, by 0.05 dB, S11. Magic puts about 100 fF of wiring on `dout` (the 16 um drain route and the run to CS), and the tank of Ld, CP and the devices has only about 670 fF at 2.4 GHz, so the output resonance falls by several percent, and the 0.29 nH of the drain route adds to Ld. With the routes' inductance and resistance left out of attempt 0 below, the gain at `tt` was already 12.15 dB against 17.65 dB on the schematic, so the capacitance costs the most. On the input, the gate route's 0.38 nH adds 5 % to Lg and 67 fF of wiring sits on `g1`, which moves the match. The rows stay pending with these figures, for the sign-off to close by changes to the layout or the design.
+The extracted block misses gain by about 6 dB and stability, and meets S11 by 0.12 dB. Magic puts about 100 fF of wiring on `dout` (the 16 um drain route and the run to CS), and the tank of Ld, CP and the devices has only about 670 fF at 2.4 GHz, so the output resonance falls by several percent, and the 0.29 nH of the drain route adds to Ld. With the routes' inductance and resistance left out of attempt 0 below, the gain at `tt` was already 12.15 dB against 17.65 dB on the schematic, so the capacitance costs the most. On the input, the gate route's 0.38 nH adds 5 % to Lg and 67 fF of wiring sits on `g1`, which moves the match. The rows stay pending with these figures, for the sign-off to close by changes to the layout or the design.
 
 Two layouts were run:
 
