@@ -100,7 +100,7 @@ $(BENCHES:%=$(BUILD)/netlists/%.spice): $(BUILD)/netlists/%.spice: benches/%.sch
 
 $(EXTRACTED:%=$(BUILD)/extracted/%.spice): $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlists/%.spice \
 		$(BUILD)/models/inductor2.lib emmcoil/extract.py emmcoil/routes.py emmcoil/placement.py \
-		$$(wildcard cells/$$*/floorplan.csv)
+		$$(wildcard cells/$$*/floorplan.csv cells/$$*/budgets.csv) emmcoil/budgets.py
 	$(PYTHON) -m emmcoil.extract --build $(BUILD) $*
 
 $(BUILD)/extracted/lna.spice: $(BUILD)/routes/lna.json $(SPIRALS:%=$(BUILD)/netlists/%.spice)

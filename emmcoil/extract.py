@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import placement, routes, stack
+from . import budgets, placement, routes, stack
 from . import segments as segmentfile
 from .draw import layers
 from .model import finite_difference, substrate as substratemodel
@@ -636,7 +636,40 @@ def extract(build_dir, cell_name, substrate="VSS", floorplan=None):
     print(f"wrote {target} and {couplings}: {len(elements)} elements from Magic, {len(placed)} spirals, "
           f"{len(leads)} routed leads, {len(pairs)} couplings of spirals, "
           f"Magic's capacitance {magic_capacitance(chr(10).join(elements)) * 1e15:.1f} fF")
+    budget_path = floorplan_of(cell_name).parent / budgets.FILE
+    if budget_path.is_file():
+        for line in budget_lines(build_dir, budget_path, spirals, leads, elements):
+            print(line)
     return target
+
+
+def budget_lines(build_dir, path, spirals, leads, elements):
+    """The report of every budget of a block's table: each route's inductance and its net's wiring."""
+    try:
+        table = budgets.load(path)
+    except budgets.BudgetError as error:
+        raise ExtractError(str(error)) from None
+    kit = stack.cached(build_dir)
+    found = {item.path[0]: (item, nets) for item, nets, _ in spirals if item.path}
+    lines = []
+    for budget in table:
+        if budget.instance not in found:
+            raise ExtractError(f"the budget of the {budget.route} names {budget.instance}, which the block does not place")
+        item, nets = found[budget.instance]
+        name = routes.PORTS[budget.port][0]
+        try:
+            values = routes.parameters(kit, leads, budget.instance, _model(build_dir, item.cell)["figures"]["freq"])
+        except routes.RouteError as error:
+            raise ExtractError(str(error)) from None
+        if name not in values:
+            raise ExtractError(f"the budget of the {budget.route} names {budget.instance} {budget.port}, where the "
+                               f"layout records no route")
+        net = nets[0 if budget.port == "LA" else 1]
+        try:
+            lines.append(budgets.report(budget, net, values[name], budgets.wiring(elements, net)))
+        except budgets.BudgetError as error:
+            raise ExtractError(str(error)) from None
+    return lines
 
 
 def route_parameters(build_dir, leads, item):

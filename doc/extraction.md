@@ -82,6 +82,10 @@ A block's RF routes carry inductance that Magic does not extract, and 0.1 nH bet
 
 The extraction sums each lead's routes into one series branch inside the spiral's `inductor2`: Greenhouse's inductance of its segments as one path (`la`, `lb`), and its resistance by equation (1) at the model's frequency on TopMetal2 and on TopMetal1 (`ra2`, `ra1`, `rb2`, `rb1`), which the model scales with the corner's sheet resistance as it does the spiral's. signoff accepts no inductor of its own in an extracted netlist, so the routes live in the spiral's model, between the port and the lead end (`L8` at LA, `L9` at LB), and are a trace of 1e-18 H on a schematic. A route is thus lumped at its spiral's port, although a part may join it partway: CP and the branch to CS join `dout` within 20 um of `ld`, and the suppressor resistors join RFIN and RFOUT partway along. The coupling file couples each route to every spiral and every other route, with the current of `L8` and `L9` flowing toward the lead, and refuses a coupling outside -1 to 1 or an inductance matrix that is not positive definite. A block whose route record is missing or garbled is not extracted.
 
+## Route budgets
+
+A block whose folder holds a table `budgets.csv` (instance, port, route, inductance in nH, wiring in fF) gets a line for each row after its extraction: the route's inductance at that spiral's port, as the extraction writes it, and Magic's wiring capacitance on the port's net, the sum of Magic's capacitors with the net on one side, each against its budget with "within" or "over". A table that does not parse, a row that names an instance the block does not place, or a port where the layout records no route stops the extraction. The budgets only report, so a block over budget still extracts.
+
 ## Limits
 
 Spiral cells placed more than one level down, scaled or turned by other angles are refused. Magic's wiring capacitance is written as it comes, and the spirals' shunt branches are the model's, so the capacitance between the metal of two spirals is not in the netlist.

@@ -243,6 +243,15 @@ The layout script records every RF route as segments along its centre line in `b
 
 The kit's full DRC deck through `signoff run signoff/lna.toml --only drc` reports no violation on `lna` (at commit f6ce7ed). The kit's LVS deck extracts the shielded spirals as no device, so the `lvs` item of `lna` stands as a `tool:` row. The same LVS on `build/lvs/lna.gds`, the block without its shields' GatPoly (`signoff run signoff/lna_lvs.toml --only lvs`), matches all 24 devices and the 5 ports (at commit f6ce7ed). `python -m emmcoil.checks.placed --build build lna` cuts each placed spiral out of the flat block, with whatever of the block's wiring lies over it, and runs the shield and spiral checks on it, and the loop check runs on the whole block. Both pass on `lna` and run in `make checks`.
 
+The compact floorplan that follows must bring the two routes that set the tanks within the budgets of `cells/lna/budgets.csv`, which the extraction prints after it writes the netlist. On the present layout they read (`make` at commit 2d1c347, `emmcoil.extract lna`):
+
+| route | net | inductance | budget | Magic's wiring | budget |
+|---|---|---|---|---|---|
+| gate route, `lg`'s LB to M1's gate | `XLG_LB` (`g1`) | 0.383 nH | 0.1 nH | 77.6 fF | 39 fF |
+| drain route, M2's drain to `ld`'s LB and CP | `XLD_LB` (`dout`) | 0.289 nH | 0.1 nH | 99.8 fF | 50 fF |
+
+The wiring is every capacitor of Magic's with the net on one side. All four are over budget, and the extraction prints "over" for each without failing, because the budgets bind the floorplan, not the present one.
+
 The row-end dummies are in the schematic as well. With them, every row still holds on the schematic at every corner (`signoff sim signoff/lna.toml sp --schematic`, `stab` and `op` at commit f6ce7ed): gain 15.61 dB at worst (`ss_hot`), S11 -14.90 dB at worst (`ff_hot_low`), NF 1.35 dB at worst (`ss_hot`), mu 1.063 at worst (`ff_cold_high`) IIP3 -8.55 dBm at worst (`ff_hot_low`, `ip3`) and the supply current 4.38 mA at worst (`ff_hot_high`).
 
 ## Results after extraction
