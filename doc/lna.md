@@ -334,6 +334,28 @@ At `tt` the new bench reads IM3 at -126.80 dBm at -45 dBm a tone, over a floor o
 |---|---|---|---|---|---|---|---|---|
 | IIP3, dBm | 1.487 | 0.443 | 0.070 | -0.977 | 1.959 | 1.704 | 2.129 | 0.390 |
 
+## Compact floorplan
+
+The routes must come down before a retune can reach the rows, so the next layout places M1, M2 and the input and output MIMs between `lg`, `ls` and `ld`, each spiral turned so that its leads face them. Five candidates are in `cells/lna/candidates/` in the floorplan's own format. In each, `lg` (turned by 90 degrees) faces `ld` (turned by 270 degrees) across a vertical slot, `ls` sits in the slot under the devices with its leads up, M1 sits on `ls`'s LA lead, M2 just outside `ld`'s ring, and the suppressors at the left and right edges. They differ in the slot's width, in how far `ld` is lowered and in whether `ls` is mirrored. You print the coupling of every pair of a candidate with
+
+    build/venv/bin/python benches/couplings.py cells/lna/candidates/D.csv
+
+and these figures come from that script at commit d9b69b0:
+
+| pair | one row (present) | A | B | C | D | E |
+|---|---|---|---|---|---|---|
+| Lg, Ls | -0.0123 | -0.0159 | +0.0142 | -0.0159 | -0.0159 | +0.0142 |
+| Lg, Ld | -0.0023 | -0.0028 | -0.0028 | -0.0028 | -0.0022 | -0.0022 |
+| Lg, input `lp` | -0.0074 | -0.0107 | -0.0107 | -0.0107 | -0.0107 | -0.0107 |
+| Ls, Ld | -0.0136 | -0.0118 | +0.0127 | -0.0095 | -0.0075 | +0.0079 |
+| Ld, output `lp` | -0.0044 | -0.0044 | -0.0044 | -0.0046 | -0.0044 | -0.0044 |
+
+Every other pair is under 0.0005 in every candidate. Every candidate holds |k| between Lg and Ld under the 0.005 that the input match at `ff_cold_high` allows (about 0.5 dB of S11 for every 0.001).
+
+Estimates of the routes, from straight TopMetal2 bars of the routes' lengths on a sketch of the device places (Greenhouse, 10 um wide), put the gate route at 0.063 nH (0.086 nH where `ls` is mirrored) and the drain route at 0.031 to 0.050 nH, against 0.383 and 0.289 nH today, but only with M2 apart from M1, because M2 stacked on M1 makes the drain route 0.13 to 0.22 nH. The route from M1's drain to M2's source (`d1`, 0.06 to 0.12 nH) then lies at the cascode node, whose impedance is about 1/gm of M2, so it should cost little. The VSS return up the slot is about 0.14 nH against 0.095 nH today, over the 0.1 nH that the source loop was checked with, and the RF ports' routes grow to 0.75 and 0.9 nH because the suppressors move to the edges. Neither is drawn or simulated yet.
+
+D is the candidate to draw. It has the least coupling between Lg and Ld, it lowers the mutual of the input loop (Lg, Ls and the input `lp` together) to Ld from -0.046 to -0.032 nH without turning any coupling's sign, and its 60 um gap between the rings of `ls` and `ld` keeps `ld`'s `rsub` at 0.86 times its cell's figure with the rings alone, against 0.80 times in A to C, where the rings sit 9.5 um apart. Mirroring `ls` (B and E) cancels the input loop's mutual to Ld, but makes the mutual of Lg and Ls positive, which adds about 0.07 nH of degeneration, so E is kept as the fallback if the retune shows that S11 at `ff_cold_high` follows the input loop's mutual rather than k between Lg and Ld alone. The route estimates and the `rsub` ratios come from study scripts outside the repository, and no candidate has been drawn, extracted or retuned.
+
 ## Plots
 
 `doc/lna_plots.py` runs the sign-off's `sp` and `stab` decks again over a wider sweep and draws these plots, and KLayout draws the layout. You make them after `signoff run signoff/lna.toml` with `build/venv/bin/python doc/lna_plots.py` (matplotlib comes with the package's `doc` extra). The plots below come from the sign-off run of `.ci/run` at commit 0e5b641, on the extracted netlist.
