@@ -197,20 +197,20 @@ def read_ring(ring):
     return [_box(box, f"ring box {index}") for index, box in enumerate(ring)]
 
 
-def returned(electrode, ring, stack):
+def returned(electrode, ring, stack, margin=None):
     """The branch through the epitaxial layer and the bulk from a surface electrode (a region in database
     units) to the ring's taps, by the finite-difference solve.
 
     RSi is the solve's resistance at the layers' resistivities, CSi silicon's permittivity times its
     conductance at unit conductivity, and `bulk` the share of the loss in the bulk, which is also the
-    share of RSi that moves with the bulk's resistivity.
+    share of RSi that moves with the bulk's resistivity. `margin` is the solve's, its default where None.
     """
     boxes = read_ring(ring)
     if not isinstance(stack, Stack):
         raise SubstrateError(f"no layer stack given ({type(stack).__name__})")
     try:
         permittivities = {layer[2] for layer in finite_difference.layers_of(stack)}
-        solution = finite_difference.conductance(electrode, boxes, stack)
+        solution = finite_difference.conductance(electrode, boxes, stack, margin=margin)
     except finite_difference.SolveError as error:
         raise SubstrateError(str(error)) from None
 
@@ -468,14 +468,4 @@ def block_plate(shield, stack, trans, taps):
     if not isinstance(stack, Stack):
         raise SubstrateError(f"no layer stack given ({type(stack).__name__})")
     electrode = placed_electrode(shield, stack, trans)
-    margin = block_margin(electrode, boxes, stack)
-    try:
-        permittivities = {layer[2] for layer in finite_difference.layers_of(stack)}
-        solution = finite_difference.conductance(electrode, boxes, stack, margin=margin)
-    except finite_difference.SolveError as error:
-        raise SubstrateError(str(error)) from None
-    if len(permittivities) != 1:
-        raise SubstrateError("the epitaxial layer and the bulk differ in permittivity, which the solve's "
-                             "capacitance does not take")
-    return Branch(rsi=solution.resistance, csi=solution.capacitance(permittivities.pop()), bulk=solution.bulk,
-                  area=electrode.area() * DBU ** 2)
+    return returned(electrode, boxes, stack, margin=block_margin(electrode, boxes, stack))
