@@ -1,10 +1,10 @@
 # Budgets of a block's RF routes
 
-import csv
 import dataclasses
 import math
 import re
-from pathlib import Path
+
+from . import placement
 
 FILE = "budgets.csv"
 COLUMNS = ("instance", "port", "route", "inductance_nh", "wiring_ff")
@@ -37,18 +37,8 @@ def _limit(text, what, scale):
 
 def load(path):
     """The budgets of a block's routes from its table, in the order given."""
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"budget table {path} does not exist")
-    rows = [line for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
-    reader = csv.DictReader(rows)
-    if tuple(reader.fieldnames or ()) != COLUMNS:
-        raise BudgetError(f"{path} must have the columns {', '.join(COLUMNS)}, not {reader.fieldnames}")
     found = []
-    for number, row in enumerate(reader, 2):
-        where = f"{path} row {number}"
-        if None in row or None in row.values():
-            raise BudgetError(f"{where} does not have {len(COLUMNS)} fields")
+    for where, row in placement.table(path, COLUMNS, BudgetError, "budget table"):
         if row["port"] not in PORTS:
             raise BudgetError(f"{where}: the port must be one of {', '.join(PORTS)}, not {row['port']!r}")
         found.append(Budget(row["instance"], row["port"], row["route"],

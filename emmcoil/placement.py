@@ -69,20 +69,29 @@ def move(segment, trans):
                                end=(round(end.x, 6), round(end.y, 6)))
 
 
-def read_floorplan(path):
-    """The rows of a floorplan table: (instance, cell, DTrans), in the order given."""
+def table(path, columns, error, what):
+    """(where, row) of every row of a comma-separated table with the given columns, skipping blank lines and
+    lines that start with #; `error` is raised for a missing file, other columns or a row of other length."""
     path = Path(path)
     if not path.is_file():
-        raise PlacementError(f"floorplan {path} does not exist")
+        raise error(f"{what} {path} does not exist")
     rows = [line for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
     reader = csv.DictReader(rows)
-    if tuple(reader.fieldnames or ()) != COLUMNS:
-        raise PlacementError(f"{path} must have the columns {', '.join(COLUMNS)}, not {reader.fieldnames}")
-    found, names = [], set()
+    if tuple(reader.fieldnames or ()) != columns:
+        raise error(f"{path} must have the columns {', '.join(columns)}, not {reader.fieldnames}")
+    found = []
     for number, row in enumerate(reader, 2):
         where = f"{path} row {number}"
         if None in row or None in row.values():
-            raise PlacementError(f"{where} does not have exactly the {len(COLUMNS)} columns {', '.join(COLUMNS)}")
+            raise error(f"{where} does not have exactly the {len(columns)} columns {', '.join(columns)}")
+        found.append((where, row))
+    return found
+
+
+def read_floorplan(path):
+    """The rows of a floorplan table: (instance, cell, DTrans), in the order given."""
+    found, names = [], set()
+    for where, row in table(path, COLUMNS, PlacementError, "floorplan"):
         try:
             x, y = float(row["x"]), float(row["y"])
             rotation, mirror = int(row["rotation"]), int(row["mirror"])

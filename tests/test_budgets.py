@@ -30,7 +30,7 @@ def test_the_lna_table_reads(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     (TABLE.replace("inductance_nh", "inductance"), "must have the columns"),
-    (TABLE.replace("XLD,LB,drain route,0.1,50", "XLD,LB,drain route,0.1"), "does not have 5 fields"),
+    (TABLE.replace("XLD,LB,drain route,0.1,50", "XLD,LB,drain route,0.1"), "does not have exactly the 5 columns"),
     (TABLE.replace("XLD,LB,", "XLD,LC,"), "port must be one of"),
     (TABLE.replace(",0.1,50", ",-0.1,50"), "must be above zero"),
     (TABLE.replace(",0.1,50", ",0.1,fifty"), "must be a number"),
