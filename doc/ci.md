@@ -32,3 +32,7 @@ The `ip3` bench runs two levels of 18,758 time points at every corner unless the
 
 The other corners took 46 to 54 s with the `--only spec` run in its last minutes. The longest run, 104 s at `ss_cold`, sets the bench's `minutes` to 6, over three times it. An `sp` run under load takes 24 to 26 s, so the bench stays under 8 of them. At commit 15082fe the old bench (four levels of 60 ns at 1 ps) took 262 s at `tt` and 298 s at `ss_cold` on the same cores, about 24 times a quiet `sp` run. Inside the two `--only spec` runs each `ip3` corner took 37 to 87 s.
 
+
+## Unpinned run with the block's substrate solve
+
+`.ci/run` on a clean clone of commit 2d1c347, with an empty HOME and all eight cores of the machine while another job held four of them, ended with exit 0 after 1063 s. Building every view took about 280 s, most of it the three block solves of the substrate under the shields tied to LA, which run side by side in one process each and take about 3 minutes and 3.7 GB each. pytest took 422 s (738 passed, 2 expected failures), the LNA's sign-off 274 s, the LVS without the shields 19 s and the primitives 54 s. This run was not pinned to two cores, so it does not replace the table above. On two cores the three solves share two cores, and pytest is over its 5 minutes already.
