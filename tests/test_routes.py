@@ -66,7 +66,7 @@ def test_every_lead_of_the_rf_path_is_routed(record):
     found = {(item.instance, item.port): item.names for item in routes.load(record, INSTANCES)}
     print(found)
     assert found[("XLS", "LA")] == ["s1"] and found[("XLS", "LB")] == ["ls_vss"]
-    assert found[("XLG", "LB")] == ["g1", "g1_under_vss"] and found[("XLD", "LB")] == ["dout"]
+    assert found[("XLG", "LB")] == ["g1"] and found[("XLD", "LB")] == ["dout"]
     assert found[("XLD", "LA")] == ["vdd"]
 
 

@@ -21,19 +21,11 @@ FINGER = 4.0
 LENGTH = 0.13
 BUS = 2.0
 
-# Heights of the device band, under every spiral's ring
-M1_Y = -216.0
-M2_Y = -236.0
-BIAS_Y = -300.0
-VSS_BUS = (-266.0, -262.0)
-# CS sits just right of ld's VDD lead, so that the tank node dout reaches it in a short run
-CS_X = 745.0
-IREF_X = 410.0
-N3_X = 415.0
-EDGE = {"left": -420.0, "right": 1200.0, "bottom": -345.0}
+# Margins of the block outside the spirals' rings, in um
+MARGIN = {"left": 38.0, "right": 38.0, "bottom": 18.0, "top": 26.0}
 
-# Ring ties: x offset of each spiral's tie from its centre, clear of its leads and of the routes below
-TIE_OFFSET = {"XLPI": 60.0, "XLG": -40.0, "XLS": -60.0, "XLD": -60.0, "XLPO": -60.0}
+# Ring ties to the VSS bus: x offset of each spiral's tie from its centre, on the ring's top side
+TIE_OFFSET = {"XLPI": -57.0, "XLG": -40.0, "XLD": -80.0, "XLPO": 58.0}
 
 
 class Block:
@@ -66,10 +58,14 @@ class Block:
         """A Manhattan run of `width` um through points, each bend filled. A run that `lead` (instance, port)
         names is recorded as segments along its centre line, as a spiral records its turns, from that
         spiral's lead outward; the extraction puts its inductance in series with that lead."""
+        points = [(round(x, 6), round(y, 6)) for x, y in points]
+        points = [point for number, point in enumerate(points) if number == 0 or point != points[number - 1]]
         half = width / 2
         conductor = self.kit.conductor(layer)
         metal = Layer(layer, width, conductor.thickness, conductor.bottom)
         segments = []
+        if len(points) < 2:
+            raise ValueError(f"route {name} runs off the axes or not at all at {points}")
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             if (x1 != x2 and y1 != y2) or (x1, y1) == (x2, y2):
                 raise ValueError(f"route {name} runs off the axes or not at all from {(x1, y1)} to {(x2, y2)}")
@@ -88,10 +84,35 @@ class Block:
     def place(self, module, origin, **arguments):
         return module.draw(self.cell, origin=origin, **arguments)
 
-    def row(self, sequence, origin, ties=False):
+    def row(self, sequence, origin, mirror=False):
+        """A row of fingers with its lower left corner at origin, or, mirrored, its upper left corner there
+        with the source bus at the bottom."""
         drawing = Drawing()
-        ports = mos.row(drawing, sequence, FINGER, LENGTH, "top", ties, BUS)
-        return drawing.place(self.cell, origin, ports)
+        ports = mos.row(drawing, sequence, FINGER, LENGTH, "top", False, BUS)
+        if not mirror:
+            return drawing.place(self.cell, origin, ports)
+        part = self.layout.create_cell("row")
+        ports = drawing.place(part, (0.0, 0.0), ports)
+        trans = db.DTrans(0, True, *origin)
+        self.cell.insert(db.DCellInstArray(part.cell_index(), trans)).flatten()
+        self.layout.delete_cell(part.cell_index())
+        moved = {}
+        for port, (layer, (x1, y1, x2, y2)) in ports.items():
+            box = trans * db.DBox(x1, y1, x2, y2)
+            moved[port] = (layer, (round(box.left, 6), round(box.bottom, 6), round(box.right, 6), round(box.top, 6)))
+        return moved
+
+
+@dataclasses.dataclass
+class Frame:
+    """A placed spiral in the block: its ring's box, its leads' end points and width, and the way they face."""
+
+    cell: str
+    centre: tuple
+    ring: object
+    leads: dict
+    width: float
+    facing: tuple
 
 
 def load_spirals(layout, build_dir):
@@ -104,24 +125,37 @@ def load_spirals(layout, build_dir):
 
 
 def spiral_frame(layout, build_dir, floorplan):
-    """Each placed spiral's leads and ring bottom in the block, by instance name."""
+    """Each placed spiral's Frame in the block, by instance name.
+
+    A spiral cell draws its leads down from its turns to the bottom of its TopMetal2, labelled LA and LB,
+    so the ends and the way out follow from the cell and the floorplan's turn and mirror."""
     frames = {}
     for name, cell, trans in placement.read_floorplan(floorplan):
         found = layout.cell(cell)
+        if found is None:
+            raise placement.PlacementError(f"the floorplan places {cell} as {name}, but the layout holds no cell {cell}")
+        metal = db.Region(found.begin_shapes_rec(layout.find_layer(*layers.LAYERS["Metal1"])))
+        top_metal = db.Region(found.begin_shapes_rec(layout.find_layer(*layers.LAYERS["TopMetal2"])))
+        bottom = top_metal.bbox().bottom
         texts = {}
-        for layer in ("TopMetal2.text",):
-            index = layout.find_layer(*layers.LAYERS[layer])
-            for shape in found.shapes(index).each():
-                if shape.is_text():
-                    point = trans * db.DPoint(shape.text.x * DBU, shape.text.y * DBU)
-                    texts[shape.text.string] = (round(point.x, 3), round(point.y, 3))
-        metal = db.Region(found.begin_shapes_rec(layout.find_layer(*layers.LAYERS["Metal1"]))).bbox()
-        top_metal = db.Region(found.begin_shapes_rec(layout.find_layer(*layers.LAYERS["TopMetal2"]))).bbox()
-        ring = (trans * db.DBox(metal.left * DBU, metal.bottom * DBU, metal.right * DBU, metal.top * DBU))
-        leads = (trans * db.DBox(top_metal.left * DBU, top_metal.bottom * DBU, top_metal.right * DBU,
-                                 top_metal.top * DBU)).bottom
-        frames[name] = {"cell": cell, "centre": (trans.disp.x, trans.disp.y), "ring": ring, "lead_end": leads,
-                        "LA": texts["LA"][0], "LB": texts["LB"][0]}
+        for shape in found.shapes(layout.find_layer(*layers.LAYERS["TopMetal2.text"])).each():
+            if shape.is_text():
+                texts[shape.text.string] = shape.text.x
+        if sorted(texts) != ["LA", "LB"]:
+            raise placement.PlacementError(f"{cell} labels {sorted(texts)} on TopMetal2, not LA and LB")
+
+        # Measure the lead's width where it ends
+        ends = (top_metal & db.Region(db.Box(-10 ** 9, bottom, 10 ** 9, bottom + 100))).merged()
+        piece = next(polygon.bbox() for polygon in ends.each() if polygon.bbox().left < texts["LB"] < polygon.bbox().right)
+
+        leads = {}
+        for port, x in texts.items():
+            point = trans * db.DPoint(x * DBU, bottom * DBU)
+            leads[port] = (round(point.x, 6), round(point.y, 6))
+        way = trans * db.DVector(0.0, -1.0)
+        ring = trans * metal.bbox().to_dtype(DBU)
+        frames[name] = Frame(cell, (trans.disp.x, trans.disp.y), ring, leads, round(piece.width() * DBU, 6),
+                             (round(way.x), round(way.y)))
     return frames
 
 
@@ -131,254 +165,323 @@ def draw(cell, build_dir, floorplan):
     rows = placement.read_floorplan(floorplan)
     placement.place(layout, cell, rows)
     frame = spiral_frame(layout, build_dir, floorplan)
-    lead = {name: {"LA": frame[name]["LA"], "LB": frame[name]["LB"]} for name in frame}
-    end = {name: frame[name]["lead_end"] for name in frame}
-    widths = {"XLG": 12.0, "XLS": 24.0, "XLD": 16.0, "XLPI": 10.0, "XLPO": 10.0}
+    rings = [item.ring for item in frame.values()]
+    edge = {"left": min(ring.left for ring in rings) - MARGIN["left"],
+            "right": max(ring.right for ring in rings) + MARGIN["right"],
+            "bottom": min(ring.bottom for ring in rings) - MARGIN["bottom"],
+            "top": max(ring.top for ring in rings) + MARGIN["top"]}
 
-    # VSS bus and ring ties
-    vss_low, vss_high = VSS_BUS
-    block.box("Metal1", EDGE["left"] + 10, vss_low, EDGE["right"] - 10, vss_high)
-    for name, item in frame.items():
-        x = item["centre"][0] + TIE_OFFSET[name]
-        block.box("Metal1", x - 1.5, vss_low, x + 1.5, item["ring"].bottom + 1.0)
+    # VSS bus over the rings' tops, one tie a ring
+    bus = (edge["top"] - 18.0, edge["top"] - 14.0)
+    block.box("Metal1", edge["left"] + 10.0, bus[0], edge["right"] - 10.0, bus[1])
+    for name, offset in TIE_OFFSET.items():
+        ring = frame[name].ring
+        x = frame[name].centre[0] + offset
+        block.box("Metal1", x - 1.5, ring.top - 1.0, x + 1.5, bus[0] + 1.0)
 
-    # Input: RFIN pin, its suppressor and bleed, and CIN
-    rfin_x = lead["XLPI"]["LA"]
-    pin_x = lead["XLPI"]["LB"]
-    block.route("rfin_lead", "RFIN", "TopMetal2", 10.0, [(rfin_x, end["XLPI"]), (rfin_x, -135.0)], ("XLPI", "LA"))
-    block.stack((rfin_x - 5, -140.0, rfin_x + 5, -130.0), "TopMetal1", "TopMetal2")
-    block.route("rfin", "RFIN", "TopMetal1", 10.0, [(rfin_x, -135.0), (EDGE["left"] + 5, -135.0)], ("XLPI", "LA"))
-    block.stack((EDGE["left"], -140.0, EDGE["left"] + 10, -130.0), "TopMetal1", "TopMetal2")
-    block.label("TopMetal2", "RFIN", EDGE["left"] + 5, -135.0)
-    block.box("TopMetal1", -362.0, -200.0, -352.0, -130.0)
-
-    rsi = block.place(resistor, (-330.0, -222.0), w=10.0, l=1.0)
-    rbi = block.place(resistor, (-352.0, -242.0), w=1.0, l=4.0)
-    spine = (-358.0, -356.0)
-    block.box("Metal1", spine[0], rbi["PLUS"][1][1], spine[1], -196.0)
-    block.stack((spine[0] - 1.0, -200.0, spine[1] + 1.0, -196.0), "Metal1", "TopMetal1")
-    for ports in (rsi, rbi):
-        x1, y1, x2, y2 = ports["PLUS"][1]
-        block.box("Metal1", spine[0], y1, x2, y2)
-    x1, y1, x2, y2 = rbi["MINUS"][1]
-    block.box("Metal1", x1, y1, x2 + 3.0, y2)
-    block.box("Metal1", x2 + 1.0, vss_low, x2 + 3.0, y2)
-    x1, y1, x2, y2 = rsi["MINUS"][1]
-    block.box("Metal1", x1, y1, pin_x + 3.0, y2)
-    block.stack((pin_x - 3.0, y1 - 1.0, pin_x + 3.0, y1 + 1.0), "Metal1", "TopMetal2")
-
-    cin = block.place(mim, (-222.0, -247.0), w=50.0, l=50.0)
-    block.route("pin", "pin", "TopMetal2", 10.0, [(pin_x, end["XLPI"]), (pin_x, -236.0), (-228.0, -236.0)],
-                ("XLPI", "LB"))
-    plate = cin["PLUS"][1]
-    block.box("TopMetal1", -233.0, -241.0, plate[0] + 1.0, -231.0)
-    block.stack((-233.0, -241.0, -225.0, -231.0), "TopMetal1", "TopMetal2")
-
-    # a1: CIN's bottom plate to lg's LA, under g1
-    bottom = cin["MINUS"][1]
-    a1_x = lead["XLG"]["LA"]
-    block.box("Metal5", bottom[2] - 5.0, bottom[3] - 0.5, -150.0, -176.0)
-    block.stack((-160.0, -186.0, -150.0, -176.0), "Metal5", "TopMetal1")
-    block.route("a1_lead", "a1", "TopMetal2", 12.0, [(a1_x, end["XLG"]), (a1_x, -181.0)], ("XLG", "LA"))
-    block.stack((a1_x - 6.0, -186.0, a1_x + 6.0, -176.0), "TopMetal1", "TopMetal2")
-    block.route("a1", "a1", "TopMetal1", 10.0, [(a1_x, -181.0), (-155.0, -181.0)], ("XLG", "LA"))
-
-    # M1 and M3 side by side with dummies, M2 under M1, substrate ties on both sides
-    m1 = block.row([mos.dummy()] + mos.units("M1", 28) + [mos.dummy()], (382.0, M1_Y))
-    m3 = block.row([mos.dummy()] + mos.units("M3", 1) + [mos.dummy()], (400.36, M1_Y))
-    m2 = block.row(mos.units("M2", 36), (386.0, M2_Y))
-    for x in (374.0, 408.0):
-        block.place(tap, (x, M2_Y), width=2.0, length=M1_Y + 9.0 - M2_Y)
-        block.box("Metal1", x, vss_low, x + 2.0, M2_Y + 1.0)
-
-    # s1: ls's LA to M1's sources, and CEX across M1's gate and source
-    s1_x = lead["XLS"]["LA"]
-    source = m1["S"][1]
-    block.stack((source[0], source[1], source[2], source[3] + 3.0), "Metal1", "TopMetal2")
-    # Keep s1 5 um off the VSS lead below the lead ends, where both run on past 50 um (TM2.bR)
-    block.route("s1", "s1", "TopMetal2", 20.0, [(s1_x + 2.0, end["XLS"]), (s1_x + 2.0, -199.0)], ("XLS", "LA"))
-    block.box("TopMetal2", s1_x - 8.0, source[1], source[2], -199.0)
-    cex = block.place(mim, (315.0, -205.0), w=11.75, l=11.75)
-    plate = cex["MINUS"][1]
-    block.box("Metal5", plate[2] - 1.0, -200.0, s1_x - 2.0, -194.0)
-    block.stack((s1_x - 7.0, -200.0, s1_x - 2.0, -194.0), "Metal5", "TopMetal2")
-    plate = cex["PLUS"][1]
-    block.box("TopMetal1", 316.0, -224.0, 326.0, plate[1] + 1.0)
-
-    # VSS: ls's LB straight down to the pin, joined to the bus on the way
-    vss_x = lead["XLS"]["LB"]
-    block.route("ls_vss", "VSS", "TopMetal2", widths["XLS"], [(vss_x, end["XLS"]), (vss_x, EDGE["bottom"] + 12.0)],
-                ("XLS", "LB"))
-    block.stack((vss_x - 12.0, vss_low, vss_x + 12.0, vss_high), "Metal1", "TopMetal2")
-    block.label("TopMetal2", "VSS", vss_x, EDGE["bottom"] + 5.0)
-
-    # g1: lg's LB to M1's gate, with RB from IREF
-    g1_x = lead["XLG"]["LB"]
-    gate = m1["G"][1]
-    block.box("Metal1", 378.0, -224.0, gate[2], gate[3])
-    block.stack((378.0, -224.0, gate[2], -214.0), "Metal1", "TopMetal1")
-    block.route("g1", "g1", "TopMetal2", 10.0, [(g1_x, end["XLG"]), (g1_x, -219.0), (324.0, -219.0)], ("XLG", "LB"))
-    block.stack((319.0, -224.0, 329.0, -214.0), "TopMetal1", "TopMetal2")
-    block.route("g1_under_vss", "g1", "TopMetal1", 10.0, [(324.0, -219.0), (377.0, -219.0)], ("XLG", "LB"))
-    rb = block.place(resistor, (365.0, -252.0), w=0.5, l=20.0)
-    block.join(rb["MINUS"][1], 364.5, 366.5, -222.0, (364.5, -226.0, 366.5, -222.0), "TopMetal1")
-    block.join(rb["PLUS"][1], 364.5, 366.5, -256.5, (364.5, -256.5, 366.5, -254.5), "Metal3")
-    block.box("Metal3", 364.5, -256.5, IREF_X + 1.0, -254.5)
-    block.stack((IREF_X - 1.0, -256.5, IREF_X + 1.0, -254.5), "Metal2", "Metal3")
-
-    # d1: M1's drains straight down to M2's sources
-    drain = m1["D:M1"][1]
-    block.box("Metal1", 386.65, m2["S"][1][1], drain[2], drain[3])
-
-    # M3: gate and drain out under the row, source to the right tie
-    gate = m3["G"][1]
-    block.box("Metal1", gate[0], -219.0, gate[2], gate[3])
-    block.box("Metal1", 399.0, -221.0, 401.0, -218.5)
-    block.stack((399.0, -221.0, 401.0, -219.0), "Metal1", "Metal2")
-    block.box("Metal2", 399.0, -221.0, IREF_X + 1.0, -219.0)
-    drain = m3["D:M3"][1]
-    block.box("Metal1", 401.5, -218.0, 402.5, drain[1])
-    block.stack((401.5, -218.0, 402.5, -216.5), "Metal1", "Metal2")
-    block.box("Metal2", 401.5, -218.0, N3_X + 1.0, -216.5)
-    source = m3["S"][1]
-    block.box("Metal1", 402.0, -209.1, 410.0, source[3])
-
-    # dout: M2's drains to ld's LB, to CP and on to CS
-    drain = m2["D:M2"][1]
-    block.box("Metal1", drain[0], -248.0, drain[2], drain[3])
-    block.stack((drain[0], -248.0, drain[2], -238.0), "Metal1", "TopMetal2")
-    dout_x = lead["XLD"]["LB"]
-    block.route("dout", "dout", "TopMetal2", widths["XLD"],
-                [(dout_x, end["XLD"]), (dout_x, -190.0), (690.0, -190.0), (690.0, -243.0), (drain[0], -243.0)],
-                ("XLD", "LB"))
-    block.stack((682.0, -205.0, 698.0, -195.0), "TopMetal1", "TopMetal2")
-    block.route("dout_cs", "dout", "TopMetal1", 10.0, [(CS_X + 5.0, -200.0), (690.0, -200.0)], ("XLPO", "LB"))
-
-    # VDD: ld's LA down to the pin, with CP from dout
-    vdd_x = lead["XLD"]["LA"]
-    block.route("vdd", "VDD", "TopMetal2", widths["XLD"], [(vdd_x, end["XLD"]), (vdd_x, EDGE["bottom"] + 8.0)],
-                ("XLD", "LA"))
-    block.label("TopMetal2", "VDD", vdd_x, EDGE["bottom"] + 5.0)
-    cp = block.place(mim, (706.0, -225.0), w=2.5, l=2.5)
-    plate = cp["MINUS"][1]
-    block.box("Metal5", plate[0] + 1.0, plate[1], vdd_x - 4.0, plate[3])
-    block.stack((vdd_x - 8.0, plate[1] - 0.5, vdd_x - 4.0, plate[3] + 0.5), "Metal5", "TopMetal2")
-    plate = cp["PLUS"][1]
-    block.box("TopMetal1", 694.0, plate[1], plate[2], plate[3] + 0.5)
-    block.stack((692.0, plate[1] - 1.0, 697.0, plate[3] + 1.5), "TopMetal1", "TopMetal2")
-
-    # Output: CS, the suppressor and bleed, and RFOUT
-    cs = block.place(mim, (CS_X, -215.0), w=15.2, l=15.2)
-    plate = cs["MINUS"][1]
-    block.box("Metal5", plate[2] - 1.0, -212.0, CS_X + 35.0, -202.0)
-    block.stack((CS_X + 25.0, -212.0, CS_X + 35.0, -202.0), "Metal5", "TopMetal2")
-    pout_x = lead["XLPO"]["LB"]
-    rfout_x = lead["XLPO"]["LA"]
-    block.route("pout", "pout", "TopMetal2", 10.0, [(pout_x, end["XLPO"]), (pout_x, -207.0), (CS_X + 30.0, -207.0)],
-                ("XLPO", "LB"))
-    block.box("TopMetal2", pout_x - 5.0, -236.0, pout_x + 5.0, -207.0)
-    block.route("rfout", "RFOUT", "TopMetal2", 10.0,
-                [(rfout_x, end["XLPO"]), (rfout_x, -135.0), (EDGE["right"] - 5.0, -135.0)], ("XLPO", "LA"))
-    block.label("TopMetal2", "RFOUT", EDGE["right"] - 5.0, -135.0)
-    block.box("TopMetal2", 1108.0, -199.0, 1118.0, -130.0)
-    rso = block.place(resistor, (1095.0, -235.0), w=10.0, l=1.0)
-    rbo = block.place(resistor, (1118.0, -252.0), w=1.0, l=8.5)
-    spine = (1112.0, 1114.0)
-    block.box("Metal1", spine[0], rbo["PLUS"][1][1], spine[1], -197.0)
-    block.stack((spine[0] - 1.0, -199.0, spine[1] + 1.0, -195.0), "Metal1", "TopMetal2")
-    x1, y1, x2, y2 = rso["PLUS"][1]
-    block.box("Metal1", x1, y1, spine[1], y2)
-    x1, y1, x2, y2 = rbo["PLUS"][1]
-    block.box("Metal1", spine[0], y1, x2, y2)
-    x1, y1, x2, y2 = rbo["MINUS"][1]
-    block.box("Metal1", x1, y1, x2 + 4.0, y2)
-    block.box("Metal1", x2 + 2.0, vss_low, x2 + 4.0, y2)
-    x1, y1, x2, y2 = rso["MINUS"][1]
-    block.box("Metal1", pout_x - 3.0, y1, x2, y2)
-    block.stack((pout_x - 3.0, y1 - 1.0, pout_x + 3.0, y1 + 1.0), "Metal1", "TopMetal2")
-
-    # Bias: M4, M5, M6, RV and CV under the VSS bus
-    bias(block, m2, vss_low, vdd_x)
-
-    # Write the route record
+    core = source_loop(block, frame, edge, bus)
+    output = cascode(block, frame, core)
+    bias(block, frame, edge, core, output)
+    input_network(block, frame, edge, bus)
+    output_network(block, frame, edge, bus, output)
     return block
 
 
-def bias(block, m2, vss_low, vdd_x):
-    """The reference branch and the cascode bias under the VSS bus, with RV and CV from VDD."""
-    low = -290.0
-    m4 = block.place(mos, (430.0, low), fingers=1, w=5.14, l=LENGTH, ties=False)
-    m6 = block.place(mos, (440.0, low), fingers=1, w=1.0, l=LENGTH, ties=False)
-    m5 = block.place(mos, (450.0, low), fingers=1, w=1.0, l=LENGTH, ties=False)
-    block.place(tap, (426.0, -298.0), width=30.0, length=2.0)
-    block.box("Metal1", 452.0, -296.0, 455.0, -262.0)
+def source_loop(block, frame, edge, bus):
+    """M1 and M3 on ls's LA lead with their ties, s1 and CEX, the VSS route up the slot, g1 and RB."""
+    ls, lg = frame["XLS"], frame["XLG"]
+    s1_x, s1_y = ls.leads["LA"]
+    vss_x, vss_y = ls.leads["LB"]
+    ring_top = ls.ring.top
+
+    # M1 and M3 side by side, mirrored so that the source bus faces ls's lead
+    x0 = s1_x - 8.18
+    top = s1_y + 24.71
+    m1 = block.row([mos.dummy()] + mos.units("M1", 28) + [mos.dummy()], (x0, top), mirror=True)
+    m3_x = x0 + 18.36
+    m3 = block.row([mos.dummy()] + mos.units("M3", 1) + [mos.dummy()], (m3_x, top), mirror=True)
+    for x in (x0 - 8.0, m3_x + 7.64):
+        block.place(tap, (x, top - 11.0), width=2.0, length=12.0)
+        block.box("Metal1", x + 0.18, ring_top - 1.0, x + 2.18, top - 10.0)
+
+    # s1: ls's LA onto M1's source bus
+    source = m1["S"][1]
+    block.stack((source[0], source[1] - 3.0, source[2], source[3]), "Metal1", "TopMetal2")
+    block.route("s1", "s1", "TopMetal2", ls.width, [(s1_x, s1_y), (s1_x, s1_y + 4.0)], ("XLS", "LA"))
+
+    # VSS: ls's LB straight up the slot to the pin, joined to the right tie and the bus
+    block.box("Metal1", m3_x + 7.82, top - 10.0, vss_x + 3.0, top - 5.0)
+    block.stack((m3_x + 7.82, top - 10.0, vss_x + 3.0, top - 5.0), "Metal1", "TopMetal2")
+    block.route("ls_vss", "VSS", "TopMetal2", ls.width, [(vss_x, vss_y), (vss_x, edge["top"] - 12.0)], ("XLS", "LB"))
+    block.stack((vss_x - ls.width / 2, bus[0], vss_x + ls.width / 2, bus[1]), "Metal1", "TopMetal2")
+    block.label("TopMetal2", "VSS", vss_x, edge["top"] - 5.0)
+
+    # CEX across M1's gate and source, beside s1
+    cex = block.place(mim, (s1_x - 30.0, s1_y - 6.0), w=11.75, l=11.75)
+    plate = cex["MINUS"][1]
+    block.box("Metal5", plate[2] - 1.0, s1_y, s1_x - 6.0, s1_y + 6.0)
+    block.stack((s1_x - 11.0, s1_y, s1_x - 6.0, s1_y + 6.0), "Metal5", "TopMetal2")
+
+    # g1: lg's LB to M1's gate, with CEX's top plate on the way
+    gate = m1["G"][1]
+    block.box("Metal1", x0 - 4.0, gate[1], gate[2], top + 8.0)
+    block.stack((x0 - 4.0, top - 2.0, gate[2], top + 8.0), "Metal1", "TopMetal2")
+    bend = x0 - 20.0
+    g1_x, g1_y = lg.leads["LB"]
+    block.route("g1", "g1", "TopMetal2", 10.0, [(g1_x, g1_y), (bend, g1_y), (bend, top + 3.0), (x0 - 4.0, top + 3.0)],
+                ("XLG", "LB"))
+    plate = cex["PLUS"][1]
+    block.box("TopMetal1", bend - 1.0, plate[3] - 1.0, bend + 4.0, g1_y - 0.5)
+    block.stack((bend - 1.0, g1_y - 4.5, bend + 4.0, g1_y - 0.5), "TopMetal1", "TopMetal2")
+
+    # RB from IREF to M1's gate, beside the left tie
+    rb = block.place(resistor, (x0 - 12.0, top + 7.43 - 21.04), w=0.5, l=20.0)
+    head = rb["MINUS"][1]
+    block.box("Metal1", head[0], head[1] - 0.3, x0 - 3.5, head[3])
+    head = rb["PLUS"][1]
+    block.join(head, head[0] - 0.2, head[2] + 1.3, head[1] - 2.0,
+               (head[0] - 0.2, head[1] - 2.0, head[2] + 1.3, head[1]), "Metal3")
+
+    # M3: gate and drain out over the row on Metal2, source to the right tie
+    gate = m3["G"][1]
+    block.box("Metal1", gate[0], gate[1], gate[2], top + 3.0)
+    block.box("Metal1", m3_x - 1.36, top + 2.5, m3_x + 0.64, top + 5.0)
+    block.stack((m3_x - 1.36, top + 3.0, m3_x + 0.64, top + 5.0), "Metal1", "Metal2")
+    drain = m3["D:M3"][1]
+    block.box("Metal1", m3_x + 1.14, drain[3], m3_x + 2.14, top + 2.0)
+    block.stack((m3_x + 1.14, top + 0.5, m3_x + 2.14, top + 2.0), "Metal1", "Metal2")
+    source = m3["S"][1]
+    block.box("Metal1", m3_x + 1.64, source[1], m3_x + 9.64, top - 6.9)
+
+    # d1: M1's drains up to Metal4
+    drain = m1["D:M1"][1]
+    block.stack((drain[0], drain[1], drain[2], drain[3]), "Metal1", "Metal4")
+    return {"m1": m1, "m3": m3, "top": top, "m3_x": m3_x, "rb": rb["PLUS"][1], "d1": drain}
+
+
+def cascode(block, frame, core):
+    """M2 just outside ld's ring on its LB lead, the drain route, CP and CS."""
+    ld, ls = frame["XLD"], frame["XLS"]
+    dout_x, dout_y = ld.leads["LB"]
+    vdd_x, vdd_y = ld.leads["LA"]
+    x0, y0 = ld.ring.left - 27.0, dout_y - 1.0
+    m2 = block.row(mos.units("M2", 36), (x0, y0))
+
+    # Tie left of M2, strapped to ls's ring
+    block.place(tap, (x0 - 8.0, y0 - 1.0), width=2.0, length=11.0)
+    block.box("Metal1", ls.ring.right - 1.0, y0 + 3.5, x0 - 7.5, y0 + 5.5)
+
+    # dout: ld's LB to M2's drains
+    drain = m2["D:M2"][1]
+    block.box("Metal1", drain[0], y0 - 4.0, drain[2], drain[3])
+    block.stack((drain[0], y0 - 4.0, drain[2], drain[3]), "Metal1", "TopMetal2")
+    centre = (drain[0] + drain[2]) / 2
+    block.route("dout", "dout", "TopMetal2", ld.width, [(dout_x, dout_y), (centre, dout_y)], ("XLD", "LB"))
+
+    # d1: Metal4 from M1's drains over to M2's sources
+    source = m2["S"][1]
+    block.stack((source[0], source[1], source[2], source[3]), "Metal1", "Metal4")
+    d1 = core["d1"]
+    block.box("Metal4", d1[0], d1[1], x0 - 2.0, d1[1] + 6.0)
+    block.box("Metal4", x0 - 8.0, source[1], x0 - 2.0, d1[1] + 6.0)
+    block.box("Metal4", x0 - 8.0, source[1], source[2], source[3])
+
+    # VDD: ld's LA out past the ring, then down to the pin
+    low = vdd_y - 31.5
+    turn = vdd_x - 10.0
+    down = x0 + 17.0
+
+    # CP from dout to VDD, under M2
+    cp = block.place(mim, (x0 + 8.0, vdd_y + 2.5), w=2.5, l=2.5)
+    plate = cp["PLUS"][1]
+    block.box("TopMetal1", plate[0], plate[1], plate[2], y0 - 4.0 + 1.5)
+    plate = cp["MINUS"][1]
+    block.box("Metal5", plate[0], low, plate[2], plate[3])
+    block.stack((plate[0] + 1.5, low - 4.0, plate[0] + 5.5, low + 4.0), "Metal5", "TopMetal2")
+
+    # CS over M2, its top plate down to dout and its bottom plate to pout
+    cs = block.place(mim, (x0 + 6.0, dout_y + 22.0), w=15.2, l=15.2)
+    plate = cs["PLUS"][1]
+    block.box("TopMetal1", x0 + 8.0, y0 + 6.5, x0 + 16.0, plate[1] + 1.0)
+    block.stack((x0 + 8.0, y0 + 6.5, x0 + 16.0, y0 + 10.5), "TopMetal1", "TopMetal2")
+    plate = cs["MINUS"][1]
+    pout = (x0 + 15.0, plate[3] + 6.0)
+    block.box("Metal5", pout[0] - 5.0, plate[3] - 1.0, pout[0] + 5.0, pout[1] + 3.0)
+    block.stack((pout[0] - 5.0, pout[1] - 3.0, pout[0] + 5.0, pout[1] + 3.0), "Metal5", "TopMetal2")
+    return {"m2": m2, "x0": x0, "y0": y0, "vdd": [(vdd_x, vdd_y), (turn, vdd_y), (turn, low), (down, low)],
+            "down": down, "pout": pout}
+
+
+def bias(block, frame, edge, core, output):
+    """The reference branch and the cascode bias between ls and ld under M2, with RV and CV from VDD."""
+    ls, ld = frame["XLS"], frame["XLD"]
+    m2, x0, y0 = output["m2"], output["x0"], output["y0"]
+    left = ls.ring.right
+    n3_x, iref_x = left + 5.5, left + 10.5
+    ox, oy = left + 24.5, y0 - 69.5
+
+    # VDD from ld's LA down to the pin, CV and RV under it
+    down = output["down"]
+    block.route("vdd", "VDD", "TopMetal2", ld.width, output["vdd"] + [(down, edge["bottom"] + 8.0)], ("XLD", "LA"))
+    block.label("TopMetal2", "VDD", down, edge["bottom"] + 5.0)
+
+    # M4, M6 and M5 in a row over their own tie, which is strapped to ls's ring
+    m4 = block.place(mos, (ox, oy), fingers=1, w=5.14, l=LENGTH, ties=False)
+    m6 = block.place(mos, (ox + 10.0, oy), fingers=1, w=1.0, l=LENGTH, ties=False)
+    m5 = block.place(mos, (ox + 20.0, oy), fingers=1, w=1.0, l=LENGTH, ties=False)
+    block.place(tap, (ox - 4.0, oy - 8.0), width=30.0, length=2.0)
+    block.box("Metal1", left - 1.0, oy - 7.8, ox - 3.5, oy - 5.8)
     source = m5["S"][1]
-    block.box("Metal1", source[0], source[1], source[2], -282.0)
-    block.box("Metal1", source[0], -282.0, 455.0, -280.0)
+    block.box("Metal1", source[0], source[1], source[2], oy + 8.0)
+    block.box("Metal1", source[0], oy + 8.0, ox + 25.0, oy + 10.0)
+    block.box("Metal1", ox + 22.0, oy - 6.0, ox + 25.0, oy + 10.0)
 
-    # vcas: M2's gate down on Metal2, along Metal3 to M4, M6, RV and CV
+    # vcas: M2's gate down on Metal2 to a Metal3 line past M4, M6, RV and CV
+    line = (oy + 1.0, oy + 3.0)
+    rv_x = ld.ring.left - 5.0
     gate = m2["G"][1]
-    block.box("Metal1", 383.5, gate[1], gate[2], gate[3])
-    block.stack((383.5, gate[1], 385.5, gate[1] + 2.0), "Metal1", "Metal2")
-    block.box("Metal2", 383.5, -291.0, 385.5, gate[1] + 2.0)
-    block.stack((383.5, -291.0, 385.5, -287.0), "Metal2", "Metal3")
-    block.box("Metal3", 383.5, -289.0, 467.0, -287.0)
+    block.box("Metal1", x0 - 2.5, gate[1], gate[2], gate[3])
+    block.stack((x0 - 2.5, gate[1], x0 - 0.5, gate[1] + 2.0), "Metal1", "Metal2")
+    block.box("Metal2", x0 - 2.5, line[0], x0 - 0.5, gate[1] + 2.0)
+    block.stack((x0 - 2.5, line[0], x0 - 0.5, line[1]), "Metal2", "Metal3")
+    block.box("Metal3", ox - 2.5, line[0], rv_x + 1.8, line[1])
     gate = m4["G"][1]
-    block.box("Metal1", 427.5, gate[1], gate[2], gate[3])
-    block.stack((427.5, -289.0, 429.5, -287.0), "Metal1", "Metal3")
+    block.box("Metal1", ox - 2.5, gate[1], gate[2], gate[3])
+    block.stack((ox - 2.5, line[0], ox - 0.5, line[1]), "Metal1", "Metal3")
     gate, drain = m6["G"][1], m6["D"][1]
-    block.box("Metal1", 438.5, gate[1], gate[2], gate[3])
-    block.box("Metal1", 438.5, -291.5, 439.5, gate[3])
-    block.box("Metal1", 438.5, -291.5, drain[2], -291.0)
-    block.box("Metal1", drain[0], -291.5, drain[2], drain[3])
-    block.stack((438.5, gate[1], 440.23, gate[3]), "Metal1", "Metal3")
+    block.box("Metal1", ox + 8.5, gate[1], gate[2], gate[3])
+    block.box("Metal1", ox + 8.5, oy - 1.5, ox + 9.5, gate[3])
+    block.box("Metal1", ox + 8.5, oy - 1.5, drain[2], oy - 1.0)
+    block.box("Metal1", drain[0], oy - 1.5, drain[2], drain[3])
+    block.stack((ox + 8.5, gate[1], ox + 10.23, gate[3]), "Metal1", "Metal3")
 
-    # IREF and n3 from M3 down on Metal2, with RB's lower end on Metal3
-    block.box("Metal2", IREF_X - 1.0, EDGE["bottom"], IREF_X + 1.0, -219.0)
+    # IREF: M4's drain and M3's gate on Metal2, up to the pin, with RB on Metal3
+    top, m3_x = core["top"], core["m3_x"]
     drain = m4["D"][1]
-    block.box("Metal1", drain[0], -295.0, drain[2], drain[1])
-    block.stack((drain[0] - 0.06, -295.0, drain[0] + 1.94, -293.0), "Metal1", "Metal2")
-    block.box("Metal2", IREF_X - 1.0, -295.0, drain[0] + 1.94, -293.0)
-    block.stack((IREF_X - 5.0, EDGE["bottom"], IREF_X + 5.0, EDGE["bottom"] + 10.0), "Metal2", "TopMetal2")
-    block.label("TopMetal2", "IREF", IREF_X, EDGE["bottom"] + 5.0)
-    block.box("Metal2", N3_X - 1.0, -281.0, N3_X + 1.0, -216.5)
+    block.box("Metal1", drain[0], oy - 5.0, drain[2], drain[1])
+    block.stack((drain[0] - 0.06, oy - 5.0, drain[0] + 1.94, oy - 3.0), "Metal1", "Metal2")
+    block.box("Metal2", iref_x - 1.0, oy - 5.0, drain[0] + 1.94, oy - 3.0)
+    block.box("Metal2", iref_x - 1.0, oy - 5.0, iref_x + 1.0, edge["top"] - 10.0)
+    block.box("Metal2", m3_x - 1.36, top + 3.0, iref_x + 1.0, top + 5.0)
+    block.stack((iref_x - 5.0, edge["top"] - 10.0, iref_x + 5.0, edge["top"]), "Metal2", "TopMetal2")
+    block.label("TopMetal2", "IREF", iref_x, edge["top"] - 5.0)
+    head = core["rb"]
+    block.box("Metal3", head[0] - 0.2, head[1] - 2.0, iref_x + 1.0, head[1])
+    block.stack((iref_x - 1.0, head[1] - 2.0, iref_x + 1.0, head[1]), "Metal2", "Metal3")
+
+    # n3: M3's drain down on Metal2, along Metal3 to M4's source
+    block.box("Metal2", m3_x + 1.14, top + 0.5, n3_x + 1.0, top + 2.0)
+    block.box("Metal2", n3_x - 1.0, oy + 9.0, n3_x + 1.0, top + 2.0)
     source = m4["S"][1]
-    block.box("Metal1", source[0], source[1], source[2], -279.0)
-    block.box("Metal1", 430.0, -281.0, 432.0, -279.0)
-    block.stack((430.0, -281.0, 432.0, -279.0), "Metal1", "Metal2")
-    block.box("Metal2", N3_X - 1.0, -281.0, 432.0, -279.0)
+    block.box("Metal1", source[0], source[1], source[2], oy + 11.0)
+    block.box("Metal1", ox, oy + 9.0, ox + 2.0, oy + 11.0)
+    block.stack((ox, oy + 9.0, ox + 2.0, oy + 11.0), "Metal1", "Metal3")
+    block.stack((n3_x - 1.0, oy + 9.0, n3_x + 1.0, oy + 11.0), "Metal2", "Metal3")
+    block.box("Metal3", n3_x - 1.0, oy + 9.0, ox + 2.0, oy + 11.0)
 
     # n6: M6's source to M5's gate and drain
     source = m6["S"][1]
-    block.box("Metal1", source[0], source[1], source[2], -283.0)
-    block.box("Metal1", 440.0, -285.0, 449.5, -283.0)
+    block.box("Metal1", source[0], source[1], source[2], oy + 7.0)
+    block.box("Metal1", ox + 10.0, oy + 5.0, ox + 19.5, oy + 7.0)
     gate, drain = m5["G"][1], m5["D"][1]
-    block.box("Metal1", 448.5, gate[1], gate[2], gate[3])
-    block.box("Metal1", 448.5, -291.5, 449.5, -283.0)
-    block.box("Metal1", 448.5, -291.5, drain[2], -291.0)
-    block.box("Metal1", drain[0], -291.5, drain[2], drain[3])
+    block.box("Metal1", ox + 18.5, gate[1], gate[2], gate[3])
+    block.box("Metal1", ox + 18.5, oy - 1.5, ox + 19.5, oy + 7.0)
+    block.box("Metal1", ox + 18.5, oy - 1.5, drain[2], oy - 1.0)
+    block.box("Metal1", drain[0], oy - 1.5, drain[2], drain[3])
 
-    # RV from VDD, CV across vcas and VDD
-    rv = block.place(resistor, (460.0, -330.0), w=0.5, l=40.0)
-    block.join(rv["MINUS"][1], 459.8, 461.8, -287.0, (459.8, -289.0, 461.8, -287.0), "Metal3")
-    block.join(rv["PLUS"][1], 459.8, 461.8, -339.0, (459.8, -339.0, 463.8, -335.0), "TopMetal2")
-    cv = block.place(mim, (470.0, -333.0), w=30.0, l=30.0)
-    plate = cv["MINUS"][1]
-    block.box("Metal5", plate[0], -345.0, plate[2], plate[1] + 1.0)
-    block.stack((plate[0], -345.0, plate[2], -341.0), "Metal5", "TopMetal2")
+    # RV from VDD up to vcas, CV across vcas and VDD
+    rv = block.place(resistor, (rv_x, line[1] - 41.04), w=0.5, l=40.0)
+    block.join(rv["MINUS"][1], rv_x - 0.2, rv_x + 1.8, line[1], (rv_x - 0.2, line[0], rv_x + 1.8, line[1]), "Metal3")
+    block.join(rv["PLUS"][1], rv_x - 0.2, rv_x + 1.8, line[1] - 46.0,
+               (rv_x - 1.5, line[1] - 46.0, rv_x + 2.5, line[1] - 42.0), "TopMetal2")
+    cv = block.place(mim, (left + 6.5, oy - 50.0), w=30.0, l=30.0)
     plate = cv["PLUS"][1]
-    block.box("TopMetal1", 463.0, -291.0, plate[0] + 1.0, -285.0)
-    block.box("TopMetal1", plate[0], plate[3] - 1.0, plate[0] + 4.0, -285.0)
-    block.stack((463.0, -291.0, 467.0, -287.0), "Metal3", "TopMetal1")
+    block.box("TopMetal1", ox + 11.0, plate[3] - 1.0, ox + 15.0, line[1])
+    block.stack((ox + 11.0, line[0] - 2.0, ox + 15.0, line[1]), "Metal3", "TopMetal1")
+    plate = cv["MINUS"][1]
+    block.box("Metal5", plate[2] - 6.0, plate[1], down + 1.0, plate[1] + 6.0)
+    block.stack((down - 7.0, plate[1], down + 1.0, plate[1] + 6.0), "Metal5", "TopMetal2")
 
-    # VDD along the bottom edge
-    block.route("vdd_bias", "VDD", "TopMetal2", 10.0, [(vdd_x, EDGE["bottom"] + 5.0), (459.8, EDGE["bottom"] + 5.0)])
+
+def input_network(block, frame, edge, bus):
+    """RFIN, the input suppressor and its resistors at the left edge, CIN beside lg's LA, a1 and pin."""
+    lpi, lg = frame["XLPI"], frame["XLG"]
+    rfin_x, rfin_y = lpi.leads["LA"]
+    pin_x, pin_y = lpi.leads["LB"]
+    a1_x, a1_y = lg.leads["LA"]
+    run = rfin_y + 22.0
+    left = edge["left"]
+
+    # RFIN: a stub off the lead, then TopMetal1 to the left edge
+    block.route("rfin_lead", "RFIN", "TopMetal2", lpi.width, [(rfin_x, rfin_y), (rfin_x, run)], ("XLPI", "LA"))
+    block.stack((rfin_x - 5.0, run - 5.0, rfin_x + 5.0, run + 5.0), "TopMetal1", "TopMetal2")
+    block.route("rfin", "RFIN", "TopMetal1", 10.0, [(rfin_x, run), (left + 5.0, run)], ("XLPI", "LA"))
+    block.stack((left, run - 5.0, left + 10.0, run + 5.0), "TopMetal1", "TopMetal2")
+    block.label("TopMetal2", "RFIN", left + 5.0, run)
+
+    # RSI across the suppressor and RBI to VSS, outside its ring
+    rbi = block.place(resistor, (left + 16.0, run + 11.0), w=1.0, l=4.0)
+    rsi = block.place(resistor, (left + 22.0, run + 11.0), w=10.0, l=1.0)
+    plus = rsi["PLUS"][1]
+    block.box("Metal1", left + 16.0, run + 1.0, plus[2], plus[3])
+    block.stack((left + 16.0, run + 1.0, left + 24.0, run + 7.0), "Metal1", "TopMetal1")
+    head = rbi["MINUS"][1]
+    block.box("Metal1", head[0], head[1], head[2], bus[0] + 1.0)
+    head = rsi["MINUS"][1]
+    block.box("Metal1", head[0], head[1], head[2], head[3] + 3.0)
+    block.stack((head[2] - 4.0, head[3] + 1.0, head[2], head[3] + 5.0), "Metal1", "Metal2")
+    block.box("Metal2", head[2] - 4.0, head[3] + 1.0, pin_x + 3.0, head[3] + 5.0)
+    block.stack((pin_x - 3.0, head[3] + 1.0, pin_x + 3.0, head[3] + 5.0), "Metal2", "TopMetal2")
+
+    # CIN beside lg's LA, its bottom plate on a1 and its top plate on pin
+    cin = block.place(mim, (a1_x + 30.0, a1_y + 14.0), w=50.0, l=50.0)
+    block.route("a1", "a1", "TopMetal2", lg.width, [(a1_x, a1_y), (a1_x + 18.0, a1_y), (a1_x + 18.0, a1_y + 19.0)],
+                ("XLG", "LA"))
+    block.box("Metal5", a1_x + 12.0, a1_y + 14.0, a1_x + 31.0, a1_y + 24.0)
+    block.stack((a1_x + 12.0, a1_y + 14.0, a1_x + 24.0, a1_y + 24.0), "Metal5", "TopMetal2")
+    plate = cin["PLUS"][1]
+    tab = (plate[0] + plate[2]) / 2
+    block.box("TopMetal1", tab - 5.0, plate[3] - 1.0, tab + 5.0, plate[3] + 14.0)
+    block.stack((tab - 5.0, plate[3] + 4.0, tab + 5.0, plate[3] + 14.0), "TopMetal1", "TopMetal2")
+    over = bus[1] - 1.0
+    block.route("pin", "pin", "TopMetal2", lpi.width, [(pin_x, pin_y), (pin_x, over), (tab, over), (tab, plate[3] + 9.0)],
+                ("XLPI", "LB"))
 
 
-def _extent(ports):
-    boxes = [box for _, box in ports.values()]
-    return (min(box[0] for box in boxes), min(box[1] for box in boxes), max(box[2] for box in boxes),
-            max(box[3] for box in boxes))
+def output_network(block, frame, edge, bus, output):
+    """pout from CS over ld's top to the output suppressor, RFOUT and the suppressor's resistors."""
+    lpo = frame["XLPO"]
+    rfout_x, rfout_y = lpo.leads["LA"]
+    pout_x, pout_y = lpo.leads["LB"]
+    run = rfout_y + 22.0
+    right = edge["right"]
+    over = bus[1] - 1.0
+
+    # pout: the suppressor's LB over ld's top and down to CS
+    start = output["pout"]
+    block.route("pout", "pout", "TopMetal2", lpo.width,
+                [(pout_x, pout_y), (pout_x, over), (start[0], over), (start[0], start[1])], ("XLPO", "LB"))
+
+    # RFOUT: a stub off the lead, then TopMetal1 to the right edge under pout
+    block.route("rfout_lead", "RFOUT", "TopMetal2", lpo.width, [(rfout_x, rfout_y), (rfout_x, run)], ("XLPO", "LA"))
+    block.stack((rfout_x - 5.0, run - 5.0, rfout_x + 5.0, run + 5.0), "TopMetal1", "TopMetal2")
+    block.route("rfout", "RFOUT", "TopMetal1", 10.0, [(rfout_x, run), (right - 5.0, run)], ("XLPO", "LA"))
+    block.stack((right - 10.0, run - 5.0, right, run + 5.0), "TopMetal1", "TopMetal2")
+    block.label("TopMetal2", "RFOUT", right - 5.0, run)
+
+    # RSO across the suppressor and RBO to VSS, outside its ring
+    rso = block.place(resistor, (right - 30.0, run + 11.0), w=10.0, l=1.0)
+    rbo = block.place(resistor, (right - 14.0, run + 11.0), w=1.0, l=8.5)
+    plus = rbo["PLUS"][1]
+    block.box("Metal1", right - 29.8, run + 1.0, plus[2], plus[3])
+    block.stack((right - 21.0, run + 1.0, right - 13.0, run + 7.0), "Metal1", "TopMetal1")
+    head = rbo["MINUS"][1]
+    block.box("Metal1", head[0], head[1], head[2], bus[0] + 1.0)
+    head = rso["MINUS"][1]
+    block.box("Metal1", head[0], head[1], head[2], head[3] + 3.0)
+    block.stack((head[0], head[3] + 1.0, head[0] + 4.0, head[3] + 5.0), "Metal1", "Metal2")
+    block.box("Metal2", pout_x - 3.0, head[3] + 1.0, head[0] + 4.0, head[3] + 5.0)
+    block.stack((pout_x - 3.0, head[3] + 1.0, pout_x + 3.0, head[3] + 5.0), "Metal2", "TopMetal2")
 
 
 def build(build_dir="build", floorplan=HERE / "floorplan.csv"):
@@ -400,4 +503,6 @@ def build(build_dir="build", floorplan=HERE / "floorplan.csv"):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Draw the LNA")
     parser.add_argument("--build", default="build")
-    build(parser.parse_args().build)
+    parser.add_argument("--floorplan", default=str(HERE / "floorplan.csv"))
+    arguments = parser.parse_args()
+    build(arguments.build, arguments.floorplan)
