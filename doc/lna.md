@@ -219,38 +219,42 @@ Ls is sized by what its loss costs. Running the same run folder again with Ls's 
 
 ## Layout
 
-`cells/lna/layout.py` draws the block from the library, and `make` writes it as `build/gds/lna.gds`. The five spirals sit at the places of `cells/lna/floorplan.csv` in one row with their leads facing down, and the devices, capacitors and resistors lie under them. Every spiral ring is tied to a Metal1 VSS bus under the spirals at one point of its bottom side, away from the cut in its top side.
+`cells/lna/layout.py` draws the block from the library, and `make` writes it as `build/gds/lna.gds`. The five spirals sit at the places of `cells/lna/floorplan.csv`, which holds candidate D of the compact floorplan below. `lg` is turned by 90 degrees and `ld` by 270 degrees, so that their leads face each other across a slot, and `ls` sits in the slot under the devices with its leads up. The script reads each placed spiral's lead ends, lead width and ring from the spiral cell and the floorplan, and places every device, capacitor, resistor, tie and route from them, so a spiral that moves in the floorplan carries its wiring with it. The rings of `lg`, `ld` and both suppressors are tied to a Metal1 VSS bus over the rings' tops at one point of each top side, away from the cuts. The ring of `ls` is joined to the device ties around it.
 
 | part | where it is and how it is joined |
 |---|---|
-| M1, M3 | one row each, side by side under `ls`, gates on top, each row ended by a dummy finger on its own source (MD1 on `s1`, MD3 on VSS), p+ ties on both sides |
-| M2 | under M1, its sources joined to M1's drains by a short Metal1 strap |
-| `s1` | `ls`'s LA lead straight down onto M1's source bus, 20 um of TopMetal2 |
-| VSS | `ls`'s LB lead straight down to the VSS pin, 24 um of TopMetal2, joined to the bus on the way |
-| `g1` | `lg`'s LB lead to M1's gate, 10 um of TopMetal2, under the VSS lead on TopMetal1, with CEX on its way |
-| `a1`, `pin`, RFIN | CIN between `lp` and `lg`, RFIN on TopMetal1 under `pin` to the left edge |
-| `dout` | M2's drains to `ld`'s LB, 16 um of TopMetal2, and on TopMetal1 under VDD to CS just right of `ld`'s leads |
-| VDD | `ld`'s LA lead straight down to the VDD pin, 16 um of TopMetal2, and along the bottom edge to RV and CV |
-| bias | M4, M5, M6, RV and CV under the VSS bus, IREF and `n3` on Metal2, `vcas` on Metal3 |
+| M1, M3 | one row each, side by side on `ls`'s LA lead, mirrored so that the source bus faces the lead, each row ended by a dummy finger on its own source (MD1 on `s1`, MD3 on VSS), p+ ties on both sides strapped to `ls`'s ring |
+| `s1` | `ls`'s LA lead straight up onto M1's source bus, 4 um of TopMetal2, 24 um wide |
+| VSS | `ls`'s LB lead straight up the slot to the VSS pin, 193 um of TopMetal2, 24 um wide, joined to M3's tie and to the bus on the way |
+| `g1` | `lg`'s LB lead across the slot to M1's gate, 105 um of TopMetal2, with CEX's top plate on the way and RB from IREF beside M1's left tie |
+| `a1`, `pin` | CIN beside `lg`'s LA lead on 37 um of TopMetal2, its top plate over `lg` to the input `lp`'s LB |
+| RFIN | a stub off the input `lp`'s LA, then TopMetal1 to the left edge, with RSI and RBI outside the ring |
+| `d1` | Metal4, 6 um wide, from M1's drains over to M2's sources |
+| M2 | just outside `ld`'s ring on its LB lead, with a tie on its left strapped to `ls`'s ring |
+| `dout` | `ld`'s LB lead to M2's drains, 62 um of TopMetal2, 16 um wide, with CP under M2 and CS over it |
+| `pout`, RFOUT | CS's bottom plate up the slot, over `ld` and down to the output `lp`'s LB, and RFOUT from its LA on TopMetal1 to the right edge, with RSO and RBO outside the ring |
+| VDD | `ld`'s LA lead out past the ring and down between `ls` and `ld` to the VDD pin |
+| bias | M4, M6 and M5 over their own tie between `ls` and `ld` under M2, RV and CV under the VDD route, IREF and `n3` on Metal2, `vcas` on Metal3 |
 
 | pin | edge | layer |
 |---|---|---|
 | RFIN | left | TopMetal2 |
 | RFOUT | right | TopMetal2 |
-| VDD, VSS, IREF | bottom | TopMetal2 |
+| VDD | bottom | TopMetal2 |
+| VSS, IREF | top | TopMetal2 |
 
-The layout script records every RF route as segments along its centre line in `build/routes/lna.json`, as a spiral records its turns, so that the extraction can write their inductance. The gate route `g1` is the longest, about 440 um from `lg` to M1, because M1 sits under `ls` to keep the source loop short. Its inductance adds to Lg's, which the extraction must weigh. Turning `lg` so that its leads face `ls` is the remedy if the match moves too far.
+The layout script records every RF route as segments along its centre line in `build/routes/lna.json`, as a spiral records its turns, so that the extraction can write their inductance. The gate route and the drain route are short because M1 sits on `ls`'s lead at the end of `lg`'s and M2 at the end of `ld`'s. The cost is elsewhere. The source loop (`s1` and the VSS route up the slot) adds 0.125 nH, more than the 0.1 nH that the design was checked with on the schematic, and `pin` and `pout` run over the tops of `lg` and `ld` to the suppressors at the edges (0.555 and 0.769 nH).
 
-The kit's full DRC deck through `signoff run signoff/lna.toml --only drc` reports no violation on `lna` (at commit f6ce7ed). The kit's LVS deck extracts the shielded spirals as no device, so the `lvs` item of `lna` stands as a `tool:` row. The same LVS on `build/lvs/lna.gds`, the block without its shields' GatPoly (`signoff run signoff/lna_lvs.toml --only lvs`), matches all 24 devices and the 5 ports (at commit f6ce7ed). `python -m emmcoil.checks.placed --build build lna` cuts each placed spiral out of the flat block, with whatever of the block's wiring lies over it, and runs the shield and spiral checks on it, and the loop check runs on the whole block. Both pass on `lna` and run in `make checks`.
+The kit's full DRC deck through `signoff run signoff/lna.toml --only drc` reports no violation on `lna` (at commit 66da6ec). The kit's LVS deck extracts the shielded spirals as no device, so the `lvs` item of `lna` stands as a `tool:` row. The same LVS on `build/lvs/lna.gds`, the block without its shields' GatPoly (`signoff run signoff/lna_lvs.toml --only lvs`), matches all 88 devices and the 5 ports (at commit 66da6ec). `python -m emmcoil.checks.placed --build build lna` cuts each placed spiral out of the flat block, with whatever of the block's wiring lies over it, and runs the shield and spiral checks on it, and the loop check runs on the whole block. Both pass on `lna` and run in `make checks` (at commit 66da6ec).
 
-The compact floorplan that follows must bring the two routes that set the tanks within the budgets of `cells/lna/budgets.csv`, which the extraction prints after it writes the netlist. On the present layout they read (`make` at commit 2d1c347, `emmcoil.extract lna`):
+The two routes that set the tanks are held to the budgets of `cells/lna/budgets.csv`, which the extraction prints after it writes the netlist. The first layout, with the spirals in one row, read 0.383 and 0.289 nH with 77.6 and 99.8 fF of Magic's wiring (commit 2d1c347). The compact floorplan reads (`make views` at commit 66da6ec, `emmcoil.extract lna`):
 
 | route | net | inductance | budget | Magic's wiring | budget |
 |---|---|---|---|---|---|
-| gate route, `lg`'s LB to M1's gate | `XLG_LB` (`g1`) | 0.383 nH | 0.1 nH | 77.6 fF | 39 fF |
-| drain route, M2's drain to `ld`'s LB and CP | `XLD_LB` (`dout`) | 0.289 nH | 0.1 nH | 99.8 fF | 50 fF |
+| gate route, `lg`'s LB to M1's gate | `XLG_LB` (`g1`) | 0.063 nH | 0.1 nH | 35.0 fF | 39 fF |
+| drain route, M2's drain to `ld`'s LB and CP | `XLD_LB` (`dout`) | 0.031 nH | 0.1 nH | 47.0 fF | 50 fF |
 
-The wiring is every capacitor of Magic's with the net on one side. All four are over budget, and the extraction prints "over" for each without failing, because the budgets bind the floorplan, not the present one.
+The wiring is every capacitor of Magic's with the net on one side. All four are within their budgets.
 
 The row-end dummies are in the schematic as well. With them, every row still holds on the schematic at every corner (`signoff sim signoff/lna.toml sp --schematic`, `stab` and `op` at commit f6ce7ed): gain 15.61 dB at worst (`ss_hot`), S11 -14.90 dB at worst (`ff_hot_low`), NF 1.35 dB at worst (`ss_hot`), mu 1.063 at worst (`ff_cold_high`) IIP3 -8.55 dBm at worst (`ff_hot_low`, `ip3`) and the supply current 4.38 mA at worst (`ff_hot_high`).
 
@@ -354,7 +358,7 @@ Every other pair is under 0.0005 in every candidate. Every candidate holds |k| b
 
 Estimates of the routes, from straight TopMetal2 bars of the routes' lengths on a sketch of the device places (Greenhouse, 10 um wide), put the gate route at 0.063 nH (0.086 nH where `ls` is mirrored) and the drain route at 0.031 to 0.050 nH, against 0.383 and 0.289 nH today, but only with M2 apart from M1, because M2 stacked on M1 makes the drain route 0.13 to 0.22 nH. The route from M1's drain to M2's source (`d1`, 0.06 to 0.12 nH) then lies at the cascode node, whose impedance is about 1/gm of M2, so it should cost little. The VSS return up the slot is about 0.14 nH against 0.095 nH today, over the 0.1 nH that the source loop was checked with, and the RF ports' routes grow to 0.75 and 0.9 nH because the suppressors move to the edges. Neither is drawn or simulated yet.
 
-D is the candidate to draw. It has the least coupling between Lg and Ld, it lowers the mutual of the input loop (Lg, Ls and the input `lp` together) to Ld from -0.046 to -0.032 nH without turning any coupling's sign, and its 60 um gap between the rings of `ls` and `ld` keeps `ld`'s `rsub` at 0.86 times its cell's figure with the rings alone, against 0.80 times in A to C, where the rings sit 9.5 um apart. Mirroring `ls` (B and E) cancels the input loop's mutual to Ld, but makes the mutual of Lg and Ls positive, which adds about 0.07 nH of degeneration, so E is kept as the fallback if the retune shows that S11 at `ff_cold_high` follows the input loop's mutual rather than k between Lg and Ld alone. The route estimates and the `rsub` ratios come from study scripts outside the repository, and no candidate has been drawn, extracted or retuned.
+D is the candidate to draw. It has the least coupling between Lg and Ld, it lowers the mutual of the input loop (Lg, Ls and the input `lp` together) to Ld from -0.046 to -0.032 nH without turning any coupling's sign, and its 60 um gap between the rings of `ls` and `ld` keeps `ld`'s `rsub` at 0.86 times its cell's figure with the rings alone, against 0.80 times in A to C, where the rings sit 9.5 um apart. Mirroring `ls` (B and E) cancels the input loop's mutual to Ld, but makes the mutual of Lg and Ls positive, which adds about 0.07 nH of degeneration, so E is kept as the fallback if the retune shows that S11 at `ff_cold_high` follows the input loop's mutual rather than k between Lg and Ld alone. The route estimates and the `rsub` ratios come from study scripts outside the repository. D is drawn and extracted (see Layout), the others are not, and no candidate has been retuned. With the device ties and their straps drawn, the block's substrate solve puts `ld`'s `rsub` at 0.800 times its cell's figure (448.8 against 560.7 ohm, `make views` at commit 66da6ec), so the ties take back what the wider gap gained.
 
 ## Plots
 
