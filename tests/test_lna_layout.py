@@ -89,7 +89,7 @@ def draw_moved(module, folder, instance, dx, dy):
     return block, module.spiral_frame(layout, BUILD, floorplan)
 
 
-@pytest.mark.parametrize("instance, dx, dy", [("XLG", -20.0, 0.0), ("XLD", 20.0, 0.0), ("XLPO", 20.0, 0.0)])
+@pytest.mark.parametrize("instance, dx, dy", [("XLG", 0.0, 20.0), ("XLD", 20.0, 0.0), ("XLPO", 20.0, 0.0)])
 def test_routes_follow_a_moved_spiral(drawn, tmp_path, instance, dx, dy):
     module, _, block = drawn
     before = {route["name"]: route["segments"][0]["start"] for route in block.routes}
@@ -121,3 +121,16 @@ def test_routes_stay_joined_in_a_moved_floorplan(drawn, tmp_path):
             assert ends[key] == segments[0]["start"], route["name"]
         ends[key] = segments[-1]["end"]
     print(f"{len(moved.routes)} routes joined")
+
+
+@pytest.mark.parametrize("dx, refused", [(-9.9, False), (-10.1, True)])
+def test_rings_that_meet_are_refused(drawn, tmp_path, dx, refused):
+    """lg's ring lies 10 um from the input suppressor's, so lg moved left by just over that is refused."""
+    module, _, _ = drawn
+    if refused:
+        with pytest.raises(module.placement.PlacementError, match="rings of XLG and XLPI meet") as raised:
+            draw_moved(module, tmp_path, "XLG", dx, 0.0)
+        print(f"lg moved by {dx} um: {raised.value}")
+    else:
+        moved, _ = draw_moved(module, tmp_path, "XLG", dx, 0.0)
+        print(f"lg moved by {dx} um: {len(moved.routes)} routes")

@@ -165,6 +165,13 @@ def draw(cell, build_dir, floorplan):
     rows = placement.read_floorplan(floorplan)
     placement.place(layout, cell, rows)
     frame = spiral_frame(layout, build_dir, floorplan)
+
+    # Refuse rings that overlap or touch
+    names = list(frame)
+    for number, first in enumerate(names):
+        for second in names[number + 1:]:
+            if frame[first].ring.touches(frame[second].ring):
+                raise placement.PlacementError(f"the rings of {first} and {second} meet in {floorplan}")
     rings = [item.ring for item in frame.values()]
     edge = {"left": min(ring.left for ring in rings) - MARGIN["left"],
             "right": max(ring.right for ring in rings) + MARGIN["right"],
