@@ -105,14 +105,13 @@ class Block:
 
 @dataclasses.dataclass
 class Frame:
-    """A placed spiral in the block: its ring's box, its leads' end points and width, and the way they face."""
+    """A placed spiral in the block: its ring's box and its leads' end points and width."""
 
     cell: str
     centre: tuple
     ring: object
     leads: dict
     width: float
-    facing: tuple
 
 
 def load_spirals(layout, build_dir):
@@ -128,7 +127,7 @@ def spiral_frame(layout, build_dir, floorplan):
     """Each placed spiral's Frame in the block, by instance name.
 
     A spiral cell draws its leads down from its turns to the bottom of its TopMetal2, labelled LA and LB,
-    so the ends and the way out follow from the cell and the floorplan's turn and mirror."""
+    so their ends follow from the cell and the floorplan's turn and mirror."""
     frames = {}
     for name, cell, trans in placement.read_floorplan(floorplan):
         found = layout.cell(cell)
@@ -152,10 +151,8 @@ def spiral_frame(layout, build_dir, floorplan):
         for port, x in texts.items():
             point = trans * db.DPoint(x * DBU, bottom * DBU)
             leads[port] = (round(point.x, 6), round(point.y, 6))
-        way = trans * db.DVector(0.0, -1.0)
         ring = trans * metal.bbox().to_dtype(DBU)
-        frames[name] = Frame(cell, (trans.disp.x, trans.disp.y), ring, leads, round(piece.width() * DBU, 6),
-                             (round(way.x), round(way.y)))
+        frames[name] = Frame(cell, (trans.disp.x, trans.disp.y), ring, leads, round(piece.width() * DBU, 6))
     return frames
 
 
