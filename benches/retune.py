@@ -261,7 +261,8 @@ def described(point):
 
 def reported(result):
     missed = misses(result)
-    return (f"S21 {result['gain'][1]:.3f} dB ({result['gain'][0]})  S11 {result['s11'][1]:.3f} dB ({result['s11'][0]})  "
+    return (f"S21 {result['gain'][1]:.3f} dB ({result['gain'][0]})  "
+            f"S11 {result['s11'][1]:.3f} dB ({result['s11'][0]})  "
             f"NF {result['nf'][1]:.3f} dB ({result['nf'][0]})  mu {result['mu'][1]:.4f} ({result['mu'][0]})  "
             + (f"misses {', '.join(missed)}" if missed else "meets every constraint"))
 

@@ -61,7 +61,8 @@ def test_each_mim_is_found_by_its_size_and_resized():
 
 
 def test_an_ambiguous_or_missing_size_is_refused():
-    twice = CELLS.replace("X63 a_77200_n45954# VDD cap_cmim l=30u w=30u", "X63 a_77200_n45954# VDD cap_cmim l=2.5u w=2.5u")
+    twice = CELLS.replace("X63 a_77200_n45954# VDD cap_cmim l=30u w=30u",
+                          "X63 a_77200_n45954# VDD cap_cmim l=2.5u w=2.5u")
     with pytest.raises(retune.RetuneError, match="2 cap_cmim of 2.5 by 2.5 um for CP"):
         retune.resized(twice, {"cp": 3.0}, SIZES)
     with pytest.raises(retune.RetuneError, match="0 cap_cmim of 11.75 by 11.75 um for CEX"):
@@ -94,7 +95,7 @@ def test_a_spiral_without_one_ls_and_rs_is_refused():
 def test_a_whole_point_changes_every_variable():
     changed = retune.changed(CELLS, dict(POINT, cex=9.0, lg=1.1), SIZES)
     assert "cap_cmim l=9u w=9u" in changed and "ls=8.05553e-09 rs=5.2908 " in changed
-    assert retune.changed(CELLS, POINT, SIZES).replace("l=11.75u w=11.75u", "") == CELLS.replace("l=11.75u w=11.75u", "")
+    assert retune.changed(CELLS, POINT, SIZES) == CELLS
 
 
 def test_figures_must_be_present_numbers_and_finite():
@@ -197,7 +198,8 @@ def test_missing_folders_and_unlike_corners_fail(tmp_path):
     with pytest.raises(retune.RetuneError, match="are not the stab corners"):
         retune.Runs(tmp_path / "sp", tmp_path / "stab", tmp_path / "work", 1, SIZES)
     with pytest.raises(SystemExit, match="holds no corner run folder"):
-        retune.main([str(tmp_path / "stab" / "tt"), str(tmp_path / "stab"), "--schematic", str(ROOT / "cells/lna/lna.sch")])
+        retune.main([str(tmp_path / "stab" / "tt"), str(tmp_path / "stab"),
+                     "--schematic", str(ROOT / "cells" / "lna" / "lna.sch")])
 
 
 def test_ngspice_failure_fails(tmp_path):
