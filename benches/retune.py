@@ -290,14 +290,18 @@ def search(runs, start, evaluations, steps):
         improved = False
         for key in VARIABLES:
             for sign in (1, -1):
-                if len(seen) >= evaluations:
-                    break
-                point = dict(best_point, **{key: snapped(key, best_point[key] + sign * steps[key])})
-                if point == best_point:
-                    continue
-                result = run(point)
-                if better(result, best):
-                    best_point, best, improved = point, result, True
+
+                # Step on in one direction while it gains
+                moved = False
+                while len(seen) < evaluations:
+                    point = dict(best_point, **{key: snapped(key, best_point[key] + sign * steps[key])})
+                    if point == best_point:
+                        break
+                    result = run(point)
+                    if not better(result, best):
+                        break
+                    best_point, best, improved, moved = point, result, True, True
+                if moved:
                     break
         if not improved:
             if all(steps[key] / 2 < GRID[key] for key in VARIABLES):

@@ -209,3 +209,12 @@ def test_ngspice_failure_fails(tmp_path):
     (source / "cells.spice").write_text("* nothing\n")
     with pytest.raises(retune.RetuneError, match="ngspice failed|printed s11_db 0 times"):
         retune.simulate("sp", source, tmp_path / "copy", "* nothing\n")
+
+
+def test_search_stops_once_every_step_is_under_its_grid(capsys):
+    flat = Fake()
+    flat.evaluate = lambda point: flat.points.append(point) or result()
+    best_point, best, count = retune.search(flat, POINT, 1000, retune.STEPS)
+    assert count == len(flat.points) < 1000 and best_point == POINT
+    assert "stops early" in capsys.readouterr().out
+    assert retune.search(Fake(), POINT, 1, retune.STEPS)[2] == 1
