@@ -269,7 +269,7 @@ def reported(result):
 
 def snapped(key, value):
     low, high = BOUNDS[key]
-    return round(min(high, max(low, value)) / GRID[key]) * GRID[key]
+    return round(round(min(high, max(low, value)) / GRID[key]) * GRID[key], 6)
 
 
 def search(runs, start, evaluations, steps):
