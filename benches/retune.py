@@ -232,35 +232,35 @@ def summary(found):
             "nf": worst(found["nf_db"], max), "mu": worst(found["mu_min"], min)}
 
 
-def shortfall(result):
+def shortfall(result, least_mu=MU_LIMIT):
     """How far a result lies past the constraints, in dB, with mu weighted by MU_WEIGHT; 0 when it meets them."""
     return (max(0.0, result["s11"][1] - S11_LIMIT) + max(0.0, result["nf"][1] - NF_LIMIT)
-            + MU_WEIGHT * max(0.0, MU_LIMIT - result["mu"][1]))
+            + MU_WEIGHT * max(0.0, least_mu - result["mu"][1]))
 
 
-def misses(result):
+def misses(result, least_mu=MU_LIMIT):
     """The constraints that a result misses."""
     missed = []
     if result["s11"][1] > S11_LIMIT:
         missed.append("S11")
-    if result["mu"][1] < MU_LIMIT:
+    if result["mu"][1] < least_mu:
         missed.append("mu")
     if result["nf"][1] > NF_LIMIT:
         missed.append("NF")
     return missed
 
 
-def better(first, second):
+def better(first, second, least_mu=MU_LIMIT):
     """Whether the first result beats the second: less shortfall, then more of the least S21."""
-    return (shortfall(first), -first["gain"][1]) < (shortfall(second), -second["gain"][1])
+    return (shortfall(first, least_mu), -first["gain"][1]) < (shortfall(second, least_mu), -second["gain"][1])
 
 
 def described(point):
     return " ".join(f"{key} {point[key]:.3f}" for key in VARIABLES)
 
 
-def reported(result):
-    missed = misses(result)
+def reported(result, least_mu=MU_LIMIT):
+    missed = misses(result, least_mu)
     return (f"S21 {result['gain'][1]:.3f} dB ({result['gain'][0]})  "
             f"S11 {result['s11'][1]:.3f} dB ({result['s11'][0]})  "
             f"NF {result['nf'][1]:.3f} dB ({result['nf'][0]})  mu {result['mu'][1]:.4f} ({result['mu'][0]})  "
@@ -272,7 +272,7 @@ def snapped(key, value):
     return round(round(min(high, max(low, value)) / GRID[key]) * GRID[key], 6)
 
 
-def search(runs, start, evaluations, steps):
+def search(runs, start, evaluations, steps, least_mu=MU_LIMIT):
     """A coordinate search over VARIABLES of at most `evaluations` design points; the best point and result."""
     steps = dict(steps)
     seen = {}
@@ -281,7 +281,7 @@ def search(runs, start, evaluations, steps):
         key = tuple(round(point[name] / GRID[name]) for name in VARIABLES)
         if key not in seen:
             seen[key] = runs.evaluate(point)
-            print(f"{len(seen):4d} {described(point)}  {reported(seen[key])}", flush=True)
+            print(f"{len(seen):4d} {described(point)}  {reported(seen[key], least_mu)}", flush=True)
         return seen[key]
 
     best_point = {key: snapped(key, value) for key, value in start.items()}
@@ -298,7 +298,7 @@ def search(runs, start, evaluations, steps):
                     if point == best_point:
                         break
                     result = run(point)
-                    if not better(result, best):
+                    if not better(result, best, least_mu):
                         break
                     best_point, best, improved, moved = point, result, True, True
                 if moved:
@@ -319,8 +319,8 @@ def main(argv=None):
                     "factor scales ls and rs of its inductor2 line alike, a stand-in for a resized spiral with the "
                     "same Q. Its capacitances, its substrate branch and its coupling coefficients stay as they are.",
         epilog=f"The search maximises the least S21 over the corners with S11 at most {S11_LIMIT} dB at every "
-               f"corner, the least mu at least {MU_LIMIT} and NF at most {NF_LIMIT} dB. Where no point meets them, "
-               f"the point with the least shortfall wins (dB past the S11 and NF limits, plus {MU_WEIGHT:g} dB "
+               f"corner, the least mu at least {MU_LIMIT} (--least-mu) and NF at most {NF_LIMIT} dB. Where no "
+               f"point meets them, the point with the least shortfall wins (dB past the S11 and NF limits, plus {MU_WEIGHT:g} dB "
                "for every unit of mu under its limit).")
     parser.add_argument("sp", help="the sp bench's folder of corners from a sign-off or 'signoff sim' run")
     parser.add_argument("stab", help="the stab bench's folder of corners from the same view")
@@ -330,6 +330,7 @@ def main(argv=None):
     parser.add_argument("--lg", type=float, default=1.0, help="factor on ls and rs of lg")
     parser.add_argument("--ld", type=float, default=1.0, help="factor on ls and rs of ld")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
+    parser.add_argument("--least-mu", type=float, default=MU_LIMIT, help="the search's limit on the least mu")
     parser.add_argument("--search", type=int, metavar="N", help="run a coordinate search of N design points")
     parser.add_argument("--work", default=str(ROOT / "build" / "retune"), help="folder for the copies")
     parser.add_argument("--schematic", default=str(SCHEMATIC), help="the LNA's schematic, for the MIMs' sizes")
@@ -355,13 +356,13 @@ def main(argv=None):
             print(described(point))
             for corner, value in sorted(result["s21"].items()):
                 print(f"S21 at worst at {corner:18s} {value:.3f} dB")
-            print(reported(result))
+            print(reported(result, arguments.least_mu))
             return
 
         # Search from the given point
-        best_point, best, count = search(runs, point, arguments.search, STEPS)
+        best_point, best, count = search(runs, point, arguments.search, STEPS, arguments.least_mu)
         print(f"best of {count} points: {described(best_point)}")
-        print(f"best: {reported(best)}")
+        print(f"best: {reported(best, arguments.least_mu)}")
     except (RetuneError, ProbeError, OSError) as error:
         sys.exit(f"retune: {error}")
 

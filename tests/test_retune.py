@@ -218,3 +218,10 @@ def test_search_stops_once_every_step_is_under_its_grid(capsys):
     assert count == len(flat.points) < 1000 and best_point == POINT
     assert "stops early" in capsys.readouterr().out
     assert retune.search(Fake(), POINT, 1, retune.STEPS)[2] == 1
+
+
+def test_a_looser_mu_limit_moves_only_the_mu_constraint():
+    assert retune.misses(result(mu=1.0501), least_mu=1.05) == []
+    assert retune.misses(result(mu=1.0499), least_mu=1.05) == ["mu"]
+    assert retune.better(result(mu=1.051, gain=13.0), result(mu=1.064, gain=12.0), least_mu=1.05)
+    assert not retune.better(result(mu=1.051, gain=13.0), result(mu=1.064, gain=12.0))
