@@ -320,8 +320,8 @@ def main(argv=None):
                     "same Q. Its capacitances, its substrate branch and its coupling coefficients stay as they are.",
         epilog=f"The search maximises the least S21 over the corners with S11 at most {S11_LIMIT} dB at every "
                f"corner, the least mu at least {MU_LIMIT} (--least-mu) and NF at most {NF_LIMIT} dB. Where no "
-               f"point meets them, the point with the least shortfall wins (dB past the S11 and NF limits, plus {MU_WEIGHT:g} dB "
-               "for every unit of mu under its limit).")
+               "point meets them, the point with the least shortfall wins (dB past the S11 and NF limits, plus "
+               f"{MU_WEIGHT:g} dB for every unit of mu under its limit).")
     parser.add_argument("sp", help="the sp bench's folder of corners from a sign-off or 'signoff sim' run")
     parser.add_argument("stab", help="the stab bench's folder of corners from the same view")
     parser.add_argument("--cex", type=float, help="side of CEX in um (default: the schematic's)")
