@@ -391,6 +391,33 @@ Each route alone costs 0.1 to 0.9 dB at `tt`: the drain route 0.9 dB, the gate r
 
 Retuning alone does not close the gap. In the same copies, with CEX at 9.5 um (for the input) and Ld's inductance lowered from 6.38 nH to 4.5 nH and 4.0 nH (for the output, a stand-in for a smaller spiral), the peak comes back to 2.36 and 2.48 GHz, but the tank's parallel resistance falls with L, and the gain in the band at `ss_hot` reaches only 13.10 and 12.53 dB, with S11 at -8.44 and -7.34 dB. CEX at 9.5 um alone would mend S11 (-14.03 dB at `tt`, -13.03 dB at `ss_hot`) and give 0.9 dB of gain, but the least mu falls from 1.028 to 1.007 at `ff_cold_high` and from 1.066 to 1.043 at `tt` (`stab` in the same copies), so the input cannot be retuned without the stability row. Shrinking CS instead raises the peak to 2.29 GHz and ruins S11. Narrowing the drain route from 16 um to 8 and 4 um in the layout (rebuilt and extracted, not committed) moved S21 at `tt` from 10.62 to 10.72 and 10.64 dB, so its width is not the lever either. The parasitics themselves must come down: the drain and gate routes with their capacitance, which means a floorplan with the devices between `lg`, `ls` and `ld` and their leads turned toward them.
 
+### Retune on copies of the extracted netlist
+
+`benches/retune.py` runs the `sp` and `stab` decks of every corner again on copies of their run folders, with CEX, CS and CP set to new square sides and Lg and Ld scaled. It finds each MIM in the `lna` subcircuit by the size that the schematic gives it and refuses a size that matches no MIM or more than one. A spiral's factor scales `ls` and `rs` of its `inductor2` line alike, a stand-in for a resized spiral with the same Q, whose capacitances, substrate branch and coupling coefficients stay as they are. The script prints the least S21 in the band at each corner, the worst S11, the worst NF referred to 290 K as the `sp` bench's post script does, and the least mu, each with its corner. With `--search N` it makes a coordinate search of at most N design points, which maximises the least S21 with S11 at most -10.3 dB at every corner, NF at most 3 dB and the least mu at least 1.065 (`--least-mu` sets another). Where no point meets them, the point with the least shortfall is kept. You run it after the two benches on the extracted view:
+
+    make views
+    taskset -c 4-7 signoff sim signoff/lna.toml sp
+    taskset -c 4-7 signoff sim signoff/lna.toml stab
+    taskset -c 4-7 build/venv/bin/python benches/retune.py build/signoff/lna.sim.sp/spec/sp \
+        build/signoff/lna.sim.stab/spec/stab --jobs 4
+    taskset -c 4-7 build/venv/bin/python benches/retune.py build/signoff/lna.sim.sp/spec/sp \
+        build/signoff/lna.sim.stab/spec/stab --jobs 4 --search 240 --least-mu 1.056 \
+        --cex 3 --cs 20 --cp 5 --lg 1.12 --ld 0.66
+
+The views and both benches were run at commit a310bbc, whose LNA is that of commit c766c1a. At the present sizes the script reads what the sign-off reads: 9.025 dB of gain and -10.119 dB of S11 at `ss_hot`, 2.204 dB of NF at `ss_hot` and a least mu of 1.0195 at `ff_cold_high`. Five searches were run on those folders, the first at commit a310bbc and the others at ce29c95, each given 240 points. Each stopped early, once every step had been halved under its grid (0.005 um for a MIM side, 0.001 for a factor). A start "near the study" is CEX 3 um, CS 20 um, CP 5 um, Lg at 1.12 times (8.20 nH) and Ld at 0.66 times (4.21 nH). The MIM sides are bounded at 1.14 um, the kit's least.
+
+| search | start | least mu at least | points | CEX, CS, CP | Lg, Ld | gain at `ss_hot` | worst S11 | least mu | meets the constraints |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | present sizes | 1.065 | 168 | 8.75, 23.2, 22.5 um | 0.912, 1.300 | 3.47 dB | -13.65 dB (`ss_lean_passives`) | 1.0616 (`ff_cold_high`) | no |
+| 2 | present sizes | 1.05 | 147 | 10.75, 23.2, 19.5 um | 1.000, 0.959 | 4.38 dB | -10.86 dB (`ss_cold`) | 1.0500 (`ff_cold_high`) | yes |
+| 3 | near the study | 1.05 | 124 | 1.705, 19.71, 1.14 um | 1.120, 0.660 | 13.99 dB | -10.30 dB (`ff_cold_high`) | 1.0500 (`ff_cold_high`) | yes |
+| 4 | near the study | 1.056 | 198 | 2.885, 19.99, 1.14 um | 1.120, 0.660 | 13.72 dB | -10.30 dB (`ff_cold_high`) | 1.0560 (`ff_cold_high`) | yes |
+| 5 | near the study | 1.065 | 91 | 4.0, 20.0, 3.865 um | 1.120, 0.660 | 13.31 dB | -10.30 dB (`ff_cold_high`) | 1.0594 (`ff_cold_high`) | no |
+
+The least S21 lies at `ss_hot` in every row, and NF is at most 2.22 dB. No point of the five variables reaches a least mu of 1.065. As drawn, the least mu at `ss_hot` (1.0614) and at `ff_lossy_passives` (1.0618) lies at 0.1 GHz, and at `ff_hot_low` and `ff_hot_high` (1.0626) at 20 GHz, where the bleeds and the suppressors set it, and search 1 raised it only to 1.0616 while giving up 5.6 dB of gain. These frequencies come from the same `stab` decks run once with mu written out, outside the repository. The aim of 1.065 therefore needs a lever outside this retune (RBI and RBO at the low end, the suppressors at the high end), besides the dip near 2.5 GHz at `ff_cold_high` that the tank sets. A search started at the present sizes ends far from the best point, because its first steps raise mu at `ff_cold_high` by growing CS and CP, which detunes the output, so you start it near the study's sizes. Searches 3 and 4 end with CP at the kit's least side, so that bound is active there.
+
+The feasibility study read 13.55 dB at `ss_hot` as extracted and retuned, with 0.30 dB of S11 margin and a least mu of 1.056, with the substrate of the cells alone. Search 4, at the same mu and S11 margin, reads 13.72 dB, 0.17 dB more, although the block's substrate solve has since lowered mu at `ff_cold_high` by 0.008 as drawn and so should cost gain at an equal mu. The study's script and stand-ins are not in the repository, so the difference is not settled. Its search may have stopped short of its optimum, or its stand-ins and bounds may differ from these. Both fall short of 15.5 dB by 1.8 to 2.0 dB, so the compact floorplan stays the lever for the gain.
+
 ## Planted faults
 
 `tests/faults/halved_input.patch` keeps 14 of M1's 28 fingers in the schematic and in the layout alike, and `signoff/lna.toml` plants it twice: once to fail the gain row and once the noise figure row. Neither can count yet. The gain row fails on the clean design, so signoff reports that the fault can catch nothing, and the fault stays pending until gain passes. With M1 halved, the noise figure at `ss_hot` rises only from 2.17 to 2.44 dB, still under its 3 dB row, so the noise figure entry is a listed miss (`emmcoil:miss:halved_input_nf`). These figures come from `signoff run signoff/lna.toml --only faults` at commit 0e5b641 with both entries added, which took 38 minutes with its own clean copy.
