@@ -207,7 +207,16 @@ def test_ngspice_failure_fails(tmp_path):
     source.mkdir()
     (source / "run.sp").write_text("* broken deck\n.include cells.spice\nXDUT a b nosuch\n.end\n")
     (source / "cells.spice").write_text("* nothing\n")
-    with pytest.raises(retune.RetuneError, match="ngspice failed|printed s11_db 0 times"):
+    with pytest.raises(retune.RetuneError, match="ngspice failed"):
+        retune.simulate("sp", source, tmp_path / "copy", "* nothing\n")
+
+
+def test_a_run_without_its_figure_fails(tmp_path):
+    source = tmp_path / "source"
+    source.mkdir()
+    (source / "run.sp").write_text("* quiet deck\nR1 a 0 1\nI1 0 a 1\n.control\nop\necho s21_db = 1.5\n.endc\n.end\n")
+    (source / "cells.spice").write_text("* nothing\n")
+    with pytest.raises(retune.RetuneError, match="printed s11_db 0 times"):
         retune.simulate("sp", source, tmp_path / "copy", "* nothing\n")
 
 
