@@ -414,7 +414,7 @@ The views and both benches were run at commit a310bbc, whose LNA is that of comm
 | 4 | near the study | 1.056 | 198 | 2.885, 19.99, 1.14 um | 1.120, 0.660 | 13.72 dB | -10.30 dB (`ff_cold_high`) | 1.0560 (`ff_cold_high`) | yes |
 | 5 | near the study | 1.065 | 91 | 4.0, 20.0, 3.865 um | 1.120, 0.660 | 13.31 dB | -10.30 dB (`ff_cold_high`) | 1.0594 (`ff_cold_high`) | no |
 
-The least S21 lies at `ss_hot` in every row, and NF is at most 2.22 dB. No point of the five variables reaches a least mu of 1.065. As drawn, the least mu at `ss_hot` (1.0614) and at `ff_lossy_passives` (1.0618) lies at 0.1 GHz, and at `ff_hot_low` and `ff_hot_high` (1.0626) at 20 GHz, where the bleeds and the suppressors set it, and search 1 raised it only to 1.0616 while giving up 5.6 dB of gain. These frequencies come from the same `stab` decks run once with mu written out, outside the repository. The aim of 1.065 therefore needs a lever outside this retune (RBI and RBO at the low end, the suppressors at the high end), besides the dip near 2.5 GHz at `ff_cold_high` that the tank sets. A search started at the present sizes ends far from the best point, because its first steps raise mu at `ff_cold_high` by growing CS and CP, which detunes the output, so you start it near the study's sizes. Searches 3 and 4 end with CP at the kit's least side, so that bound is active there.
+The least S21 lies at `ss_hot` in every row, and NF is at most 2.22 dB. None of the points that the searches tried reaches a least mu of 1.065. As drawn, the least mu at `ss_hot` (1.0614) and at `ff_lossy_passives` (1.0618) lies at 0.1 GHz, and at `ff_hot_low` and `ff_hot_high` (1.0626) at 20 GHz, where the bleeds and the suppressors set it, and search 1 raised it only to 1.0616 while giving up 5.6 dB of gain. These frequencies come from the same `stab` decks run once with mu written out, outside the repository. The aim of 1.065 therefore needs a lever outside this retune (RBI and RBO at the low end, the suppressors at the high end), besides the dip near 2.5 GHz at `ff_cold_high` that the tank sets. A search started at the present sizes ends far from the best point, because its first steps raise mu at `ff_cold_high` by growing CS and CP, which detunes the output, so you start it near the study's sizes. Searches 3 and 4 end with CP at the kit's least side, so that bound is active there.
 
 The feasibility study read 13.55 dB at `ss_hot` as extracted and retuned, with 0.30 dB of S11 margin and a least mu of 1.056, with the substrate of the cells alone. Search 4, at the same mu and S11 margin, reads 13.72 dB, 0.17 dB more, although the block's substrate solve has since lowered mu at `ff_cold_high` by 0.008 as drawn and so should cost gain at an equal mu. The study's script and stand-ins are not in the repository, so the difference is not settled. Its search may have stopped short of its optimum, or its stand-ins and bounds may differ from these. Both fall short of 15.5 dB by 1.8 to 2.0 dB, so the compact floorplan stays the lever for the gain.
 
