@@ -408,7 +408,7 @@ Retuning alone does not close the gap. In the same copies, with CEX at 9.5 um (f
         build/signoff/lna.sim.stab/spec/stab --jobs 4 --search 240 --least-mu 1.056 \
         --cex 3 --cs 20 --cp 5 --lg 1.12 --ld 0.66
 
-The views and both benches were run at commit a310bbc, whose LNA is that of commit c766c1a. At the present sizes the script reads what the sign-off reads: 9.025 dB of gain and -10.119 dB of S11 at `ss_hot`, 2.204 dB of NF at `ss_hot` and a least mu of 1.0195 at `ff_cold_high`. Five searches were run on those folders, the first at commit a310bbc and the others at ce29c95, each given 240 points. Each stopped early, once every step had been halved under its grid (0.005 um for a MIM side, 0.001 for a factor). A start "near the study" is CEX 3 um, CS 20 um, CP 5 um, Lg at 1.12 times (8.20 nH) and Ld at 0.66 times (4.21 nH). The MIM sides are bounded at 1.14 um, the kit's least.
+The views and both benches were run at commit a310bbc, whose LNA is that of commit c766c1a, the one-row layout that the compact floorplan has since replaced. At the present sizes the script reads what the sign-off reads: 9.025 dB of gain and -10.119 dB of S11 at `ss_hot`, 2.204 dB of NF at `ss_hot` and a least mu of 1.0195 at `ff_cold_high`. Five searches were run on those folders, the first at commit a310bbc and the others at ce29c95, each given 240 points. Each stopped early, once every step had been halved under its grid (0.005 um for a MIM side, 0.001 for a factor). A start "near the study" is CEX 3 um, CS 20 um, CP 5 um, Lg at 1.12 times (8.20 nH) and Ld at 0.66 times (4.21 nH). The MIM sides are bounded at 1.14 um, the kit's least.
 
 | search | start | least mu at least | points | CEX, CS, CP | Lg, Ld | gain at `ss_hot` | worst S11 | least mu | meets the constraints |
 |---|---|---|---|---|---|---|---|---|---|
