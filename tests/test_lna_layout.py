@@ -8,7 +8,7 @@ from emmcoil import segments
 from emmcoil.draw import layers
 
 BUILD = ROOT / "build"
-PINS = {"RFIN": "left", "RFOUT": "right", "VDD": "bottom", "VSS": "top", "IREF": "top"}
+PINS = {"RFIN": "top", "RFOUT": "top", "VDD": "bottom", "VSS": "top", "IREF": "top"}
 RF_ROUTES = {"s1": "s1", "ls_vss": "VSS", "g1": "g1", "a1": "a1", "rfin_lead": "RFIN", "rfin": "RFIN",
              "pin": "pin", "dout": "dout", "vdd": "VDD", "pout": "pout", "rfout_lead": "RFOUT", "rfout": "RFOUT"}
 FLOORPLAN = ROOT / "cells" / "lna" / "floorplan.csv"
@@ -123,14 +123,14 @@ def test_routes_stay_joined_in_a_moved_floorplan(drawn, tmp_path):
     print(f"{len(moved.routes)} routes joined")
 
 
-@pytest.mark.parametrize("dx, refused", [(-9.9, False), (-10.1, True)])
-def test_rings_that_meet_are_refused(drawn, tmp_path, dx, refused):
-    """lg's ring lies 10 um from the input suppressor's, so lg moved left by just over that is refused."""
+@pytest.mark.parametrize("dy, refused", [(-20.9, False), (-21.1, True)])
+def test_rings_that_meet_are_refused(drawn, tmp_path, dy, refused):
+    """The input suppressor's ring lies 21 um over lg's, so the suppressor moved down by just over that is refused."""
     module, _, _ = drawn
     if refused:
         with pytest.raises(module.placement.PlacementError, match="rings of XLG and XLPI meet") as raised:
-            draw_moved(module, tmp_path, "XLG", dx, 0.0)
-        print(f"lg moved by {dx} um: {raised.value}")
+            draw_moved(module, tmp_path, "XLPI", 0.0, dy)
+        print(f"the input suppressor moved by {dy} um: {raised.value}")
     else:
-        moved, _ = draw_moved(module, tmp_path, "XLG", dx, 0.0)
-        print(f"lg moved by {dx} um: {len(moved.routes)} routes")
+        moved, _ = draw_moved(module, tmp_path, "XLPI", 0.0, dy)
+        print(f"the input suppressor moved by {dy} um: {len(moved.routes)} routes")

@@ -175,19 +175,23 @@ def draw(cell, build_dir, floorplan):
             "bottom": min(ring.bottom for ring in rings) - MARGIN["bottom"],
             "top": max(ring.top for ring in rings) + MARGIN["top"]}
 
-    # VSS bus over the rings' tops, one tie a ring
-    bus = (edge["top"] - 18.0, edge["top"] - 14.0)
+    # VSS bus over the tops of lg's and ld's rings, one tie a ring
+    base = max(frame[name].ring.top for name in ("XLG", "XLD")) + MARGIN["top"]
+    bus = (base - 18.0, base - 14.0)
     block.box("Metal1", edge["left"] + 10.0, bus[0], edge["right"] - 10.0, bus[1])
     for name, offset in TIE_OFFSET.items():
         ring = frame[name].ring
         x = frame[name].centre[0] + offset
-        block.box("Metal1", x - 1.5, ring.top - 1.0, x + 1.5, bus[0] + 1.0)
+        if ring.bottom > bus[1]:
+            block.box("Metal1", x - 1.5, bus[1] - 1.0, x + 1.5, ring.bottom + 1.0)
+        else:
+            block.box("Metal1", x - 1.5, ring.top - 1.0, x + 1.5, bus[0] + 1.0)
 
     core = source_loop(block, frame, edge, bus)
     output = cascode(block, frame, core)
     bias(block, frame, edge, core, output)
-    input_network(block, frame, edge, bus)
-    output_network(block, frame, edge, bus, output)
+    input_network(block, frame, edge)
+    output_network(block, frame, edge, output)
     return block
 
 
@@ -407,85 +411,112 @@ def bias(block, frame, edge, core, output):
     block.stack((down - 7.0, plate[1], down + 1.0, plate[1] + 6.0), "Metal5", "TopMetal2")
 
 
-def input_network(block, frame, edge, bus):
-    """RFIN, the input suppressor and its resistors at the left edge, CIN beside lg's LA, a1 and pin."""
-    lpi, lg = frame["XLPI"], frame["XLG"]
+def input_network(block, frame, edge):
+    """The input suppressor over lg's top beside the slot, CIN beside lg's LA, a1, pin, RFIN and RSI and RBI."""
+    lpi, lg, ls = frame["XLPI"], frame["XLG"], frame["XLS"]
     rfin_x, rfin_y = lpi.leads["LA"]
     pin_x, pin_y = lpi.leads["LB"]
     a1_x, a1_y = lg.leads["LA"]
-    run = rfin_y + 22.0
-    left = edge["left"]
+    run = lpi.ring.right - 10.0
+    width = lpi.width
 
-    # RFIN: a stub off the lead, then TopMetal1 to the left edge
-    block.route("rfin_lead", "RFIN", "TopMetal2", lpi.width, [(rfin_x, rfin_y), (rfin_x, run)], ("XLPI", "LA"))
-    block.stack((rfin_x - 5.0, run - 5.0, rfin_x + 5.0, run + 5.0), "TopMetal1", "TopMetal2")
-    block.route("rfin", "RFIN", "TopMetal1", 10.0, [(rfin_x, run), (left + 5.0, run)], ("XLPI", "LA"))
-    block.stack((left, run - 5.0, left + 10.0, run + 5.0), "TopMetal1", "TopMetal2")
-    block.label("TopMetal2", "RFIN", left + 5.0, run)
-
-    # RSI across the suppressor and RBI to VSS, outside its ring
-    rbi = block.place(resistor, (left + 16.0, run + 11.0), w=1.0, l=4.0)
-    rsi = block.place(resistor, (left + 22.0, run + 11.0), w=10.0, l=1.0)
-    plus = rsi["PLUS"][1]
-    block.box("Metal1", left + 16.0, run + 1.0, plus[2], plus[3])
-    block.stack((left + 16.0, run + 1.0, left + 24.0, run + 7.0), "Metal1", "TopMetal1")
-    head = rbi["MINUS"][1]
-    block.box("Metal1", head[0], head[1], head[2], bus[0] + 1.0)
-    head = rsi["MINUS"][1]
-    block.box("Metal1", head[0], head[1], head[2], head[3] + 3.0)
-    block.stack((head[2] - 4.0, head[3] + 1.0, head[2], head[3] + 5.0), "Metal1", "Metal2")
-    block.box("Metal2", head[2] - 4.0, head[3] + 1.0, pin_x + 3.0, head[3] + 5.0)
-    block.stack((pin_x - 3.0, head[3] + 1.0, pin_x + 3.0, head[3] + 5.0), "Metal2", "TopMetal2")
-
-    # CIN beside lg's LA, its bottom plate on a1 and its top plate on pin
+    # CIN beside lg's LA, its bottom plate on a1
     cin = block.place(mim, (a1_x + 30.0, a1_y + 14.0), w=50.0, l=50.0)
     block.route("a1", "a1", "TopMetal2", lg.width, [(a1_x, a1_y), (a1_x + 18.0, a1_y), (a1_x + 18.0, a1_y + 19.0)],
                 ("XLG", "LA"))
     block.box("Metal5", a1_x + 12.0, a1_y + 14.0, a1_x + 31.0, a1_y + 24.0)
     block.stack((a1_x + 12.0, a1_y + 14.0, a1_x + 24.0, a1_y + 24.0), "Metal5", "TopMetal2")
+
+    # pin: the suppressor's LB down to CIN's top plate
     plate = cin["PLUS"][1]
-    tab = (plate[0] + plate[2]) / 2
+    tab = plate[2] - 5.0
     block.box("TopMetal1", tab - 5.0, plate[3] - 1.0, tab + 5.0, plate[3] + 14.0)
     block.stack((tab - 5.0, plate[3] + 4.0, tab + 5.0, plate[3] + 14.0), "TopMetal1", "TopMetal2")
-    over = bus[1] - 1.0
-    block.route("pin", "pin", "TopMetal2", lpi.width, [(pin_x, pin_y), (pin_x, over), (tab, over), (tab, plate[3] + 9.0)],
-                ("XLPI", "LB"))
+    block.route("pin", "pin", "TopMetal2", width, [(pin_x, pin_y), (tab, pin_y), (tab, plate[3] + 9.0)], ("XLPI", "LB"))
+
+    # RFIN: off the lead and up inside the ring to the top edge
+    block.route("rfin_lead", "RFIN", "TopMetal2", width, [(rfin_x, rfin_y), (run, rfin_y)], ("XLPI", "LA"))
+    block.route("rfin", "RFIN", "TopMetal2", width, [(run, rfin_y), (run, edge["top"] - 5.0)], ("XLPI", "LA"))
+    block.label("TopMetal2", "RFIN", run, edge["top"] - 4.0)
+
+    # RBI and RSI right of the VSS route, on a Metal4 hub of RFIN
+    vss = ls.leads["LB"][0] + ls.width / 2
+    rbi_x, rsi_x, base = vss + 5.0, vss + 13.0, rfin_y + 49.5
+    hub = (base - 14.0, base - 8.0)
+    block.box("Metal4", run - 5.0, hub[0], rsi_x + 10.2, hub[1])
+    block.stack((run - 5.0, hub[0], run + 5.0, hub[1]), "Metal4", "TopMetal2")
+    rbi = block.place(resistor, (rbi_x, base), w=1.0, l=4.0)
+    rsi = block.place(resistor, (rsi_x, base), w=10.0, l=1.0)
+    head = rbi["PLUS"][1]
+    block.box("Metal1", head[0], hub[0], head[2], head[3])
+    block.stack((rbi_x - 3.0, hub[0], rbi_x + 3.0, hub[1]), "Metal1", "Metal4")
+    head = rsi["PLUS"][1]
+    block.box("Metal1", head[0], hub[0], head[2], head[3])
+    block.stack((head[0], hub[0], head[2], hub[1]), "Metal1", "Metal4")
+
+    # RBI to the VSS route
+    head = rbi["MINUS"][1]
+    block.box("Metal1", vss - 8.0, head[1], head[2], head[3] + 2.0)
+    block.stack((vss - 8.0, head[1] - 2.0, vss, head[3] + 2.0), "Metal1", "TopMetal2")
+
+    # RSI to pin on Metal3, over the suppressor's ring
+    head = rsi["MINUS"][1]
+    strap = (base + 10.0, base + 16.0)
+    block.box("Metal1", head[0], head[1], head[2], strap[1])
+    block.stack((head[0], strap[0], head[2], strap[1]), "Metal1", "Metal3")
+    block.box("Metal3", tab - 3.0, strap[0], head[2], strap[1])
+    block.box("Metal3", tab - 3.0, pin_y - 30.5, tab + 3.0, strap[1])
+    block.stack((tab - 5.0, pin_y - 30.5, tab + 5.0, pin_y - 24.5), "Metal3", "TopMetal2")
 
 
-def output_network(block, frame, edge, bus, output):
-    """pout from CS over ld's top to the output suppressor, RFOUT and the suppressor's resistors."""
-    lpo = frame["XLPO"]
+def output_network(block, frame, edge, output):
+    """The output suppressor over ld's top beside the slot, pout from CS, RFOUT to the top edge and RSO and RBO."""
+    lpo, ls = frame["XLPO"], frame["XLS"]
     rfout_x, rfout_y = lpo.leads["LA"]
     pout_x, pout_y = lpo.leads["LB"]
-    run = rfout_y + 22.0
-    right = edge["right"]
-    over = bus[1] - 1.0
+    left = lpo.ring.left
+    run = left + 10.0
+    width = lpo.width
 
-    # pout: the suppressor's LB over ld's top and down to CS
+    # pout: the suppressor's LB straight down the slot to CS
     start = output["pout"]
-    block.route("pout", "pout", "TopMetal2", lpo.width,
-                [(pout_x, pout_y), (pout_x, over), (start[0], over), (start[0], start[1])], ("XLPO", "LB"))
+    block.route("pout", "pout", "TopMetal2", width, [(pout_x, pout_y), (start[0], pout_y), (start[0], start[1])],
+                ("XLPO", "LB"))
 
-    # RFOUT: a stub off the lead, then TopMetal1 to the right edge under pout
-    block.route("rfout_lead", "RFOUT", "TopMetal2", lpo.width, [(rfout_x, rfout_y), (rfout_x, run)], ("XLPO", "LA"))
-    block.stack((rfout_x - 5.0, run - 5.0, rfout_x + 5.0, run + 5.0), "TopMetal1", "TopMetal2")
-    block.route("rfout", "RFOUT", "TopMetal1", 10.0, [(rfout_x, run), (right - 5.0, run)], ("XLPO", "LA"))
-    block.stack((right - 10.0, run - 5.0, right, run + 5.0), "TopMetal1", "TopMetal2")
-    block.label("TopMetal2", "RFOUT", right - 5.0, run)
+    # RFOUT: off the lead and up inside the ring to the top edge
+    block.route("rfout_lead", "RFOUT", "TopMetal2", width, [(rfout_x, rfout_y), (run, rfout_y)], ("XLPO", "LA"))
+    block.route("rfout", "RFOUT", "TopMetal2", width, [(run, rfout_y), (run, edge["top"] - 5.0)], ("XLPO", "LA"))
+    block.label("TopMetal2", "RFOUT", run, edge["top"] - 4.0)
 
-    # RSO across the suppressor and RBO to VSS, outside its ring
-    rso = block.place(resistor, (right - 30.0, run + 11.0), w=10.0, l=1.0)
-    rbo = block.place(resistor, (right - 14.0, run + 11.0), w=1.0, l=8.5)
-    plus = rbo["PLUS"][1]
-    block.box("Metal1", right - 29.8, run + 1.0, plus[2], plus[3])
-    block.stack((right - 21.0, run + 1.0, right - 13.0, run + 7.0), "Metal1", "TopMetal1")
-    head = rbo["MINUS"][1]
-    block.box("Metal1", head[0], head[1], head[2], bus[0] + 1.0)
+    # Metal3 hub of RFOUT, passing under IREF and the suppressor's ring
+    hub = (rfout_y - 1.0, rfout_y + 5.0)
+    rso_x, rso_y = left - 35.0, pout_y - 27.5
+    rbo_x = left - 55.0
+    block.box("Metal3", rbo_x - 4.0, hub[0], run + 5.0, hub[1])
+    block.stack((run - 5.0, hub[0], run + 5.0, hub[1]), "Metal3", "TopMetal2")
+    block.box("Metal3", left - 21.0, rso_y - 10.0, left - 15.0, hub[1])
+
+    # RSO across the suppressor, left of its ring
+    rso = block.place(resistor, (rso_x, rso_y), w=10.0, l=1.0)
+    head = rso["PLUS"][1]
+    block.box("Metal1", head[0], rso_y - 10.0, head[2], head[3])
+    block.stack((head[0], rso_y - 10.0, head[2], rso_y - 4.0), "Metal1", "Metal3")
+    block.box("Metal3", head[0], rso_y - 10.0, left - 15.0, rso_y - 4.0)
     head = rso["MINUS"][1]
-    block.box("Metal1", head[0], head[1], head[2], head[3] + 3.0)
-    block.stack((head[0], head[3] + 1.0, head[0] + 4.0, head[3] + 5.0), "Metal1", "Metal2")
-    block.box("Metal2", pout_x - 3.0, head[3] + 1.0, head[0] + 4.0, head[3] + 5.0)
-    block.stack((pout_x - 3.0, head[3] + 1.0, pout_x + 3.0, head[3] + 5.0), "Metal2", "TopMetal2")
+    block.box("Metal1", head[0], head[1], head[2], rso_y + 12.0)
+    block.stack((head[0], rso_y + 6.0, head[2], rso_y + 12.0), "Metal1", "TopMetal1")
+    block.box("TopMetal1", head[0], rso_y + 6.0, start[0] + 5.0, rso_y + 12.0)
+    block.stack((start[0] - 5.0, rso_y + 6.0, start[0] + 5.0, rso_y + 12.0), "TopMetal1", "TopMetal2")
+
+    # RBO from the hub to the VSS route
+    rbo = block.place(resistor, (rbo_x, rfout_y + 8.0), w=1.0, l=8.5)
+    head = rbo["PLUS"][1]
+    block.box("Metal1", head[0], hub[0], head[2], head[3])
+    block.stack((rbo_x - 4.0, hub[0], rbo_x + 2.0, hub[1]), "Metal1", "Metal3")
+    head = rbo["MINUS"][1]
+    vss = ls.leads["LB"][0] + ls.width / 2
+    block.box("Metal1", vss - 8.0, head[1], head[2], head[3] + 2.0)
+    block.stack((vss - 8.0, head[1] - 2.0, vss, head[3] + 2.0), "Metal1", "TopMetal2")
 
 
 def build(build_dir="build", floorplan=HERE / "floorplan.csv"):
