@@ -24,6 +24,9 @@ BUS = 2.0
 # Margins of the block outside the spirals' rings, in um
 MARGIN = {"left": 38.0, "right": 38.0, "bottom": 18.0, "top": 26.0}
 
+# Runs from each suppressor to its MIM and its pin, in um: narrow, because their capacitance to VSS sets mu
+PORT_WIDTH = 2.0
+
 # Ring ties to the VSS bus: x offset of each spiral's tie from its centre, on the ring's top side
 TIE_OFFSET = {"XLPI": -57.0, "XLG": -40.0, "XLD": -80.0, "XLPO": 58.0}
 
@@ -418,7 +421,7 @@ def input_network(block, frame, edge):
     pin_x, pin_y = lpi.leads["LB"]
     a1_x, a1_y = lg.leads["LA"]
     run = lpi.ring.right - 10.0
-    width = lpi.width
+    width = PORT_WIDTH
 
     # CIN beside lg's LA, its bottom plate on a1
     cin = block.place(mim, (a1_x + 30.0, a1_y + 14.0), w=50.0, l=50.0)
@@ -443,7 +446,7 @@ def input_network(block, frame, edge):
     vss = ls.leads["LB"][0] + ls.width / 2
     rbi_x, rsi_x, base = vss + 5.0, vss + 13.0, rfin_y + 49.5
     hub = (base - 14.0, base - 8.0)
-    block.box("Metal4", run - 5.0, hub[0], rsi_x + 10.2, hub[1])
+    block.box("Metal4", run - 5.0, hub[0] + 2.0, rsi_x + 10.2, hub[0] + 4.0)
     block.stack((run - 5.0, hub[0], run + 5.0, hub[1]), "Metal4", "TopMetal2")
     rbi = block.place(resistor, (rbi_x, base), w=1.0, l=4.0)
     rsi = block.place(resistor, (rsi_x, base), w=10.0, l=1.0)
@@ -464,8 +467,8 @@ def input_network(block, frame, edge):
     strap = (base + 10.0, base + 16.0)
     block.box("Metal1", head[0], head[1], head[2], strap[1])
     block.stack((head[0], strap[0], head[2], strap[1]), "Metal1", "Metal3")
-    block.box("Metal3", tab - 3.0, strap[0], head[2], strap[1])
-    block.box("Metal3", tab - 3.0, pin_y - 30.5, tab + 3.0, strap[1])
+    block.box("Metal3", tab - 1.0, strap[0] + 2.0, head[2], strap[0] + 4.0)
+    block.box("Metal3", tab - 1.0, pin_y - 30.5, tab + 1.0, strap[0] + 4.0)
     block.stack((tab - 5.0, pin_y - 30.5, tab + 5.0, pin_y - 24.5), "Metal3", "TopMetal2")
 
 
@@ -476,7 +479,7 @@ def output_network(block, frame, edge, output):
     pout_x, pout_y = lpo.leads["LB"]
     left = lpo.ring.left
     run = left + 10.0
-    width = lpo.width
+    width = PORT_WIDTH
 
     # pout: the suppressor's LB straight down the slot to CS
     start = output["pout"]
@@ -492,20 +495,20 @@ def output_network(block, frame, edge, output):
     hub = (rfout_y - 1.0, rfout_y + 5.0)
     rso_x, rso_y = left - 35.0, pout_y - 27.5
     rbo_x = left - 55.0
-    block.box("Metal3", rbo_x - 4.0, hub[0], run + 5.0, hub[1])
+    block.box("Metal3", rbo_x - 4.0, hub[0] + 2.0, run + 5.0, hub[0] + 4.0)
     block.stack((run - 5.0, hub[0], run + 5.0, hub[1]), "Metal3", "TopMetal2")
-    block.box("Metal3", left - 21.0, rso_y - 10.0, left - 15.0, hub[1])
+    block.box("Metal3", left - 19.0, rso_y - 8.0, left - 17.0, hub[0] + 4.0)
 
     # RSO across the suppressor, left of its ring
     rso = block.place(resistor, (rso_x, rso_y), w=10.0, l=1.0)
     head = rso["PLUS"][1]
     block.box("Metal1", head[0], rso_y - 10.0, head[2], head[3])
     block.stack((head[0], rso_y - 10.0, head[2], rso_y - 4.0), "Metal1", "Metal3")
-    block.box("Metal3", head[0], rso_y - 10.0, left - 15.0, rso_y - 4.0)
+    block.box("Metal3", head[0], rso_y - 8.0, left - 17.0, rso_y - 6.0)
     head = rso["MINUS"][1]
     block.box("Metal1", head[0], head[1], head[2], rso_y + 12.0)
     block.stack((head[0], rso_y + 6.0, head[2], rso_y + 12.0), "Metal1", "TopMetal1")
-    block.box("TopMetal1", head[0], rso_y + 6.0, start[0] + 5.0, rso_y + 12.0)
+    block.box("TopMetal1", head[0], rso_y + 8.0, start[0] + 5.0, rso_y + 10.0)
     block.stack((start[0] - 5.0, rso_y + 6.0, start[0] + 5.0, rso_y + 12.0), "TopMetal1", "TopMetal2")
 
     # RBO from the hub to the VSS route
