@@ -219,42 +219,69 @@ Ls is sized by what its loss costs. Running the same run folder again with Ls's 
 
 ## Layout
 
-`cells/lna/layout.py` draws the block from the library, and `make` writes it as `build/gds/lna.gds`. The five spirals sit at the places of `cells/lna/floorplan.csv`, which holds candidate D of the compact floorplan below. `lg` is turned by 90 degrees and `ld` by 270 degrees, so that their leads face each other across a slot, and `ls` sits in the slot under the devices with its leads up. The script reads each placed spiral's lead ends, lead width and ring from the spiral cell and the floorplan, and places every device, capacitor, resistor, tie and route from them, so a spiral that moves in the floorplan carries its wiring with it. The rings of `lg`, `ld` and both suppressors are tied to a Metal1 VSS bus over the rings' tops at one point of each top side, away from the cuts. The ring of `ls` is joined to the device ties around it.
+`cells/lna/layout.py` draws the block from the library, and `make` writes it as `build/gds/lna.gds`. The five spirals sit at the places of `cells/lna/floorplan.csv`, which holds candidate D of the compact floorplan below with the suppressors moved in beside the slot. `lg` is turned by 90 degrees and `ld` by 270 degrees, so that their leads face each other across a slot, and `ls` sits in the slot under the devices with its leads up. The input suppressor sits over the top of `lg` (turned by 90 degrees) and the output suppressor over the top of `ld` (turned by 90 degrees and mirrored), each with its leads facing the slot, so that the runs to CIN and CS are short. The script reads each placed spiral's lead ends, lead width and ring from the spiral cell and the floorplan, and places every device, capacitor, resistor, tie and route from them, so a spiral that moves in the floorplan carries its wiring with it. A Metal1 VSS bus runs between the tops of the rings of `lg` and `ld` and the bottoms of the suppressors' rings. Each of the four rings is tied to it at one point, away from its cut. The ring of `ls` is joined to the device ties around it.
 
 | part | where it is and how it is joined |
 |---|---|
 | M1, M3 | one row each, side by side on `ls`'s LA lead, mirrored so that the source bus faces the lead, each row ended by a dummy finger on its own source (MD1 on `s1`, MD3 on VSS), p+ ties on both sides strapped to `ls`'s ring |
 | `s1` | `ls`'s LA lead straight up onto M1's source bus, 4 um of TopMetal2, 24 um wide |
-| VSS | `ls`'s LB lead straight up the slot to the VSS pin, 193 um of TopMetal2, 24 um wide, joined to M3's tie and to the bus on the way |
+| VSS | `ls`'s LB lead straight up the slot between the suppressors to the VSS pin, 432 um of TopMetal2, 24 um wide, joined to M3's tie, to the bus and to RBI and RBO on the way |
 | `g1` | `lg`'s LB lead across the slot to M1's gate, 105 um of TopMetal2, with CEX's top plate on the way and RB from IREF beside M1's left tie |
-| `a1`, `pin` | CIN beside `lg`'s LA lead on 37 um of TopMetal2, its top plate over `lg` to the input `lp`'s LB |
-| RFIN | a stub off the input `lp`'s LA, then TopMetal1 to the left edge, with RSI and RBI outside the ring |
+| `a1` | CIN's bottom plate beside `lg`'s LA lead on 37 um of TopMetal2 |
+| `pin` | the input suppressor's LB down to CIN's top plate, 209 um of TopMetal2, 2 um wide |
+| RFIN | the input suppressor's LA up inside its ring to the top edge, 165 um of TopMetal2, 2 um wide, with RSI and RBI right of the VSS route on Metal3 and Metal4 straps |
 | `d1` | Metal4, 6 um wide, from M1's drains over to M2's sources |
 | M2 | just outside `ld`'s ring on its LB lead, with a tie on its left strapped to `ls`'s ring |
 | `dout` | `ld`'s LB lead to M2's drains, 62 um of TopMetal2, 16 um wide, with CP under M2 and CS over it |
-| `pout`, RFOUT | CS's bottom plate up the slot, over `ld` and down to the output `lp`'s LB, and RFOUT from its LA on TopMetal1 to the right edge, with RSO and RBO outside the ring |
+| `pout` | CS's bottom plate straight up the slot to the output suppressor's LB, 304 um of TopMetal2, 2 um wide |
+| RFOUT | the output suppressor's LA up inside its ring to the top edge, 165 um of TopMetal2, 2 um wide, with RSO and RBO between IREF and the VSS route on Metal3 and TopMetal1 straps |
 | VDD | `ld`'s LA lead out past the ring and down between `ls` and `ld` to the VDD pin |
 | bias | M4, M6 and M5 over their own tie between `ls` and `ld` under M2, RV and CV under the VDD route, IREF and `n3` on Metal2, `vcas` on Metal3 |
 
 | pin | edge | layer |
 |---|---|---|
-| RFIN | left | TopMetal2 |
-| RFOUT | right | TopMetal2 |
+| RFIN | top | TopMetal2 |
+| RFOUT | top | TopMetal2 |
 | VDD | bottom | TopMetal2 |
 | VSS, IREF | top | TopMetal2 |
 
-The layout script records every RF route as segments along its centre line in `build/routes/lna.json`, as a spiral records its turns, so that the extraction can write their inductance. The gate route and the drain route are short because M1 sits on `ls`'s lead at the end of `lg`'s and M2 at the end of `ld`'s. The cost is elsewhere. The source loop (`s1` and the VSS route up the slot) adds 0.125 nH, more than the 0.1 nH that the design was checked with on the schematic, and `pin` and `pout` run over the tops of `lg` and `ld` to the suppressors at the edges (0.555 and 0.769 nH).
+The layout script records every RF route as segments along its centre line in `build/routes/lna.json`, as a spiral records its turns, so that the extraction can write their inductance. The gate route and the drain route are short because M1 sits on `ls`'s lead at the end of `lg`'s and M2 at the end of `ld`'s. The runs from the suppressors to CIN and CS are 2 um wide, because their capacitance to VSS sets the least mu at `ff_cold_high` (Stability with one ground pin). The cost is the source loop. The suppressors' rings set the top edge, so the VSS route up the slot is 432 um long, and `s1` with it adds 0.346 nH against 0.125 nH with the suppressors at the left and right edges.
 
-The kit's full DRC deck through `signoff run signoff/lna.toml --only drc` reports no violation on `lna` (at commit 66da6ec). The kit's LVS deck extracts the shielded spirals as no device, so the `lvs` item of `lna` stands as a `tool:` row. The same LVS on `build/lvs/lna.gds`, the block without its shields' GatPoly (`signoff run signoff/lna_lvs.toml --only lvs`), matches all 88 devices and the 5 ports (at commit 66da6ec). `python -m emmcoil.checks.placed --build build lna` cuts each placed spiral out of the flat block, with whatever of the block's wiring lies over it, and runs the shield and spiral checks on it, and the loop check runs on the whole block. Both pass on `lna` and run in `make checks` (at commit 66da6ec).
+The kit's full DRC deck through `signoff run signoff/lna.toml --only drc` reports no violation on `lna`. The kit's LVS deck extracts the shielded spirals as no device, so the `lvs` item of `lna` stands as a `tool:` row. The same LVS on `build/lvs/lna.gds`, the block without its shields' GatPoly (`signoff run signoff/lna_lvs.toml --only lvs`), matches all 88 devices and the 5 ports. `python -m emmcoil.checks.placed --build build lna` cuts each placed spiral out of the flat block, with whatever of the block's wiring lies over it, and runs the shield and spiral checks on it, and the loop check runs on the whole block. Both pass on `lna` and run in `make checks`. These four runs were made at commit 408550c.
 
-The two routes that set the tanks are held to the budgets of `cells/lna/budgets.csv`, which the extraction prints after it writes the netlist. The first layout, with the spirals in one row, read 0.383 and 0.289 nH with 77.6 and 99.8 fF of Magic's wiring (commit 2d1c347). The compact floorplan reads (`make views` at commit 66da6ec, `emmcoil.extract lna`):
+The couplings of the drawn floorplan (`build/venv/bin/python benches/couplings.py cells/lna/floorplan.csv` at commit 408550c) differ from candidate D's only in the suppressors' pairs:
+
+| pair | k | pair | k |
+|---|---|---|---|
+| Lg, Ls | -0.01588 | Ls, input `lp` | -0.00045 |
+| Lg, Ld | -0.00217 | Ls, output `lp` | +0.00023 |
+| Lg, input `lp` | -0.00652 | Ld, input `lp` | -0.00019 |
+| Lg, output `lp` | +0.00017 | Ld, output `lp` | +0.00417 |
+| Ls, Ld | -0.00746 | input `lp`, output `lp` | +0.00001 |
+
+The two routes that set the tanks are held to the budgets of `cells/lna/budgets.csv`, which the extraction prints after it writes the netlist. The first layout, with the spirals in one row, read 0.383 and 0.289 nH with 77.6 and 99.8 fF of Magic's wiring (commit 2d1c347). The compact floorplan reads (`make views` at commit 408550c, `emmcoil.extract lna`):
 
 | route | net | inductance | budget | Magic's wiring | budget |
 |---|---|---|---|---|---|
 | gate route, `lg`'s LB to M1's gate | `XLG_LB` (`g1`) | 0.063 nH | 0.1 nH | 35.0 fF | 39 fF |
-| drain route, M2's drain to `ld`'s LB and CP | `XLD_LB` (`dout`) | 0.031 nH | 0.1 nH | 47.0 fF | 50 fF |
+| drain route, M2's drain to `ld`'s LB and CP | `XLD_LB` (`dout`) | 0.031 nH | 0.1 nH | 46.9 fF | 50 fF |
 
-The wiring is every capacitor of Magic's with the net on one side. All four are within their budgets.
+The wiring is every capacitor of Magic's with the net on one side. All four are within their budgets. The suppressors' runs, from the same extraction, against the drawing with the suppressors at the left and right edges (commit e3facc6):
+
+| net | route inductance, edges | route inductance, beside the slot | Magic's wiring, edges | Magic's wiring, beside the slot |
+|---|---|---|---|---|
+| `pout` (`XLPO_LB`) | 0.769 nH | 0.307 nH | 116.3 fF | 47.9 fF |
+| `pin` (`XLPI_LB`) | 0.555 nH | 0.197 nH | 102.0 fF | 61.3 fF |
+| RFOUT | not read | 0.136 nH | 40.8 fF | 40.5 fF |
+| RFIN | not read | 0.136 nH | 36.6 fF | 36.2 fF |
+
+On the extracted view at commit 408550c, `signoff sim signoff/lna.toml stab` reads the least mu at each corner as below, against 0.307 at `ff_cold_high` with the suppressors at the edges. The row asks for 1.05, so it is still missed at six corners.
+
+| corner | `tt` | `ss_cold` | `ss_hot` | `ff_hot_low` | `ff_cold_high` | `ff_hot_high` | `ff_lossy_passives` | `ss_lean_passives` |
+|---|---|---|---|---|---|---|---|---|
+| least mu | 1.0356 | 1.0264 | 1.0612 | 1.0493 | 0.9319 | 1.0373 | 1.0616 | 1.0033 |
+
+`signoff sim signoff/lna.toml sp` on the same view reads the gain at 11.76 dB at `ss_hot` (12.61 dB with the suppressors at the edges), S11 at -19.17 dB at worst (`ss_cold`) and NF at 1.88 dB at worst (`ss_hot`). The source loop grew by 0.22 nH, which is the likely cause of the lost gain, but the loss was not taken apart.
 
 The row-end dummies are in the schematic as well. With them, every row still holds on the schematic at every corner (`signoff sim signoff/lna.toml sp --schematic`, `stab` and `op` at commit f6ce7ed): gain 15.61 dB at worst (`ss_hot`), S11 -14.90 dB at worst (`ff_hot_low`), NF 1.35 dB at worst (`ss_hot`), mu 1.063 at worst (`ff_cold_high`) IIP3 -8.55 dBm at worst (`ff_hot_low`, `ip3`) and the supply current 4.38 mA at worst (`ff_hot_high`).
 
