@@ -528,8 +528,8 @@ Sized on the view that is signed off
 The first extracted LNA read 9.09 dB of gain at ``ss_hot`` against 15.61 dB on its schematic. The plan
 was amended so that the schematic is sized on the devices that the extraction writes, the ``ip3`` bench
 fits a busy machine, and the substrate under a shield tied to LA is solved with the whole block around
-it. Findings 41, 43 and 44 of the fifth review are covered as follows. Finding 40 belongs to the compact
-floorplan, and finding 42 to the LNA's sign-off, both not done yet.
+it. Findings 40, 41, 43 and 44 of the fifth review are covered as follows. Finding 42 belongs to the
+LNA's sign-off, which is not done yet.
 
 .. list-table::
    :header-rows: 1
@@ -540,6 +540,19 @@ floorplan, and finding 42 to the LNA's sign-off, both not done yet.
      - Severity
      - Fix
      - Covered by
+   * - 40
+     - A compact floorplan with ``lg`` and ``ld`` face to face couples Lg and Ld by -0.012 to -0.018,
+       and S11 at ``ff_cold_high`` moves about 0.5 dB for every 0.001 of k.
+     - serious
+     - The compact floorplan turns ``lg`` and ``ld`` to face each other across a slot that holds the
+       devices and ``ls``, which keeps |k| between Lg and Ld at or under 0.005. Candidates are compared
+       by their coupling before any is drawn.
+     - ``benches/couplings.py`` and ``tests/test_coupling_table.py``: five candidates in
+       ``cells/lna/candidates/`` give k between Lg and Ld of -0.0028 to -0.0022. The drawn floorplan
+       reads -0.00217 (commit 408550c), and its extracted view reads S11 at -19.17 dB at worst before
+       any retune. The retune check on copies of that view with its own coupling file held S11 at
+       -10.3 dB at every corner with 14.01 dB of gain at ``ss_hot`` and a least mu of 1.050
+       (``benches/retune.py``, the LNA's document). The sign-off's retune at 8 corners has not run.
    * - 41
      - Neighbouring rings lower ``rsub`` under a shield tied to LA below its cell's figure, and the
        stability row rests on it.

@@ -387,6 +387,25 @@ Estimates of the routes, from straight TopMetal2 bars of the routes' lengths on 
 
 D is the candidate to draw. It has the least coupling between Lg and Ld, it lowers the mutual of the input loop (Lg, Ls and the input `lp` together) to Ld from -0.046 to -0.032 nH without turning any coupling's sign, and its 60 um gap between the rings of `ls` and `ld` keeps `ld`'s `rsub` at 0.86 times its cell's figure with the rings alone, against 0.80 times in A to C, where the rings sit 9.5 um apart. Mirroring `ls` (B and E) cancels the input loop's mutual to Ld, but makes the mutual of Lg and Ls positive, which adds about 0.07 nH of degeneration, so E is kept as the fallback if the retune shows that S11 at `ff_cold_high` follows the input loop's mutual rather than k between Lg and Ld alone. The route estimates and the `rsub` ratios come from study scripts outside the repository. D is drawn and extracted (see Layout), the others are not, and no candidate has been retuned. With the device ties and their straps drawn, the block's substrate solve puts `ld`'s `rsub` at 0.800 times its cell's figure (448.8 against 560.7 ohm, `make views` at commit 66da6ec), so the ties take back what the wider gap gained.
 
+### Retune check on the compact floorplan
+
+Before the sign-off's retune, `benches/retune.py` was run on copies of the extracted netlist of each drawing of the compact floorplan, with the floorplan's own coupling file, at all 8 corners. It resizes CEX, CS and CP and scales Lg and Ld (`ls` and `rs` together) as stand-ins for resized spirals, and searches for the most gain at the worst corner with S11 at most -10.3 dB, NF at most 3 dB and a least mu of at least 1.05 at every corner. The commands were
+
+    taskset -c 4-7 signoff sim signoff/lna.toml sp
+    taskset -c 4-7 signoff sim signoff/lna.toml stab
+    build/venv/bin/python benches/retune.py build/signoff/lna.sim.sp/spec/sp build/signoff/lna.sim.stab/spec/stab \
+        --jobs 4 --search 150 --least-mu 1.05 --cex 3 --cs 20 --cp 5 --lg 1.12 --ld 0.66
+
+with a second search from the drawn sizes (no `--cex` to `--ld`) on the second drawing.
+
+| drawing | as drawn: gain at `ss_hot`, least mu | best retune: gain at `ss_hot` | worst S11 | least mu | CEX, CS, CP | Lg, Ld |
+|---|---|---|---|---|---|---|
+| suppressors at the edges (commit 66da6ec) | 12.61 dB, 0.307 | 11.20 dB | -11.46 dB | 1.050 | 12.0, 20.0, 3.2 um | 1.12, 0.56 |
+| suppressors beside the slot (commit 408550c), from the study's sizes | 11.76 dB, 0.932 | 14.01 dB | -12.48 dB | 1.050 | 8.5, 17.0, 7.2 um | 1.13, 0.67 |
+| the same, from the drawn sizes | | 12.33 dB | -12.40 dB | 1.051 | 13.8, 17.0, 5.6 um | 1.00, 0.70 |
+
+The check falls short of the 15.5 dB, the 0.3 dB of S11 margin is held, and the mu of 1.065 was not asked of it. With the suppressors at the edges, `pout`'s 109 fF to VSS bound the stability, and a probe with it cut to 30 fF read 0.92 instead of 0.307, so the floorplan was mended first by moving both suppressors in beside the slot, which brought `pout` to 47.9 fF and `pin` to 61.3 fF. `cells/lna/floorplan.csv` holds that drawing now. What binds it is the source loop: the VSS route up the slot grew to 432 um, so `s1` and that route put 0.346 nH in series with Ls against the 0.1 nH that the design was checked with, and every 0.1 nH there costs about 0.4 dB of gain at `ss_hot`. The VSS return must come back to `ls`'s LB lead by a short path (a second VSS pin at the slot's lower end, for example) before the sign-off's retune. The stand-ins keep each spiral's capacitances, substrate branch and couplings, so the figures bound what resized spirals would give only roughly.
+
 ## Plots
 
 `doc/lna_plots.py` runs the sign-off's `sp` and `stab` decks again over a wider sweep and draws these plots, and KLayout draws the layout. You make them after `signoff run signoff/lna.toml` with `build/venv/bin/python doc/lna_plots.py` (matplotlib comes with the package's `doc` extra). The plots below come from the sign-off run of `.ci/run` at commit 0e5b641, on the extracted netlist.
