@@ -289,40 +289,43 @@ The row-end dummies are in the schematic as well. With them, every row still hol
 
 `make` extracts the block into `build/extracted/lna.spice` (`emmcoil.extract lna`): Magic's devices and wiring capacitance on a copy without the spirals' metal, each spiral as an `inductor2` at its schematic instance path with its shunt and plate branches, and the RF routes of `build/routes/lna.json` in series with the spirals' leads (`doc/extraction.md`). The coupling file then comes from the layout, with the spirals' pairs equal to the floorplan's and every route coupled to every spiral and route. `signoff run signoff/lna.toml` runs every row on this netlist at every corner and in the 20 samples. You compare it with the schematic by `signoff sim signoff/lna.toml BENCH --schematic`.
 
-The routes, as the extraction writes them at 2.4 GHz and the typical corner (commit 87e5689):
+The routes, as the extraction writes them at 2.4 GHz and the typical corner on the compact floorplan with the suppressors beside the slot (commit a1f5977), against the first layout with the spirals in one row (commit 87e5689):
 
-| lead | routes | inductance | resistance |
-|---|---|---|---|
-| `lg` LB (`g1`) | `g1`, `g1_under_vss` | 0.383 nH | 1.01 ohm |
-| `lg` LA (`a1`) | `a1_lead`, `a1` | 0.129 nH | 0.50 ohm |
-| `ls` LA (`s1`) | `s1` | 0.007 nH | 0.03 ohm |
-| `ls` LB (VSS) | `ls_vss` | 0.095 nH | 0.15 ohm |
-| `ld` LB (`dout`) | `dout` | 0.289 nH | 0.54 ohm |
-| `ld` LA (VDD) | `vdd` | 0.107 nH | 0.22 ohm |
-| `lp` LA at RFIN | `rfin_lead`, `rfin` | 0.088 nH | 0.37 ohm |
-| `lp` LB at RFIN | `pin` | 0.120 nH | 0.41 ohm |
-| `lp` LB at RFOUT | `pout`, `dout_cs` | 0.365 nH | 1.01 ohm |
-| `lp` LA at RFOUT | `rfout` | 0.074 nH | 0.26 ohm |
-
-The source loop (`s1` and the VSS route) adds 0.10 nH, the amount that the design was checked to hold on the schematic. `tests/test_routes.py` compares the gate route's inductance with the Neumann integral (within 3 %) and the straight VSS route's with Grover's formula and equation (1) by hand.
-
-Each row's worst figure over the 8 corners, or over the 20 samples at `tt`, on both views. The schematic figures come from `signoff sim signoff/lna.toml BENCH --schematic` on the schematic with one instance a finger (commit 15fe7b9, `ip3` at 14f4a25), the extracted ones from `signoff run signoff/lna.toml` at commit eb3ccfb, with the present `ip3` bench and the block's substrate solve. The first extracted run (commit 87e5689) read -9.95 dB of S11, 9.09 dB of gain and a mu of 1.028, all at the same corners.
-
-| row | limit | schematic | extracted | corner after extraction |
+| lead | net | inductance | resistance | inductance, one row |
 |---|---|---|---|---|
-| S11 | at most -10 dB | -14.67 dB | -10.12 dB | `ss_hot` |
-| gain | at least 15 dB | 13.80 dB | 9.03 dB | `ss_hot` |
-| noise figure | at most 3 dB | 1.46 dB | 2.20 dB | `ss_hot` |
-| IIP3 | at least -10 dBm | -6.15 dBm | -0.96 dBm | `ff_hot_low` |
-| supply current | at most 5 mA | 4.38 mA | 4.36 mA | `ff_hot_high` |
-| stability | at least 1.05 | 1.063 | 1.020 | `ff_cold_high` |
-| IREF headroom | at least 0.2 V | 0.336 V | 0.336 V | `ss_cold` |
-| supply current, 20 samples | at most 5 mA | 4.76 mA | 4.82 mA | `tt` |
-| gain, 20 samples | at least 15 dB | 15.19 dB | 10.41 dB | `tt` |
-| noise figure, 20 samples | at most 3 dB | 1.14 dB | 1.64 dB | `tt` |
-| S11, 20 samples | at most -10 dB | -17.48 dB | -10.82 dB | `tt` |
+| `lg` LB | `g1` | 0.063 nH | 0.23 ohm | 0.383 nH |
+| `lg` LA | `a1` | 0.012 nH | 0.07 ohm | 0.129 nH |
+| `ls` LA | `s1` | 0.001 nH | 0.004 ohm | 0.007 nH |
+| `ls` LB | VSS | 0.344 nH | 0.40 ohm | 0.095 nH |
+| `ld` LB | `dout` | 0.031 nH | 0.09 ohm | 0.289 nH |
+| `ld` LA | VDD | 0.175 nH | 0.37 ohm | 0.107 nH |
+| `lp` LA at RFIN | RFIN | 0.136 nH | 1.82 ohm | 0.088 nH |
+| `lp` LB at RFIN | `pin` | 0.197 nH | 2.31 ohm | 0.120 nH |
+| `lp` LB at RFOUT | `pout` | 0.307 nH | 3.36 ohm | 0.365 nH |
+| `lp` LA at RFOUT | RFOUT | 0.136 nH | 1.82 ohm | 0.074 nH |
 
-The extracted block misses gain by about 6 dB and stability, and meets S11 by 0.12 dB. Magic puts about 100 fF of wiring on `dout` (the 16 um drain route and the run to CS), and the tank of Ld, CP and the devices has only about 670 fF at 2.4 GHz, so the output resonance falls by several percent, and the 0.29 nH of the drain route adds to Ld. With the routes' inductance and resistance left out of attempt 0 below, the gain at `tt` was already 12.15 dB against 17.65 dB on the schematic, so the capacitance costs the most. On the input, the gate route's 0.38 nH adds 5 % to Lg and 67 fF of wiring sits on `g1`, which moves the match. The rows stay pending with these figures, for the sign-off to close by changes to the layout or the design.
+The source loop (`s1` and the VSS route) adds 0.35 nH on the compact floorplan, against the 0.10 nH that the design was checked to hold on the schematic, which is what the next mend of the floorplan must bring down. `tests/test_routes.py` compares the gate route's inductance with the Neumann integral (within 3 %) and a straight route's with Grover's formula and equation (1) by hand.
+
+Each row's worst figure over the 8 corners, or over the 20 samples at `tt`, on both views. The schematic figures come from `signoff sim signoff/lna.toml BENCH --schematic` on the schematic with one instance a finger (commit 15fe7b9, `ip3` at 14f4a25). The extracted ones come from `signoff run signoff/lna.toml --only spec` on the one-row layout at commit eb3ccfb, with the present `ip3` bench and the block's substrate solve, and on the compact floorplan at commit a1f5977, before its retune. The first extracted run (commit 87e5689) read -9.95 dB of S11, 9.09 dB of gain and a mu of 1.028.
+
+| row | limit | schematic | one row | compact | corner, compact |
+|---|---|---|---|---|---|
+| S11 | at most -10 dB | -14.67 dB | -10.12 dB | -19.17 dB | `ss_cold` |
+| gain | at least 15 dB | 13.80 dB | 9.03 dB | 11.76 dB | `ss_hot` |
+| noise figure | at most 3 dB | 1.46 dB | 2.20 dB | 1.88 dB | `ss_hot` |
+| IIP3 | at least -10 dBm | -6.15 dBm | -0.96 dBm | -4.77 dBm | `ff_hot_low` |
+| supply current | at most 5 mA | 4.38 mA | 4.36 mA | 4.33 mA | `ff_hot_high` |
+| stability | at least 1.05 | 1.063 | 1.020 | 0.932 | `ff_cold_high` |
+| IREF headroom | at least 0.2 V | 0.336 V | 0.336 V | 0.336 V | `ss_cold` |
+| `lg_q` | at least 10 | 16.45 | 16.43 | 16.43 | `ss_hot` |
+| supply current, 20 samples | at most 5 mA | 4.76 mA | 4.82 mA | 4.45 mA | `tt` |
+| gain, 20 samples | at least 15 dB | 15.19 dB | 10.41 dB | 13.46 dB | `tt` |
+| noise figure, 20 samples | at most 3 dB | 1.14 dB | 1.64 dB | 1.41 dB | `tt` |
+| S11, 20 samples | at most -10 dB | -17.48 dB | -10.82 dB | -20.37 dB | `tt` |
+
+The `p1db` stretch row reads -17.13 dBm at `tt` on the compact floorplan, and the isolation stretch row -32.5 dB.
+
+On the one-row layout the extracted block missed gain by about 6 dB and stability, and met S11 by 0.12 dB. Magic put about 100 fF of wiring on `dout` (the 16 um drain route and the run to CS), and the tank of Ld, CP and the devices has only about 670 fF at 2.4 GHz, so the output resonance falls by several percent, and the 0.29 nH of the drain route adds to Ld. With the routes' inductance and resistance left out of attempt 0 below, the gain at `tt` was already 12.15 dB against 17.65 dB on the schematic, so the capacitance costs the most. On the input, the gate route's 0.38 nH adds 5 % to Lg and 67 fF of wiring sits on `g1`, which moves the match. The rows stay pending with these figures, for the sign-off to close by changes to the layout or the design.
 
 Two layouts were run:
 
