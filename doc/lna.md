@@ -502,7 +502,7 @@ Footprints whose slits would run in line, such as spirals placed in one column, 
 
 ## Limits
 
-- After extraction the block misses the rows of gain, S11 and stability (Results after extraction). The compact floorplan and the retune on the extracted view follow.
+- After extraction the block misses the rows of gain and stability (Results after extraction). The source loop of the compact floorplan must come down, and the retune on the extracted view follows.
 - Stability depends on the substrate resistance under the shields of `ld` and `lp`, which the model solves to their rings on the specification's epitaxial layer and bulk with a floating backside. It holds at 0.7 times the model's figures, and it falls steeply below that. A backside held at ground, as by a conductive die attach, lowers `rsub` to 421 ohm for `ld` and 1329 ohm for `lp`, 0.75 and 0.85 times the floating figures (an exploration run of the solve with `backside="ground"` at commit 836b76b, outside the repository), which lies inside that range. No bench runs with the backside grounded. In the block every tap takes part of the current, and the extraction solves `rsub` of each placement with every tap of the block, which gives 0.79 times the cell's figure for `ld` (Stability with one ground pin).
 - The `bias` bench reads the devices' saturation margins by their schematic names, so it runs on the schematic only. The `op` bench's figures run on both views.
 - The solve takes the backside as floating, so a tap far outside the block still draws current: a ring 1 mm from a small shield lowers its `rsub` by 4.6 %, and the block's figures depend a little on what is placed beside it (`tests/test_block_substrate.py`, an expected failure).
