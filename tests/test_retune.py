@@ -202,21 +202,16 @@ def test_missing_folders_and_unlike_corners_fail(tmp_path):
                      "--schematic", str(ROOT / "cells" / "lna" / "lna.sch")])
 
 
-def test_ngspice_failure_fails(tmp_path):
+@pytest.mark.parametrize("deck, message", [
+    ("* broken deck\n.include cells.spice\nXDUT a b nosuch\n.end\n", "ngspice failed"),
+    ("* quiet deck\nR1 a 0 1\nI1 0 a 1\n.control\nop\necho s21_db = 1.5\n.endc\n.end\n", "printed s11_db 0 times"),
+])
+def test_a_failed_or_silent_run_fails(tmp_path, deck, message):
     source = tmp_path / "source"
     source.mkdir()
-    (source / "run.sp").write_text("* broken deck\n.include cells.spice\nXDUT a b nosuch\n.end\n")
+    (source / "run.sp").write_text(deck)
     (source / "cells.spice").write_text("* nothing\n")
-    with pytest.raises(retune.RetuneError, match="ngspice failed"):
-        retune.simulate("sp", source, tmp_path / "copy", "* nothing\n")
-
-
-def test_a_run_without_its_figure_fails(tmp_path):
-    source = tmp_path / "source"
-    source.mkdir()
-    (source / "run.sp").write_text("* quiet deck\nR1 a 0 1\nI1 0 a 1\n.control\nop\necho s21_db = 1.5\n.endc\n.end\n")
-    (source / "cells.spice").write_text("* nothing\n")
-    with pytest.raises(retune.RetuneError, match="printed s11_db 0 times"):
+    with pytest.raises(retune.RetuneError, match=message):
         retune.simulate("sp", source, tmp_path / "copy", "* nothing\n")
 
 
