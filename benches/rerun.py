@@ -9,9 +9,11 @@ MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
 def spiceinit(folder):
-    """Load the kit's compiled device models in a run folder, as signoff does for its own runs."""
+    """Load the kit's compiled device models in a run folder, as signoff does for its own runs, and hold
+    ngspice to one thread, because several runs share the cores."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (Path(folder) / ".spiceinit").write_text("".join(f"osdi {models / name}\n" for name in MODELS))
+    (Path(folder) / ".spiceinit").write_text("".join(f"osdi {models / name}\n" for name in MODELS)
+                                             + "set num_threads=1\n")
 
 
 def copied(folder, suffix, change):
@@ -28,4 +30,5 @@ def copied(folder, suffix, change):
 def ngspice(folder, deck="run.sp", timeout=300):
     """One batch run of a deck in a run folder, with the kit's device models loaded."""
     spiceinit(folder)
-    return subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder, timeout=timeout)
+    return subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder, timeout=timeout,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))

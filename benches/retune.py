@@ -2,10 +2,8 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -175,12 +173,7 @@ def simulate(bench, source, target, cells):
     shutil.copytree(source, target)
     (target / "cells.spice").write_text(cells)
 
-    # Hold ngspice to one thread, because the workers share the given cores
-    rerun.spiceinit(target)
-    with open(target / ".spiceinit", "a") as spiceinit:
-        spiceinit.write("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True, cwd=target,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    result = rerun.ngspice(target, timeout=None)
     output = result.stdout + result.stderr
     (target / "run.log").write_text(output)
     if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
