@@ -50,7 +50,7 @@ The LNA (`cells/lna/`) is an inductively degenerated cascode around the spirals 
 
     signoff sim signoff/lna.toml sp --schematic
 
-runs one of them at every corner. On the schematic it meets the rows of S11, gain, noise figure, IIP3, supply current, stability and IREF headroom at every corner and over mismatch, with the substrate under its shields solved to their rings. The design, its figures and what is still open are in `doc/lna.md`.
+runs one of them at every corner. On the schematic it meets the rows of S11, noise figure, IIP3, supply current, stability and IREF headroom at every corner and over mismatch, and misses the gain row at `ss_hot` (13.80 dB) and `ff_lossy_passives` (14.65 dB). The design, its figures and what is still open are in `doc/lna.md`.
 
 ## Command line
 

@@ -283,8 +283,6 @@ On the extracted view at commit 408550c, `signoff sim signoff/lna.toml stab` rea
 
 `signoff sim signoff/lna.toml sp` on the same view reads the gain at 11.76 dB at `ss_hot` (12.61 dB with the suppressors at the edges), S11 at -19.17 dB at worst (`ss_cold`) and NF at 1.88 dB at worst (`ss_hot`). The source loop grew by 0.22 nH, which is the likely cause of the lost gain, but the loss was not taken apart.
 
-The row-end dummies are in the schematic as well. With them, every row still holds on the schematic at every corner (`signoff sim signoff/lna.toml sp --schematic`, `stab` and `op` at commit f6ce7ed): gain 15.61 dB at worst (`ss_hot`), S11 -14.90 dB at worst (`ff_hot_low`), NF 1.35 dB at worst (`ss_hot`), mu 1.063 at worst (`ff_cold_high`) IIP3 -8.55 dBm at worst (`ff_hot_low`, `ip3`) and the supply current 4.38 mA at worst (`ff_hot_high`).
-
 ## Results after extraction
 
 `make` extracts the block into `build/extracted/lna.spice` (`emmcoil.extract lna`): Magic's devices and wiring capacitance on a copy without the spirals' metal, each spiral as an `inductor2` at its schematic instance path with its shunt and plate branches, and the RF routes of `build/routes/lna.json` in series with the spirals' leads (`doc/extraction.md`). The coupling file then comes from the layout, with the spirals' pairs equal to the floorplan's and every route coupled to every spiral and route. `signoff run signoff/lna.toml` runs every row on this netlist at every corner and in the 20 samples. You compare it with the schematic by `signoff sim signoff/lna.toml BENCH --schematic`.
@@ -510,5 +508,4 @@ Footprints whose slits would run in line, such as spirals placed in one column, 
 - The `ip3` bench can step its tones down once, to -50 dBm, and fails a corner that would need -55 dBm, because 20 ns of settling leaves room for three levels under 60,000 time points. No corner steps down today.
 - The stability probe "suppressors' shields on the ring" would change nothing on the extracted view, where the shunt branches are wiring to LA, so `benches/stab_probe.py` refuses it there, and it runs on a schematic run folder only. The `rsub` probes run on the extracted view only.
 - M4 leaves saturation at the high supply at the fast corners (the Bias section), which moves the mirror's ratio by about 0.2 %.
-- The `p1db` stretch row reads -21.04 dBm at `tt` (`signoff run signoff/lna.toml`, at commit 153b1eb), under its -20 dBm. It gates nothing.
-- The isolation stretch row reads -28.0 dB at worst (the same run), against -40 dB. The couplings of Ld to Ls and to the output suppressor account for about 4 dB of it. It gates nothing.
+- The isolation stretch row reads -32.5 dB at worst after extraction (Results after extraction), against -40 dB. It gates nothing.
