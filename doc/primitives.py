@@ -11,16 +11,17 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import primitives  # noqa: E402
-from emmcoil.draw import drawing, mim, mos, resistor, tap, via  # noqa: E402
+from emmcoil.draw import drawing, layers, mim, mos, resistor, tap, via  # noqa: E402
 
 REPORT = ROOT / "build" / "signoff" / "primitives" / "report.json"
 CHECKS = ("drc", "lvs", "pex")
 
 PRIMITIVES = {
     "mos": ("`emmcoil.draw.mos`", "sg13_lv_nmos with its fingers in pairs that share a drain, gate and source buses "
-            "in Metal1, and substrate ties at its ends or in a ring"),
+            "in Metal1, and substrate ties at its ends or in a ring, and within a row longer than these reach "
+            "under LU.b, joined to them in Metal2"),
     "mirror": ("`emmcoil.draw.mirror`", "an sg13_lv_nmos mirror in one row, the reference fingers in the middle and "
-               "dummy fingers at each end"),
+               "dummy fingers at each end, with ties as mos"),
     "mim": ("`emmcoil.draw.mim`", "cap_cmim between Metal5 and TopMetal1"),
     "resistor": ("`emmcoil.draw.resistor`", "rppd in bars joined in Metal1"),
     "tap": ("`emmcoil.draw.tap`", "a ptap1 substrate tie or an ntap1 well tie"),
@@ -132,10 +133,17 @@ more than a drawn cell needs.
 ## Cases
 
 Each generator stands at its defaults, one other size and its least and greatest sizes; taps and via stacks,
-whose only sizes are lengths, at their defaults and both ends (finding 39 of the design review). A tie or a via
+whose only sizes are lengths, at their defaults and both ends (finding 39 of the design review). The mos also
+stands at its most fingers at their least width and greatest length (`mos_long_thin`), where the ties within its
+row are widened to the least areas of Activ and Metal1 (Act.d, M1.d). A tie or a via
 stack is a wire that LVS cannot match alone, so its cell also holds the device that it ties or lifts, and the
 area is the whole cell's. The ntap's partner is an rppd, whose bulk the LVS comparison does not hold, so the
 ntap's contacts are not proved by LVS (`emmcoil:miss:ntap_tie` in `signoff/pending`).
+
+The kit's DRC deck passes rule LU.b for a whole region of N+Activ once any part of it lies within
+{layers.rule('LU_b'):g} um of a substrate tie, so a long row tied only at its ends passes it. The rule asks it of
+each part: `emmcoil.checks.latchup` measures each part, and `tests/test_primitives.py` runs it on every case, where
+any part out of reach fails the tests. The sign-off column below holds the kit's deck only.
 
 | case | drawn sizes (um) | partner device | area (um2) | sign-off |
 |---|---|---|---|---|

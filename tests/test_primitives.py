@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import primitives  # noqa: E402
 
 from emmcoil import stack  # noqa: E402
+from emmcoil.checks import latchup  # noqa: E402
 from emmcoil.draw import drawing, layers, mim, mirror, mos, resistor, tap, via  # noqa: E402
 
 
@@ -169,6 +170,96 @@ def test_mirror_order(counts, symmetric):
     if symmetric:
         assert order == order[::-1]
     assert drawn == symmetric
+
+
+# Latch-up: every part of a device's N+Activ within the kit's LU.b reach of its ties
+
+def drawn(name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    primitives.draw(name, cell)
+    return layout, cell
+
+
+@pytest.mark.parametrize("name", list(primitives.CASES))
+def test_case_keeps_nplus_within_reach_of_a_tie(name):
+    layout, cell = drawn(name)
+    far = latchup.far_from_ties(cell)
+    print(f"{name}: N+Activ out of reach {far}")
+    assert far == []
+
+
+def ties_of(cell):
+    """The Activ of each substrate tie, left to right."""
+    ties = (region(cell, "Activ") & region(cell, "pSD")).merged()
+    return sorted((box.left, box.right) for box in (polygon.bbox() for polygon in ties.each()))
+
+
+@pytest.mark.parametrize("name", ["mos_greatest", "mirror_greatest"])
+def test_ties_within_a_long_row_stand_symmetric_and_are_joined(name):
+    layout, cell = drawn(name)
+    ties = ties_of(cell)
+    print(f"{name}: {len(ties)} ties at {[(a / 1000, b / 1000) for a, b in ties]}")
+    assert len(ties) > 2
+    centre = ties[0][0] + ties[-1][1]
+    assert sorted((centre - b, centre - a) for a, b in ties) == ties
+    # Each tie's Metal1 holds a Via1 under the one Metal2 strip, which the side ties share.
+    strip = region(cell, "Metal2")
+    assert strip.count() == 1
+    cuts = region(cell, "Via1") & strip
+    metal = region(cell, "Metal1")
+    for tie in (region(cell, "Activ") & region(cell, "pSD")).merged().each():
+        piece = metal.interacting(db.Region(tie))
+        assert not (piece & cuts).is_empty(), f"the tie at {tie.bbox()} is not joined"
+
+
+def test_short_rows_and_untied_rows_get_no_tie_within():
+    for name in ("mos_default", "mirror_default", "mos_other", "mirror_other"):
+        layout, cell = drawn(name)
+        assert region(cell, "Metal2").is_empty(), name
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("untied")
+    mos.draw(cell, fingers=100, w=10.0, l=10.0, ties=False)
+    assert region(cell, "pSD").is_empty() and region(cell, "Metal2").is_empty()
+
+
+# Two pairs of fingers 4.5 um long make a run 19.9 um long: three columns and two fingers each, less the column that
+# they share.
+PAIRS = mos.units("M", 4)
+
+
+def test_run_width_matches_a_hand_calculation():
+    rule = mos._rules()
+    column = rule["column"]
+    assert column == pytest.approx(layers.rule("Cnt_a") + 2 * layers.rule("Cnt_f"))
+    assert mos._stretch(PAIRS, 0, 2, 4.5, rule, (0.0, 0.0)) == pytest.approx(4 * 4.5 + 5 * column)
+    assert 4 * 4.5 + 5 * column == pytest.approx(19.9)
+
+
+@pytest.mark.parametrize("margins, breaks", [((10.05, 10.05), []), ((10.05, 10.055), [1]),
+                                             ((10.055, 10.05), [1])])
+def test_row_just_past_the_reach_gets_a_tie(margins, breaks):
+    # Side ties 10.05 um off each end of the 19.9 um run reach its middle at exactly 20 um.
+    assert mos.tie_breaks(PAIRS, 4.5, mos._rules(), margins, 20.0) == breaks
+
+
+@pytest.mark.parametrize("margins", [(1.0, 3.0), (3.0, 1.0)])
+def test_ties_mirror_with_the_margins(margins):
+    sequence = mos.units("M", 40)
+    rule = mos._rules()
+    breaks = mos.tie_breaks(sequence, 4.5, rule, margins, 20.0)
+    swapped = mos.tie_breaks(sequence, 4.5, rule, margins[::-1], 20.0)
+    print(margins, breaks, swapped)
+    assert breaks and swapped == sorted(len(sequence) - k for k in breaks)
+    edges = [0] + breaks + [len(sequence)]
+    assert all(mos._stretch(sequence, a, b, 4.5, rule, margins) <= 40.0 for a, b in zip(edges, edges[1:]))
+
+
+def test_unit_beyond_the_reach_is_refused():
+    with pytest.raises(drawing.SizeError, match="longer than twice"):
+        mos.tie_breaks(mos.units("M", 4), 10.0, mos._rules(), (1.0, 1.0), 5.0)
 
 
 # Arguments

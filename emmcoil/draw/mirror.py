@@ -37,7 +37,9 @@ def draw(cell, n_ref=2, n_out=4, w=2.0, l=0.5, dummies=1, ties=True, bus=0.5, or
 
     The source bus is above the row, the reference drain bus below it and the output drain bus below
     that. Where output fingers lie on both sides of the reference, D_OUT closes D_REF in on Metal1, so
-    D_REF must then be reached from Metal2. Returns {"G", "S", "D_REF", "D_OUT", "B"} as (layer, box) in
+    D_REF must then be reached from Metal2. With ties, a row longer than the side ties reach under LU.b
+    also has ties within it, placed symmetrically about the centre of a symmetric row and joined by a
+    Metal2 strip across the row (see mos.row). Returns {"G", "S", "D_REF", "D_OUT", "B"} as (layer, box) in
     um on Metal1; B is left out without ties, and a ring encloses the other ports in Metal1.
 
     Each device takes 1 to mos.greatest() fingers, and so do the dummies of both ends together; w, l and bus

@@ -7,6 +7,7 @@ from .tap import least_side, tie
 MODEL = "sg13_lv_nmos"
 ENDS = ("top", "both")
 TIES = (True, False, "ring")
+TIE = "tie"  # a substrate tie within a row, between two units
 
 
 def _rules():
@@ -54,14 +55,83 @@ def dummy():
 
 def islands(sequence):
     """Join units into runs of shared diffusion. Units meet on a common source column, and a drain at a meeting
-    point breaks the diffusion."""
+    point breaks the diffusion, as does a substrate tie (TIE) between them, which stays a run of its own."""
     result = []
     for unit in sequence:
-        if result and result[-1][-1] == ("S", None) and unit[0] == ("S", None):
+        if unit == TIE:
+            result.append(TIE)
+        elif result and result[-1] != TIE and result[-1][-1] == ("S", None) and unit[0] == ("S", None):
             result[-1].extend(unit[1:])
         else:
             result.append(list(unit))
     return result
+
+
+def _tie_gap(rule):
+    """Space from N+Activ of the row to the Activ of a substrate tie within it: pSD clears the N+Activ by pSD.d
+    and encloses the tie's Activ by pSD.c."""
+    return snap_up(max(rule["diffusion_space"], rule["implant_active"] + rule["implant"]))
+
+
+def _width(unit, l, column):
+    return sum(column if isinstance(item, tuple) else l for item in unit)
+
+
+def _stretch(sequence, first, last, l, rule, margins):
+    """Length in um from the tie at boundary `first` to the tie at boundary `last` (boundary k lies before unit k;
+    boundary 0 is the left side tie and len(sequence) the right one), with the units between joined as islands
+    joins them. `margins` are the spaces from the row's first and last Activ to the side ties."""
+    column, gap = rule["column"], _tie_gap(rule)
+    length = (margins[0] if first == 0 else gap) + (margins[1] if last == len(sequence) else gap)
+    for index in range(first, last):
+        length += _width(sequence[index], l, column)
+        if index > first:
+            joined = sequence[index - 1][-1] == ("S", None) and sequence[index][0] == ("S", None)
+            length += -column if joined else rule["diffusion_space"]
+    return length
+
+
+def _greedy(sequence, l, rule, margins, reach):
+    """Boundaries at which ties go, taken from the left so that each stretch holds as many units as fit in
+    2 * reach."""
+    result, first = [], 0
+    while True:
+        last = first + 1
+        if _stretch(sequence, first, last, l, rule, margins) > 2 * reach:
+            raise SizeError(f"one unit of the row is longer than twice the latch-up reach of {reach:g} um")
+        while last < len(sequence) and _stretch(sequence, first, last + 1, l, rule, margins) <= 2 * reach:
+            last += 1
+        if last == len(sequence):
+            return result
+        result.append(last)
+        first = last
+
+
+def tie_breaks(sequence, l, rule, margins, reach):
+    """Boundaries between units (see `_stretch`) at which substrate ties go into the row, so that no part of its
+    N+Activ lies further than `reach` um from a tie, side ties included.
+
+    Ties are taken from the left for the left half of the row and from the right for the right half, so that
+    they lie symmetrically about the centre of a symmetric row; where the middle stretch is still too long,
+    ties go at the centre (on both sides of a middle unit). Returns an empty list for a row that its side ties
+    reach.
+    """
+    number = len(sequence)
+    if _stretch(sequence, 0, number, l, rule, margins) <= 2 * reach:
+        return []
+    reverse = [unit[::-1] for unit in reversed(sequence)]
+    left = [k for k in _greedy(sequence, l, rule, margins, reach) if 2 * k < number]
+    right = [number - k for k in _greedy(reverse, l, rule, margins[::-1], reach) if 2 * (number - k) > number]
+    inner = (left[-1] if left else 0, right[0] if right else number)
+    middle = []
+    if _stretch(sequence, *inner, l, rule, margins) > 2 * reach:
+        middle = sorted({number // 2, (number + 1) // 2})
+    breaks = sorted(set(left + middle + right))
+    edges = [0] + breaks + [number]
+    for first, last in zip(edges, edges[1:]):
+        if _stretch(sequence, first, last, l, rule, margins) > 2 * reach:
+            raise SizeError(f"no placement of substrate ties reaches every part of the row within {reach:g} um")
+    return breaks
 
 
 def row(drawing, sequence, w, l, ends="top", ties=True, bus=0.5):
@@ -72,34 +142,36 @@ def row(drawing, sequence, w, l, ends="top", ties=True, bus=0.5):
     Source straps run up over the bar to the source bus, and each device's drain straps run down to its
     own drain bus. The bus of a device whose drains lie inside another's span is drawn closer to the row.
     A dummy finger (None) has its gate contacted below the row and joined to its source straps.
+    With ties, where the side ties leave a part of the row's N+Activ further than the kit's LU.b distance
+    away, substrate ties also stand within the row between units (see `tie_breaks`), each a break in the
+    diffusion, and a Metal2 strip across the row joins them to the side ties.
     Returns ports G, S, B (unless ties is False) and D:owner, each (layer, box) in um.
     """
     rule = _rules()
     cut, column, strap, space = rule["cut"], rule["column"], rule["strap"], rule["metal_space"]
-    runs = islands(sequence)
     has_dummy = any(item is None for unit in sequence for item in unit)
 
-    # Place columns and fingers along x
-    columns, fingers, actives = [], [], []
-    x = 0.0
-    for number, run in enumerate(runs):
-        if number:
-            x += rule["diffusion_space"]
-        left = x
-        for item in run:
-            if isinstance(item, tuple):
-                columns.append((x + column / 2, *item))
-                x += column
-            else:
-                fingers.append((x, item))
-                x += l
-        actives.append((left, x))
+    # The rows of contacts, and the span of the source and drain straps within the row
+    rows = spread(0.0, w, cut, rule["space"], rule["active"])
+    low, high = rows[0] - rule["metal_end"], rows[-1] + cut + rule["metal_end"]
+    # A tie within the row is as wide as a tie's contact needs, and wider where the row is too narrow for the
+    # least Activ area of its diffusion or the least area of its Metal1
+    tie_width = max(least_side(), snap_up(layers.rule("Act_d") / w), snap_up(layers.rule("M1_d") / (high - low)))
+
+    # Place columns and fingers along x, then substrate ties within the row where the side ties do not reach
+    columns, fingers, actives, inner_ties = _place(islands(sequence), l, rule, tie_width)
+    if ties:
+        inner, outer = _sides(rule, columns, fingers, actives, l)
+        margins = (actives[0][0] - inner, outer - actives[-1][1])
+        breaks = tie_breaks(sequence, l, rule, margins, layers.rule("LU_b"))
+        if breaks:
+            sequence = [part for index, unit in enumerate(sequence) for part in
+                        ([TIE, unit] if index in breaks else [unit])]
+            columns, fingers, actives, inner_ties = _place(islands(sequence), l, rule, tie_width)
     for left, right in actives:
         drawing.add("Activ", (left, 0.0, right, w))
 
     # Contact the source and drain columns
-    rows = spread(0.0, w, cut, rule["space"], rule["active"])
-    low, high = rows[0] - rule["metal_end"], rows[-1] + cut + rule["metal_end"]
     for centre, _, _ in columns:
         for y in rows:
             drawing.add("Cont", (centre - cut / 2, y, centre + cut / 2, y + cut))
@@ -109,11 +181,7 @@ def row(drawing, sequence, w, l, ends="top", ties=True, bus=0.5):
                rule["to_active"] - rule["poly"], rule["poly_active"])
     top_bar = (w + lift, w + lift + rule["bar"])
     bottom_bar = (-lift - rule["bar"], -lift) if ends == "both" else None
-    first, last = columns[0][0] - strap / 2, columns[-1][0] + strap / 2
-    gate_inner = (first - space, last + space)
-    gate_left = (gate_inner[0] - strap, gate_inner[0])
-    gate_right = (gate_inner[1], gate_inner[1] + strap)
-    bar_x = (gate_left[0] - rule["poly"], gate_right[1] + rule["poly"])
+    gate_left, gate_right, bar_x = _frame(rule, columns)
     for bar in filter(None, (top_bar, bottom_bar)):
         drawing.add("GatPoly", (bar_x[0], bar[0], bar_x[1], bar[1]))
         for side in (gate_left, gate_right):
@@ -174,16 +242,54 @@ def row(drawing, sequence, w, l, ends="top", ties=True, bus=0.5):
     ports["G"] = ("Metal1", (gate_left[0], gate_bottom, gate_left[1], gate_top))
     ports["S"] = ("Metal1", source_bus)
     if ties:
-        gates = (fingers[0][0], fingers[-1][0] + l)
-        ports["B"] = ("Metal1", _ties(drawing, rule, ties, gates, actives, bar_x, gate_left, gate_right,
-                                      (lowest, source_bus[3])))
+        ports["B"] = ("Metal1", _ties(drawing, rule, ties, _sides(rule, columns, fingers, actives, l),
+                                      inner_ties, w, rows, (low, high), (lowest, source_bus[3])))
     return ports
 
 
-def _ties(drawing, rule, ties, gates, actives, bar_x, gate_left, gate_right, span):
-    """Substrate ties left and right of the row, or a ring around it; returns the Metal1 box of the left or
-    bottom tie."""
-    width = least_side()
+def _place(runs, l, rule, width):
+    """Columns (centre, kind, owner), fingers (left edge, owner), the Activ spans of the runs and those of the
+    ties within the row, each `width` um wide, along x from 0."""
+    column, gap = rule["column"], _tie_gap(rule)
+    columns, fingers, actives, ties = [], [], [], []
+    x, after_run = 0.0, False
+    for run in runs:
+        if run == TIE:
+            x += gap
+            ties.append((x, x + width))
+            x += width + gap
+            after_run = False
+            continue
+        if after_run:
+            x += rule["diffusion_space"]
+        left = x
+        for item in run:
+            if isinstance(item, tuple):
+                columns.append((x + column / 2, *item))
+                x += column
+            else:
+                fingers.append((x, item))
+                x += l
+        actives.append((left, x))
+        after_run = True
+    return columns, fingers, actives, ties
+
+
+def _frame(rule, columns):
+    """The gate's Metal1 side strips and the x span of its GatPoly bars."""
+    strap, space = rule["strap"], rule["metal_space"]
+    first, last = columns[0][0] - strap / 2, columns[-1][0] + strap / 2
+    gate_left = (first - space - strap, first - space)
+    gate_right = (last + space, last + space + strap)
+    bar_x = (gate_left[0] - rule["poly"], gate_right[1] + rule["poly"])
+    return gate_left, gate_right, bar_x
+
+
+def _sides(rule, columns, fingers, actives, l):
+    """The inner edges (left, right) of the side ties' Activ, clear of the gate strips, the bars, the row's
+    N+Activ and its gates."""
+    gate_left, gate_right, bar_x = _frame(rule, columns)
+    gates = (fingers[0][0], fingers[-1][0] + l)
     reach = rule["implant"]
     inner = min(gate_left[0] - rule["metal_space"],
                 bar_x[0] - max(rule["poly_active"], rule["to_gate"] - rule["active"]),
@@ -195,13 +301,49 @@ def _ties(drawing, rule, ties, gates, actives, bar_x, gate_left, gate_right, spa
                 gate_right[1] - (rule["strap"] - rule["cut"]) / 2 + rule["to_active"],
                 actives[-1][1] + rule["implant_active"] + reach,
                 gates[1] + rule["implant_gate"] + reach)
-    inner, outer = snap_down(inner), snap_up(outer)
+    return snap_down(inner), snap_up(outer)
+
+
+def _strap_ties(drawing, boxes, span):
+    """Join the ties within the row to the side ties by a Metal2 strip across the middle of `span`, the height of
+    the row's contacts, with a Via1 on each tie's Metal1."""
+    cut = layers.rule("V1_a")
+    height = snap_up(cut + 2 * layers.rule("Vn_c1"))
+    middle = snap((span[0] + span[1]) / 2)
+    for x1, _, x2, _ in boxes:
+        centre = snap((x1 + x2) / 2)
+        drawing.add("Via1", (centre - cut / 2, middle - cut / 2, centre + cut / 2, middle + cut / 2))
+    drawing.add("Metal2", (boxes[0][0], middle - height / 2, boxes[-1][2], middle + height / 2))
+
+
+def _row_tie(drawing, box, rows, span):
+    """A substrate tie within the row: P+Activ over the row's height under pSD, contacted at the rows of the
+    source and drain contacts, with Metal1 as high as the source straps, which keep clear of the drain bus."""
+    enclosure, cut = layers.rule("pSD_c"), layers.rule("Cnt_a")
+    x1, y1, x2, y2 = box
+    drawing.add("Activ", box)
+    drawing.add("pSD", (x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure))
+    centre = snap((x1 + x2) / 2)
+    for y in rows:
+        drawing.add("Cont", (centre - cut / 2, y, centre + cut / 2, y + cut))
+    return drawing.add("Metal1", (x1, span[0], x2, span[1]))
+
+
+def _ties(drawing, rule, ties, sides, inner_ties, w, rows, straps, span):
+    """Substrate ties left and right of the row, or a ring around it, and the ties within the row (contacted at
+    `rows` and with Metal1 over `straps`, the span of the source straps within the row), which a Metal2 strip
+    joins to the side ties; returns the Metal1 box of the left or bottom tie."""
+    width = least_side()
+    inner, outer = sides
     bottom, top = span
+    within = [_row_tie(drawing, (left, 0.0, right, w), rows, straps) for left, right in inner_ties]
     if ties == "ring":
         bottom -= rule["metal_space"] + width
         top += rule["metal_space"] + width
     left = (inner - width, bottom, inner, top)
     right = (outer, bottom, outer + width, top)
+    if within:
+        _strap_ties(drawing, [left] + within + [right], straps)
     if ties != "ring":
         tie(drawing, right)
         return tie(drawing, left)
@@ -225,7 +367,9 @@ def draw(cell, fingers=2, w=4.0, l=0.13, ends="top", ties=True, bus=0.5, origin=
     bottom, where the side strips join both bars in Metal1. The source bus lies above the top bar and the
     drain bus below the row, so the drain straps cross the bottom bar when ends="both". Ties are p+
     substrate ties on both sides (True), a ring around the device ("ring") or none (False), in which case
-    a substrate tie of the caller's must lie within the reach of rule LU.b. Returns
+    a substrate tie of the caller's must lie within the reach of rule LU.b. A row longer than the side
+    ties reach under LU.b (about 40 um) also has ties within it, joined to the side ties by a Metal2 strip
+    across the row at the height of its contacts, which a caller's Metal2 must not cross. Returns
     {"G", "S", "D", "B"} as (layer, box) in um on Metal1; B is left out without ties, and a ring
     encloses the other ports in Metal1.
 

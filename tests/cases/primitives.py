@@ -13,12 +13,14 @@ TEXTS = {"Metal1": "Metal1.text", "Metal5": "Metal5.text", "TopMetal1": "TopMeta
 
 # name: (primitive, keyword arguments). Each device generator stands at its defaults, at one other size and at
 # the least and greatest sizes that its own limits allow; taps and via stacks, whose only sizes are lengths, at
-# their defaults and both ends.
+# their defaults and both ends. The mos also stands at its most fingers at their least width.
 CASES = {
     "mos_default": ("mos", {}),
     "mos_other": ("mos", {"fingers": 3, "w": 1.5, "l": 0.25, "ends": "both", "ties": "ring"}),
     "mos_least": ("mos", {"fingers": 1, "w": 0.3, "l": 0.13, "bus": 0.16}),
     "mos_greatest": ("mos", {"fingers": 100, "w": 10.0, "l": 10.0, "bus": 10.0}),
+    # The most fingers at their narrowest and longest: ties within the row on the least width of diffusion
+    "mos_long_thin": ("mos", {"fingers": 100, "w": 0.3, "l": 10.0, "ends": "both", "bus": 0.16}),
     "mim_default": ("mim", {}),
     "mim_other": ("mim", {"w": 5.0, "l": 20.0}),
     "mim_least": ("mim", {"w": 1.14, "l": 1.145}),

@@ -85,7 +85,7 @@ Without `--shield` the same spiral gives a Cox of 402.4 fF, a Q of 6.85 and a se
 | `emmcoil/extract.py` | the extraction of cells that hold spirals, their coupling files, and the LVS view without the shields |
 | `emmcoil/routes.py` | a block's RF routes from its layout's record: their inductance and resistance in series with the spirals' leads, and their coupling |
 | `emmcoil/placement.py` | placed spirals, floorplans and the coupling of every pair |
-| `emmcoil/checks/` | the shield check, the spiral check, both run on the spirals placed in a block (`placed`), and the check for loops round them |
+| `emmcoil/checks/` | the shield check, the spiral check, both run on the spirals placed in a block (`placed`), the check for loops round them, and the latch-up reach of each part of N+Activ to a substrate tie (`latchup`, run on every device primitive case by the tests) |
 | `cells/lg/`, `cells/ld/`, `cells/ls/`, `cells/lp/` | the spiral cells: layout script, schematic and symbol (both written by `emmcoil.schematic`) |
 | `cells/lna/` | the LNA's schematic, symbol, floorplan and layout script |
 | `benches/` | xschem testbenches and their post scripts |
