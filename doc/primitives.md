@@ -1,6 +1,6 @@
 # Device primitives
 
-Written by `doc/primitives.py` from the case table `tests/cases/primitives.py` and the report of `taskset -c 0,1 signoff run signoff/primitives.toml` at commit 4da1b58
+Written by `doc/primitives.py` from the case table `tests/cases/primitives.py` and the report of `taskset -c 0,1 signoff run signoff/primitives.toml` at commit 2844001
 (signoff 1.6c, verdict OPEN). Do not edit by hand.
 
 Every primitive is drawn by a generator of `emmcoil.draw` with `klayout.db` and signed off by `signoff` as a cell
@@ -11,8 +11,8 @@ extraction. `make` writes each case's GDS and netlist under `build/primitives/`.
 
 | primitive | generator | what it draws | ports |
 |---|---|---|---|
-| mos | `emmcoil.draw.mos` | sg13_lv_nmos with its fingers in pairs that share a drain, gate and source buses in Metal1, and substrate ties at its ends or in a ring | D, G, S and B (B left out without ties) on Metal1 |
-| mirror | `emmcoil.draw.mirror` | an sg13_lv_nmos mirror in one row, the reference fingers in the middle and dummy fingers at each end | D_REF, D_OUT, G, S and B on Metal1 |
+| mos | `emmcoil.draw.mos` | sg13_lv_nmos with its fingers in pairs that share a drain, gate and source buses in Metal1, and substrate ties at its ends or in a ring, and within a row longer than these reach under LU.b, joined to them in Metal2 | D, G, S and B (B left out without ties) on Metal1 |
+| mirror | `emmcoil.draw.mirror` | an sg13_lv_nmos mirror in one row, the reference fingers in the middle and dummy fingers at each end, with ties as mos | D_REF, D_OUT, G, S and B on Metal1 |
 | mim | `emmcoil.draw.mim` | cap_cmim between Metal5 and TopMetal1 | PLUS (TopMetal1), MINUS (Metal5) |
 | resistor | `emmcoil.draw.resistor` | rppd in bars joined in Metal1 | PLUS, MINUS on Metal1 |
 | tap | `emmcoil.draw.tap` | a ptap1 substrate tie or an ntap1 well tie | TIE on Metal1 |
@@ -38,17 +38,25 @@ more than a drawn cell needs.
 ## Cases
 
 Each generator stands at its defaults, one other size and its least and greatest sizes; taps and via stacks,
-whose only sizes are lengths, at their defaults and both ends (finding 39 of the design review). A tie or a via
+whose only sizes are lengths, at their defaults and both ends (finding 39 of the design review). The mos also
+stands at its most fingers at their least width and greatest length (`mos_long_thin`), where the ties within its
+row are widened to the least areas of Activ and Metal1 (Act.d, M1.d). A tie or a via
 stack is a wire that LVS cannot match alone, so its cell also holds the device that it ties or lifts, and the
 area is the whole cell's. The ntap's partner is an rppd, whose bulk the LVS comparison does not hold, so the
 ntap's contacts are not proved by LVS (`emmcoil:miss:ntap_tie` in `signoff/pending`).
+
+The kit's DRC deck passes rule LU.b for a whole region of N+Activ once any part of it lies within
+20 um of a substrate tie, so a long row tied only at its ends passes it. The rule asks it of
+each part: `emmcoil.checks.latchup` measures each part, and `tests/test_primitives.py` runs it on every case, where
+any part out of reach fails the tests. The sign-off column below holds the kit's deck only.
 
 | case | drawn sizes (um) | partner device | area (um2) | sign-off |
 |---|---|---|---|---|
 | mos_default | 2 x 4 / 0.13, ends top, ties True, bus 0.5 | none | 19.673 | drc pass, lvs pass, pex pass |
 | mos_other | 3 x 1.5 / 0.25, ends both, ties ring, bus 0.5 | none | 20.461 | drc pass, lvs pass, pex pass |
 | mos_least | 1 x 0.3 / 0.13, ends top, ties True, bus 0.16 | none | 4.6978 | drc pass, lvs pass, pex pass |
-| mos_greatest | 100 x 10 / 10, ends top, ties True, bus 10 | none | 32198 | drc pass, lvs pass, pex pass |
+| mos_greatest | 100 x 10 / 10, ends top, ties True, bus 10 | none | 34321 | drc pass, lvs pass, pex pass |
+| mos_long_thin | 100 x 0.3 / 10, ends both, ties True, bus 0.16 | none | 2161.8 | drc pass, lvs pass, pex pass |
 | mim_default | 10 x 10 | none | 125.44 | drc pass, lvs pass, pex pass |
 | mim_other | 5 x 20 | none | 131.44 | drc pass, lvs pass, pex pass |
 | mim_least | 1.14 x 1.145 | none | 5.4873 | drc pass, lvs pass, pex pass |
@@ -70,7 +78,7 @@ ntap's contacts are not proved by LVS (`emmcoil:miss:ntap_tie` in `signoff/pendi
 | mirror_default | 2 : 4 fingers of 2 / 0.5, 1 dummy finger(s) at each end, ties True, bus 0.5 | none | 46.238 | drc pass, lvs pass, pex pass |
 | mirror_other | 1 : 3 fingers of 1 / 0.13, 2 dummy finger(s) at each end, ties ring, bus 0.5 | none | 37.673 | drc pass, lvs pass, pex pass |
 | mirror_least | 1 : 1 fingers of 0.3 / 0.13, 1 dummy finger(s) at each end, ties True, bus 0.16 | none | 10.989 | drc pass, lvs pass, pex pass |
-| mirror_greatest | 100 : 100 fingers of 10 / 10, 50 dummy finger(s) at each end, ties True, bus 10 | none | 1.2886e+05 | drc pass, lvs pass, pex pass |
+| mirror_greatest | 100 : 100 fingers of 10 / 10, 50 dummy finger(s) at each end, ties True, bus 10 | none | 1.3656e+05 | drc pass, lvs pass, pex pass |
 
 What the command left out, in its own notes:
 
