@@ -73,22 +73,14 @@ def _tie_gap(rule):
     return snap_up(max(rule["diffusion_space"], rule["implant_active"] + rule["implant"]))
 
 
-def _width(unit, l, column):
-    return sum(column if isinstance(item, tuple) else l for item in unit)
-
-
 def _stretch(sequence, first, last, l, rule, margins):
     """Length in um from the tie at boundary `first` to the tie at boundary `last` (boundary k lies before unit k;
-    boundary 0 is the left side tie and len(sequence) the right one), with the units between joined as islands
-    joins them. `margins` are the spaces from the row's first and last Activ to the side ties."""
-    column, gap = rule["column"], _tie_gap(rule)
-    length = (margins[0] if first == 0 else gap) + (margins[1] if last == len(sequence) else gap)
-    for index in range(first, last):
-        length += _width(sequence[index], l, column)
-        if index > first:
-            joined = sequence[index - 1][-1] == ("S", None) and sequence[index][0] == ("S", None)
-            length += -column if joined else rule["diffusion_space"]
-    return length
+    boundary 0 is the left side tie and len(sequence) the right one), with the units between placed as `_place`
+    places them. `margins` are the spaces from the row's first and last Activ to the side ties."""
+    gap = _tie_gap(rule)
+    actives = _place(islands(sequence[first:last]), l, rule, 0.0)[2]
+    return ((margins[0] if first == 0 else gap) + actives[-1][1] - actives[0][0]
+            + (margins[1] if last == len(sequence) else gap))
 
 
 def _greedy(sequence, l, rule, margins, reach):
@@ -243,7 +235,7 @@ def row(drawing, sequence, w, l, ends="top", ties=True, bus=0.5):
     ports["S"] = ("Metal1", source_bus)
     if ties:
         ports["B"] = ("Metal1", _ties(drawing, rule, ties, _sides(rule, columns, fingers, actives, l),
-                                      inner_ties, w, rows, (low, high), (lowest, source_bus[3])))
+                                      inner_ties, w, (low, high), (lowest, source_bus[3])))
     return ports
 
 
@@ -316,27 +308,17 @@ def _strap_ties(drawing, boxes, span):
     drawing.add("Metal2", (boxes[0][0], middle - height / 2, boxes[-1][2], middle + height / 2))
 
 
-def _row_tie(drawing, box, rows, span):
-    """A substrate tie within the row: P+Activ over the row's height under pSD, contacted at the rows of the
-    source and drain contacts, with Metal1 as high as the source straps, which keep clear of the drain bus."""
-    enclosure, cut = layers.rule("pSD_c"), layers.rule("Cnt_a")
-    x1, y1, x2, y2 = box
-    drawing.add("Activ", box)
-    drawing.add("pSD", (x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure))
-    centre = snap((x1 + x2) / 2)
-    for y in rows:
-        drawing.add("Cont", (centre - cut / 2, y, centre + cut / 2, y + cut))
-    return drawing.add("Metal1", (x1, span[0], x2, span[1]))
-
-
-def _ties(drawing, rule, ties, sides, inner_ties, w, rows, straps, span):
-    """Substrate ties left and right of the row, or a ring around it, and the ties within the row (contacted at
-    `rows` and with Metal1 over `straps`, the span of the source straps within the row), which a Metal2 strip
-    joins to the side ties; returns the Metal1 box of the left or bottom tie."""
+def _ties(drawing, rule, ties, sides, inner_ties, w, straps, span):
+    """Substrate ties left and right of the row, or a ring around it, and the ties within the row (with Metal1
+    over `straps`, the span of the source straps within the row), which a Metal2 strip joins to the side ties;
+    returns the Metal1 box of the left or bottom tie."""
     width = least_side()
     inner, outer = sides
     bottom, top = span
-    within = [_row_tie(drawing, (left, 0.0, right, w), rows, straps) for left, right in inner_ties]
+    # A tie within the row has contacts down the row's height, and Metal1 only as high as the source straps,
+    # which keep clear of the drain bus.
+    within = [tie(drawing, (left, 0.0, right, w), metal=(left, straps[0], right, straps[1]))
+              for left, right in inner_ties]
     if ties == "ring":
         bottom -= rule["metal_space"] + width
         top += rule["metal_space"] + width

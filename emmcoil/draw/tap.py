@@ -12,17 +12,17 @@ def least_side():
     return layers.rule("Cnt_a") + 2 * layers.rule("Cnt_c")
 
 
-def tie(drawing, box, cuts=None):
-    """p+ Activ under pSD with Metal1 over a box, and contacts in `cuts` (the whole box by default).
+def tie(drawing, box, cuts=None, metal=None):
+    """p+ Activ under pSD over a box, contacts in `cuts` and Metal1 over `metal` (both the whole box by default).
 
-    Returns the Metal1 box. The metal covers the Activ, which encloses every contact by more than
-    the Metal1 endcap.
+    Returns the Metal1 box. By default the metal covers the Activ, which encloses every contact by more than
+    the Metal1 endcap; a caller's `metal` must enclose the contacts itself.
     """
     enclosure = layers.rule("pSD_c")
     drawing.add("Activ", box)
     drawing.add("pSD", (box[0] - enclosure, box[1] - enclosure, box[2] + enclosure, box[3] + enclosure))
     contacts(drawing, box if cuts is None else cuts, layers.rule("Cnt_c"))
-    return drawing.add("Metal1", box)
+    return drawing.add("Metal1", box if metal is None else metal)
 
 
 def draw(cell, kind="ptap1", width=1.0, length=1.0, origin=(0.0, 0.0)):
